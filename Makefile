@@ -1,0 +1,45 @@
+# ============================================================================
+# Makefile               Build, sign off and test foyer-mirrorkit
+# ============================================================================
+
+CARGO     ?= cargo
+MIRRORKIT := target/release/mirrorkit
+CONFIGS   := signoff/primitives.toml signoff/preamp.toml
+
+.PHONY: all build signoff test clean
+
+all: build
+
+# ----------------------------------------------------------------------------
+# Views of every cell
+# ----------------------------------------------------------------------------
+
+build:
+	$(CARGO) build --release --locked
+	rm -rf build/gds build/spice
+	$(MIRRORKIT) build --out build
+
+# ----------------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------------
+
+signoff: build
+	@for config in $(CONFIGS); do \
+		start=$$(date +%s); \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+		echo "== signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	done
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test:
+	@start=$$(date +%s); \
+	$(CARGO) test --release --locked || exit 1; \
+	echo "== cargo test took $$(( $$(date +%s) - start )) s"
+	$(MAKE) signoff
+
+clean:
+	rm -rf build target

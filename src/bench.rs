@@ -1,0 +1,234 @@
+// ============================================================================
+// bench.rs               Mirror ratio bench, extracted against netlist
+// ============================================================================
+
+use crate::error::{Error, Result};
+use crate::primitives::Mirror;
+use crate::sky130::Polarity;
+use std::path::Path;
+use std::process::Command;
+
+/// Current into each input unit, A
+pub const UNIT_CURRENT: f64 = 10e-6;
+
+/// The figures that the ratio bench prints
+#[derive(Debug, Clone, PartialEq)]
+pub struct Ratio {
+    pub extracted: f64,
+    pub netlist: f64,
+    pub error_pct: f64,
+    /// Gate-source voltage of the input side in the extracted view, V
+    pub vgs: f64,
+}
+
+/// 100 (extracted / netlist - 1), refusing a ratio that is not a finite positive number
+pub fn error_pct(extracted: f64, netlist: f64) -> Result<f64> {
+    for (name, value) in [("ratio_extracted", extracted), ("ratio_netlist", netlist)] {
+        if !value.is_finite() || value <= 0.0 {
+            return Err(Error::parameter(
+                name,
+                format!("{value} is not a positive ratio"),
+            ));
+        }
+    }
+    Ok(100.0 * (extracted / netlist - 1.0))
+}
+
+/// Renames the netlist's top subcircuit so that it can share a deck with the extracted one
+pub fn rename_subckt(netlist: &str, cell: &str, new_name: &str) -> Result<String> {
+    let header = format!(".subckt {cell} ");
+    let mut found = 0;
+    let renamed: Vec<String> = netlist
+        .lines()
+        .map(|line| {
+            if line
+                .to_ascii_lowercase()
+                .starts_with(&header.to_ascii_lowercase())
+            {
+                found += 1;
+                format!(".subckt {new_name} {}", &line[header.len()..])
+            } else {
+                line.to_string()
+            }
+        })
+        .collect();
+    if found != 1 {
+        return Err(Error::parameter(
+            "netlist",
+            format!("{found} definitions of {cell}, expected one"),
+        ));
+    }
+    Ok(renamed.join("\n") + "\n")
+}
+
+/// The deck: both views of the cell, each fed from its own input source with the output held at the input's voltage
+pub fn deck(mirror: &Mirror, header: &Path) -> String {
+    let (input_units, output_units) = mirror.ratio;
+    let current = UNIT_CURRENT * input_units as f64;
+    let supply = mirror.supply();
+    let mut text = format!(
+        "* ratio bench {} {}:{}\n",
+        mirror.name, input_units, output_units
+    );
+    text.push_str(&format!(".include \"{}\"\n", header.display()));
+    text.push_str(".include \"extracted.spice\"\n.include \"netlist.spice\"\n\n");
+    text.push_str("* supply\nvsupply sup 0 {vdd}\n\n");
+    for view in ["extracted", "netlist"] {
+        let cell = if view == "extracted" {
+            mirror.name.clone()
+        } else {
+            format!("{}_netlist", mirror.name)
+        };
+        let rail = if supply == "VSS" { "0" } else { "sup" };
+        text.push_str(&format!("* {view}\n"));
+        match mirror.device.polarity() {
+            Polarity::N => {
+                text.push_str(&format!("iin_{view} sup in_{view} {current:e}\n"));
+                text.push_str(&format!("eout_{view} hold_{view} 0 in_{view} 0 1\n"));
+                text.push_str(&format!("vout_{view} hold_{view} out_{view} 0\n"));
+            }
+            Polarity::P => {
+                text.push_str(&format!("iin_{view} in_{view} 0 {current:e}\n"));
+                text.push_str(&format!("eout_{view} hold_{view} 0 in_{view} 0 1\n"));
+                text.push_str(&format!("vout_{view} out_{view} hold_{view} 0\n"));
+            }
+        }
+        text.push_str(&format!("x{view} in_{view} out_{view} {rail} {cell}\n\n"));
+    }
+    let rail = if supply == "VSS" { "0" } else { "v(sup)" };
+    text.push_str(".control\nop\n");
+    text.push_str(&format!("let vgs_v = abs(v(in_extracted) - {rail})\n"));
+    text.push_str(&format!(
+        "let ratio_extracted = i(vout_extracted) / {current:e}\n"
+    ));
+    text.push_str(&format!(
+        "let ratio_netlist = i(vout_netlist) / {current:e}\n"
+    ));
+    text.push_str(
+        "echo \"ratio_extracted = $&ratio_extracted\"\necho \"ratio_netlist = $&ratio_netlist\"\n",
+    );
+    text.push_str("echo \"vgs_v = $&vgs_v\"\n");
+    text.push_str(".endc\n.end\n");
+    text
+}
+
+/// Reads one "name = number" figure from ngspice's output, failing when it is missing, repeated or garbled
+pub fn figure(output: &str, name: &str) -> Result<f64> {
+    let prefix = format!("{name} = ");
+    let values: Vec<&str> = output
+        .lines()
+        .filter_map(|l| l.trim().strip_prefix(&prefix))
+        .collect();
+    match values.as_slice() {
+        [value] => value
+            .trim()
+            .parse::<f64>()
+            .map_err(|_| Error::parameter(name, format!("'{}' is not a number", value.trim()))),
+        [] => Err(Error::parameter(
+            name,
+            "missing from the simulator's output",
+        )),
+        _ => Err(Error::parameter(name, "printed more than once")),
+    }
+}
+
+pub fn parse(output: &str) -> Result<Ratio> {
+    let extracted = figure(output, "ratio_extracted")?;
+    let netlist = figure(output, "ratio_netlist")?;
+    let vgs = figure(output, "vgs_v")?;
+    Ok(Ratio {
+        extracted,
+        netlist,
+        error_pct: error_pct(extracted, netlist)?,
+        vgs,
+    })
+}
+
+/// Runs the bench in `run_dir` on the extracted netlist and the project's netlist of the cell
+pub fn run(
+    mirror: &Mirror,
+    header: &Path,
+    extracted: &Path,
+    netlist: &Path,
+    run_dir: &Path,
+) -> Result<Ratio> {
+    let read = |path: &Path| {
+        std::fs::read_to_string(path).map_err(|e| Error::Io(format!("{}: {e}", path.display())))
+    };
+    let extracted_text = read(extracted)?;
+    let own = rename_subckt(
+        &read(netlist)?,
+        &mirror.name,
+        &format!("{}_netlist", mirror.name),
+    )?;
+    read(header)?;
+    std::fs::create_dir_all(run_dir)?;
+    std::fs::write(run_dir.join("extracted.spice"), extracted_text)?;
+    std::fs::write(run_dir.join("netlist.spice"), own)?;
+    let header = std::fs::canonicalize(header)?;
+    std::fs::write(run_dir.join("ratio.sp"), deck(mirror, &header))?;
+
+    let result = Command::new("ngspice")
+        .args(["-b", "-o", "ratio.log", "ratio.sp"])
+        .current_dir(run_dir)
+        .output()
+        .map_err(|e| Error::Io(format!("ngspice did not start: {e}")))?;
+    let log = std::fs::read_to_string(run_dir.join("ratio.log")).unwrap_or_default();
+    if !result.status.success() {
+        return Err(Error::Io(format!(
+            "ngspice failed ({}); see {}",
+            result.status,
+            run_dir.join("ratio.log").display()
+        )));
+    }
+    for line in log.lines() {
+        let lower = line.to_ascii_lowercase();
+        if lower.contains("error") || lower.contains("no such vector") || lower.contains("singular")
+        {
+            return Err(Error::Io(format!("ngspice: {}", line.trim())));
+        }
+    }
+    parse(&log)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn error_is_relative_to_the_netlist() {
+        assert!((error_pct(3.03, 3.0).unwrap() - 1.0).abs() < 1e-9);
+        assert!((error_pct(2.97, 3.0).unwrap() + 1.0).abs() < 1e-9);
+        assert!(error_pct(3.0, 2.97).unwrap() > 1.0);
+    }
+
+    #[test]
+    fn error_refuses_bad_ratios() {
+        assert!(error_pct(3.0, 0.0).is_err());
+        assert!(error_pct(-3.0, 3.0).is_err());
+        assert!(error_pct(f64::NAN, 3.0).is_err());
+    }
+
+    #[test]
+    fn figures_must_be_present_once_and_numeric() {
+        let good = "ratio_extracted = 3.001\nratio_netlist = 3.000\nvgs_v = 0.71\n";
+        let ratio = parse(good).unwrap();
+        assert!((ratio.error_pct - 0.0333333).abs() < 1e-4);
+        assert!(parse("ratio_extracted = 3.0\n").is_err());
+        assert!(parse("ratio_extracted = 3.0\nratio_netlist = nan-ish\nvgs_v = 0.7\n").is_err());
+        assert!(parse("ratio_extracted = 3.0\nratio_netlist = 3.0\n").is_err());
+        assert!(
+            parse("ratio_extracted = 3.0\nratio_extracted = 3.1\nratio_netlist = 3.0\n").is_err()
+        );
+    }
+
+    #[test]
+    fn rename_needs_exactly_one_definition() {
+        let text = ".subckt m IN OUT VSS\nX1 a b c d e\n.ends\n";
+        assert!(rename_subckt(text, "m", "m_netlist")
+            .unwrap()
+            .starts_with(".subckt m_netlist IN OUT VSS"));
+        assert!(rename_subckt(text, "other", "x").is_err());
+        assert!(rename_subckt(&format!("{text}{text}"), "m", "x").is_err());
+    }
+}

@@ -1,0 +1,16 @@
+// ============================================================================
+// lib.rs                 Typed SKY130 layout primitives
+// ============================================================================
+
+pub mod bench;
+pub mod cell;
+pub mod error;
+pub mod geometry;
+pub mod mos;
+pub mod primitives;
+pub mod route;
+pub mod sky130;
+pub mod write;
+
+pub use cell::Cell;
+pub use error::{Error, Result};

@@ -1,0 +1,132 @@
+// ============================================================================
+// route.rs               Straps, via stacks and tap rails
+// ============================================================================
+
+use crate::cell::Cell;
+use crate::error::{Error, Result};
+use crate::geometry::Rect;
+use crate::mos::cut_positions;
+use crate::sky130::rules::*;
+use crate::sky130::{Layer, Polarity};
+
+/// A via between metal 1 and metal 2 centred on (cx, cy), with its landing pads
+pub fn via1(cell: &mut Cell, cx: i64, cy: i64) -> Result<Rect> {
+    let cut = Rect::centred(cx, cy, VIA_SIZE, VIA_SIZE);
+    cell.rect(Layer::Via, cut)?;
+    cell.rect(
+        Layer::Met1,
+        cut.expand_xy(MET1_ENCLOSE_VIA, MET1_ENCLOSE_VIA_END),
+    )?;
+    cell.rect(
+        Layer::Met2,
+        cut.expand_xy(MET2_ENCLOSE_VIA_END, MET2_ENCLOSE_VIA),
+    )?;
+    Ok(cut)
+}
+
+/// A horizontal strap on `layer`, refusing one under the layer's width
+pub fn strap(cell: &mut Cell, layer: Layer, rect: Rect) -> Result<Rect> {
+    let (minimum, rule) = match layer {
+        Layer::Li => (LI_WIDTH, "li.1"),
+        Layer::Met1 => (MET1_WIDTH, "m1.1"),
+        Layer::Met2 => (MET2_WIDTH, "m2.1"),
+        _ => {
+            return Err(Error::parameter(
+                "strap",
+                format!("{layer:?} is not a routing layer"),
+            ))
+        }
+    };
+    if rect.width().min(rect.height()) < minimum {
+        return Err(Error::rule(
+            rule,
+            format!(
+                "a strap of {} nm is too narrow",
+                rect.width().min(rect.height())
+            ),
+        ));
+    }
+    cell.rect(layer, rect)?;
+    Ok(rect)
+}
+
+/// The shapes of a tap rail, for those that route to it
+#[derive(Debug, Clone)]
+pub struct TapRail {
+    pub tap: Rect,
+    pub li: Rect,
+    pub met1: Rect,
+}
+
+/// A horizontal tap strip with contacts, local interconnect and a metal 1 rail over it.
+/// The tap is p+ in the substrate for an n-device row and n+ in the well for a p-device row.
+pub fn tap_rail(
+    cell: &mut Cell,
+    polarity: Polarity,
+    tap: Rect,
+    met1_height: i64,
+) -> Result<TapRail> {
+    if tap.height() < LICON_SIZE + 2 * DIFF_ENCLOSE_LICON {
+        return Err(Error::rule(
+            "licon.5a",
+            format!("a tap of {} nm cannot hold a contact", tap.height()),
+        ));
+    }
+    cell.rect(Layer::Tap, tap)?;
+    let implant = match polarity {
+        Polarity::N => Layer::Psdm,
+        Polarity::P => Layer::Nsdm,
+    };
+    let implant_rect = tap.expand(IMPLANT_ENCLOSE_DIFF);
+    if implant_rect.height() < IMPLANT_WIDTH {
+        return Err(Error::rule("psd.1", "the tap implant is too narrow"));
+    }
+    cell.rect(implant, implant_rect)?;
+
+    let cy = tap.centre().y;
+    let licon_x = cut_positions(
+        tap.x0 + TAP_ENCLOSE_LICON_END,
+        tap.x1 - TAP_ENCLOSE_LICON_END,
+        LICON_SIZE,
+        LICON_SPACE,
+    );
+    for x in &licon_x {
+        cell.rect(
+            Layer::Licon,
+            Rect::new(
+                *x,
+                cy - LICON_SIZE / 2,
+                x + LICON_SIZE,
+                cy - LICON_SIZE / 2 + LICON_SIZE,
+            ),
+        )?;
+    }
+    let licon_y0 = cy - LICON_SIZE / 2;
+    let li = Rect::new(
+        licon_x[0] - LI_ENCLOSE_LICON_END,
+        licon_y0 - LI_ENCLOSE_LICON_END,
+        licon_x[licon_x.len() - 1] + LICON_SIZE + LI_ENCLOSE_LICON_END,
+        licon_y0 + LICON_SIZE + LI_ENCLOSE_LICON_END,
+    );
+    cell.rect(Layer::Li, li)?;
+    let mcon_x = cut_positions(li.x0, li.x1, MCON_SIZE, MCON_SPACE);
+    for x in &mcon_x {
+        cell.rect(
+            Layer::Mcon,
+            Rect::new(*x, licon_y0, x + MCON_SIZE, licon_y0 + MCON_SIZE),
+        )?;
+    }
+    let met1_height = met1_height.max(MCON_SIZE + 2 * MET1_ENCLOSE_MCON_END);
+    let met1_x0 = li.x0.min(mcon_x[0] - MET1_ENCLOSE_MCON_END);
+    let met1_x1 = li
+        .x1
+        .max(mcon_x[mcon_x.len() - 1] + MCON_SIZE + MET1_ENCLOSE_MCON_END);
+    let met1 = Rect::new(
+        met1_x0,
+        cy - met1_height / 2,
+        met1_x1,
+        cy - met1_height / 2 + met1_height,
+    );
+    cell.rect(Layer::Met1, met1)?;
+    Ok(TapRail { tap, li, met1 })
+}

@@ -1,0 +1,132 @@
+// ============================================================================
+// ratio_bench.rs         Ratio bench against hand values in ngspice
+// ============================================================================
+
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// A run folder with a typical-corner header like the one signoff writes
+fn run_dir(name: &str) -> PathBuf {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT is set");
+    let header = format!(
+        "* tt\n.lib \"{pdk}/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n.param vdd=1.8\n.temp 27\n.options savecurrents\n"
+    );
+    std::fs::write(dir.join("header.spice"), header).unwrap();
+    std::fs::write(dir.join(".spiceinit"), "set num_threads=1\n").unwrap();
+    dir
+}
+
+fn ratio(cell: &str, dir: &Path, extracted: &Path, netlist: &Path) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_mirrorkit"))
+        .args(["ratio", cell, "--netlist"])
+        .arg(netlist)
+        .env("SIGNOFF_HEADER", dir.join("header.spice"))
+        .env("SIGNOFF_NETLIST", extracted)
+        .env("SIGNOFF_DIR", dir)
+        .output()
+        .expect("mirrorkit runs")
+}
+
+fn figure(output: &Output, name: &str) -> f64 {
+    let text = String::from_utf8_lossy(&output.stdout);
+    let line = text
+        .lines()
+        .find_map(|l| l.strip_prefix(&format!("{name} = ")))
+        .unwrap_or_else(|| panic!("{name} missing in {text}"));
+    line.trim().parse().unwrap()
+}
+
+fn own_netlist(dir: &Path) -> PathBuf {
+    let cell = mirrorkit::primitives::mirror::cells()
+        .into_iter()
+        .find(|m| m.name == "mirror_n_1to3")
+        .unwrap()
+        .build()
+        .unwrap();
+    let path = dir.join("own.spice");
+    std::fs::write(&path, mirrorkit::write::spice::netlist(&cell).unwrap()).unwrap();
+    path
+}
+
+#[test]
+fn same_netlist_on_both_sides_gives_no_error() {
+    let dir = run_dir("ratio_same");
+    let own = own_netlist(&dir);
+    let output = ratio("mirror_n_1to3", &dir, &own, &own);
+    assert!(
+        output.status.success(),
+        "{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
+    assert!((figure(&output, "ratio_netlist") - 3.0).abs() < 0.01);
+    assert!(figure(&output, "error_pct").abs() < 1e-3);
+}
+
+#[test]
+fn lost_output_unit_reads_as_minus_a_third() {
+    // A 1:2 view against the 1:3 netlist: 100 (2 / 3 - 1) = -33.3 %
+    let dir = run_dir("ratio_lost_unit");
+    let own = own_netlist(&dir);
+    let short = root().join("tests/cases/mirror_n_1to2_as_1to3.spice");
+    let output = ratio("mirror_n_1to3", &dir, &short, &own);
+    assert!(
+        output.status.success(),
+        "{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
+    assert!((figure(&output, "ratio_extracted") - 2.0).abs() < 0.01);
+    assert!((figure(&output, "error_pct") + 33.33).abs() < 0.3);
+}
+
+#[test]
+fn swapped_views_read_as_plus_a_half() {
+    // The same two views the other way round: 100 (3 / 2 - 1) = +50 %
+    let dir = run_dir("ratio_swapped");
+    let own = own_netlist(&dir);
+    let short = root().join("tests/cases/mirror_n_1to2_as_1to3.spice");
+    let output = ratio("mirror_n_1to3", &dir, &own, &short);
+    assert!(
+        output.status.success(),
+        "{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
+    assert!((figure(&output, "error_pct") - 50.0).abs() < 0.5);
+}
+
+#[test]
+fn missing_extracted_netlist_fails() {
+    let dir = run_dir("ratio_missing");
+    let own = own_netlist(&dir);
+    let output = ratio("mirror_n_1to3", &dir, &dir.join("nowhere.spice"), &own);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stdout).is_empty());
+}
+
+#[test]
+fn garbled_netlist_fails() {
+    let dir = run_dir("ratio_garbled");
+    let own = own_netlist(&dir);
+    let garbled = root().join("tests/cases/mirror_n_1to3_garbled.spice");
+    let output = ratio("mirror_n_1to3", &dir, &garbled, &own);
+    assert!(
+        !output.status.success(),
+        "{}",
+        String::from_utf8_lossy(&output.stdout)
+    );
+}
+
+#[test]
+fn missing_header_fails() {
+    let dir = run_dir("ratio_no_header");
+    let own = own_netlist(&dir);
+    std::fs::remove_file(dir.join("header.spice")).unwrap();
+    let output = ratio("mirror_n_1to3", &dir, &own, &own);
+    assert!(!output.status.success());
+}
