@@ -1,0 +1,343 @@
+==============================================================================
+Design review findings and their coverage
+==============================================================================
+
+1 Scope
+=======
+
+This is the project's own table of the findings of "Design review of the
+architecture" (R1 to R9) and of the cases of the second review of the plan
+(issue 7, here S1 to S4). Each entry gives the failing case, its severity, the
+fix that "foyer-mirrorkit architecture" now holds and the test or run that
+covers it. Release 1 has only started, and nothing in the project covers any of
+R1 to R9 or S1 to S4 yet. For each entry the part of the plan that will cover it
+is named instead, for example the stage study (architecture Section 4.3,
+Section 8), the calibration routine (Section 5.1), the trim bench (Section 5)
+or Release 2 (Section 8). The cases of the second review were found by reading
+the plan, and their numbers are checked here by arithmetic only. No simulation
+was run for this document.
+
+2 Present state
+===============
+
+The project contains two 1:3 current mirrors, given in the table below. A run
+of ``signoff run signoff/primitives.toml`` (``make signoff``, 2026-12-23, on
+commit 255b148) passed DRC, LVS and extraction with parasitics "rc" for both.
+The rows ratio_n and ratio_p compare the extracted ratio with the netlist's
+ratio, within +-1.0 %, at the three locked corners and without mismatch
+samples; in that run the largest error was -0.0057 % (mirror_p_1to3 at ff).
+The verdict of that run was SIGNOFF OPEN only because the cells of Release 1
+not drawn yet are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 16 12 8 10
+
+   * - Cell
+     - Device
+     - Unit W x L
+     - Fingers per unit
+     - Ratio
+     - Row
+   * - mirror_n_1to3
+     - nfet_01v8
+     - 2 um x 1 um
+     - 2
+     - 1:3
+     - ratio_n
+   * - mirror_p_1to3
+     - pfet_01v8
+     - 8 um x 1 um
+     - 2
+     - 1:3
+     - ratio_p
+
+Neither row bears on a finding below. The mirrors of the preamplifier, the
+offset DAC, the gain trim, the calibration and every preamplifier bench are
+still to be built.
+
+3 Findings of the first review
+==============================
+
+The table below gives R1 to R9 of "Design review of the architecture" with
+the fix now in the plan. Section numbers refer to "foyer-mirrorkit
+architecture".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 11 28 22
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - R1
+     - The five stages are DC-coupled at a current gain of -3, so an error d at
+       X of stage 1 appears as +81 d at X of stage 5. At I_B = 50 uA stage 5
+       starves for d below -0.62 uA and stage 4 for d above +1.85 uA, and with
+       an input-referred sigma of 1.6 uA about 19 of 40 samples had a dead
+       stage in the ac, noise and dc benches at mid code.
+     - Blocks the design.
+     - The offset DAC, the gain trim and the calibration are part of Release 2.
+       Every sampled figure is measured at its own sample's codes, found in the
+       same ngspice session. The DAC range covers at least 4 sigma of the
+       untrimmed input-referred offset, and 81 LSB/2 stays below 0.4 I_B
+       (Section 4.3).
+     - Not covered yet. Will be covered by the offset DAC (Section 4.5), the
+       gain trim (Section 4.6) and the calibration (Section 5.1) of Release 2,
+       and by the least N1 current printed by the stage study and the dc bench.
+   * - R2
+     - The first calibration searched the gain code before the offset. On a
+       starved chain every gain bit was kept, the code ended at 15, and after
+       the offset search the gain was about 1.9 dB high, above the 48.7 dB
+       limit.
+     - Blocks the design.
+     - The search order is offset, gain, then offset again, each with a fixed
+       step count. The offset code is then rounded to the nearer code with one
+       more run (Section 5.1).
+     - Not covered yet. Will be covered by the search order of the calibration
+       routine in ``mirrorkit calibrate`` (Section 5.1, Release 2), judged by
+       the gain row of the trim bench.
+   * - R3
+     - The calibration's guard printed a device threshold voltage. Sign-off
+       simulates the flat extracted netlist, whose devices are renumbered, so
+       the probe named no device and every trim run exited non-zero. The
+       two_fingers fault would then have been caught only by a crash.
+     - Blocks the design.
+     - Each sample's calibration and measurements run in one ngspice session
+       (pipe mode or the shared library) with alterparam and reset. The guard
+       compares a labelled net (G of stage 1) at fixed codes at the first and
+       the last step (Section 5.1).
+     - Not covered yet. Will be covered by the calibration's single-session
+       guard (Section 5.1, Release 2).
+   * - R4
+     - The headroom table added two gate-source voltages with grounded sources
+       and left out the body effect of N2 and the drain voltage of N1. As
+       connected (W = 20 um, L = 0.15 um, 50 uA, ideal sources, VCAS = 1.0 V),
+       X reaches 1.51 V at ss, -40 C and 1.62 V, which leaves 0.11 V for P_IN
+       and P_OUT.
+     - Misses rows at the slow-cold crossing.
+     - N1, N1C, N2, N4A and N5 are nfet_01v8_lvt, which gives X = 1.43 V and
+       0.19 V in hand at that crossing. The headroom table is the stage as
+       connected (Section 4.2), and the slow-cold crossing is part of the
+       crossing run (Section 2.2).
+     - Not covered yet. Will be covered by the stage study's headroom table at
+       the slow-cold crossing (Section 4.2, Section 8) and by the crossing run
+       of Release 3. See also S3.
+   * - R5
+     - Mirror mismatch had been taken as 3 %. The kit's mismatch model gives a
+       sigma/mean of 9.1 % for a 1:3 nfet mirror at 50 uA per unit with
+       5/0.15 um units, 2.7 % at 5/0.5 um, 1.25 % at 10/1 um and 0.6 % at
+       20/2 um (60 seeds). With short devices the DAC reaches only about 2.5
+       sigma.
+     - Misses the gain and offset rows.
+     - Mirror units are sized from the kit's mismatch model by Monte Carlo in
+       the stage study, against the DAC rule of R1 (Section 4.3).
+     - Not covered yet. Will be covered by the stage study's Monte Carlo of
+       the mirror ratio sigma (Section 4.3, Section 8).
+   * - R6
+     - The gain trim left no room for current division at the four interstage
+       nodes. A pfet source of L = 0.15 um has an Early voltage near 1.1 V, so
+       each node loses about 18 % into it and the chain about 6.8 dB, which is
+       beyond the trim.
+     - Misses the gain row.
+     - P_IN and P_OUT are long pfet devices (L of 1 um or more). The gain
+       budget includes the division, and the trim range is centred on the
+       simulated systematic loss (Section 4.1, Section 4.6).
+     - Not covered yet. Will be covered by the stage study's systematic gain
+       loss with long pfet sources (Section 4.3, Section 8).
+   * - R7
+     - With uncascoded pfet sources the PSRR at 1 MHz is 12 to 22 dB for
+       L = 0.5 to 2 um, below the 30 dB stretch row. These figures come from
+       the reviewer's own ngspice runs of one stage's pfet and were not
+       repeated. Decoupling PBIAS to VSS would make the PSRR negative.
+     - Misses a stretch row.
+     - PBIAS is never decoupled to VSS, and each half takes its PBIAS from its
+       own VDD (Section 4.4). Stage 1's pfet sources are cascoded where
+       headroom allows. Otherwise the stretch row is printed unmet with its
+       best figure.
+     - Not covered yet. Will be covered by the psrr stretch row
+       (psrr.psrr_db) and the stage study's PSRR figure.
+   * - R8
+     - CI overran its 60 minutes. The trim bench launched ngspice about 10
+       times per sample, and the two_fingers fault re-ran the whole gain row
+       in a rebuilt copy, which came to about 66 minutes before DRC, LVS and
+       the other benches.
+     - Blocks the design.
+     - One ngspice launch per corner and sample (Section 5.1). The trim bench
+       and the spec fault are timed before the CI budget is relied on
+       (Section 7.6).
+     - Not covered yet. Will be covered by the CI time that .ci/run prints for
+       each step. See also S4.
+   * - R9
+     - The area budget left out the bias decoupling and the long pfet sources
+       of R6. Decoupling each bias line to a 1 MHz pole takes about 2,900 um2
+       of gate, and each stage grows to about 1,800 um2, for about 24,000 um2
+       against the 20,000 um2 row.
+     - Misses the area row.
+     - PBIAS gets no noise filter, because its noise reaches P_IN and P_OUT in
+       the ratio 1 to 3 and cancels at Y. It is decoupled only to its own VDD,
+       as stability needs. NBIAS gets a filter of 3 pF or less. The area
+       budget is about 16,300 um2 (Section 7.5).
+     - Not covered yet. Will be covered by the area row (preamp.area_um2) and
+       the stage study's area budget.
+
+4 Cases of the second review
+============================
+
+4.1 Cases and rules
+-------------------
+
+The table below gives the four cases of issue 7, what holds for the plan as
+written, and the rule that the part must follow. Numbers in the second column
+were checked by arithmetic, and section numbers again refer to the plan.
+Temperatures are taken as 233.15 K, 300.15 K and 358.15 K.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 32 22 14
+
+   * - No.
+     - Case
+     - What holds for the plan
+     - Rule for the part
+     - Status
+   * - S1
+     - Every bench recalibrates at its own corner temperature, but in use the
+       codes are static, the search needs a dark input and the automatic loop
+       is later work. A 3-sigma chip of the 10/1 design (4.1 uA of offset) is
+       trimmed at 27 C. The DAC current follows IREF, while the offset follows
+       gm at fixed current (about T^-0.75). At -40 C about 0.86 uA of offset
+       returns, or about 70 uA at X of stage 5 against I_B = 50 uA, and N1 of
+       stage 5 cuts off in one polarity.
+     - The case holds. The factor (233.15 / 300.15)^-0.75 is 1.209, a growth
+       of 20.9 % or 0.855 uA, and 81 x 0.855 uA is 69 uA. At 85 C the offset
+       falls by 12.4 % (0.51 uA, or 41 uA at stage 5). The rounding residual
+       of up to LSB/2 (0.245 uA at the largest legal LSB, see S2) adds to the
+       drift, so the worst chip at each temperature reaches 89 uA at -40 C and
+       61 uA at 85 C, and stage 5 starves at both. No row can show it,
+       because every run finds new codes at its own temperature.
+     - Codes found at 27 C must meet the gain and bandwidth limits at -40 C
+       and 85 C with both codes held. For stage 5 that means 81 times the sum
+       of the offset drift and the rounding residual must stay well below
+       I_B, which the mirror sizes or an offset tracking scheme must provide.
+     - Not built yet. Listed in signoff/pending under mirrorkit:calibration.
+       A held-code bench (calibrate at 27 C, hold both codes, measure at
+       -40 C and 85 C) is to be added with it.
+   * - S2
+     - The second offset rule allows an LSB of 0.49 uA, so a chip can keep
+       LSB/2 of residual offset, which leaves 50 - 20 = 30 uA in N1 of stage
+       5. The eye input (0 to 1 uA, average cancelled) swings +-0.5 uA, or
+       +-40.5 uA at that node, so N1 cuts off on every bit of one polarity.
+       The binding rows are small-signal or DC, and the eye row has no
+       mismatch samples, so no row shows it. The case gives the LSB that would
+       cure it as below 0.24 uA, with under 4 uA of range against 4 sigma
+       (5.5 uA).
+     - The case holds. 81 x 0.245 uA is 19.8 uA, just inside 0.4 I_B
+       (20 uA), and the 30.2 uA left is less than 40.5 uA. The condition
+       81 (LSB/2 + 0.5 uA) < 50 uA needs an LSB below 0.235 uA (the case
+       rounds it to 0.24 uA). With that LSB the 5-bit DAC spans 31 LSB, or
+       7.3 uA, which is 16 LSB (3.75 uA) on one side of code 16 and 15 LSB
+       (3.52 uA) on the other, about +-3.6 uA against 4 sigma of +-5.5 uA
+       (sigma 1.37 uA). Reaching 5.5 uA on each side needs an LSB of at least
+       0.365 uA, so no LSB meets both conditions at I_B = 50 uA. With the
+       suggested rule, an LSB of 0.365 to 0.49 uA needs I_B of 61 to 67 uA in
+       stage 5, in line with about 70 uA.
+     - N1 of stage 5 must keep conducting over the whole eye input at the
+       worst residual offset. For stage 5, 81 (LSB/2 + 0.5 uA) must stay
+       below 0.9 I_B, while the DAC still reaches 4 sigma of the untrimmed
+       offset on each side. The eye bench must run at the worst residual
+       offset.
+     - Not built yet. Listed in signoff/pending under mirrorkit:offset-dac.
+       The eye bench is pending with the preamplifier.
+   * - S3
+     - The operating range allows ss silicon at -40 C and 1.62 V, the
+       tightest case of Section 4.2, but the locked ss corner is at 85 C.
+       Only the crossing run reaches slow-cold, with the block's shortest
+       bench. For the preamplifier that is the offset bench, one operating
+       point at mid codes without calibration, and no row reads its figures
+       (the offset row reads trim.offset_ua). A P_IN that leaves saturation
+       with 0.19 V in hand would print a number, fail nothing and ship.
+     - The case holds. Sections 2.2 and 2.3 give no limit for any figure at a
+       crossing. Note that the 0.19 V of Section 4.2 is for N1 of 20/0.15 um,
+       not the 10/1 um unit of the schematic check, whose gate-source voltage
+       at 50 uA is larger, so the margin at the chosen size is not known
+       until the stage study. Mismatch samples run at tt only ("Notes on
+       signing off a drawn SKY130 cell", Section 2), so no row sees mismatch
+       at a cold corner either.
+     - At every crossing the calibrated trim, ac and noise benches must run
+       with mismatch samples against the binding limits. The stage study must
+       include slow-cold (ss, -40 C, 1.62 V) before layout.
+     - Not built yet. Listed in signoff/pending under mirrorkit:crossings.
+   * - S4
+     - Section 7.6 puts the four sampled benches (trim, ac, dc, noise) at about
+       17 CPU-minutes. The case counts 4 x 3 corners x 40 samples = 480
+       launches, 48 CPU-minutes at 6 s, and 120 launches (12 CPU-minutes) for
+       two_fingers, 60 in all instead of 21. On 2 cores that adds 19.5 minutes
+       to the planned 40, for 59.5 minutes against the 60-minute limit.
+     - The arithmetic is right if samples ran at every corner. The installed
+       command draws mismatch samples at tt only ("Notes on signing off a
+       drawn SKY130 cell", Section 2), so each sampled bench is 40 launches at
+       tt and one each at ss and ff. That gives the plan's 17 and 4
+       CPU-minutes (see the table that follows), so the case does not hold
+       for the plan on the installed command. The time per launch is open,
+       because the R8 fix of "Design review of the architecture" gives about
+       15 s and Section 7.6 gives 6 s.
+     - The CI budget must count 42 launches per sampled bench at a launch time
+       taken from the timed trim bench, and CI must end within 60 minutes on
+       2 cores. Calibration runs once per corner and sample, its codes are
+       stored, and the ac, dc and noise benches reuse them after one checking
+       step. That step must confirm that the bench draws the same mismatch
+       sample as the calibration did.
+     - Budget given in the table that follows. Code reuse is a Release 2
+       design requirement, listed in signoff/pending under
+       mirrorkit:calibration.
+
+4.2 CI time of the sampled benches
+----------------------------------
+
+The table below gives the launches and CPU-minutes of the sampled benches for
+both readings of S4. The installed command follows the reading with samples at
+tt only, and its figures are the budget that holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 16 14
+
+   * - Item
+     - Launches, samples at tt
+     - CPU-minutes at 6 s
+     - CPU-minutes at 15 s
+     - Launches, samples at every corner
+     - CPU-minutes at 6 s
+   * - Four sampled benches
+     - 168
+     - 16.8
+     - 42.0
+     - 480
+     - 48.0
+   * - two_fingers fault (gain row)
+     - 42
+     - 4.2
+     - 10.5
+     - 120
+     - 12.0
+   * - Total
+     - 210
+     - 21.0
+     - 52.5
+     - 600
+     - 60.0
+   * - Minutes on 2 cores
+     -
+     - 10.5
+     - 26.3
+     -
+     - 30.0
+
+At 6 s per launch the planned CI time of 40 minutes on 2 cores stands. At 15 s
+the same launches add 15.8 minutes, and CI takes about 56 minutes against the
+60-minute limit, so the launch time must be measured before the budget is
+relied on. If the command also runs a nominal point at tt, each sampled bench
+and the fault take one launch (6 s) more.
