@@ -16,7 +16,7 @@ all: build
 
 build:
 	$(CARGO) build --release --locked
-	rm -rf build/gds build/spice
+	rm -rf build/gds build/spice build/lef
 	$(MIRRORKIT) build --out build
 
 # ----------------------------------------------------------------------------

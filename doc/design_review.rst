@@ -20,14 +20,16 @@ was run for this document.
 2 Present state
 ===============
 
-The project contains two 1:3 current mirrors, given in the table below. A run
-of ``signoff run signoff/primitives.toml`` (``make signoff``, 2026-12-23, on
-commit 255b148) passed DRC, LVS and extraction with parasitics "rc" for both.
-The rows ratio_n and ratio_p compare the extracted ratio with the netlist's
-ratio, within +-1.0 %, at the three locked corners and without mismatch
-samples; in that run the largest error was -0.0057 % (mirror_p_1to3 at ff).
-The verdict of that run was SIGNOFF OPEN only because the cells of Release 1
-not drawn yet are listed in signoff/pending.
+The project contains the mirrors, cascode mirrors and matched pairs given in
+the table below. A run of ``make signoff`` (``signoff run
+signoff/primitives.toml``) on the tree that added the cascode mirrors and pairs
+passed DRC, LVS, extraction with parasitics "rc" and the LEF check for all six.
+The ratio rows compare the extracted ratio with the netlist's ratio, within
++-1.0 %, at the three locked corners and without mismatch samples. In that run
+the largest error was -0.019 % (cascode_n_1to3 at ss). The offset rows give the
+sigma of the pairs' input-referred offset over 40 mismatch samples at tt, as
+stretch rows. The verdict of that run was SIGNOFF OPEN only because the unit
+arrays and guard rings are not drawn yet and are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -51,8 +53,32 @@ not drawn yet are listed in signoff/pending.
      - 2
      - 1:3
      - ratio_p
+   * - cascode_n_1to3
+     - nfet_01v8
+     - 2 um x 1 um
+     - 2
+     - 1:3
+     - ratio_cn
+   * - cascode_p_1to3
+     - pfet_01v8
+     - 8 um x 1 um
+     - 2
+     - 1:3
+     - ratio_cp
+   * - pair_n
+     - nfet_01v8
+     - 16 um x 1 um a side
+     - 4 a side
+     - 1:1
+     - offset_n (1.572 mV)
+   * - pair_p
+     - pfet_01v8
+     - 16 um x 1 um a side
+     - 4 a side
+     - 1:1
+     - offset_p (1.820 mV)
 
-Neither row bears on a finding below. The mirrors of the preamplifier, the
+No row bears on a finding below. The mirrors of the preamplifier, the
 offset DAC, the gain trim, the calibration and every preamplifier bench are
 still to be built.
 

@@ -3,6 +3,7 @@
 // ============================================================================
 
 use crate::error::{Error, Result};
+use crate::primitives::cascode::CascodeMirror;
 use crate::primitives::Mirror;
 use crate::sky130::Polarity;
 use std::path::Path;
@@ -10,6 +11,46 @@ use std::process::Command;
 
 /// Current into each input unit, A
 pub const UNIT_CURRENT: f64 = 10e-6;
+/// CAS sits this far beyond IN, away from the supply, so that the mirror devices keep their drains in saturation, V
+pub const CASCODE_HEADROOM: f64 = 0.4;
+
+/// What the bench needs to know of a mirror cell
+#[derive(Debug, Clone)]
+pub struct Target {
+    pub name: String,
+    pub polarity: Polarity,
+    pub ratio: (usize, usize),
+    pub cascode: bool,
+}
+
+impl Target {
+    pub fn supply(&self) -> &'static str {
+        match self.polarity {
+            Polarity::N => "VSS",
+            Polarity::P => "VDD",
+        }
+    }
+}
+
+impl From<&Mirror> for Target {
+    fn from(mirror: &Mirror) -> Self {
+        Target {
+            name: mirror.name.clone(),
+            polarity: mirror.device.polarity(),
+            ratio: mirror.ratio,
+            cascode: false,
+        }
+    }
+}
+
+impl From<&CascodeMirror> for Target {
+    fn from(cascode: &CascodeMirror) -> Self {
+        Target {
+            cascode: true,
+            ..Target::from(&cascode.mirror)
+        }
+    }
+}
 
 /// The figures that the ratio bench prints
 #[derive(Debug, Clone, PartialEq)]
@@ -19,6 +60,8 @@ pub struct Ratio {
     pub error_pct: f64,
     /// Gate-source voltage of the input side in the extracted view, V
     pub vgs: f64,
+    /// Drain-source voltage of the input mirror device under its cascode, in the netlist view, V
+    pub vds_mid: Option<f64>,
 }
 
 /// 100 (extracted / netlist - 1), refusing a ratio that is not a finite positive number
@@ -62,7 +105,7 @@ pub fn rename_subckt(netlist: &str, cell: &str, new_name: &str) -> Result<String
 }
 
 /// The deck: both views of the cell, each fed from its own input source with the output held at the input's voltage
-pub fn deck(mirror: &Mirror, header: &Path) -> String {
+pub fn deck(mirror: &Target, header: &Path) -> String {
     let (input_units, output_units) = mirror.ratio;
     let current = UNIT_CURRENT * input_units as f64;
     let supply = mirror.supply();
@@ -81,7 +124,7 @@ pub fn deck(mirror: &Mirror, header: &Path) -> String {
         };
         let rail = if supply == "VSS" { "0" } else { "sup" };
         text.push_str(&format!("* {view}\n"));
-        match mirror.device.polarity() {
+        match mirror.polarity {
             Polarity::N => {
                 text.push_str(&format!("iin_{view} sup in_{view} {current:e}\n"));
                 text.push_str(&format!("eout_{view} hold_{view} 0 in_{view} 0 1\n"));
@@ -93,7 +136,20 @@ pub fn deck(mirror: &Mirror, header: &Path) -> String {
                 text.push_str(&format!("vout_{view} out_{view} hold_{view} 0\n"));
             }
         }
-        text.push_str(&format!("x{view} in_{view} out_{view} {rail} {cell}\n\n"));
+        if mirror.cascode {
+            let sense = match mirror.polarity {
+                Polarity::N => "+",
+                Polarity::P => "-",
+            };
+            text.push_str(&format!(
+                "bcas_{view} cas_{view} 0 v = v(in_{view}) {sense} {CASCODE_HEADROOM}\n"
+            ));
+            text.push_str(&format!(
+                "x{view} in_{view} out_{view} cas_{view} {rail} {cell}\n\n"
+            ));
+        } else {
+            text.push_str(&format!("x{view} in_{view} out_{view} {rail} {cell}\n\n"));
+        }
     }
     let rail = if supply == "VSS" { "0" } else { "v(sup)" };
     text.push_str(".control\nop\n");
@@ -108,6 +164,11 @@ pub fn deck(mirror: &Mirror, header: &Path) -> String {
         "echo \"ratio_extracted = $&ratio_extracted\"\necho \"ratio_netlist = $&ratio_netlist\"\n",
     );
     text.push_str("echo \"vgs_v = $&vgs_v\"\n");
+    if mirror.cascode {
+        text.push_str(&format!(
+            "let vds_mid_v = abs(v(xnetlist.mid_in) - {rail})\necho \"vds_mid_v = $&vds_mid_v\"\n"
+        ));
+    }
     text.push_str(".endc\n.end\n");
     text
 }
@@ -132,21 +193,28 @@ pub fn figure(output: &str, name: &str) -> Result<f64> {
     }
 }
 
-pub fn parse(output: &str) -> Result<Ratio> {
+/// The bench's figures; a cascode's bench must also print vds_mid_v
+pub fn parse(output: &str, cascode: bool) -> Result<Ratio> {
     let extracted = figure(output, "ratio_extracted")?;
     let netlist = figure(output, "ratio_netlist")?;
     let vgs = figure(output, "vgs_v")?;
+    let vds_mid = if cascode {
+        Some(figure(output, "vds_mid_v")?)
+    } else {
+        None
+    };
     Ok(Ratio {
         extracted,
         netlist,
         error_pct: error_pct(extracted, netlist)?,
         vgs,
+        vds_mid,
     })
 }
 
 /// Runs the bench in `run_dir` on the extracted netlist and the project's netlist of the cell
 pub fn run(
-    mirror: &Mirror,
+    mirror: &Target,
     header: &Path,
     extracted: &Path,
     netlist: &Path,
@@ -188,7 +256,7 @@ pub fn run(
             return Err(Error::Io(format!("ngspice: {}", line.trim())));
         }
     }
-    parse(&log)
+    parse(&log, mirror.cascode)
 }
 
 #[cfg(test)]
@@ -212,14 +280,23 @@ mod tests {
     #[test]
     fn figures_must_be_present_once_and_numeric() {
         let good = "ratio_extracted = 3.001\nratio_netlist = 3.000\nvgs_v = 0.71\n";
-        let ratio = parse(good).unwrap();
+        let ratio = parse(good, false).unwrap();
+        assert!(parse(good, true).is_err(), "a cascode needs vds_mid_v");
+        let cascode = format!("{good}vds_mid_v = 0.32\n");
+        assert_eq!(parse(&cascode, true).unwrap().vds_mid, Some(0.32));
         assert!((ratio.error_pct - 0.0333333).abs() < 1e-4);
-        assert!(parse("ratio_extracted = 3.0\n").is_err());
-        assert!(parse("ratio_extracted = 3.0\nratio_netlist = nan-ish\nvgs_v = 0.7\n").is_err());
-        assert!(parse("ratio_extracted = 3.0\nratio_netlist = 3.0\n").is_err());
-        assert!(
-            parse("ratio_extracted = 3.0\nratio_extracted = 3.1\nratio_netlist = 3.0\n").is_err()
-        );
+        assert!(parse("ratio_extracted = 3.0\n", false).is_err());
+        assert!(parse(
+            "ratio_extracted = 3.0\nratio_netlist = nan-ish\nvgs_v = 0.7\n",
+            false
+        )
+        .is_err());
+        assert!(parse("ratio_extracted = 3.0\nratio_netlist = 3.0\n", false).is_err());
+        assert!(parse(
+            "ratio_extracted = 3.0\nratio_extracted = 3.1\nratio_netlist = 3.0\n",
+            false
+        )
+        .is_err());
     }
 
     #[test]

@@ -149,11 +149,42 @@ impl Cell {
         )
     }
 
-    /// Sets the boundary to the bounding box and draws it on prBoundary
+    /// Moves every shape, label and child of this cell by (dx, dy)
+    pub fn translate(&mut self, dx: i64, dy: i64) {
+        for shape in &mut self.shapes {
+            shape.rect = shape.rect.translate(dx, dy);
+        }
+        for label in &mut self.labels {
+            label.at = Point::new(label.at.x + dx, label.at.y + dy);
+        }
+        for instance in &mut self.instances {
+            let offset = instance.transform.offset;
+            instance.transform.offset = Point::new(offset.x + dx, offset.y + dy);
+        }
+        if let Some(boundary) = self.boundary {
+            self.boundary = Some(boundary.translate(dx, dy));
+        }
+    }
+
+    /// Takes the shapes and devices of a part drawn apart, moved by (dx, dy); its labels are dropped
+    pub fn absorb(&mut self, part: Cell, dx: i64, dy: i64) {
+        for shape in part.shapes {
+            self.shapes.push(Shape {
+                layer: shape.layer,
+                rect: shape.rect.translate(dx, dy),
+            });
+        }
+        self.devices.extend(part.devices);
+    }
+
+    /// Moves the cell so that its bounding box starts at the origin, then draws
+    /// that box on prBoundary as the cell's boundary
     pub fn close_boundary(&mut self) -> Result<Rect> {
         let bbox = self
             .bbox()
             .ok_or_else(|| Error::parameter("cell", format!("{} has no shapes", self.name)))?;
+        self.translate(-bbox.x0, -bbox.y0);
+        let bbox = bbox.translate(-bbox.x0, -bbox.y0);
         self.boundary = Some(bbox);
         self.shapes.retain(|s| s.layer != Layer::Boundary);
         self.rect(Layer::Boundary, bbox)?;

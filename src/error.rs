@@ -28,6 +28,21 @@ impl Error {
         }
     }
 
+    /// The same error, naming the part of a primitive that it concerns
+    pub fn with_prefix(self, part: &str) -> Self {
+        match self {
+            Error::Parameter { name, reason } => Error::Parameter {
+                name: format!("{part} {name}"),
+                reason,
+            },
+            Error::OffGrid { what, value_nm } => Error::OffGrid {
+                what: format!("{part} {what}"),
+                value_nm,
+            },
+            other => other,
+        }
+    }
+
     pub fn rule(rule: &'static str, reason: impl Into<String>) -> Self {
         Error::Rule {
             rule,

@@ -26,6 +26,27 @@ pub struct MosRow {
     pub pitch: i64,
 }
 
+impl MosRow {
+    /// The same row moved by (dx, dy)
+    pub fn translate(&self, dx: i64, dy: i64) -> MosRow {
+        MosRow {
+            diff: self.diff.translate(dx, dy),
+            gates: self.gates.iter().map(|g| g.translate(dx, dy)).collect(),
+            regions: self
+                .regions
+                .iter()
+                .map(|r| Region {
+                    net: r.net.clone(),
+                    centre_x: r.centre_x + dx,
+                    li: r.li.translate(dx, dy),
+                    met1: r.met1.translate(dx, dy),
+                })
+                .collect(),
+            pitch: self.pitch,
+        }
+    }
+}
+
 /// Width of every metal 1 column over a region, wide enough to land a via
 pub const COLUMN_WIDTH: i64 = VIA_SIZE + 2 * MET1_ENCLOSE_VIA;
 const _: () = assert!(COLUMN_WIDTH >= MCON_SIZE + 2 * MET1_ENCLOSE_MCON);

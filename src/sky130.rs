@@ -150,6 +150,8 @@ pub mod rules {
     pub const POLY_LICON_PSDM_SPACE: i64 = 110;
     /// licon.15: npc enclosure of a poly contact
     pub const NPC_ENCLOSE_LICON: i64 = 100;
+    /// npc.2: npc spacing
+    pub const NPC_SPACE: i64 = 270;
 
     /// li.1: local interconnect width
     pub const LI_WIDTH: i64 = 170;

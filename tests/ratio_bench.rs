@@ -130,3 +130,43 @@ fn missing_header_fails() {
     let output = ratio("mirror_n_1to3", &dir, &own, &own);
     assert!(!output.status.success());
 }
+
+fn cascode_netlist(dir: &Path, name: &str) -> PathBuf {
+    let cell = mirrorkit::primitives::cascode::cells()
+        .into_iter()
+        .find(|c| c.name() == name)
+        .unwrap()
+        .build()
+        .unwrap();
+    let path = dir.join(format!("{name}.spice"));
+    std::fs::write(&path, mirrorkit::write::spice::netlist(&cell).unwrap()).unwrap();
+    path
+}
+
+#[test]
+fn cascode_bench_holds_the_mirror_drains_in_saturation() {
+    // CAS is IN + 0.4 V, so the mirror drains sit 0.4 V less the cascode's extra
+    // body-effect VGS above VSS, which is well under 0.4 V and over 0.2 V
+    let dir = run_dir("ratio_cascode_same");
+    let own = cascode_netlist(&dir, "cascode_n_1to3");
+    let output = ratio("cascode_n_1to3", &dir, &own, &own);
+    assert!(
+        output.status.success(),
+        "{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
+    assert!((figure(&output, "ratio_netlist") - 3.0).abs() < 0.01);
+    assert!(figure(&output, "error_pct").abs() < 1e-3);
+    let vds = figure(&output, "vds_mid_v");
+    assert!(vds > 0.2 && vds < 0.4, "vds_mid_v = {vds}");
+}
+
+#[test]
+fn cascode_bench_refuses_a_plain_mirror_netlist() {
+    // A mirror has no CAS port and no MID_IN net, so the cascode deck cannot run on it
+    let dir = run_dir("ratio_cascode_wrong");
+    let own = cascode_netlist(&dir, "cascode_n_1to3");
+    let plain = own_netlist(&dir);
+    let output = ratio("cascode_n_1to3", &dir, &plain, &own);
+    assert!(!output.status.success());
+}

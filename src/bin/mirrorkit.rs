@@ -3,14 +3,16 @@
 // ============================================================================
 
 use mirrorkit::geometry::um;
-use mirrorkit::primitives::mirror;
+use mirrorkit::primitives::{cascode, mirror, pair};
 use mirrorkit::sky130::Device;
 use mirrorkit::{Cell, Result};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
 const USAGE: &str = "usage: mirrorkit build [--out DIR] | mirrorkit cells | \
-mirrorkit mirror NAME --device D --w UM --l UM --fingers N --ratio A:B [--out DIR] | mirrorkit ratio CELL [--netlist FILE]";
+mirrorkit mirror NAME --device D --w UM --l UM [--fingers N] --ratio A:B [--out DIR] | \
+mirrorkit cascode NAME --device D --w UM --l UM [--cw UM --cl UM] [--fingers N] --ratio A:B [--out DIR] | \
+mirrorkit pair NAME --device D --w UM --l UM [--fingers N] [--out DIR] | mirrorkit ratio CELL [--netlist FILE]";
 
 /// Reads "--key value" pairs, refusing unknown keys and missing values
 fn options<'a>(
@@ -41,52 +43,129 @@ fn count(key: &str, value: &str) -> std::result::Result<usize, String> {
         .map_err(|_| format!("parameter {key}: '{value}' is not a whole number"))
 }
 
-/// One mirror from the command line, written only when it builds
-fn mirror_command(args: &[String]) -> std::result::Result<(), String> {
-    let name = args.first().filter(|n| !n.starts_with("--")).ok_or(USAGE)?;
-    let mut device = None;
-    let (mut width, mut length, mut fingers, mut ratio) = (None, None, 1, None);
-    let mut out = PathBuf::from("build");
-    for (key, value) in options(
-        &args[1..],
-        &["--device", "--w", "--l", "--fingers", "--ratio", "--out"],
-    )? {
-        match key {
-            "--device" => device = Some(Device::from_name(value).map_err(|e| e.to_string())?),
-            "--w" => width = Some(um("w", number("w", value)?).map_err(|e| e.to_string())?),
-            "--l" => length = Some(um("l", number("l", value)?).map_err(|e| e.to_string())?),
-            "--fingers" => fingers = count("fingers", value)?,
-            "--ratio" => {
-                let (a, b) = value
-                    .split_once(':')
-                    .ok_or(format!("parameter ratio: '{value}' is not A:B"))?;
-                ratio = Some((count("ratio", a)?, count("ratio", b)?));
+/// Parameters of one primitive given on the command line
+struct Params {
+    name: String,
+    device: Option<Device>,
+    width: Option<i64>,
+    length: Option<i64>,
+    cascode_width: Option<i64>,
+    cascode_length: Option<i64>,
+    fingers: usize,
+    ratio: Option<(usize, usize)>,
+    out: PathBuf,
+}
+
+impl Params {
+    fn parse(args: &[String], known: &[&str]) -> std::result::Result<Params, String> {
+        let name = args.first().filter(|n| !n.starts_with("--")).ok_or(USAGE)?;
+        let mut params = Params {
+            name: name.clone(),
+            device: None,
+            width: None,
+            length: None,
+            cascode_width: None,
+            cascode_length: None,
+            fingers: 1,
+            ratio: None,
+            out: PathBuf::from("build"),
+        };
+        let size = |key: &str, value: &str| -> std::result::Result<i64, String> {
+            um(key, number(key, value)?).map_err(|e| e.to_string())
+        };
+        for (key, value) in options(&args[1..], known)? {
+            match key {
+                "--device" => {
+                    params.device = Some(Device::from_name(value).map_err(|e| e.to_string())?)
+                }
+                "--w" => params.width = Some(size("w", value)?),
+                "--l" => params.length = Some(size("l", value)?),
+                "--cw" => params.cascode_width = Some(size("cascode w", value)?),
+                "--cl" => params.cascode_length = Some(size("cascode l", value)?),
+                "--fingers" => params.fingers = count("fingers", value)?,
+                "--ratio" => {
+                    let (a, b) = value
+                        .split_once(':')
+                        .ok_or(format!("parameter ratio: '{value}' is not A:B"))?;
+                    params.ratio = Some((count("ratio", a)?, count("ratio", b)?));
+                }
+                _ => params.out = PathBuf::from(value),
             }
-            _ => out = PathBuf::from(value),
         }
+        Ok(params)
     }
-    let device = device.ok_or("parameter device: missing")?;
-    let (input, output) = ratio.ok_or("parameter ratio: missing")?;
-    let mirror = mirror::Mirror::new(name, device)
-        .unit(
-            width.ok_or("parameter w: missing")?,
-            length.ok_or("parameter l: missing")?,
-        )
-        .fingers(fingers)
-        .ratio(input, output);
-    let cell = mirror.build().map_err(|e| e.to_string())?;
-    let written = mirrorkit::write::write_all(&[cell], &out).map_err(|e| e.to_string())?;
+
+    fn device(&self) -> std::result::Result<Device, String> {
+        self.device.ok_or("parameter device: missing".to_string())
+    }
+
+    fn unit(&self) -> std::result::Result<(i64, i64), String> {
+        Ok((
+            self.width.ok_or("parameter w: missing")?,
+            self.length.ok_or("parameter l: missing")?,
+        ))
+    }
+
+    fn ratio(&self) -> std::result::Result<(usize, usize), String> {
+        self.ratio.ok_or("parameter ratio: missing".to_string())
+    }
+}
+
+/// One primitive from the command line, written only when it builds
+fn primitive_command(kind: &str, args: &[String]) -> std::result::Result<(), String> {
+    let common = ["--device", "--w", "--l", "--fingers", "--out"];
+    let cell = match kind {
+        "mirror" => {
+            let params = Params::parse(args, &[&common[..], &["--ratio"]].concat())?;
+            let (width, length) = params.unit()?;
+            let (input, output) = params.ratio()?;
+            let cell = mirror::Mirror::new(&params.name, params.device()?)
+                .unit(width, length)
+                .fingers(params.fingers)
+                .ratio(input, output)
+                .build();
+            (params, cell)
+        }
+        "cascode" => {
+            let params =
+                Params::parse(args, &[&common[..], &["--ratio", "--cw", "--cl"]].concat())?;
+            let (width, length) = params.unit()?;
+            let (input, output) = params.ratio()?;
+            let cell = cascode::CascodeMirror::new(&params.name, params.device()?)
+                .unit(width, length)
+                .cascode_unit(
+                    params.cascode_width.unwrap_or(width),
+                    params.cascode_length.unwrap_or(length),
+                )
+                .fingers(params.fingers)
+                .ratio(input, output)
+                .build();
+            (params, cell)
+        }
+        _ => {
+            let params = Params::parse(args, &common)?;
+            let (width, length) = params.unit()?;
+            let cell = pair::MatchedPair::new(&params.name, params.device()?)
+                .unit(width, length)
+                .fingers(params.fingers)
+                .build();
+            (params, cell)
+        }
+    };
+    let (params, cell) = cell;
+    let cell = cell.map_err(|e| e.to_string())?;
+    let written = mirrorkit::write::write_all(&[cell], &params.out).map_err(|e| e.to_string())?;
     println!(
-        "mirrorkit: wrote {} views of {name} into {}",
+        "mirrorkit: wrote {} views of {} into {}",
         written.len(),
-        out.display()
+        params.name,
+        params.out.display()
     );
     Ok(())
 }
 
-/// Every cell of the project, or the first error
 fn project_cells() -> Result<Vec<Cell>> {
-    mirror::cells().iter().map(|m| m.build()).collect()
+    mirrorkit::primitives::project_cells()
 }
 
 fn run(args: &[String]) -> std::result::Result<(), String> {
@@ -128,7 +207,7 @@ fn run(args: &[String]) -> std::result::Result<(), String> {
             }
             Ok(())
         }
-        Some("mirror") => mirror_command(&args[1..]),
+        Some(kind @ ("mirror" | "cascode" | "pair")) => primitive_command(kind, &args[1..]),
         Some("ratio") => {
             let name = args.get(1).ok_or(USAGE)?;
             let mut netlist = PathBuf::from(format!("build/spice/{name}.spice"));
@@ -141,21 +220,30 @@ fn run(args: &[String]) -> std::result::Result<(), String> {
                     other => return Err(format!("unknown argument {other}; {USAGE}")),
                 }
             }
-            let cells = mirror::cells();
-            let mirror = cells
+            let target: mirrorkit::bench::Target = mirror::cells()
                 .iter()
                 .find(|m| &m.name == name)
+                .map(Into::into)
+                .or_else(|| {
+                    mirrorkit::primitives::cascode::cells()
+                        .iter()
+                        .find(|c| c.name() == name)
+                        .map(Into::into)
+                })
                 .ok_or(format!("no mirror named {name}"))?;
             let env = |key: &str| std::env::var(key).map_err(|_| format!("{key} is not set"));
             let header = PathBuf::from(env("SIGNOFF_HEADER")?);
             let extracted = PathBuf::from(env("SIGNOFF_NETLIST")?);
             let run_dir = PathBuf::from(env("SIGNOFF_DIR")?);
-            let ratio = mirrorkit::bench::run(mirror, &header, &extracted, &netlist, &run_dir)
+            let ratio = mirrorkit::bench::run(&target, &header, &extracted, &netlist, &run_dir)
                 .map_err(|e| e.to_string())?;
             println!("ratio_extracted = {:.6}", ratio.extracted);
             println!("ratio_netlist = {:.6}", ratio.netlist);
             println!("error_pct = {:.4}", ratio.error_pct);
             println!("vgs_v = {:.4}", ratio.vgs);
+            if let Some(vds) = ratio.vds_mid {
+                println!("vds_mid_v = {vds:.4}");
+            }
             Ok(())
         }
         _ => Err(USAGE.to_string()),

@@ -3,13 +3,14 @@
 // ============================================================================
 
 pub mod gds;
+pub mod lef;
 pub mod spice;
 
 use crate::cell::Cell;
 use crate::error::Result;
 use std::path::Path;
 
-/// Writes build/gds, build/spice under `out` for every cell, or nothing when one fails
+/// Writes build/gds, build/lef, build/spice under `out` for every cell, or nothing when one fails
 pub fn write_all(cells: &[Cell], out: &Path) -> Result<Vec<std::path::PathBuf>> {
     let mut views = Vec::new();
     for cell in cells {
@@ -20,6 +21,10 @@ pub fn write_all(cells: &[Cell], out: &Path) -> Result<Vec<std::path::PathBuf>> 
         views.push((
             out.join("gds").join(format!("{}.gds", cell.name)),
             gds::bytes(cell)?,
+        ));
+        views.push((
+            out.join("lef").join(format!("{}.lef", cell.name)),
+            lef::text(cell)?.into_bytes(),
         ));
     }
     let mut written = Vec::new();
