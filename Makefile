@@ -6,7 +6,7 @@ CARGO     ?= cargo
 MIRRORKIT := target/release/mirrorkit
 CONFIGS   := signoff/primitives.toml signoff/preamp.toml
 
-.PHONY: all build signoff test clean
+.PHONY: all build signoff crossings test clean
 
 all: build
 
@@ -30,6 +30,14 @@ signoff: build
 		signoff run $$config || exit 1; \
 		echo "== signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	done
+
+# ----------------------------------------------------------------------------
+# Crossing study
+# ----------------------------------------------------------------------------
+
+# Run by hand only. Neither test nor signoff depends on it, so CI never runs it.
+crossings: build
+	signoff run signoff/crossings.toml
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -20,16 +20,20 @@ was run for this document.
 2 Present state
 ===============
 
-The project contains the mirrors, cascode mirrors and matched pairs given in
-the table below. A run of ``make signoff`` (``signoff run
-signoff/primitives.toml``) on the tree that added the cascode mirrors and pairs
-passed DRC, LVS, extraction with parasitics "rc" and the LEF check for all six.
-The ratio rows compare the extracted ratio with the netlist's ratio, within
-+-1.0 %, at the three locked corners and without mismatch samples. In that run
-the largest error was -0.019 % (cascode_n_1to3 at ss). The offset rows give the
-sigma of the pairs' input-referred offset over 40 mismatch samples at tt, as
-stretch rows. The verdict of that run was SIGNOFF OPEN only because the unit
-arrays and guard rings are not drawn yet and are listed in signoff/pending.
+Release 1 is drawn. The project contains the mirrors, cascode mirrors and
+matched pairs given in the table below, the unit arrays array_n_4x4 and
+array_p_4x4, the ringed mirrors mirror_n_1to3_ring and mirror_p_1to3_ring, and
+a fixed list of twelve further sizes. A run of ``make signoff`` (``signoff run
+signoff/primitives.toml``) on the tree that added the arrays, rings and sizes
+ended with SIGNOFF PASS. DRC, LVS, extraction with parasitics "rc" and the LEF
+check passed for all 22 cells. The ratio rows compare the extracted ratio with
+the netlist's ratio, within +-1.0 %, at the three locked corners and without
+mismatch samples. In that run the largest error of the 1:3 cells was -0.019 %
+(cascode_n_1to3 at ss), and that of the size list +0.6595 %
+(size_mirror_p_1to2_w1 at ff). The offset rows give the sigma of the pairs'
+input-referred offset over 40 mismatch samples at tt, as stretch rows. The
+crossing study of the primitives is reported in "Mirror ratios at the supply and
+temperature crossings".
 
 .. list-table::
    :header-rows: 1

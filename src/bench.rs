@@ -11,7 +11,8 @@ use std::process::Command;
 
 /// Current into each input unit, A
 pub const UNIT_CURRENT: f64 = 10e-6;
-/// CAS sits this far beyond IN, away from the supply, so that the mirror devices keep their drains in saturation, V
+/// CAS sits this far beyond IN, away from the supply, so that the mirror devices keep their drains in saturation, V.
+/// Where that would leave the rails, CAS is held at the rail.
 pub const CASCODE_HEADROOM: f64 = 0.4;
 
 /// What the bench needs to know of a mirror cell
@@ -137,13 +138,12 @@ pub fn deck(mirror: &Target, header: &Path) -> String {
             }
         }
         if mirror.cascode {
-            let sense = match mirror.polarity {
-                Polarity::N => "+",
-                Polarity::P => "-",
+            // a real bias cannot leave the rails, so CAS is held inside them
+            let bias = match mirror.polarity {
+                Polarity::N => format!("min(v(in_{view}) + {CASCODE_HEADROOM}, v(sup))"),
+                Polarity::P => format!("max(v(in_{view}) - {CASCODE_HEADROOM}, 0)"),
             };
-            text.push_str(&format!(
-                "bcas_{view} cas_{view} 0 v = v(in_{view}) {sense} {CASCODE_HEADROOM}\n"
-            ));
+            text.push_str(&format!("bcas_{view} cas_{view} 0 v = {bias}\n"));
             text.push_str(&format!(
                 "x{view} in_{view} out_{view} cas_{view} {rail} {cell}\n\n"
             ));

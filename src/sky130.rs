@@ -152,6 +152,8 @@ pub mod rules {
     pub const NPC_ENCLOSE_LICON: i64 = 100;
     /// npc.2: npc spacing
     pub const NPC_SPACE: i64 = 270;
+    /// nsd.2 and psd.2: spacing of one implant to itself
+    pub const IMPLANT_SPACE: i64 = 380;
 
     /// li.1: local interconnect width
     pub const LI_WIDTH: i64 = 170;

@@ -170,3 +170,32 @@ fn cascode_bench_refuses_a_plain_mirror_netlist() {
     let output = ratio("cascode_n_1to3", &dir, &plain, &own);
     assert!(!output.status.success());
 }
+
+#[test]
+fn pfet_cascode_bias_stays_on_the_rail_at_slow_cold() {
+    // At ss, -40 C and 1.62 V, IN - 0.4 V falls below ground, so CAS is held at 0 V
+    // and the input mirror device keeps VDD - VSG(cascode), about 0.2 to 0.35 V
+    let dir = run_dir("ratio_cascode_p_cold");
+    let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT is set");
+    let header = format!(
+        "* ss cold\n.lib \"{pdk}/sky130A/libs.tech/combined/sky130.lib.spice\" ss\n.param vdd=1.62\n.temp -40\n.options savecurrents\n"
+    );
+    std::fs::write(dir.join("header.spice"), header).unwrap();
+    let own = cascode_netlist(&dir, "cascode_p_1to3");
+    let output = ratio("cascode_p_1to3", &dir, &own, &own);
+    assert!(
+        output.status.success(),
+        "{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
+    let deck = std::fs::read_to_string(dir.join("ratio.sp")).unwrap();
+    assert!(deck.contains("max(v(in_extracted) - 0.4, 0)"));
+    let vgs = figure(&output, "vgs_v");
+    assert!(
+        1.62 - vgs - 0.4 < 0.0,
+        "the clamp is not reached: vgs_v = {vgs}"
+    );
+    let vds = figure(&output, "vds_mid_v");
+    assert!(vds > 0.15 && vds < 0.4, "vds_mid_v = {vds}");
+    assert!((figure(&output, "ratio_netlist") - 3.0).abs() < 0.03);
+}

@@ -220,16 +220,7 @@ fn run(args: &[String]) -> std::result::Result<(), String> {
                     other => return Err(format!("unknown argument {other}; {USAGE}")),
                 }
             }
-            let target: mirrorkit::bench::Target = mirror::cells()
-                .iter()
-                .find(|m| &m.name == name)
-                .map(Into::into)
-                .or_else(|| {
-                    mirrorkit::primitives::cascode::cells()
-                        .iter()
-                        .find(|c| c.name() == name)
-                        .map(Into::into)
-                })
+            let target = mirrorkit::primitives::ratio_target(name)
                 .ok_or(format!("no mirror named {name}"))?;
             let env = |key: &str| std::env::var(key).map_err(|_| format!("{key} is not set"));
             let header = PathBuf::from(env("SIGNOFF_HEADER")?);

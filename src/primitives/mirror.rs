@@ -201,6 +201,21 @@ impl Mirror {
             .ok_or_else(|| Error::parameter("ratio", "the row has no input drain"))?;
         let mcon = Rect::centred(tap.centre_x, bar.cuts.centre().y, MCON_SIZE, MCON_SIZE);
         cell.rect(Layer::Mcon, mcon)?;
+
+        // A lone input finger leaves its drain at a row end, beyond the bar, so the
+        // bar's li is carried out under the mcon.
+        let reach = mcon.expand_xy(LI_ENCLOSE_LICON_END, 0);
+        if reach.x0 < bar.li.x0 || reach.x1 > bar.li.x1 {
+            cell.rect(
+                Layer::Li,
+                Rect::new(
+                    reach.x0.min(bar.li.x0),
+                    bar.li.y0,
+                    reach.x1.max(bar.li.x1),
+                    bar.li.y1,
+                ),
+            )?;
+        }
         Ok(())
     }
 }
@@ -239,4 +254,42 @@ pub fn cells() -> Vec<Mirror> {
             .fingers(2)
             .ratio(1, 3),
     ]
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn on_li(cell: &Cell, cut: &Rect) -> bool {
+        cell.shapes.iter().any(|s| {
+            s.layer == Layer::Li
+                && s.rect.x0 <= cut.x0
+                && s.rect.y0 <= cut.y0
+                && s.rect.x1 >= cut.x1
+                && s.rect.y1 >= cut.y1
+        })
+    }
+
+    #[test]
+    fn lone_input_finger_gate_tap_lands_on_li() {
+        for (device, ratio) in [
+            (Device::Nfet01v8, (1, 1)),
+            (Device::Pfet01v8, (1, 2)),
+            (Device::Pfet01v8, (1, 8)),
+        ] {
+            let cell = Mirror::new("t", device)
+                .unit(1000, 500)
+                .fingers(1)
+                .ratio(ratio.0, ratio.1)
+                .build()
+                .unwrap();
+            for cut in cell.shapes.iter().filter(|s| s.layer == Layer::Mcon) {
+                assert!(
+                    on_li(&cell, &cut.rect),
+                    "{ratio:?}: mcon at {:?} has no li",
+                    cut.rect
+                );
+            }
+        }
+    }
 }

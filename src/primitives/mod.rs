@@ -2,11 +2,14 @@
 // primitives/mod.rs      Matched-device primitives
 // ============================================================================
 
+pub mod array;
 pub mod cascode;
 pub mod mirror;
 pub mod pair;
 pub mod parts;
 pub mod pattern;
+pub mod ring;
+pub mod sizes;
 
 pub use mirror::Mirror;
 
@@ -25,5 +28,34 @@ pub fn project_cells() -> Result<Vec<Cell>> {
     for pair in pair::cells() {
         cells.push(pair.build()?);
     }
+    for array in array::cells() {
+        cells.push(array.build()?);
+    }
+    cells.extend(ring::cells()?);
+    for mirror in sizes::mirrors() {
+        cells.push(mirror.build()?);
+    }
+    for cascode in sizes::cascodes() {
+        cells.push(cascode.build()?);
+    }
+    for pair in sizes::pairs() {
+        cells.push(pair.build()?);
+    }
     Ok(cells)
+}
+
+/// The ratio bench's view of a mirror or cascode mirror of the project, by name
+pub fn ratio_target(name: &str) -> Option<crate::bench::Target> {
+    mirror::cells()
+        .iter()
+        .chain(sizes::mirrors().iter())
+        .find(|m| m.name == name)
+        .map(Into::into)
+        .or_else(|| {
+            cascode::cells()
+                .iter()
+                .chain(sizes::cascodes().iter())
+                .find(|c| c.name() == name)
+                .map(Into::into)
+        })
 }

@@ -1,0 +1,431 @@
+// ============================================================================
+// array.rs               Unit-device array with a dummy ring
+// ============================================================================
+
+use crate::cell::Cell;
+use crate::error::{Error, Result};
+use crate::geometry::Rect;
+use crate::mos::{draw_row, MosRow, COLUMN_WIDTH};
+use crate::primitives::mirror::{drain_straps, Mirror, MAX_FINGERS, STRAP_GAP, STRAP_HEIGHT};
+use crate::primitives::parts::{
+    gate_bar, met1_left, met1_right, side_tap, tap_rail_below, tie_regions, GateBar, Side,
+};
+use crate::route::{strap, via1, TapRail};
+use crate::sky130::rules::*;
+use crate::sky130::{Device, Layer, Polarity};
+
+/// Fingers of one unit, sharing its drain
+pub const UNIT_FINGERS: usize = 2;
+/// Gate of every active unit
+pub const GATE: &str = "G";
+
+/// Rows by columns of identical units on one gate and one source, each unit's drain on its own net,
+/// inside a ring of dummy units
+#[derive(Debug, Clone)]
+pub struct UnitArray {
+    pub name: String,
+    pub device: Device,
+    pub unit_width: i64,
+    pub length: i64,
+    pub rows: usize,
+    pub columns: usize,
+    pub nets: Vec<String>,
+    pub assignment: Vec<(String, Vec<(usize, usize)>)>,
+}
+
+/// One drawn row of the array and the parts that the columns at the sides reach
+struct RowBlock {
+    row: MosRow,
+    rail: TapRail,
+    bar: Option<GateBar>,
+    straps: Vec<(String, Rect)>,
+}
+
+impl UnitArray {
+    pub fn new(name: &str, device: Device) -> Self {
+        UnitArray {
+            name: name.to_string(),
+            device,
+            unit_width: 1000,
+            length: 1000,
+            rows: 1,
+            columns: 1,
+            nets: Vec::new(),
+            assignment: Vec::new(),
+        }
+    }
+
+    /// Width of one unit, both fingers together, and gate length in nm
+    pub fn unit(mut self, width: i64, length: i64) -> Self {
+        self.unit_width = width;
+        self.length = length;
+        self
+    }
+
+    pub fn size(mut self, rows: usize, columns: usize) -> Self {
+        self.rows = rows;
+        self.columns = columns;
+        self
+    }
+
+    /// Gives the units at (row, column) to `net`; rows count up from the bottom
+    pub fn assign(mut self, net: &str, units: &[(usize, usize)]) -> Self {
+        if !self.nets.iter().any(|n| n == net) {
+            self.nets.push(net.to_string());
+        }
+        self.assignment.push((net.to_string(), units.to_vec()));
+        self
+    }
+
+    pub fn supply(&self) -> &'static str {
+        match self.device.polarity() {
+            Polarity::N => "VSS",
+            Polarity::P => "VDD",
+        }
+    }
+
+    /// The net of every unit, checked: each unit named exactly once and inside the array
+    pub fn map(&self) -> Result<Vec<Vec<String>>> {
+        if self.rows == 0 || self.columns == 0 {
+            return Err(Error::parameter(
+                "size",
+                "an array needs at least one row and one column",
+            ));
+        }
+        let mut map: Vec<Vec<Option<String>>> = vec![vec![None; self.columns]; self.rows];
+        for (net, units) in &self.assignment {
+            if [GATE, self.supply()].contains(&net.as_str()) || net.is_empty() {
+                return Err(Error::parameter(
+                    "map",
+                    format!("'{net}' cannot be a drain net"),
+                ));
+            }
+            for (row, column) in units {
+                let slot = map
+                    .get_mut(*row)
+                    .and_then(|r| r.get_mut(*column))
+                    .ok_or_else(|| {
+                        Error::parameter(
+                            "map",
+                            format!(
+                                "unit ({row}, {column}) of {net} is outside the {} x {} array",
+                                self.rows, self.columns
+                            ),
+                        )
+                    })?;
+                if let Some(first) = slot {
+                    return Err(Error::parameter(
+                        "map",
+                        format!("unit ({row}, {column}) is named twice, for {first} and {net}"),
+                    ));
+                }
+                *slot = Some(net.clone());
+            }
+        }
+        map.into_iter()
+            .enumerate()
+            .map(|(row, units)| {
+                units
+                    .into_iter()
+                    .enumerate()
+                    .map(|(column, net)| {
+                        net.ok_or_else(|| {
+                            Error::parameter("map", format!("unit ({row}, {column}) has no net"))
+                        })
+                    })
+                    .collect()
+            })
+            .collect()
+    }
+
+    pub fn build(&self) -> Result<Cell> {
+        let map = self.map()?;
+        let width = Mirror::new(&self.name, self.device)
+            .unit(self.unit_width, self.length)
+            .fingers(UNIT_FINGERS)
+            .finger_width()?;
+        let units = self.columns + 2;
+        if units * UNIT_FINGERS > MAX_FINGERS {
+            return Err(Error::parameter(
+                "size",
+                format!(
+                    "{} columns and two dummy units overflow a row of {MAX_FINGERS} fingers",
+                    self.columns
+                ),
+            ));
+        }
+        let supply = self.supply();
+        let mut ports = vec![GATE];
+        ports.extend(self.nets.iter().map(String::as_str));
+        ports.push(supply);
+        let mut cell = Cell::new(&self.name, &ports);
+
+        // rows from the bottom, dummy rows first and last
+        let mut blocks: Vec<RowBlock> = Vec::new();
+        let mut floor: Option<i64> = None;
+        for grid_row in 0..self.rows + 2 {
+            let nets: Vec<Option<&str>> = (0..units)
+                .map(|grid_column| {
+                    let inside = (1..=self.rows).contains(&grid_row)
+                        && (1..=self.columns).contains(&grid_column);
+                    inside.then(|| map[grid_row - 1][grid_column - 1].as_str())
+                })
+                .collect();
+            let mut part = Cell::new("row", &[]);
+            let block = self.draw_row(&mut part, width, grid_row, &nets)?;
+            let bottom = part.bbox().map(|b| b.y0).unwrap_or(0);
+            let top = part.bbox().map(|b| b.y1).unwrap_or(0);
+            let lift = floor.map_or(0, |f| f + STRAP_GAP - bottom);
+            cell.absorb(part, 0, lift);
+            floor = Some(top + lift);
+            blocks.push(RowBlock {
+                row: block.row.translate(0, lift),
+                rail: TapRail {
+                    tap: block.rail.tap.translate(0, lift),
+                    li: block.rail.li.translate(0, lift),
+                    met1: block.rail.met1.translate(0, lift),
+                },
+                bar: block.bar.map(|b| b.translate(0, lift)),
+                straps: block
+                    .straps
+                    .into_iter()
+                    .map(|(net, rect)| (net, rect.translate(0, lift)))
+                    .collect(),
+            });
+        }
+
+        // side columns: drains at the right, supply then gate at the left
+        let rows: Vec<&MosRow> = blocks.iter().map(|b| &b.row).collect();
+        let pitch = COLUMN_WIDTH + MET1_SPACE;
+        let right0 = met1_right(&rows) + MET1_SPACE + COLUMN_WIDTH / 2;
+        let left_edge = rows
+            .iter()
+            .map(|r| r.diff.x0)
+            .min()
+            .unwrap_or(0)
+            .min(met1_left(&rows));
+        let supply_x = left_edge - MET2_SPACE - COLUMN_WIDTH / 2;
+        let gate_x = supply_x - pitch;
+        let mut net_columns = Vec::new();
+        for (k, net) in self.nets.iter().enumerate() {
+            let x = right0 + k as i64 * pitch;
+            let straps: Vec<Rect> = blocks
+                .iter()
+                .flat_map(|b| b.straps.iter())
+                .filter(|(n, _)| n == net)
+                .map(|(_, r)| *r)
+                .collect();
+            let (Some(low), Some(high)) = (straps.first(), straps.last()) else {
+                return Err(Error::parameter("map", format!("{net} has no unit")));
+            };
+            let column = Rect::new(
+                x - COLUMN_WIDTH / 2,
+                low.y0,
+                x - COLUMN_WIDTH / 2 + COLUMN_WIDTH,
+                high.y1,
+            );
+            cell.rect(Layer::Met1, column)?;
+            for rect in &straps {
+                strap(
+                    &mut cell,
+                    Layer::Met2,
+                    Rect::new(
+                        rect.x1 - STRAP_HEIGHT,
+                        rect.y0,
+                        x + COLUMN_WIDTH / 2,
+                        rect.y1,
+                    ),
+                )?;
+                via1(&mut cell, x, rect.centre().y)?;
+            }
+            net_columns.push(column);
+        }
+
+        // supply column on metal 2 over every rail
+        let rails: Vec<&TapRail> = blocks.iter().map(|b| &b.rail).collect();
+        let supply_column = Rect::new(
+            supply_x - COLUMN_WIDTH / 2,
+            rails[0].met1.y0,
+            supply_x - COLUMN_WIDTH / 2 + COLUMN_WIDTH,
+            rails[rails.len() - 1].met1.y1,
+        );
+        strap(&mut cell, Layer::Met2, supply_column)?;
+        for rail in &rails {
+            cell.rect(
+                Layer::Met1,
+                Rect::new(
+                    supply_x - COLUMN_WIDTH / 2,
+                    rail.met1.y0,
+                    rail.met1.x1,
+                    rail.met1.y1,
+                ),
+            )?;
+            via1(&mut cell, supply_x, rail.met1.centre().y)?;
+        }
+
+        // gate column joining the gate bars of the active rows
+        let mut pads = Vec::new();
+        for block in &blocks {
+            if let Some(bar) = &block.bar {
+                pads.push(side_tap(&mut cell, bar, gate_x, STRAP_HEIGHT)?);
+            }
+        }
+        let (Some(first_pad), Some(last_pad)) = (pads.first(), pads.last()) else {
+            return Err(Error::parameter("size", "the array has no active row"));
+        };
+        let gate_column = Rect::new(first_pad.x0, first_pad.y0, first_pad.x1, last_pad.y1);
+        cell.rect(Layer::Met1, gate_column)?;
+
+        // well
+        if self.device.polarity() == Polarity::P {
+            let body = blocks
+                .iter()
+                .map(|b| b.row.diff.union(&b.rail.tap))
+                .reduce(|a, b| a.union(&b))
+                .unwrap_or(blocks[0].row.diff);
+            cell.rect(
+                Layer::Nwell,
+                body.expand(NWELL_ENCLOSE_PDIFF.max(NWELL_ENCLOSE_NTAP)),
+            )?;
+        }
+
+        for (net, column) in self.nets.iter().zip(&net_columns) {
+            cell.label(net, Layer::Met1, column.centre())?;
+        }
+        cell.label(GATE, Layer::Met1, gate_column.centre())?;
+        cell.label(supply, Layer::Met2, supply_column.centre())?;
+        cell.close_boundary()?;
+        Ok(cell)
+    }
+
+    /// One row at y = 0: a unit for each entry of `nets`, None for a dummy
+    fn draw_row(
+        &self,
+        cell: &mut Cell,
+        width: i64,
+        grid_row: usize,
+        nets: &[Option<&str>],
+    ) -> Result<RowBlock> {
+        let supply = self.supply();
+        let mut gate_nets = Vec::new();
+        let mut region_nets = vec![supply];
+        for net in nets {
+            let gate = if net.is_some() { GATE } else { supply };
+            gate_nets.extend([gate; UNIT_FINGERS]);
+            region_nets.push(net.unwrap_or(supply));
+            region_nets.push(supply);
+        }
+        let row = draw_row(
+            cell,
+            self.device,
+            width,
+            self.length,
+            0,
+            &gate_nets,
+            &region_nets,
+            supply,
+            supply,
+            &format!("R{grid_row}_"),
+        )?;
+
+        let active: Vec<usize> = (0..gate_nets.len())
+            .filter(|k| gate_nets[*k] == GATE)
+            .collect();
+        if active.is_empty() {
+            // a dummy row: every gate on a bar tapped from a supply column
+            let all: Vec<usize> = (0..gate_nets.len()).collect();
+            let bar = gate_bar(cell, &row, &all, Side::Above)?;
+            let rail = tap_rail_below(cell, self.device, &row, &[], &[], STRAP_HEIGHT)?;
+            tie_regions(cell, &row, supply, &rail)?;
+            let middle = &row.regions[row.regions.len() / 2];
+            let mcon = Rect::centred(middle.centre_x, bar.cuts.centre().y, MCON_SIZE, MCON_SIZE);
+            cell.rect(Layer::Mcon, mcon)?;
+            cell.rect(
+                Layer::Met1,
+                Rect::new(
+                    middle.met1.x0,
+                    middle.met1.y0,
+                    middle.met1.x1,
+                    mcon.y1 + MET1_ENCLOSE_MCON_END,
+                ),
+            )?;
+            return Ok(RowBlock {
+                row,
+                rail,
+                bar: None,
+                straps: Vec::new(),
+            });
+        }
+
+        // an active row: dummy units at the ends on bars of their own below the row
+        let bar = gate_bar(cell, &row, &active, Side::Above)?;
+        let last = gate_nets.len() - 1;
+        let ends = [
+            gate_bar(
+                cell,
+                &row,
+                &(0..UNIT_FINGERS).collect::<Vec<_>>(),
+                Side::Below,
+            )?,
+            gate_bar(
+                cell,
+                &row,
+                &(last + 1 - UNIT_FINGERS..=last).collect::<Vec<_>>(),
+                Side::Below,
+            )?,
+        ];
+        let rail = tap_rail_below(cell, self.device, &row, &[], &ends, STRAP_HEIGHT)?;
+        for end in &ends {
+            cell.rect(
+                Layer::Li,
+                Rect::new(end.cuts.x0, rail.li.y0, end.cuts.x1, end.li.y1),
+            )?;
+        }
+        tie_regions(cell, &row, supply, &rail)?;
+
+        let mut row_nets: Vec<&str> = Vec::new();
+        for net in nets.iter().flatten() {
+            if !row_nets.contains(net) {
+                row_nets.push(net);
+            }
+        }
+        let straps = drain_straps(cell, &row, bar.li.y1, &row_nets)?;
+        Ok(RowBlock {
+            row,
+            rail,
+            bar: Some(bar),
+            straps: row_nets.iter().map(|n| n.to_string()).zip(straps).collect(),
+        })
+    }
+}
+
+/// The binary-weighted 4 x 4 assignment of the project's arrays, common centroid for B3, B2 and B1
+fn binary_4x4(array: UnitArray) -> UnitArray {
+    array
+        .size(4, 4)
+        .assign("U", &[(1, 2)])
+        .assign("B0", &[(2, 1)])
+        .assign("B1", &[(1, 1), (2, 2)])
+        .assign("B2", &[(0, 0), (0, 3), (3, 0), (3, 3)])
+        .assign(
+            "B3",
+            &[
+                (0, 1),
+                (0, 2),
+                (1, 0),
+                (1, 3),
+                (2, 0),
+                (2, 3),
+                (3, 1),
+                (3, 2),
+            ],
+        )
+}
+
+/// The project's cells of this primitive
+pub fn cells() -> Vec<UnitArray> {
+    vec![
+        binary_4x4(UnitArray::new("array_n_4x4", Device::Nfet01v8).unit(2000, 1000)),
+        binary_4x4(UnitArray::new("array_p_4x4", Device::Pfet01v8).unit(4000, 1000)),
+    ]
+}

@@ -29,6 +29,10 @@ The table lists the cells that are drawn now. Areas are the prBoundary of each c
 | cascode_p_1to3 | CascodeMirror | pfet_01v8 | 8 x 1, cascode 8 x 1 | 2 | 1:3 | 10 uA | 195.02 |
 | pair_n | MatchedPair | nfet_01v8 | 16 x 1 a side | 4 a side | 1:1 | 10 uA a side | 117.06 |
 | pair_p | MatchedPair | pfet_01v8 | 16 x 1 a side | 4 a side | 1:1 | 10 uA a side | 118.28 |
+| array_n_4x4 | UnitArray | nfet_01v8 | 2 x 1 | 2 | 1:1:2:4:8 | | 505.05 |
+| array_p_4x4 | UnitArray | pfet_01v8 | 4 x 1 | 2 | 1:1:2:4:8 | | 619.29 |
+| mirror_n_1to3_ring | GuardRing around Mirror | nfet_01v8 | 2 x 1 | 2 | 1:3 | 10 uA | 95.30 |
+| mirror_p_1to3_ring | GuardRing around Mirror | pfet_01v8 | 8 x 1 | 2 | 1:3 | 10 uA | 145.53 |
 
 A mirror is one diffusion row. The input and output fingers are placed in common centroid with shared drains, one dummy sits at each end, the sources meet on the supply rail over the tap below the row, and the drains run up to metal 2 straps.
 
@@ -46,9 +50,37 @@ The ports are labelled in the top cell of each GDS, and the LEF has one pin for 
 | DA, DB | pairs | met2 | drains of A and B |
 | GA, GB | pairs | met1 | gates of A and B |
 | S | pairs | met2 | common source |
-| VSS or VDD | all | met1 | mirror sources, dummies and body |
+| G | arrays | met1 | gate of every active unit |
+| U, B0 to B3 | arrays | met1 | drains of the units of each net |
+| VSS or VDD | all | met1 (met2 on the arrays) | mirror sources, dummies, body and ring |
 
-The unit arrays and guard rings of Release 1 are listed in signoff/primitives.toml already, and their rows stay in signoff/pending until they are drawn.
+A unit array is a grid of identical units of two fingers with a shared drain, all on one gate G and one source, inside a ring of dummy units. Each unit's drain belongs to the net that the array's map gives it, and the map must name every unit exactly once. Each row has its own tap rail below it and its drain straps above it. The drain nets leave on metal 1 columns at the right, the gate on a column at the left, and the rails meet on a metal 2 column at the left. The project's arrays assign their 16 units to U (1 unit), B0 (1), B1 (2), B2 (4) and B3 (8), with B1, B2 and B3 centred on the array's centre and U and B0 placed point-symmetric about it. The rows count up from the bottom.
+
+| Row | Column 0 | Column 1 | Column 2 | Column 3 |
+|---|---|---|---|---|
+| 3 | B2 | B3 | B3 | B2 |
+| 2 | B3 | B0 | B1 | B3 |
+| 1 | B3 | B1 | U | B3 |
+| 0 | B2 | B3 | B3 | B2 |
+
+A guard ring is a closed ring of tap, p+ in the substrate or n+ in an n-well, 0.41 um wide with contacts, local interconnect, mcon and metal 1 all the way round. Around a cell it keeps 0.505 um from the cell's shapes, which is the implant enclosure plus the implant spacing, and it is tied to the cell's supply port by metal 1 from the supply rail. The rings ring_p_tap and ring_n_tap around an empty 5 x 5 um box are written too, but signoff's LVS of an analog configuration refuses a cell with no device, so they are listed in no configuration (see signoff/pending).
+
+The fixed list of sizes in src/primitives/sizes.rs is signed off with the cells above, each with its own ratio row where it is a mirror. The list is never drawn at random.
+
+| Cell | Device | Unit W x L (um) | Fingers per unit | Ratio | Area (um2) |
+|---|---|---|---|---|---|
+| size_mirror_n_1to1_w0p42 | nfet_01v8 | 0.42 x 0.15 | 1 | 1:1 | 7.86 |
+| size_mirror_p_1to2_w1 | pfet_01v8 | 1 x 0.5 | 1 | 1:2 | 18.91 |
+| size_mirror_n_2to3_w4 | nfet_01v8 | 4 x 0.5 | 2 | 2:3 | 50.69 |
+| size_mirror_p_1to8_w2 | pfet_01v8 | 2 x 1 | 1 | 1:8 | 76.23 |
+| size_mirror_n_1to8_w10 | nfet_01v8 | 10 x 1 | 4 | 1:8 | 273.44 |
+| size_mirror_p_1to1_w10 | pfet_01v8 | 10 x 2 | 2 | 1:1 | 116.29 |
+| size_mirror_nlvt_1to4_w2 | nfet_01v8_lvt | 2 x 0.5 | 2 | 1:4 | 41.04 |
+| size_mirror_p_2to3_w3 | pfet_01v8 | 3 x 0.35 | 3 | 2:3 | 47.20 |
+| size_cascode_n_1to2_w1 | nfet_01v8 | 1 x 0.5, cascode 1 x 0.5 | 1 | 1:2 | 40.29 |
+| size_cascode_p_1to1_w4 | pfet_01v8 | 4 x 1, cascode 2 x 0.5 | 2 | 1:1 | 80.04 |
+| size_pair_n_w0p84 | nfet_01v8 | 0.84 x 0.15 a side | 2 a side | 1:1 | 17.09 |
+| size_pair_p_w10 | pfet_01v8 | 10 x 0.5 a side | 2 a side | 1:1 | 53.69 |
 
 ## 3 Command line
 
@@ -65,7 +97,7 @@ A bad parameter gives one line naming the parameter or rule, a non-zero exit and
 
 ## 4 Benches
 
-The ratio benches simulate the extracted cell and the project's own netlist of the same cell in one deck, under signoff's header for the corner. Each input unit is fed 10 uA and the output drain is held at the input drain's voltage. The bench prints ratio_extracted, ratio_netlist, error_pct = 100 (ratio_extracted / ratio_netlist - 1) and vgs_v, the input gate-source voltage of the extracted view. For a cascode mirror the bench drives CAS at IN + 0.4 V (IN - 0.4 V for the pfet) and also prints vds_mid_v, the drain-source voltage of the input mirror device in the netlist view.
+The ratio benches simulate the extracted cell and the project's own netlist of the same cell in one deck, under signoff's header for the corner. Each input unit is fed 10 uA and the output drain is held at the input drain's voltage. The bench prints ratio_extracted, ratio_netlist, error_pct = 100 (ratio_extracted / ratio_netlist - 1) and vgs_v, the input gate-source voltage of the extracted view. For a cascode mirror the bench drives CAS at IN + 0.4 V (IN - 0.4 V for the pfet), held inside 0 V to VDD, and also prints vds_mid_v, the drain-source voltage of the input mirror device in the netlist view.
 
 The table gives the figures of `make signoff` (`signoff run signoff/primitives.toml`) on the tree of the commit that added the cascode mirrors and pairs, with parasitics "rc". Rows ratio_n and ratio_p are locked rows, and ratio_cn and ratio_cp are the project's own, with the same limit of +-1.0 %.
 
@@ -83,6 +115,8 @@ The offset benches (benches/offset_pair_n.sp and benches/offset_pair_p.sp) hold 
 | offset_n | pair_n | 1.0 | 1.572 |
 | offset_p | pair_p | 0.3 | 1.820 |
 
+The ratio rows of the size list were met at tt, ss and ff in the same run. The largest error was +0.6595 % (size_mirror_p_1to2_w1 at ff), where the lone input finger shares a source region with an output finger. The crossing run of doc/crossings.rst repeats the ratio benches at ss, -40 C, 1.62 V and four other crossings outside CI.
+
 ## 5 Layout
 
 | Path | Contents |
@@ -91,5 +125,6 @@ The offset benches (benches/offset_pair_n.sp and benches/offset_pair_p.sp) hold 
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | cargo tests, and in tests/cases the inputs that the tests use |
 | benches/ | ngspice decks of the project's own rows |
-| doc/ | the design review table |
+| signoff/crossings.toml | the crossing study, run by `make crossings` and never by CI |
+| doc/ | the design review table and the crossing report |
 | .ci/run | continuous integration |
