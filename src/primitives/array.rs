@@ -8,7 +8,7 @@ use crate::geometry::Rect;
 use crate::mos::{draw_row, MosRow, COLUMN_WIDTH};
 use crate::primitives::mirror::{drain_straps, Mirror, MAX_FINGERS, STRAP_GAP, STRAP_HEIGHT};
 use crate::primitives::parts::{
-    gate_bar, met1_left, met1_right, side_tap, tap_rail_below, tie_regions, GateBar, Side,
+    gate_bar, met1_left, met1_right, side_tap, tap_rail_below, tie_regions, well, GateBar, Side,
 };
 use crate::route::{strap, via1, TapRail};
 use crate::sky130::rules::*;
@@ -276,18 +276,11 @@ impl UnitArray {
         let gate_column = Rect::new(first_pad.x0, first_pad.y0, first_pad.x1, last_pad.y1);
         cell.rect(Layer::Met1, gate_column)?;
 
-        // well
-        if self.device.polarity() == Polarity::P {
-            let body = blocks
-                .iter()
-                .map(|b| b.row.diff.union(&b.rail.tap))
-                .reduce(|a, b| a.union(&b))
-                .unwrap_or(blocks[0].row.diff);
-            cell.rect(
-                Layer::Nwell,
-                body.expand(NWELL_ENCLOSE_PDIFF.max(NWELL_ENCLOSE_NTAP)),
-            )?;
-        }
+        let body: Vec<Rect> = blocks
+            .iter()
+            .flat_map(|b| [b.row.diff, b.rail.tap])
+            .collect();
+        well(&mut cell, self.device, &body)?;
 
         for (net, column) in self.nets.iter().zip(&net_columns) {
             cell.label(net, Layer::Met1, column.centre())?;

@@ -3,14 +3,13 @@
 // ============================================================================
 
 use crate::cell::Cell;
-use crate::error::{Error, Result};
+use crate::error::Result;
 use crate::geometry::Rect;
 use crate::mos::{draw_row, MosRow, COLUMN_WIDTH};
 use crate::primitives::mirror::{Mirror, STRAP_GAP, STRAP_HEIGHT};
 use crate::primitives::parts::{
-    gate_bar, met1_left, met1_right, side_tap, tap_rail_below, tie_regions, GateBar, Side,
+    gate_bar, met1_left, met1_right, side_tap, tap_rail_below, tie_regions, well, GateBar, Side,
 };
-use crate::primitives::pattern::{interdigitate, RegionKind};
 use crate::route::{strap, via1};
 use crate::sky130::rules::*;
 use crate::sky130::{Device, Layer, Polarity};
@@ -72,56 +71,16 @@ impl CascodeMirror {
 
     pub fn build(&self) -> Result<Cell> {
         let mirror = &self.mirror;
-        let (input, output) = mirror.ratio;
-        if input == 0 || output == 0 {
-            return Err(Error::parameter(
-                "ratio",
-                format!("{input}:{output} has a side of zero units"),
-            ));
-        }
-        let width = mirror.finger_width()?;
         let cascode_width = self
             .cascode_as_mirror()
             .finger_width()
             .map_err(|e| e.with_prefix("cascode"))?;
-        let fingers = mirror.fingers_per_unit;
-        let counts = [input * fingers, output * fingers];
-        if counts[0] + counts[1] + 2 > crate::primitives::mirror::MAX_FINGERS {
-            return Err(Error::parameter(
-                "fingers",
-                format!(
-                    "{} fingers overflow a row of {}",
-                    counts[0] + counts[1] + 2,
-                    crate::primitives::mirror::MAX_FINGERS
-                ),
-            ));
-        }
         let supply = mirror.supply();
         let mut cell = Cell::new(&mirror.name, &["IN", "OUT", "CAS", supply]);
-
-        // mirror row
-        let pattern = interdigitate(&counts)?;
-        let mut gate_nets = vec![supply];
-        gate_nets.extend(pattern.fingers.iter().map(|_| "IN"));
-        gate_nets.push(supply);
-        let mut region_nets = vec![supply];
-        region_nets.extend(pattern.regions.iter().map(|r| match r {
-            RegionKind::Source => supply,
-            RegionKind::Drain(net) => MID_NETS[*net],
-        }));
-        region_nets.push(supply);
-        let row = draw_row(
-            &mut cell,
-            mirror.device,
-            width,
-            mirror.length,
-            0,
-            &gate_nets,
-            &region_nets,
-            supply,
-            supply,
-            "M",
-        )?;
+        let row = mirror.draw_mirror_row(&mut cell, MID_NETS)?;
+        let (input, output) = mirror.ratio;
+        let fingers = mirror.fingers_per_unit;
+        let counts = [input * fingers, output * fingers];
         let active: Vec<usize> = (1..row.gates.len() - 1).collect();
         let bar = gate_bar(&mut cell, &row, &active, Side::Above)?;
         let rail = tap_rail_below(
@@ -237,14 +196,11 @@ impl CascodeMirror {
         // cascode gates to a CAS pad at the left
         let cas = side_tap(&mut cell, &cascode_bar, left, STRAP_HEIGHT)?;
 
-        // wells
-        if mirror.device.polarity() == Polarity::P {
-            let body = row.diff.union(&rail.tap).union(&cascode_row.diff);
-            cell.rect(
-                Layer::Nwell,
-                body.expand(NWELL_ENCLOSE_PDIFF.max(NWELL_ENCLOSE_NTAP)),
-            )?;
-        }
+        well(
+            &mut cell,
+            mirror.device,
+            &[row.diff, rail.tap, cascode_row.diff],
+        )?;
 
         cell.label("IN", Layer::Met2, in_strap.centre())?;
         cell.label("OUT", Layer::Met2, out_strap.centre())?;

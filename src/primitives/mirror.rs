@@ -6,7 +6,7 @@ use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::geometry::{check_grid, Rect};
 use crate::mos::{draw_row, MosRow};
-use crate::primitives::parts::{gate_bar, tap_rail_below, tie_regions, GateBar, Side};
+use crate::primitives::parts::{gate_bar, tap_rail_below, tie_regions, well, GateBar, Side};
 use crate::primitives::pattern::{interdigitate, RegionKind};
 use crate::route::{strap, via1};
 use crate::sky130::rules::*;
@@ -110,6 +110,37 @@ impl Mirror {
     }
 
     pub fn build(&self) -> Result<Cell> {
+        let supply = self.supply();
+        let mut cell = Cell::new(&self.name, &["IN", "OUT", supply]);
+        let row = self.draw_mirror_row(&mut cell, ["IN", "OUT"])?;
+
+        let active: Vec<usize> = (1..row.gates.len() - 1).collect();
+        let bar = gate_bar(&mut cell, &row, &active, Side::Above)?;
+        self.gate_tap(&mut cell, &row, &bar)?;
+        let straps = drain_straps(&mut cell, &row, bar.li.y1, &["OUT", "IN"])?;
+        let (out_strap, in_strap) = (straps[0], straps[1]);
+        let rail = tap_rail_below(
+            &mut cell,
+            self.device,
+            &row,
+            &[0, row.gates.len() - 1],
+            &[],
+            STRAP_HEIGHT,
+        )?;
+        tie_regions(&mut cell, &row, supply, &rail)?;
+
+        well(&mut cell, self.device, &[row.diff, rail.tap])?;
+
+        cell.label("IN", Layer::Met2, in_strap.centre())?;
+        cell.label("OUT", Layer::Met2, out_strap.centre())?;
+        cell.label(supply, Layer::Met1, rail.met1.centre())?;
+        cell.close_boundary()?;
+        Ok(cell)
+    }
+
+    /// The finger row in common centroid with a dummy at each end, its drains on
+    /// `drains` (input, output), gates on IN and sources on the supply
+    pub fn draw_mirror_row(&self, cell: &mut Cell, drains: [&str; 2]) -> Result<MosRow> {
         let (input, output) = self.ratio;
         if input == 0 || output == 0 {
             return Err(Error::parameter(
@@ -133,21 +164,17 @@ impl Mirror {
         }
         let pattern = interdigitate(&counts)?;
         let supply = self.supply();
-        let nets = ["IN", "OUT"];
-        let mut cell = Cell::new(&self.name, &["IN", "OUT", supply]);
-
-        // finger row with a dummy at each end
         let mut gate_nets = vec![supply];
         gate_nets.extend(pattern.fingers.iter().map(|_| "IN"));
         gate_nets.push(supply);
         let mut region_nets = vec![supply];
         region_nets.extend(pattern.regions.iter().map(|r| match r {
             RegionKind::Source => supply,
-            RegionKind::Drain(net) => nets[*net],
+            RegionKind::Drain(net) => drains[*net],
         }));
         region_nets.push(supply);
-        let row = draw_row(
-            &mut cell,
+        draw_row(
+            cell,
             self.device,
             width,
             self.length,
@@ -157,37 +184,7 @@ impl Mirror {
             supply,
             supply,
             "M",
-        )?;
-
-        let active: Vec<usize> = (1..row.gates.len() - 1).collect();
-        let bar = gate_bar(&mut cell, &row, &active, Side::Above)?;
-        self.gate_tap(&mut cell, &row, &bar)?;
-        let straps = drain_straps(&mut cell, &row, bar.li.y1, &["OUT", "IN"])?;
-        let (out_strap, in_strap) = (straps[0], straps[1]);
-        let rail = tap_rail_below(
-            &mut cell,
-            self.device,
-            &row,
-            &[0, row.gates.len() - 1],
-            &[],
-            STRAP_HEIGHT,
-        )?;
-        tie_regions(&mut cell, &row, supply, &rail)?;
-
-        // wells
-        if self.device.polarity() == Polarity::P {
-            let body = row.diff.union(&rail.tap);
-            cell.rect(
-                Layer::Nwell,
-                body.expand(NWELL_ENCLOSE_PDIFF.max(NWELL_ENCLOSE_NTAP)),
-            )?;
-        }
-
-        cell.label("IN", Layer::Met2, in_strap.centre())?;
-        cell.label("OUT", Layer::Met2, out_strap.centre())?;
-        cell.label(supply, Layer::Met1, rail.met1.centre())?;
-        cell.close_boundary()?;
-        Ok(cell)
+        )
     }
 
     /// Taps the gate bar from the input drain column nearest the centre

@@ -6,7 +6,9 @@ use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::mos::{draw_row, COLUMN_WIDTH};
 use crate::primitives::mirror::{drain_straps, Mirror, MAX_FINGERS, STRAP_HEIGHT};
-use crate::primitives::parts::{gate_bar, met1_right, side_tap, tap_rail_below, tie_regions, Side};
+use crate::primitives::parts::{
+    gate_bar, met1_right, side_tap, tap_rail_below, tie_regions, well, Side,
+};
 use crate::primitives::pattern::{interdigitate, RegionKind};
 use crate::sky130::rules::*;
 use crate::sky130::{Device, Layer, Polarity};
@@ -125,14 +127,7 @@ impl MatchedPair {
         )?;
         tie_regions(&mut cell, &row, supply, &rail)?;
 
-        // wells
-        if self.device.polarity() == Polarity::P {
-            let body = row.diff.union(&rail.tap);
-            cell.rect(
-                Layer::Nwell,
-                body.expand(NWELL_ENCLOSE_PDIFF.max(NWELL_ENCLOSE_NTAP)),
-            )?;
-        }
+        well(&mut cell, self.device, &[row.diff, rail.tap])?;
 
         cell.label("DA", Layer::Met2, straps[0].centre())?;
         cell.label("DB", Layer::Met2, straps[1].centre())?;

@@ -251,3 +251,16 @@ pub fn met1_left(rows: &[&MosRow]) -> i64 {
         .min()
         .unwrap_or(0)
 }
+
+/// An n-well over the given diffusion and taps of a pfet cell; nothing for an nfet cell
+pub fn well(cell: &mut Cell, device: Device, parts: &[Rect]) -> Result<()> {
+    if device.polarity() != crate::sky130::Polarity::P {
+        return Ok(());
+    }
+    let body = Rect::bounding(parts.iter())
+        .ok_or_else(|| Error::parameter("well", "nothing to put in the well"))?;
+    cell.rect(
+        Layer::Nwell,
+        body.expand(NWELL_ENCLOSE_PDIFF.max(NWELL_ENCLOSE_NTAP)),
+    )
+}
