@@ -12,7 +12,10 @@ use std::process::ExitCode;
 const USAGE: &str = "usage: mirrorkit build [--out DIR] | mirrorkit cells | \
 mirrorkit mirror NAME --device D --w UM --l UM [--fingers N] --ratio A:B [--out DIR] | \
 mirrorkit cascode NAME --device D --w UM --l UM [--cw UM --cl UM] [--fingers N] --ratio A:B [--out DIR] | \
-mirrorkit pair NAME --device D --w UM --l UM [--fingers N] [--out DIR] | mirrorkit ratio CELL [--netlist FILE]";
+mirrorkit pair NAME --device D --w UM --l UM [--fingers N] [--out DIR] | mirrorkit ratio CELL [--netlist FILE] | \
+mirrorkit equations (--gm S | --kp A/V2, half of SPICE KP) --cgs F --cdb F [--w UM (10)] [--l UM (1)] \
+[--ids A (50e-6)] [--w-n4a UM (30)] [--w-n1 UM (10)] [--ct F (0.5e-12)] [--rl OHM (50)] [--stages N (5)] \
+[--bandwidth HZ (100e6)] [--temp K (300.15)] [--idark A (1e-9)] [--igate A (1e-12)]";
 
 /// Reads "--key value" pairs, refusing unknown keys and missing values
 fn options<'a>(
@@ -164,6 +167,119 @@ fn primitive_command(kind: &str, args: &[String]) -> std::result::Result<(), Str
     Ok(())
 }
 
+// ============================================================================
+// Equations
+// ============================================================================
+
+/// Defaults of `mirrorkit equations`, as listed in USAGE
+const EQUATION_DEFAULTS: [(&str, f64); 11] = [
+    ("--w", 10.0),
+    ("--l", 1.0),
+    ("--ids", 50e-6),
+    ("--w-n4a", 30.0),
+    ("--w-n1", 10.0),
+    ("--ct", 0.5e-12),
+    ("--rl", 50.0),
+    ("--bandwidth", 100e6),
+    ("--temp", 300.15),
+    ("--idark", 1e-9),
+    ("--igate", 1e-12),
+];
+
+/// Scaleable Preamplifier Eq. 1, 2, 5, 7, 8 and 9 for one set of device values
+fn equations_command(args: &[String]) -> std::result::Result<(), String> {
+    use mirrorkit::equations as eq;
+    let mut known = vec!["--kp", "--gm", "--cgs", "--cdb", "--stages"];
+    known.extend(EQUATION_DEFAULTS.iter().map(|(key, _)| *key));
+    let mut given = std::collections::HashMap::new();
+    let mut stages = None;
+    for (key, value) in options(args, &known)? {
+        let name = key.trim_start_matches("--");
+        if key == "--stages" {
+            let n = count(name, value)?;
+            stages =
+                Some(u32::try_from(n).map_err(|_| format!("parameter stages: {n} is too many"))?);
+        } else {
+            given.insert(key, number(name, value)?);
+        }
+    }
+    let value = |key: &str| -> std::result::Result<f64, String> {
+        given
+            .get(key)
+            .or_else(|| {
+                EQUATION_DEFAULTS
+                    .iter()
+                    .find(|(name, _)| *name == key)
+                    .map(|(_, default)| default)
+            })
+            .copied()
+            .ok_or(format!(
+                "parameter {}: missing",
+                key.trim_start_matches("--")
+            ))
+    };
+    let stages = stages.unwrap_or(eq::PAPER_STAGES);
+    let micron = 1e-6;
+
+    // gm given or from KP
+    let gm = match (given.get("--gm"), given.get("--kp")) {
+        (Some(gm), None) => *gm,
+        (None, Some(kp)) => eq::transconductance(
+            *kp,
+            value("--w")? * micron,
+            value("--l")? * micron,
+            value("--ids")?,
+        )
+        .map_err(|e| e.to_string())?,
+        (Some(_), Some(_)) => return Err("parameter gm: give --gm or --kp, not both".into()),
+        (None, None) => return Err("parameter gm: missing, give --gm or --kp".into()),
+    };
+
+    let text = |e: mirrorkit::Error| e.to_string();
+    let gain =
+        eq::current_gain(value("--w-n4a")? * micron, value("--w-n1")? * micron).map_err(text)?;
+    let r_in = eq::input_resistance(gm).map_err(text)?;
+    let bw_stage = eq::stage_bandwidth(gm, value("--cgs")?, value("--cdb")?).map_err(text)?;
+    let bw_stage_hz = eq::hertz(bw_stage).map_err(text)?;
+    let shrink = eq::shrink(stages).map_err(text)?;
+    let bw_cascade_hz = eq::cascade_bandwidth(bw_stage_hz, stages).map_err(text)?;
+    let a_r = eq::transimpedance(gain, stages, value("--rl")?).map_err(text)?;
+    let noise = eq::input_noise(&eq::NoiseInputs {
+        dark_current: value("--idark")?,
+        gate_current: value("--igate")?,
+        gm,
+        total_capacitance: value("--ct")?,
+        bandwidth: value("--bandwidth")?,
+        temperature: value("--temp")?,
+    })
+    .map_err(text)?;
+
+    let lines = [
+        ("a_i", format!("{gain:.4}"), "A/A"),
+        ("gm", format!("{gm:.4e}"), "S"),
+        ("r_in", format!("{r_in:.4e}"), "Ohm"),
+        ("bw_stage", format!("{bw_stage:.4e}"), "rad/s"),
+        ("bw_stage_hz", format!("{bw_stage_hz:.4e}"), "Hz"),
+        ("shrink", format!("{shrink:.4}"), "1"),
+        ("bw_cascade_hz", format!("{bw_cascade_hz:.4e}"), "Hz"),
+        ("a_r", format!("{a_r:.4e}"), "Ohm"),
+        ("noise_dark", format!("{:.4e}", noise.dark), "A^2"),
+        ("noise_gate", format!("{:.4e}", noise.gate), "A^2"),
+        ("noise_thermal", format!("{:.4e}", noise.thermal), "A^2"),
+        (
+            "noise_capacitance",
+            format!("{:.4e}", noise.capacitance),
+            "A^2",
+        ),
+        ("noise_total", format!("{:.4e}", noise.total()), "A^2"),
+        ("noise_rms", format!("{:.4e}", noise.rms()), "A"),
+    ];
+    for (name, number, unit) in lines {
+        println!("{name} = {number} {unit}");
+    }
+    Ok(())
+}
+
 fn project_cells() -> Result<Vec<Cell>> {
     mirrorkit::primitives::project_cells()
 }
@@ -237,6 +353,7 @@ fn run(args: &[String]) -> std::result::Result<(), String> {
             }
             Ok(())
         }
+        Some("equations") => equations_command(&args[1..]),
         _ => Err(USAGE.to_string()),
     }
 }

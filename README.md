@@ -92,6 +92,7 @@ The fixed list of sizes in src/primitives/sizes.rs is signed off with the cells 
 | `mirrorkit cascode NAME --device D --w UM --l UM [--cw UM --cl UM] [--fingers N] --ratio A:B [--out DIR]` | builds one cascode mirror; the cascode unit defaults to the mirror unit |
 | `mirrorkit pair NAME --device D --w UM --l UM --fingers N [--out DIR]` | builds one matched pair, with W and fingers given for each side |
 | `mirrorkit ratio CELL [--netlist FILE]` | the ratio bench of a mirror or cascode mirror, run inside signoff |
+| `mirrorkit equations (--gm S \| --kp A/V2) --cgs F --cdb F [options]` | prints Eq. 1, 2, 5, 7, 8 and 9 of the Scaleable Preamplifier for the given device values; a missing value gives one error line |
 
 A bad parameter gives one line naming the parameter or rule, a non-zero exit and no files. The classes refused are a ratio side of zero, a width or length under the kit's minimum (for the cascode unit too), a value off the 5 nm grid, a width that does not split into the fingers, zero fingers, an unknown device, more fingers than a row holds, and a pair whose finger count has no common centroid in one row (an odd count).
 
