@@ -12,7 +12,9 @@ fn root() -> PathBuf {
 /// The typical-corner header that signoff puts in front of a deck
 fn header() -> String {
     let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT is set");
-    format!(".lib \"{pdk}/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n.param vdd=1.8\n.temp 27\n")
+    format!(
+        ".lib \"{pdk}/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n.param vdd=1.8\n.temp 27\n"
+    )
 }
 
 /// Runs `body` with the header and the pair netlist in its own folder and returns ngspice's output
@@ -73,10 +75,16 @@ fn weak_b_needs_more_gate_voltage_and_the_offset_balances_it() {
     let (success, text) = simulate("offset_weak_b", &netlist, &bench());
     assert!(success, "{text}");
     let offset_mv = figure(&text, "offset_mv").expect("offset_mv printed once");
-    assert!(offset_mv > 3.0 && offset_mv < 40.0, "offset_mv = {offset_mv}");
+    assert!(
+        offset_mv > 3.0 && offset_mv < 40.0,
+        "offset_mv = {offset_mv}"
+    );
 
     let balanced = imbalance("offset_weak_b_op", &netlist, offset_mv * 1e-3);
-    assert!(balanced.abs() < 1e-3, "imbalance at the offset = {balanced}");
+    assert!(
+        balanced.abs() < 1e-3,
+        "imbalance at the offset = {balanced}"
+    );
     let doubled = imbalance("offset_weak_b_op2", &netlist, 2.0 * offset_mv * 1e-3);
     assert!(doubled < -0.02, "imbalance at twice the offset = {doubled}");
 }
