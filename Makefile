@@ -51,3 +51,12 @@ test:
 
 clean:
 	rm -rf build target
+
+# ----------------------------------------------------------------------------
+# Stage study
+# ----------------------------------------------------------------------------
+
+# Run by hand only, about half an hour on six ngspice workers.
+.PHONY: study
+study:
+	$(MAKE) -C study
