@@ -9,13 +9,14 @@ This is the project's own table of the findings of "Design review of the
 architecture" (R1 to R9) and of the cases of the second review of the plan
 (issue 7, here S1 to S4). Each entry gives the failing case, its severity, the
 fix that "foyer-mirrorkit architecture" now holds and the test or run that
-covers it. Release 1 has only started, and nothing in the project covers any of
-R1 to R9 or S1 to S4 yet. For each entry the part of the plan that will cover it
-is named instead, for example the stage study (architecture Section 4.3,
-Section 8), the calibration routine (Section 5.1), the trim bench (Section 5)
-or Release 2 (Section 8). The cases of the second review were found by reading
-the plan, and their numbers are checked here by arithmetic only. No simulation
-was run for this document.
+covers it. The stage study ("Preamplifier stage study", run by ``make study``)
+covers R1, R4, R5, R6, R7 and R9 for one stage in a five-stage chain of
+schematic devices, and its figures are quoted below with their section. The
+preamplifier itself is not drawn yet, so for every finding the part of the
+plan that will cover it in the block is named too, for example the calibration
+routine (Section 5.1), the trim bench (Section 5) or Release 2 (Section 8).
+The numbers of the second review's cases in Section 4.1 were checked by
+arithmetic, and the stage study then ran S1, S2 and S3 at its chosen point.
 
 2 Present state
 ===============
@@ -82,9 +83,14 @@ temperature crossings".
      - 1:1
      - offset_p (1.820 mV)
 
-No row bears on a finding below. The mirrors of the preamplifier, the
-offset DAC, the gain trim, the calibration and every preamplifier bench are
-still to be built.
+No sign-off row bears on a finding below. The stage study and the equations
+module do. The equations of the Scaleable Preamplifier are held to ngspice in
+the cargo tests, where the kit's channel noise came out 2.8 times the Eq. 8
+thermal term for a 10/1 um nfet_01v8_lvt at 50 uA. That case is listed in
+signoff/pending as mirrorkit:miss:eq8-thermal-kit, and the noise figures of
+the study come from .noise with the kit's models, not from Eq. 8. The
+mirrors of the preamplifier, the offset DAC, the gain trim, the calibration
+and every preamplifier bench are still to be built.
 
 3 Findings of the first review
 ==============================
@@ -114,9 +120,13 @@ architecture".
        same ngspice session. The DAC range covers at least 4 sigma of the
        untrimmed input-referred offset, and 81 LSB/2 stays below 0.4 I_B
        (Section 4.3).
-     - Not covered yet. Will be covered by the offset DAC (Section 4.5), the
-       gain trim (Section 4.6) and the calibration (Section 5.1) of Release 2,
-       and by the least N1 current printed by the stage study and the dc bench.
+     - Stage study, Section 6.1: at the chosen point a3 the untrimmed offset
+       sigma is at most 1.202 uA (ff, 40 samples), the DAC of 0.42 uA LSB spans
+       +6.72 uA to -6.30 uA against 4 sigma of 4.81 uA, and 81 LSB/2 is
+       17.0 uA against 0.4 I_B = 26 uA. After the offset search the least N1
+       current in the chain is 59.0 uA (sscold), and 49.2 uA at the held code
+       (ff). The block's DAC, trim and calibration are Release 2 and stay
+       listed in signoff/pending.
    * - R2
      - The first calibration searched the gain code before the offset. On a
        starved chain every gain bit was kept, the code ended at 15, and after
@@ -152,9 +162,10 @@ architecture".
        0.19 V in hand at that crossing. The headroom table is the stage as
        connected (Section 4.2), and the slow-cold crossing is part of the
        crossing run (Section 2.2).
-     - Not covered yet. Will be covered by the stage study's headroom table at
-       the slow-cold crossing (Section 4.2, Section 8) and by the crossing run
-       of Release 3. See also S3.
+     - Stage study, Section 5: at a3 (N1 of 10/1.5 um, 65 uA) X is 1.392 V at
+       ss, -40 C and 1.62 V, which leaves 0.228 V across P_IN, 0.108 V of it
+       above VDSAT (0.103 V over 40 samples). The block's crossing run stays
+       listed under mirrorkit:crossings. See also S3.
    * - R5
      - Mirror mismatch had been taken as 3 %. The kit's mismatch model gives a
        sigma/mean of 9.1 % for a 1:3 nfet mirror at 50 uA per unit with
@@ -164,8 +175,10 @@ architecture".
      - Misses the gain and offset rows.
      - Mirror units are sized from the kit's mismatch model by Monte Carlo in
        the stage study, against the DAC rule of R1 (Section 4.3).
-     - Not covered yet. Will be covered by the stage study's Monte Carlo of
-       the mirror ratio sigma (Section 4.3, Section 8).
+     - Stage study, Section 3: over 40 samples at each corner the 1:3 ratio
+       sigma of the stage at ff is 2.45 % with N1 units of 10/1 um (a4) and
+       1.55 % with 10/1.5 um (a3), and the offset sigma at a3 is 1.20 uA, so
+       the DAC reaches more than 4 sigma (see R1).
    * - R6
      - The gain trim left no room for current division at the four interstage
        nodes. A pfet source of L = 0.15 um has an Early voltage near 1.1 V, so
@@ -175,8 +188,11 @@ architecture".
      - P_IN and P_OUT are long pfet devices (L of 1 um or more). The gain
        budget includes the division, and the trim range is centred on the
        simulated systematic loss (Section 4.1, Section 4.6).
-     - Not covered yet. Will be covered by the stage study's systematic gain
-       loss with long pfet sources (Section 4.3, Section 8).
+     - Stage study, Sections 3 and 4.1: with pfet units of 25/1 um the
+       untrimmed gain at a3 is 44.76 dB to 47.27 dB over the corners and
+       samples against 47.7 dB, and the trim (1.052 to 1.502 of three units in
+       3 % steps) is set on that loss. The trim segments are not simulated
+       yet.
    * - R7
      - With uncascoded pfet sources the PSRR at 1 MHz is 12 to 22 dB for
        L = 0.5 to 2 um, below the 30 dB stretch row. These figures come from
@@ -187,8 +203,9 @@ architecture".
        own VDD (Section 4.4). Stage 1's pfet sources are cascoded where
        headroom allows. Otherwise the stretch row is printed unmet with its
        best figure.
-     - Not covered yet. Will be covered by the psrr stretch row
-       (psrr.psrr_db) and the stage study's PSRR figure.
+     - Stage study, Section 4.2: with PBIAS decoupled to its own VDD only, the
+       PSRR at 1 MHz is at least 37.7 dB at a3 (sscold), above the 30 dB
+       stretch row. The block's psrr row waits for the preamplifier.
    * - R8
      - CI overran its 60 minutes. The trim bench launched ngspice about 10
        times per sample, and the two_fingers fault re-ran the whole gain row
@@ -210,8 +227,9 @@ architecture".
        the ratio 1 to 3 and cancels at Y. It is decoupled only to its own VDD,
        as stability needs. NBIAS gets a filter of 3 pF or less. The area
        budget is about 16,300 um2 (Section 7.5).
-     - Not covered yet. Will be covered by the area row (preamp.area_um2) and
-       the stage study's area budget.
+     - Stage study, Section 4.2: the estimate is 17577 um2, with a stage of
+       about 2055 um2 (gate area times 3.7, from pair_n), above the 1800 um2
+       of the budget. The area row waits for the layout of the block.
 
 4 Cases of the second review
 ============================
@@ -252,9 +270,11 @@ Temperatures are taken as 233.15 K, 300.15 K and 358.15 K.
        and 85 C with both codes held. For stage 5 that means 81 times the sum
        of the offset drift and the rounding residual must stay well below
        I_B, which the mirror sizes or an offset tracking scheme must provide.
-     - Not built yet. Listed in signoff/pending under mirrorkit:calibration.
-       A held-code bench (calibrate at 27 C, hold both codes, measure at
-       -40 C and 85 C) is to be added with it.
+     - Not built yet in the block. Listed in signoff/pending under
+       mirrorkit:calibration, with the held-code bench. The stage study
+       (Section 6.2) held the 27 C DAC code of every tt sample: at a3 the least
+       N1 current is 32.7 uA at -40 C and 40.8 uA at 85 C, while at the 50 uA
+       point a1 stage 5 fell to 7.2 uA at -40 C, as the case said.
    * - S2
      - The second offset rule allows an LSB of 0.49 uA, so a chip can keep
        LSB/2 of residual offset, which leaves 50 - 20 = 30 uA in N1 of stage
@@ -279,8 +299,11 @@ Temperatures are taken as 233.15 K, 300.15 K and 358.15 K.
        below 0.9 I_B, while the DAC still reaches 4 sigma of the untrimmed
        offset on each side. The eye bench must run at the worst residual
        offset.
-     - Not built yet. Listed in signoff/pending under mirrorkit:offset-dac.
-       The eye bench is pending with the preamplifier.
+     - The stage study (Section 6.1) raised I_B to 65 uA in every stage, so
+       81 (0.21 + 0.5) = 57.5 uA stays below 0.9 I_B = 58.5 uA with an LSB of
+       0.42 uA that still reaches 4 sigma. No LSB meets both at 50 uA. The DAC
+       and the eye bench at the worst residual offset are not built yet and
+       are listed under mirrorkit:offset-dac and preamp:spec.
    * - S3
      - The operating range allows ss silicon at -40 C and 1.62 V, the
        tightest case of Section 4.2, but the locked ss corner is at 85 C.
@@ -299,7 +322,10 @@ Temperatures are taken as 233.15 K, 300.15 K and 358.15 K.
      - At every crossing the calibrated trim, ac and noise benches must run
        with mismatch samples against the binding limits. The stage study must
        include slow-cold (ss, -40 C, 1.62 V) before layout.
-     - Not built yet. Listed in signoff/pending under mirrorkit:crossings.
+     - Not built yet in the block. Listed in signoff/pending under
+       mirrorkit:crossings. The stage study ran slow-cold with 40 samples
+       (Section 6.3). At a3 every sample was searched, with at least 59.0 uA in
+       N1, 204 MHz and 0.103 V of headroom.
    * - S4
      - Section 7.6 puts the four sampled benches (trim, ac, dc, noise) at about
        17 CPU-minutes. The case counts 4 x 3 corners x 40 samples = 480

@@ -118,7 +118,11 @@ The offset benches (benches/offset_pair_n.sp and benches/offset_pair_p.sp) hold 
 
 The ratio rows of the size list were met at tt, ss and ff in the same run. The largest error was +0.6595 % (size_mirror_p_1to2_w1 at ff), where the lone input finger shares a source region with an output finger. The crossing run of doc/crossings.rst repeats the ratio benches at ss, -40 C, 1.62 V and four other crossings outside CI.
 
-## 5 Layout
+## 5 Studies
+
+Two studies are run by hand and never by CI. `make crossings` repeats the ratio benches of the mirrors at five crossings of process, supply, temperature and parasitics (doc/crossings.rst). `make study` sizes one preamplifier stage in a five-stage chain of schematic devices at tt, ss, ff and ss at -40 C and 1.62 V, each over 40 mismatch samples, and writes its tables into study/results (doc/stage_study.rst). It takes about 27 minutes on six ngspice workers. Its chosen point runs I_B = 65 uA and I_F = 50 uA in every stage, with N1 units of 10/1.5 um on nfet_01v8_lvt, and meets every binding row of the specification in that study, with 160 MHz of bandwidth at ss as the tightest dynamic figure.
+
+## 6 Layout
 
 | Path | Contents |
 |---|---|
@@ -127,5 +131,6 @@ The ratio rows of the size list were met at tt, ss and ff in the same run. The l
 | tests/ | cargo tests, and in tests/cases the inputs that the tests use |
 | benches/ | ngspice decks of the project's own rows |
 | signoff/crossings.toml | the crossing study, run by `make crossings` and never by CI |
-| doc/ | the design review table and the crossing report |
+| study/ | the stage study's decks, scripts and result tables |
+| doc/ | the design review table, the crossing report and the stage study |
 | .ci/run | continuous integration |
