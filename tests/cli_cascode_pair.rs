@@ -2,48 +2,9 @@
 // cli_cascode_pair.rs    Bad cascode and pair parameters, no files
 // ============================================================================
 
-use std::path::PathBuf;
-use std::process::Command;
+mod common;
 
-fn scratch(name: &str) -> PathBuf {
-    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
-    let _ = std::fs::remove_dir_all(&dir);
-    dir
-}
-
-/// Runs `mirrorkit KIND CASE ARGS` and returns its exit status, its error text and its output folder
-fn run(kind: &str, case: &str, args: &[&str]) -> (bool, String, PathBuf) {
-    let out = scratch(case);
-    let output = Command::new(env!("CARGO_BIN_EXE_mirrorkit"))
-        .args([kind, case])
-        .args(args)
-        .arg("--out")
-        .arg(&out)
-        .output()
-        .expect("mirrorkit runs");
-    let stderr = String::from_utf8_lossy(&output.stderr).to_string();
-    (output.status.success(), stderr, out)
-}
-
-fn refused(kind: &str, case: &str, args: &[&str], says: &str) {
-    let (success, stderr, out) = run(kind, case, args);
-    assert!(!success, "{case}: exit status 0");
-    assert_eq!(stderr.lines().count(), 1, "{case}: {stderr}");
-    assert!(
-        stderr.contains(says),
-        "{case}: '{stderr}' does not name {says}"
-    );
-    assert!(!out.exists(), "{case}: files were written");
-}
-
-fn accepted(kind: &str, case: &str, args: &[&str]) {
-    let (success, stderr, out) = run(kind, case, args);
-    assert!(success, "{case}: {stderr}");
-    for view in ["spice", "gds", "lef"] {
-        let path = out.join(view).join(format!("{case}.{view}"));
-        assert!(path.exists(), "{case}: no {}", path.display());
-    }
-}
+use common::{accepted, refused};
 
 const CASCODE: [&str; 10] = [
     "--device",

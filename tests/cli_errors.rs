@@ -2,48 +2,21 @@
 // cli_errors.rs          Bad mirror parameters give one error, no files
 // ============================================================================
 
-use std::path::PathBuf;
-use std::process::Command;
+mod common;
 
-fn scratch(name: &str) -> PathBuf {
-    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
-    let _ = std::fs::remove_dir_all(&dir);
-    dir
-}
-
-/// Runs `mirrorkit mirror` and returns its exit status, its error line and whether it wrote anything
 fn mirror(case: &str, args: &[&str]) -> (bool, String, bool) {
-    let out = scratch(case);
-    let output = Command::new(env!("CARGO_BIN_EXE_mirrorkit"))
-        .arg("mirror")
-        .arg(case)
-        .args(args)
-        .arg("--out")
-        .arg(&out)
-        .output()
-        .expect("mirrorkit runs");
-    let stderr = String::from_utf8_lossy(&output.stderr).to_string();
-    (output.status.success(), stderr, out.exists())
+    let (success, stderr, out) = common::run("mirror", case, args);
+    (success, stderr, out.exists())
 }
 
 fn refused(case: &str, args: &[&str], says: &str) {
-    let (success, stderr, wrote) = mirror(case, args);
-    assert!(!success, "{case}: exit status 0");
-    assert_eq!(
-        stderr.lines().count(),
-        1,
-        "{case}: error is not one line: {stderr}"
-    );
-    assert!(
-        stderr.contains(says),
-        "{case}: '{stderr}' does not name {says}"
-    );
-    assert!(!wrote, "{case}: files were written");
+    common::refused("mirror", case, args, says);
 }
 
 #[test]
-fn good_parameters_write_both_views() {
-    let (success, stderr, wrote) = mirror(
+fn good_parameters_write_every_view() {
+    common::accepted(
+        "mirror",
         "good",
         &[
             "--device",
@@ -58,11 +31,6 @@ fn good_parameters_write_both_views() {
             "1:3",
         ],
     );
-    assert!(success, "{stderr}");
-    assert!(wrote);
-    let out = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("good");
-    assert!(out.join("spice/good.spice").exists());
-    assert!(out.join("gds/good.gds").exists());
 }
 
 #[test]

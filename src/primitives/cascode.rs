@@ -7,9 +7,7 @@ use crate::error::Result;
 use crate::geometry::Rect;
 use crate::mos::{draw_row, MosRow, COLUMN_WIDTH};
 use crate::primitives::mirror::{Mirror, STRAP_GAP, STRAP_HEIGHT};
-use crate::primitives::parts::{
-    gate_bar, met1_left, met1_right, side_tap, tap_rail_below, tie_regions, well, GateBar, Side,
-};
+use crate::primitives::parts::{gate_bar, met1_left, met1_right, side_tap, well, GateBar, Side};
 use crate::route::{strap, via1};
 use crate::sky130::rules::*;
 use crate::sky130::{Device, Layer, Polarity};
@@ -77,21 +75,10 @@ impl CascodeMirror {
             .map_err(|e| e.with_prefix("cascode"))?;
         let supply = mirror.supply();
         let mut cell = Cell::new(&mirror.name, &["IN", "OUT", "CAS", supply]);
-        let row = mirror.draw_mirror_row(&mut cell, MID_NETS)?;
+        let (row, bar, rail) = mirror.draw_mirror_base(&mut cell, MID_NETS)?;
         let (input, output) = mirror.ratio;
         let fingers = mirror.fingers_per_unit;
         let counts = [input * fingers, output * fingers];
-        let active: Vec<usize> = (1..row.gates.len() - 1).collect();
-        let bar = gate_bar(&mut cell, &row, &active, Side::Above)?;
-        let rail = tap_rail_below(
-            &mut cell,
-            mirror.device,
-            &row,
-            &[0, row.gates.len() - 1],
-            &[],
-            STRAP_HEIGHT,
-        )?;
-        tie_regions(&mut cell, &row, supply, &rail)?;
 
         // inner straps: MID_OUT, MID_IN, MID_OUT
         let strap_y = |k: i64| bar.li.y1 + STRAP_GAP + k * (STRAP_HEIGHT + STRAP_GAP);

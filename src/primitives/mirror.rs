@@ -8,7 +8,7 @@ use crate::geometry::{check_grid, Rect};
 use crate::mos::{draw_row, MosRow};
 use crate::primitives::parts::{gate_bar, tap_rail_below, tie_regions, well, GateBar, Side};
 use crate::primitives::pattern::{interdigitate, RegionKind};
-use crate::route::{strap, via1};
+use crate::route::{strap, via1, TapRail};
 use crate::sky130::rules::*;
 use crate::sky130::{Device, Layer, Polarity};
 
@@ -112,22 +112,10 @@ impl Mirror {
     pub fn build(&self) -> Result<Cell> {
         let supply = self.supply();
         let mut cell = Cell::new(&self.name, &["IN", "OUT", supply]);
-        let row = self.draw_mirror_row(&mut cell, ["IN", "OUT"])?;
-
-        let active: Vec<usize> = (1..row.gates.len() - 1).collect();
-        let bar = gate_bar(&mut cell, &row, &active, Side::Above)?;
+        let (row, bar, rail) = self.draw_mirror_base(&mut cell, ["IN", "OUT"])?;
         self.gate_tap(&mut cell, &row, &bar)?;
         let straps = drain_straps(&mut cell, &row, bar.li.y1, &["OUT", "IN"])?;
         let (out_strap, in_strap) = (straps[0], straps[1]);
-        let rail = tap_rail_below(
-            &mut cell,
-            self.device,
-            &row,
-            &[0, row.gates.len() - 1],
-            &[],
-            STRAP_HEIGHT,
-        )?;
-        tie_regions(&mut cell, &row, supply, &rail)?;
 
         well(&mut cell, self.device, &[row.diff, rail.tap])?;
 
@@ -185,6 +173,28 @@ impl Mirror {
             supply,
             "M",
         )
+    }
+
+    /// The mirror row with its gates joined above it and its sources, dummies and
+    /// body on a tap rail below it
+    pub fn draw_mirror_base(
+        &self,
+        cell: &mut Cell,
+        drains: [&str; 2],
+    ) -> Result<(MosRow, GateBar, TapRail)> {
+        let row = self.draw_mirror_row(cell, drains)?;
+        let active: Vec<usize> = (1..row.gates.len() - 1).collect();
+        let bar = gate_bar(cell, &row, &active, Side::Above)?;
+        let rail = tap_rail_below(
+            cell,
+            self.device,
+            &row,
+            &[0, row.gates.len() - 1],
+            &[],
+            STRAP_HEIGHT,
+        )?;
+        tie_regions(cell, &row, self.supply(), &rail)?;
+        Ok((row, bar, rail))
     }
 
     /// Taps the gate bar from the input drain column nearest the centre

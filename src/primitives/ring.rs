@@ -65,6 +65,16 @@ fn sides(inner: Rect, width: i64) -> [Rect; 4] {
     ]
 }
 
+/// A square cut of `size` at every (x, y) lower-left corner of the two lists
+fn cut_grid(cell: &mut Cell, layer: Layer, size: i64, xs: &[i64], ys: &[i64]) -> Result<()> {
+    for y in ys {
+        for x in xs {
+            cell.rect(layer, Rect::new(*x, *y, x + size, y + size))?;
+        }
+    }
+    Ok(())
+}
+
 impl GuardRing {
     pub fn new(name: &str, kind: RingKind) -> Self {
         GuardRing {
@@ -132,28 +142,26 @@ impl GuardRing {
             LICON_SIZE,
             LICON_SPACE,
         );
-        for y in [outer.y0 + inset, inner.y1 + inset] {
-            for x in &licon_x {
-                cell.rect(
-                    Layer::Licon,
-                    Rect::new(*x, y, x + LICON_SIZE, y + LICON_SIZE),
-                )?;
-            }
-        }
+        cut_grid(
+            cell,
+            Layer::Licon,
+            LICON_SIZE,
+            &licon_x,
+            &[outer.y0 + inset, inner.y1 + inset],
+        )?;
         let licon_y = cut_positions(
             outer.y0 + inset + LICON_SIZE + LICON_SPACE,
             inner.y1 + inset - LICON_SPACE,
             LICON_SIZE,
             LICON_SPACE,
         );
-        for x in [outer.x0 + inset, inner.x1 + inset] {
-            for y in &licon_y {
-                cell.rect(
-                    Layer::Licon,
-                    Rect::new(x, *y, x + LICON_SIZE, y + LICON_SIZE),
-                )?;
-            }
-        }
+        cut_grid(
+            cell,
+            Layer::Licon,
+            LICON_SIZE,
+            &[outer.x0 + inset, inner.x1 + inset],
+            &licon_y,
+        )?;
 
         // li and metal 1, one strip inside each side of tap
         let strip = (width - 2 * DIFF_ENCLOSE_LICON) / 10 * 10;
@@ -174,22 +182,26 @@ impl GuardRing {
             MCON_SIZE,
             MCON_SPACE,
         );
-        for y in [met1_outer.y0 + mcon_inset, met1_inner.y1 + mcon_inset] {
-            for x in &mcon_x {
-                cell.rect(Layer::Mcon, Rect::new(*x, y, x + MCON_SIZE, y + MCON_SIZE))?;
-            }
-        }
+        cut_grid(
+            cell,
+            Layer::Mcon,
+            MCON_SIZE,
+            &mcon_x,
+            &[met1_outer.y0 + mcon_inset, met1_inner.y1 + mcon_inset],
+        )?;
         let mcon_y = cut_positions(
             met1_outer.y0 + mcon_inset + MCON_SIZE + MCON_SPACE,
             met1_inner.y1 + mcon_inset - MCON_SPACE,
             MCON_SIZE,
             MCON_SPACE,
         );
-        for x in [met1_outer.x0 + mcon_inset, met1_inner.x1 + mcon_inset] {
-            for y in &mcon_y {
-                cell.rect(Layer::Mcon, Rect::new(x, *y, x + MCON_SIZE, y + MCON_SIZE))?;
-            }
-        }
+        cut_grid(
+            cell,
+            Layer::Mcon,
+            MCON_SIZE,
+            &[met1_outer.x0 + mcon_inset, met1_inner.x1 + mcon_inset],
+            &mcon_y,
+        )?;
 
         // well
         if self.kind == RingKind::NTap {
