@@ -141,7 +141,9 @@ run with MC_MM_SWITCH = 0. The corners are given in the table below.
 
 ``make study`` runs 1016 launches on six workers, one thread and one folder
 each, and writes the tables in study/results. It took 1617 s (27 minutes) on
-this machine. Every figure below is from that run. Headroom is the least of
+this machine. Every figure below is from that run. A second run of the root
+``make study`` from a clean clone took 1375 s and wrote every table of
+study/results byte for byte the same. Headroom is the least of
 VSD - VDSAT over P_IN and P_OUT of the five stages, with VDSAT from the BSIM4
 operating point. Supply current is that of the five stages. The specification
 row adds 76 uA for bias and DAC.
