@@ -184,6 +184,12 @@ fn ring_narrower_than_a_contact_is_refused() {
         .width(MIN_WIDTH)
         .build()
         .is_ok());
+    // one grid step wider leaves an odd number of steps beside the metal strip
+    assert!(GuardRing::new("wider", RingKind::NTap)
+        .inner(inner)
+        .width(MIN_WIDTH + 5)
+        .build()
+        .is_ok());
     parameter_error(
         GuardRing::new("off", RingKind::PTap)
             .inner(inner)

@@ -11,12 +11,17 @@ fn root() -> PathBuf {
 
 /// A run folder with a typical-corner header like the one signoff writes
 fn run_dir(name: &str) -> PathBuf {
+    run_dir_at(name, "tt", 1.8, 27)
+}
+
+/// A run folder with the header of one process, supply and temperature
+fn run_dir_at(name: &str, process: &str, vdd: f64, temp: i32) -> PathBuf {
     let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
     let _ = std::fs::remove_dir_all(&dir);
     std::fs::create_dir_all(&dir).unwrap();
     let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT is set");
     let header = format!(
-        "* tt\n.lib \"{pdk}/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n.param vdd=1.8\n.temp 27\n.options savecurrents\n"
+        "* {process}\n.lib \"{pdk}/sky130A/libs.tech/combined/sky130.lib.spice\" {process}\n.param vdd={vdd}\n.temp {temp}\n.options savecurrents\n"
     );
     std::fs::write(dir.join("header.spice"), header).unwrap();
     std::fs::write(dir.join(".spiceinit"), "set num_threads=1\n").unwrap();
@@ -175,12 +180,7 @@ fn cascode_bench_refuses_a_plain_mirror_netlist() {
 fn pfet_cascode_bias_stays_on_the_rail_at_slow_cold() {
     // At ss, -40 C and 1.62 V, IN - 0.4 V falls below ground, so CAS is held at 0 V
     // and the input mirror device keeps VDD - VSG(cascode), about 0.2 to 0.35 V
-    let dir = run_dir("ratio_cascode_p_cold");
-    let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT is set");
-    let header = format!(
-        "* ss cold\n.lib \"{pdk}/sky130A/libs.tech/combined/sky130.lib.spice\" ss\n.param vdd=1.62\n.temp -40\n.options savecurrents\n"
-    );
-    std::fs::write(dir.join("header.spice"), header).unwrap();
+    let dir = run_dir_at("ratio_cascode_p_cold", "ss", 1.62, -40);
     let own = cascode_netlist(&dir, "cascode_p_1to3");
     let output = ratio("cascode_p_1to3", &dir, &own, &own);
     assert!(

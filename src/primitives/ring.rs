@@ -75,6 +75,42 @@ fn cut_grid(cell: &mut Cell, layer: Layer, size: i64, xs: &[i64], ys: &[i64]) ->
     Ok(())
 }
 
+/// Cuts along a band of `width` around `inner`: rows along the bottom and top, kept
+/// `end` from the band's ends, and columns up the sides between them
+fn ring_cuts(
+    cell: &mut Cell,
+    layer: Layer,
+    size: i64,
+    space: i64,
+    inner: Rect,
+    width: i64,
+    end: i64,
+) -> Result<()> {
+    let outer = inner.expand(width);
+    let inset = (width - size) / 2 / 5 * 5;
+    let xs = cut_positions(outer.x0 + end, outer.x1 - end, size, space);
+    cut_grid(
+        cell,
+        layer,
+        size,
+        &xs,
+        &[outer.y0 + inset, inner.y1 + inset],
+    )?;
+    let ys = cut_positions(
+        outer.y0 + inset + size + space,
+        inner.y1 + inset - space,
+        size,
+        space,
+    );
+    cut_grid(
+        cell,
+        layer,
+        size,
+        &[outer.x0 + inset, inner.x1 + inset],
+        &ys,
+    )
+}
+
 impl GuardRing {
     pub fn new(name: &str, kind: RingKind) -> Self {
         GuardRing {
@@ -134,73 +170,34 @@ impl GuardRing {
             cell.rect(implant, side)?;
         }
 
-        // contacts: rows along the bottom and top, columns up the sides between them
-        let inset = (width - LICON_SIZE) / 2 / 5 * 5;
-        let licon_x = cut_positions(
-            outer.x0 + TAP_ENCLOSE_LICON_END,
-            outer.x1 - TAP_ENCLOSE_LICON_END,
-            LICON_SIZE,
-            LICON_SPACE,
-        );
-        cut_grid(
+        // contacts
+        ring_cuts(
             cell,
             Layer::Licon,
             LICON_SIZE,
-            &licon_x,
-            &[outer.y0 + inset, inner.y1 + inset],
-        )?;
-        let licon_y = cut_positions(
-            outer.y0 + inset + LICON_SIZE + LICON_SPACE,
-            inner.y1 + inset - LICON_SPACE,
-            LICON_SIZE,
             LICON_SPACE,
-        );
-        cut_grid(
-            cell,
-            Layer::Licon,
-            LICON_SIZE,
-            &[outer.x0 + inset, inner.x1 + inset],
-            &licon_y,
+            inner,
+            width,
+            TAP_ENCLOSE_LICON_END,
         )?;
 
-        // li and metal 1, one strip inside each side of tap
+        // li and metal 1, one strip inside each side of tap, on the grid
         let strip = (width - 2 * DIFF_ENCLOSE_LICON) / 10 * 10;
-        let edge = (width - strip) / 2;
-        let li_ring = sides(inner.expand(edge), strip);
+        let edge = (width - strip) / 10 * 5;
+        let met1_inner = inner.expand(edge);
+        let li_ring = sides(met1_inner, strip);
         for side in li_ring {
             cell.rect(Layer::Li, side)?;
             cell.rect(Layer::Met1, side)?;
         }
-
-        // mcon along every side
-        let mcon_inset = (strip - MCON_SIZE) / 2 / 5 * 5;
-        let met1_outer = inner.expand(width - edge);
-        let met1_inner = inner.expand(edge);
-        let mcon_x = cut_positions(
-            met1_outer.x0 + MET1_ENCLOSE_MCON_END,
-            met1_outer.x1 - MET1_ENCLOSE_MCON_END,
-            MCON_SIZE,
-            MCON_SPACE,
-        );
-        cut_grid(
+        ring_cuts(
             cell,
             Layer::Mcon,
             MCON_SIZE,
-            &mcon_x,
-            &[met1_outer.y0 + mcon_inset, met1_inner.y1 + mcon_inset],
-        )?;
-        let mcon_y = cut_positions(
-            met1_outer.y0 + mcon_inset + MCON_SIZE + MCON_SPACE,
-            met1_inner.y1 + mcon_inset - MCON_SPACE,
-            MCON_SIZE,
             MCON_SPACE,
-        );
-        cut_grid(
-            cell,
-            Layer::Mcon,
-            MCON_SIZE,
-            &[met1_outer.x0 + mcon_inset, met1_inner.x1 + mcon_inset],
-            &mcon_y,
+            met1_inner,
+            strip,
+            MET1_ENCLOSE_MCON_END,
         )?;
 
         // well
