@@ -58,14 +58,9 @@ pub struct TapRail {
     pub met1: Rect,
 }
 
-/// A horizontal tap strip with contacts, local interconnect and a metal 1 rail over it.
+/// A horizontal tap strip with contacts and local interconnect, and no metal 1.
 /// The tap is p+ in the substrate for an n-device row and n+ in the well for a p-device row.
-pub fn tap_rail(
-    cell: &mut Cell,
-    polarity: Polarity,
-    tap: Rect,
-    met1_height: i64,
-) -> Result<TapRail> {
+pub fn tap_strip(cell: &mut Cell, polarity: Polarity, tap: Rect) -> Result<(Rect, Rect)> {
     if tap.height() < LICON_SIZE + 2 * DIFF_ENCLOSE_LICON {
         return Err(Error::rule(
             "licon.5a",
@@ -90,25 +85,36 @@ pub fn tap_rail(
         LICON_SIZE,
         LICON_SPACE,
     );
+    let (Some(first), Some(last)) = (licon_x.first(), licon_x.last()) else {
+        return Err(Error::rule("licon.7", "the tap is too short for a contact"));
+    };
+    let licon_y0 = cy - LICON_SIZE / 2;
     for x in &licon_x {
         cell.rect(
             Layer::Licon,
-            Rect::new(
-                *x,
-                cy - LICON_SIZE / 2,
-                x + LICON_SIZE,
-                cy - LICON_SIZE / 2 + LICON_SIZE,
-            ),
+            Rect::new(*x, licon_y0, x + LICON_SIZE, licon_y0 + LICON_SIZE),
         )?;
     }
-    let licon_y0 = cy - LICON_SIZE / 2;
     let li = Rect::new(
-        licon_x[0] - LI_ENCLOSE_LICON_END,
+        first - LI_ENCLOSE_LICON_END,
         licon_y0 - LI_ENCLOSE_LICON_END,
-        licon_x[licon_x.len() - 1] + LICON_SIZE + LI_ENCLOSE_LICON_END,
+        last + LICON_SIZE + LI_ENCLOSE_LICON_END,
         licon_y0 + LICON_SIZE + LI_ENCLOSE_LICON_END,
     );
     cell.rect(Layer::Li, li)?;
+    Ok((tap, li))
+}
+
+/// A tap strip with a metal 1 rail over it, joined by a row of mcons
+pub fn tap_rail(
+    cell: &mut Cell,
+    polarity: Polarity,
+    tap: Rect,
+    met1_height: i64,
+) -> Result<TapRail> {
+    let (tap, li) = tap_strip(cell, polarity, tap)?;
+    let cy = tap.centre().y;
+    let licon_y0 = cy - LICON_SIZE / 2;
     let mcon_x = cut_positions(li.x0, li.x1, MCON_SIZE, MCON_SPACE);
     for x in &mcon_x {
         cell.rect(

@@ -200,6 +200,9 @@ pub mod rules {
     /// m2.6: metal 2 area, nm2
     pub const MET2_AREA: i64 = 67_600;
 
+    /// LU.2 and LU.3: farthest that diffusion may lie from a tap of its own kind
+    pub const LATCHUP_DISTANCE: i64 = 15_000;
+
     /// lvtn.4b: lvtn enclosure of a gate
     pub const LVTN_ENCLOSE_GATE: i64 = 180;
 

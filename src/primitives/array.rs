@@ -8,7 +8,8 @@ use crate::geometry::Rect;
 use crate::mos::{draw_row, MosRow, COLUMN_WIDTH};
 use crate::primitives::mirror::{drain_straps, Mirror, MAX_FINGERS, STRAP_GAP, STRAP_HEIGHT};
 use crate::primitives::parts::{
-    gate_bar, met1_left, met1_right, side_tap, tap_rail_below, tie_regions, well, GateBar, Side,
+    check_latchup, gate_bar, met1_left, met1_right, side_tap, tap_rail_below, tie_regions, well,
+    GateBar, Side,
 };
 use crate::route::{strap, via1, TapRail};
 use crate::sky130::rules::*;
@@ -192,6 +193,13 @@ impl UnitArray {
                     .map(|(net, rect)| (net, rect.translate(0, lift)))
                     .collect(),
             });
+        }
+
+        // each row between its own rail and the next row's
+        for (k, block) in blocks.iter().enumerate() {
+            let mut taps = vec![block.rail.tap];
+            taps.extend(blocks.get(k + 1).map(|b| b.rail.tap));
+            check_latchup(self.device, &[block.row.diff], &taps)?;
         }
 
         // side columns: drains at the right, supply then gate at the left

@@ -7,7 +7,10 @@ use crate::error::Result;
 use crate::geometry::Rect;
 use crate::mos::{draw_row, MosRow, COLUMN_WIDTH};
 use crate::primitives::mirror::{Mirror, STRAP_GAP, STRAP_HEIGHT};
-use crate::primitives::parts::{gate_bar, met1_left, met1_right, side_tap, well, GateBar, Side};
+use crate::primitives::parts::{
+    beyond_latchup, check_latchup, gate_bar, met1_left, met1_right, side_tap, strip_mcon,
+    tap_strip_above, well, GateBar, Side,
+};
 use crate::route::{strap, via1};
 use crate::sky130::rules::*;
 use crate::sky130::{Device, Layer, Polarity};
@@ -138,7 +141,28 @@ impl CascodeMirror {
                 Layer::Met1,
                 Rect::new(region.met1.x0, target.y0, region.met1.x1, region.met1.y1),
             )?;
-            via1(&mut cell, region.centre_x, target.centre().y)?;
+
+            // Both views of MID_IN land on one strap. A mirror column there too close for a
+            // via of its own is bridged over the strap and shares the mirror column's via.
+            let neighbour = row.regions.iter().find(|r| {
+                r.net == "MID_IN"
+                    && r.net == region.net
+                    && (r.centre_x - region.centre_x).abs() < COLUMN_WIDTH + MET1_SPACE
+            });
+            match neighbour {
+                Some(mirror_column) => cell.rect(
+                    Layer::Met1,
+                    Rect::new(
+                        region.met1.x0.min(mirror_column.met1.x0),
+                        target.y0,
+                        region.met1.x1.max(mirror_column.met1.x1),
+                        target.y1,
+                    ),
+                )?,
+                None => {
+                    via1(&mut cell, region.centre_x, target.centre().y)?;
+                }
+            }
         }
 
         // the two MID_OUT straps joined at the left
@@ -183,11 +207,39 @@ impl CascodeMirror {
         // cascode gates to a CAS pad at the left
         let cas = side_tap(&mut cell, &cascode_bar, left, STRAP_HEIGHT)?;
 
-        well(
-            &mut cell,
-            mirror.device,
-            &[row.diff, rail.tap, cascode_row.diff],
-        )?;
+        // A tall stack gets a second tap above the cascode row, tied down a supply column
+        // at the far left.
+        let diffs = [row.diff, cascode_row.diff];
+        let mut taps = vec![rail.tap];
+        if beyond_latchup(&diffs, &taps) {
+            let floor = cascode_row
+                .regions
+                .iter()
+                .map(|r| r.li.y1)
+                .fold(cascode_row.diff.y1, i64::max);
+            let x0 = row.diff.x0.min(cascode_row.diff.x0);
+            let x1 = row.diff.x1.max(cascode_row.diff.x1);
+            let (tap, li) = tap_strip_above(&mut cell, mirror.device, floor, x0, x1, &[])?;
+            check_latchup(mirror.device, &diffs, &[rail.tap, tap])?;
+            let x = left - COLUMN_WIDTH - MET1_SPACE;
+            let mcon = strip_mcon(&mut cell, &li, x)?;
+            let column = Rect::new(
+                x - COLUMN_WIDTH / 2,
+                rail.met1.y0,
+                x - COLUMN_WIDTH / 2 + COLUMN_WIDTH,
+                mcon.y1 + MET1_ENCLOSE_MCON_END,
+            );
+            cell.rect(Layer::Met1, column)?;
+            cell.rect(
+                Layer::Met1,
+                Rect::new(column.x0, rail.met1.y0, rail.met1.x1, rail.met1.y1),
+            )?;
+            taps.push(tap);
+        }
+
+        let mut body = vec![row.diff, rail.tap, cascode_row.diff];
+        body.extend(taps.iter().skip(1));
+        well(&mut cell, mirror.device, &body)?;
 
         cell.label("IN", Layer::Met2, in_strap.centre())?;
         cell.label("OUT", Layer::Met2, out_strap.centre())?;

@@ -6,7 +6,9 @@ use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::geometry::{check_grid, Rect};
 use crate::mos::{draw_row, MosRow};
-use crate::primitives::parts::{gate_bar, tap_rail_below, tie_regions, well, GateBar, Side};
+use crate::primitives::parts::{
+    gate_bar, tap_above_row, tap_rail_below, tie_regions, well, GateBar, Side,
+};
 use crate::primitives::pattern::{interdigitate, RegionKind};
 use crate::route::{strap, via1, TapRail};
 use crate::sky130::rules::*;
@@ -116,8 +118,11 @@ impl Mirror {
         self.gate_tap(&mut cell, &row, &bar)?;
         let straps = drain_straps(&mut cell, &row, bar.li.y1, &["OUT", "IN"])?;
         let (out_strap, in_strap) = (straps[0], straps[1]);
+        let upper = tap_above_row(&mut cell, self.device, &row, &[bar], &rail, supply)?;
 
-        well(&mut cell, self.device, &[row.diff, rail.tap])?;
+        let mut body = vec![row.diff, rail.tap];
+        body.extend(upper);
+        well(&mut cell, self.device, &body)?;
 
         cell.label("IN", Layer::Met2, in_strap.centre())?;
         cell.label("OUT", Layer::Met2, out_strap.centre())?;

@@ -7,7 +7,7 @@ use crate::error::{Error, Result};
 use crate::mos::{draw_row, COLUMN_WIDTH};
 use crate::primitives::mirror::{drain_straps, Mirror, MAX_FINGERS, STRAP_HEIGHT};
 use crate::primitives::parts::{
-    gate_bar, met1_right, side_tap, tap_rail_below, tie_regions, well, Side,
+    gate_bar, met1_right, side_tap, tap_above_row, tap_rail_below, tie_regions, well, Side,
 };
 use crate::primitives::pattern::{interdigitate, RegionKind};
 use crate::sky130::rules::*;
@@ -126,8 +126,11 @@ impl MatchedPair {
             STRAP_HEIGHT,
         )?;
         tie_regions(&mut cell, &row, supply, &rail)?;
+        let upper = tap_above_row(&mut cell, self.device, &row, &[bar_a], &rail, supply)?;
 
-        well(&mut cell, self.device, &[row.diff, rail.tap])?;
+        let mut body = vec![row.diff, rail.tap];
+        body.extend(upper);
+        well(&mut cell, self.device, &body)?;
 
         cell.label("DA", Layer::Met2, straps[0].centre())?;
         cell.label("DB", Layer::Met2, straps[1].centre())?;

@@ -295,7 +295,8 @@ impl GuardRing {
     }
 }
 
-/// The project's ringed mirrors and rings alone
+/// The project's ringed mirrors. A ring is signed off around the cell that it guards, so
+/// no ring is built alone.
 pub fn cells() -> Result<Vec<Cell>> {
     let mut cells = Vec::new();
     for mirror in crate::primitives::mirror::cells() {
@@ -304,16 +305,5 @@ pub fn cells() -> Result<Vec<Cell>> {
         let content = mirror.build()?;
         cells.push(GuardRing::new(&name, kind).around(content, mirror.supply())?);
     }
-    let inner = Rect::new(0, 0, 5000, 5000);
-    cells.push(
-        GuardRing::new("ring_p_tap", RingKind::PTap)
-            .inner(inner)
-            .build()?,
-    );
-    cells.push(
-        GuardRing::new("ring_n_tap", RingKind::NTap)
-            .inner(inner)
-            .build()?,
-    );
     Ok(cells)
 }

@@ -63,9 +63,11 @@ A unit array is a grid of identical units of two fingers with a shared drain, al
 | 1 | B3 | B1 | U | B3 |
 | 0 | B2 | B3 | B3 | B2 |
 
-A guard ring is a closed ring of tap, p+ in the substrate or n+ in an n-well, 0.41 um wide with contacts, local interconnect, mcon and metal 1 all the way round. Around a cell it keeps 0.505 um from the cell's shapes, which is the implant enclosure plus the implant spacing, and it is tied to the cell's supply port by metal 1 from the supply rail. The rings ring_p_tap and ring_n_tap around an empty 5 x 5 um box are written too, but signoff's LVS of an analog configuration refuses a cell with no device, so they are listed in no configuration (see signoff/pending).
+A guard ring is a closed ring of tap, p+ in the substrate or n+ in an n-well, 0.41 um wide with contacts, local interconnect, mcon and metal 1 all the way round. Around a cell it keeps 0.505 um from the cell's shapes, which is the implant enclosure plus the implant spacing, and it is tied to the cell's supply port by metal 1 from the supply rail. A ring is signed off around the cell that it guards, never alone, so `mirrorkit build` writes no ring by itself. The generator still draws a ring around an empty box for the tests.
 
-The fixed list of sizes in src/primitives/sizes.rs is signed off with the cells above, each with its own ratio row where it is a mirror. The list is never drawn at random.
+The fixed list of sizes in src/primitives/sizes.rs is signed off with the cells above, each with its own ratio row where it is a mirror. The list is never drawn at random. Its last five cells hold fingers wide enough to need a second tap, and the stage's P_IN unit (size_mirror_p_1to3_w25) is one of them.
+
+Every diffusion is kept within 15 um of a tap of its own kind (LU.2 for nfets, LU.3 for pfets). Magic measures this distance to the middle line of the tap. A row whose far edge lies beyond the reach of the rail below gets a second tap strip above its gate bar, tied to the supply through the row's end columns. A cascode mirror whose cascode row lies beyond that reach gets a tap strip above the cascode row, tied through a metal 1 column at the far left. A unit array's rows must be reached by their own rail and by the rail of the row above. The last finger widths that a generator accepts at L = 1 um and 1:1 are 28.25 um for a mirror, 14.15 um for a cascode mirror (mirror and cascode units alike) and 14.15 um for an array unit's finger. A matched pair at L = 0.5 um takes fingers up to 27.425 um.
 
 | Cell | Device | Unit W x L (um) | Fingers per unit | Ratio | Area (um2) |
 |---|---|---|---|---|---|
@@ -81,6 +83,11 @@ The fixed list of sizes in src/primitives/sizes.rs is signed off with the cells 
 | size_cascode_p_1to1_w4 | pfet_01v8 | 4 x 1, cascode 2 x 0.5 | 2 | 1:1 | 80.04 |
 | size_pair_n_w0p84 | nfet_01v8 | 0.84 x 0.15 a side | 2 a side | 1:1 | 17.09 |
 | size_pair_p_w10 | pfet_01v8 | 10 x 0.5 a side | 2 a side | 1:1 | 53.69 |
+| size_mirror_nlvt_3to10_w18p55 | nfet_01v8_lvt | 18.55 x 0.5 | 1 | 3:10 | 266.88 |
+| size_mirror_p_1to3_w25 | pfet_01v8 | 25 x 1 | 1 | 1:3 | 234.20 |
+| size_cascode_n_1to1_w2 | nfet_01v8 | 2 x 1, cascode 2 x 1 | 1 | 1:1 | 63.00 |
+| size_cascode_nlvt_6to5_w12p15 | nfet_01v8_lvt | 12.15 x 0.15, cascode 12.15 x 0.15 | 2 | 6:5 | 219.70 |
+| size_pair_p_w31p5 | pfet_01v8 | 31.5 x 0.5 a side | 2 a side | 1:1 | 113.57 |
 
 ## 3 Command line
 
@@ -94,7 +101,7 @@ The fixed list of sizes in src/primitives/sizes.rs is signed off with the cells 
 | `mirrorkit ratio CELL [--netlist FILE]` | the ratio bench of a mirror or cascode mirror, run inside signoff |
 | `mirrorkit equations (--gm S \| --kp A/V2) --cgs F --cdb F [options]` | prints Eq. 1, 2, 5, 7, 8 and 9 of the Scaleable Preamplifier for the given device values; a missing value gives one error line |
 
-A bad parameter gives one line naming the parameter or rule, a non-zero exit and no files. The classes refused are a ratio side of zero, a width or length under the kit's minimum (for the cascode unit too), a value off the 5 nm grid, a width that does not split into the fingers, zero fingers, an unknown device, more fingers than a row holds, and a pair whose finger count has no common centroid in one row (an odd count).
+A bad parameter gives one line naming the parameter or rule, a non-zero exit and no files. The classes refused are a ratio side of zero, a width or length under the kit's minimum (for the cascode unit too), a value off the 5 nm grid, a width that does not split into the fingers, zero fingers, an unknown device, more fingers than a row holds, a pair whose finger count has no common centroid in one row (an odd count), and diffusion that the cell's taps cannot bring within the latch-up distance (rule LU.2 or LU.3).
 
 ## 4 Benches
 
