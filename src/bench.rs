@@ -1,6 +1,8 @@
 // ============================================================================
-// bench.rs               Mirror ratio bench, extracted against netlist
+// bench.rs               Extracted-against-netlist benches and their runner
 // ============================================================================
+
+pub mod weights;
 
 use crate::error::{Error, Result};
 use crate::primitives::cascode::CascodeMirror;
@@ -67,15 +69,28 @@ pub struct Ratio {
 
 /// 100 (extracted / netlist - 1), refusing a ratio that is not a finite positive number
 pub fn error_pct(extracted: f64, netlist: f64) -> Result<f64> {
-    for (name, value) in [("ratio_extracted", extracted), ("ratio_netlist", netlist)] {
+    relative_error_pct(
+        ("ratio_extracted", extracted),
+        ("ratio_netlist", netlist),
+        "ratio",
+    )
+}
+
+/// 100 (extracted / netlist - 1) of two named figures, refusing one that is not a finite positive number
+pub fn relative_error_pct(
+    extracted: (&str, f64),
+    netlist: (&str, f64),
+    quantity: &str,
+) -> Result<f64> {
+    for (name, value) in [extracted, netlist] {
         if !value.is_finite() || value <= 0.0 {
             return Err(Error::parameter(
                 name,
-                format!("{value} is not a positive ratio"),
+                format!("{value} is not a positive {quantity}"),
             ));
         }
     }
-    Ok(100.0 * (extracted / netlist - 1.0))
+    Ok(100.0 * (extracted.1 / netlist.1 - 1.0))
 }
 
 /// Renames the netlist's top subcircuit so that it can share a deck with the extracted one
@@ -212,41 +227,50 @@ pub fn parse(output: &str, cascode: bool) -> Result<Ratio> {
     })
 }
 
-/// Runs the bench in `run_dir` on the extracted netlist and the project's netlist of the cell
-pub fn run(
-    mirror: &Target,
-    header: &Path,
-    extracted: &Path,
-    netlist: &Path,
-    run_dir: &Path,
-) -> Result<Ratio> {
+/// The files of one bench run: signoff's header for the corner, both views of the cell and the run folder
+#[derive(Debug, Clone, Copy)]
+pub struct Views<'a> {
+    pub header: &'a Path,
+    pub extracted: &'a Path,
+    pub netlist: &'a Path,
+    pub run_dir: &'a Path,
+}
+
+/// Copies both views into the run folder, the netlist's subcircuit renamed to CELL_netlist, writes
+/// the deck as STEM.sp and runs ngspice there on one thread. Returns the log, or an error when
+/// ngspice fails or its log reports one.
+pub fn simulate(
+    cell: &str,
+    stem: &str,
+    views: &Views,
+    deck: impl FnOnce(&Path) -> String,
+) -> Result<String> {
     let read = |path: &Path| {
         std::fs::read_to_string(path).map_err(|e| Error::Io(format!("{}: {e}", path.display())))
     };
-    let extracted_text = read(extracted)?;
-    let own = rename_subckt(
-        &read(netlist)?,
-        &mirror.name,
-        &format!("{}_netlist", mirror.name),
-    )?;
-    read(header)?;
-    std::fs::create_dir_all(run_dir)?;
-    std::fs::write(run_dir.join("extracted.spice"), extracted_text)?;
-    std::fs::write(run_dir.join("netlist.spice"), own)?;
-    let header = std::fs::canonicalize(header)?;
-    std::fs::write(run_dir.join("ratio.sp"), deck(mirror, &header))?;
+    let extracted_text = read(views.extracted)?;
+    let own = rename_subckt(&read(views.netlist)?, cell, &format!("{cell}_netlist"))?;
+    read(views.header)?;
+    std::fs::create_dir_all(views.run_dir)?;
+    std::fs::write(views.run_dir.join("extracted.spice"), extracted_text)?;
+    std::fs::write(views.run_dir.join("netlist.spice"), own)?;
+    let header = std::fs::canonicalize(views.header)?;
+    let deck_file = format!("{stem}.sp");
+    let log_file = format!("{stem}.log");
+    std::fs::write(views.run_dir.join(&deck_file), deck(&header))?;
 
     let result = Command::new("ngspice")
-        .args(["-b", "-o", "ratio.log", "ratio.sp"])
-        .current_dir(run_dir)
+        .args(["-b", "-o", &log_file, &deck_file])
+        .current_dir(views.run_dir)
+        .env("OMP_NUM_THREADS", "1")
         .output()
         .map_err(|e| Error::Io(format!("ngspice did not start: {e}")))?;
-    let log = std::fs::read_to_string(run_dir.join("ratio.log")).unwrap_or_default();
+    let log = std::fs::read_to_string(views.run_dir.join(&log_file)).unwrap_or_default();
     if !result.status.success() {
         return Err(Error::Io(format!(
             "ngspice failed ({}); see {}",
             result.status,
-            run_dir.join("ratio.log").display()
+            views.run_dir.join(&log_file).display()
         )));
     }
     for line in log.lines() {
@@ -256,6 +280,24 @@ pub fn run(
             return Err(Error::Io(format!("ngspice: {}", line.trim())));
         }
     }
+    Ok(log)
+}
+
+/// Runs the ratio bench in `run_dir` on the extracted netlist and the project's netlist of the cell
+pub fn run(
+    mirror: &Target,
+    header: &Path,
+    extracted: &Path,
+    netlist: &Path,
+    run_dir: &Path,
+) -> Result<Ratio> {
+    let views = Views {
+        header,
+        extracted,
+        netlist,
+        run_dir,
+    };
+    let log = simulate(&mirror.name, "ratio", &views, |header| deck(mirror, header))?;
     parse(&log, mirror.cascode)
 }
 

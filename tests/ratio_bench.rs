@@ -2,50 +2,14 @@
 // ratio_bench.rs         Ratio bench against hand values in ngspice
 // ============================================================================
 
+mod bench_run;
+
+use bench_run::{assert_ran, bench, figure, netlist, root, run_dir, run_dir_at};
 use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
-
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-/// A run folder with a typical-corner header like the one signoff writes
-fn run_dir(name: &str) -> PathBuf {
-    run_dir_at(name, "tt", 1.8, 27)
-}
-
-/// A run folder with the header of one process, supply and temperature
-fn run_dir_at(name: &str, process: &str, vdd: f64, temp: i32) -> PathBuf {
-    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
-    let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT is set");
-    let header = format!(
-        "* {process}\n.lib \"{pdk}/sky130A/libs.tech/combined/sky130.lib.spice\" {process}\n.param vdd={vdd}\n.temp {temp}\n.options savecurrents\n"
-    );
-    std::fs::write(dir.join("header.spice"), header).unwrap();
-    std::fs::write(dir.join(".spiceinit"), "set num_threads=1\n").unwrap();
-    dir
-}
+use std::process::Output;
 
 fn ratio(cell: &str, dir: &Path, extracted: &Path, netlist: &Path) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_mirrorkit"))
-        .args(["ratio", cell, "--netlist"])
-        .arg(netlist)
-        .env("SIGNOFF_HEADER", dir.join("header.spice"))
-        .env("SIGNOFF_NETLIST", extracted)
-        .env("SIGNOFF_DIR", dir)
-        .output()
-        .expect("mirrorkit runs")
-}
-
-fn figure(output: &Output, name: &str) -> f64 {
-    let text = String::from_utf8_lossy(&output.stdout);
-    let line = text
-        .lines()
-        .find_map(|l| l.strip_prefix(&format!("{name} = ")))
-        .unwrap_or_else(|| panic!("{name} missing in {text}"));
-    line.trim().parse().unwrap()
+    bench("ratio", cell, dir, extracted, netlist)
 }
 
 fn own_netlist(dir: &Path) -> PathBuf {
@@ -55,9 +19,7 @@ fn own_netlist(dir: &Path) -> PathBuf {
         .unwrap()
         .build()
         .unwrap();
-    let path = dir.join("own.spice");
-    std::fs::write(&path, mirrorkit::write::spice::netlist(&cell).unwrap()).unwrap();
-    path
+    netlist(dir, &cell)
 }
 
 #[test]
@@ -65,11 +27,7 @@ fn same_netlist_on_both_sides_gives_no_error() {
     let dir = run_dir("ratio_same");
     let own = own_netlist(&dir);
     let output = ratio("mirror_n_1to3", &dir, &own, &own);
-    assert!(
-        output.status.success(),
-        "{}",
-        String::from_utf8_lossy(&output.stderr)
-    );
+    assert_ran(&output);
     assert!((figure(&output, "ratio_netlist") - 3.0).abs() < 0.01);
     assert!(figure(&output, "error_pct").abs() < 1e-3);
 }
@@ -81,11 +39,7 @@ fn lost_output_unit_reads_as_minus_a_third() {
     let own = own_netlist(&dir);
     let short = root().join("tests/cases/mirror_n_1to2_as_1to3.spice");
     let output = ratio("mirror_n_1to3", &dir, &short, &own);
-    assert!(
-        output.status.success(),
-        "{}",
-        String::from_utf8_lossy(&output.stderr)
-    );
+    assert_ran(&output);
     assert!((figure(&output, "ratio_extracted") - 2.0).abs() < 0.01);
     assert!((figure(&output, "error_pct") + 33.33).abs() < 0.3);
 }
@@ -97,11 +51,7 @@ fn swapped_views_read_as_plus_a_half() {
     let own = own_netlist(&dir);
     let short = root().join("tests/cases/mirror_n_1to2_as_1to3.spice");
     let output = ratio("mirror_n_1to3", &dir, &own, &short);
-    assert!(
-        output.status.success(),
-        "{}",
-        String::from_utf8_lossy(&output.stderr)
-    );
+    assert_ran(&output);
     assert!((figure(&output, "error_pct") - 50.0).abs() < 0.5);
 }
 
@@ -143,9 +93,7 @@ fn cascode_netlist(dir: &Path, name: &str) -> PathBuf {
         .unwrap()
         .build()
         .unwrap();
-    let path = dir.join(format!("{name}.spice"));
-    std::fs::write(&path, mirrorkit::write::spice::netlist(&cell).unwrap()).unwrap();
-    path
+    netlist(dir, &cell)
 }
 
 #[test]
@@ -155,11 +103,7 @@ fn cascode_bench_holds_the_mirror_drains_in_saturation() {
     let dir = run_dir("ratio_cascode_same");
     let own = cascode_netlist(&dir, "cascode_n_1to3");
     let output = ratio("cascode_n_1to3", &dir, &own, &own);
-    assert!(
-        output.status.success(),
-        "{}",
-        String::from_utf8_lossy(&output.stderr)
-    );
+    assert_ran(&output);
     assert!((figure(&output, "ratio_netlist") - 3.0).abs() < 0.01);
     assert!(figure(&output, "error_pct").abs() < 1e-3);
     let vds = figure(&output, "vds_mid_v");
@@ -183,11 +127,7 @@ fn pfet_cascode_bias_stays_on_the_rail_at_slow_cold() {
     let dir = run_dir_at("ratio_cascode_p_cold", "ss", 1.62, -40);
     let own = cascode_netlist(&dir, "cascode_p_1to3");
     let output = ratio("cascode_p_1to3", &dir, &own, &own);
-    assert!(
-        output.status.success(),
-        "{}",
-        String::from_utf8_lossy(&output.stderr)
-    );
+    assert_ran(&output);
     let deck = std::fs::read_to_string(dir.join("ratio.sp")).unwrap();
     assert!(deck.contains("max(v(in_extracted) - 0.4, 0)"));
     let vgs = figure(&output, "vgs_v");
@@ -198,4 +138,54 @@ fn pfet_cascode_bias_stays_on_the_rail_at_slow_cold() {
     let vds = figure(&output, "vds_mid_v");
     assert!(vds > 0.15 && vds < 0.4, "vds_mid_v = {vds}");
     assert!((figure(&output, "ratio_netlist") - 3.0).abs() < 0.03);
+}
+
+fn ring_netlist(dir: &Path, name: &str) -> PathBuf {
+    let cell = mirrorkit::primitives::ring::cells()
+        .unwrap()
+        .into_iter()
+        .find(|c| c.name == name)
+        .unwrap();
+    netlist(dir, &cell)
+}
+
+#[test]
+fn ringed_mirrors_are_benched_as_their_mirrors() {
+    for (ring, polarity) in [
+        ("mirror_n_1to3_ring", mirrorkit::sky130::Polarity::N),
+        ("mirror_p_1to3_ring", mirrorkit::sky130::Polarity::P),
+    ] {
+        let target = mirrorkit::primitives::ratio_target(ring).expect("a ringed mirror is found");
+        assert_eq!(target.name, ring);
+        assert_eq!(target.ratio, (1, 3));
+        assert_eq!(target.polarity, polarity);
+        assert!(!target.cascode);
+    }
+    for name in ["ring_p_tap", "mirror_x_1to3_ring", "pair_n_ring", "_ring"] {
+        assert!(
+            mirrorkit::primitives::ratio_target(name).is_none(),
+            "{name}"
+        );
+    }
+}
+
+#[test]
+fn ringed_mirror_with_the_same_netlist_on_both_sides_gives_no_error() {
+    let dir = run_dir("ratio_ring_same");
+    let own = ring_netlist(&dir, "mirror_p_1to3_ring");
+    let output = ratio("mirror_p_1to3_ring", &dir, &own, &own);
+    assert_ran(&output);
+    assert!((figure(&output, "ratio_netlist") - 3.0).abs() < 0.01);
+    assert!(figure(&output, "error_pct").abs() < 1e-3);
+}
+
+#[test]
+fn ringed_mirror_bench_refuses_the_plain_mirror_netlist() {
+    // The netlist must define the ringed cell under its own name
+    let dir = run_dir("ratio_ring_plain");
+    let ringed = ring_netlist(&dir, "mirror_n_1to3_ring");
+    let plain = own_netlist(&dir);
+    let output = ratio("mirror_n_1to3_ring", &dir, &ringed, &plain);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stdout).is_empty());
 }

@@ -13,6 +13,7 @@ const USAGE: &str = "usage: mirrorkit build [--out DIR] | mirrorkit cells | \
 mirrorkit mirror NAME --device D --w UM --l UM [--fingers N] --ratio A:B [--out DIR] | \
 mirrorkit cascode NAME --device D --w UM --l UM [--cw UM --cl UM] [--fingers N] --ratio A:B [--out DIR] | \
 mirrorkit pair NAME --device D --w UM --l UM [--fingers N] [--out DIR] | mirrorkit ratio CELL [--netlist FILE] | \
+mirrorkit weights CELL [--netlist FILE] | \
 mirrorkit equations (--gm S | --kp A/V2, half of SPICE KP) --cgs F --cdb F [--w UM (10)] [--l UM (1)] \
 [--ids A (50e-6)] [--w-n4a UM (30)] [--w-n1 UM (10)] [--ct F (0.5e-12)] [--rl OHM (50)] [--stages N (5)] \
 [--bandwidth HZ (100e6)] [--temp K (300.15)] [--idark A (1e-9)] [--igate A (1e-12)]";
@@ -280,6 +281,43 @@ fn equations_command(args: &[String]) -> std::result::Result<(), String> {
     Ok(())
 }
 
+// ============================================================================
+// Benches run by signoff
+// ============================================================================
+
+/// Files of a bench command: signoff's header, extracted view and run folder, and the own netlist
+struct BenchFiles {
+    header: PathBuf,
+    extracted: PathBuf,
+    netlist: PathBuf,
+    run_dir: PathBuf,
+}
+
+/// Reads `CELL [--netlist FILE]`; the netlist defaults to build/spice/CELL.spice
+fn bench_args(args: &[String]) -> std::result::Result<(&str, PathBuf), String> {
+    let name = args.first().ok_or(USAGE)?;
+    let mut netlist = PathBuf::from(format!("build/spice/{name}.spice"));
+    let mut rest = args[1..].iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--netlist" => netlist = PathBuf::from(rest.next().ok_or("--netlist needs a file")?),
+            other => return Err(format!("unknown argument {other}; {USAGE}")),
+        }
+    }
+    Ok((name, netlist))
+}
+
+/// The files that signoff names in SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR
+fn bench_files(netlist: PathBuf) -> std::result::Result<BenchFiles, String> {
+    let env = |key: &str| std::env::var(key).map_err(|_| format!("{key} is not set"));
+    Ok(BenchFiles {
+        header: PathBuf::from(env("SIGNOFF_HEADER")?),
+        extracted: PathBuf::from(env("SIGNOFF_NETLIST")?),
+        netlist,
+        run_dir: PathBuf::from(env("SIGNOFF_DIR")?),
+    })
+}
+
 fn project_cells() -> Result<Vec<Cell>> {
     mirrorkit::primitives::project_cells()
 }
@@ -325,31 +363,42 @@ fn run(args: &[String]) -> std::result::Result<(), String> {
         }
         Some(kind @ ("mirror" | "cascode" | "pair")) => primitive_command(kind, &args[1..]),
         Some("ratio") => {
-            let name = args.get(1).ok_or(USAGE)?;
-            let mut netlist = PathBuf::from(format!("build/spice/{name}.spice"));
-            let mut rest = args[2..].iter();
-            while let Some(arg) = rest.next() {
-                match arg.as_str() {
-                    "--netlist" => {
-                        netlist = PathBuf::from(rest.next().ok_or("--netlist needs a file")?)
-                    }
-                    other => return Err(format!("unknown argument {other}; {USAGE}")),
-                }
-            }
+            let (name, netlist) = bench_args(&args[1..])?;
             let target = mirrorkit::primitives::ratio_target(name)
                 .ok_or(format!("no mirror named {name}"))?;
-            let env = |key: &str| std::env::var(key).map_err(|_| format!("{key} is not set"));
-            let header = PathBuf::from(env("SIGNOFF_HEADER")?);
-            let extracted = PathBuf::from(env("SIGNOFF_NETLIST")?);
-            let run_dir = PathBuf::from(env("SIGNOFF_DIR")?);
-            let ratio = mirrorkit::bench::run(&target, &header, &extracted, &netlist, &run_dir)
-                .map_err(|e| e.to_string())?;
+            let files = bench_files(netlist)?;
+            let ratio = mirrorkit::bench::run(
+                &target,
+                &files.header,
+                &files.extracted,
+                &files.netlist,
+                &files.run_dir,
+            )
+            .map_err(|e| e.to_string())?;
             println!("ratio_extracted = {:.6}", ratio.extracted);
             println!("ratio_netlist = {:.6}", ratio.netlist);
             println!("error_pct = {:.4}", ratio.error_pct);
             println!("vgs_v = {:.4}", ratio.vgs);
             if let Some(vds) = ratio.vds_mid {
                 println!("vds_mid_v = {vds:.4}");
+            }
+            Ok(())
+        }
+        Some("weights") => {
+            let (name, netlist) = bench_args(&args[1..])?;
+            let target = mirrorkit::primitives::weights_target(name)
+                .ok_or(format!("no unit array named {name}"))?;
+            let files = bench_files(netlist)?;
+            let weights = mirrorkit::bench::weights::run(
+                &target,
+                &files.header,
+                &files.extracted,
+                &files.netlist,
+                &files.run_dir,
+            )
+            .map_err(|e| e.to_string())?;
+            for line in mirrorkit::bench::weights::report(&weights) {
+                println!("{line}");
             }
             Ok(())
         }

@@ -44,7 +44,7 @@ pub fn project_cells() -> Result<Vec<Cell>> {
     Ok(cells)
 }
 
-/// The ratio bench's view of a mirror or cascode mirror of the project, by name
+/// The ratio bench's view of a mirror, cascode mirror or ringed mirror of the project, by name
 pub fn ratio_target(name: &str) -> Option<crate::bench::Target> {
     mirror::cells()
         .iter()
@@ -58,4 +58,30 @@ pub fn ratio_target(name: &str) -> Option<crate::bench::Target> {
                 .find(|c| c.name() == name)
                 .map(Into::into)
         })
+        .or_else(|| ringed_target(name))
+}
+
+/// A ringed mirror has the ports of the mirror inside it, so its bench is the mirror's under the
+/// ring's name. The ring is looked up among those built, and its ports must be the mirror's in
+/// the same order, because the deck connects them by position.
+fn ringed_target(name: &str) -> Option<crate::bench::Target> {
+    let inner = name.strip_suffix("_ring")?;
+    let mirror = mirror::cells().into_iter().find(|m| m.name == inner)?;
+    let ports = mirror.build().ok()?.ports;
+    let rings = ring::cells().ok()?;
+    let same = rings
+        .iter()
+        .any(|cell| cell.name == name && cell.ports == ports);
+    same.then(|| crate::bench::Target {
+        name: name.to_string(),
+        ..crate::bench::Target::from(&mirror)
+    })
+}
+
+/// The weight bench's view of a unit array of the project, by name
+pub fn weights_target(name: &str) -> Option<crate::bench::weights::Target> {
+    array::cells()
+        .iter()
+        .find(|a| a.name == name)
+        .map(Into::into)
 }
