@@ -91,7 +91,8 @@ The fixed list of sizes in src/primitives/sizes.rs is signed off with the cells 
 | `mirrorkit mirror NAME --device D --w UM --l UM [--fingers N] --ratio A:B [--out DIR]` | builds one mirror from the given parameters |
 | `mirrorkit cascode NAME --device D --w UM --l UM [--cw UM --cl UM] [--fingers N] --ratio A:B [--out DIR]` | builds one cascode mirror; the cascode unit defaults to the mirror unit |
 | `mirrorkit pair NAME --device D --w UM --l UM --fingers N [--out DIR]` | builds one matched pair, with W and fingers given for each side |
-| `mirrorkit ratio CELL [--netlist FILE]` | the ratio bench of a mirror or cascode mirror, run inside signoff |
+| `mirrorkit ratio CELL [--netlist FILE]` | the ratio bench of a mirror, cascode mirror or ringed mirror, run inside signoff |
+| `mirrorkit weights CELL [--netlist FILE]` | the weight bench of a unit array, run inside signoff |
 | `mirrorkit equations (--gm S \| --kp A/V2) --cgs F --cdb F [options]` | prints Eq. 1, 2, 5, 7, 8 and 9 of the Scaleable Preamplifier for the given device values; a missing value gives one error line |
 
 A bad parameter gives one line naming the parameter or rule, a non-zero exit and no files. The classes refused are a ratio side of zero, a width or length under the kit's minimum (for the cascode unit too), a value off the 5 nm grid, a width that does not split into the fingers, zero fingers, an unknown device, more fingers than a row holds, and a pair whose finger count has no common centroid in one row (an odd count).
@@ -109,12 +110,37 @@ The table gives the figures of `make signoff` (`signoff run signoff/primitives.t
 | ratio_cn | cascode_n_1to3 | -0.0170 | -0.0190 | -0.0167 | 0.803 / 0.811 / 0.801 | 0.333 / 0.333 / 0.335 |
 | ratio_cp | cascode_p_1to3 | -0.0113 | -0.0117 | -0.0113 | 1.179 / 1.116 / 1.253 | 0.325 / 0.323 / 0.328 |
 
+The ringed mirrors mirror_n_1to3_ring and mirror_p_1to3_ring keep the ports of the mirror inside them, so they are measured by the same ratio bench under their own names (rows ratio_ring_n and ratio_ring_p, limit +-1.0 %).
+
+The weight bench (`mirrorkit weights CELL`) measures a unit array in the same way, with both views in one deck. U is diode-connected (its drain tied to G) and fed 10 uA, drawn out of it for the pfet array, and every drain of B0 to B3 is held at the voltage of U's drain by a VCVS and a 0 V source that reads its current. In each view weight_bK = I(BK) / 10 uA, and the bench prints weight_bK_extracted, weight_bK_netlist and error_bK_pct = 100 (weight_bK_extracted / weight_bK_netlist - 1) for K = 0 to 3, together with vgs_v of U in the extracted view. In the own netlist the weights equal the unit counts 1, 2, 4 and 8. Each error has its own row (weights_n_b0 to weights_n_b3 and weights_p_b0 to weights_p_b3), with a limit of +-1.0 % at tt, ss and ff.
+
 The offset benches (benches/offset_pair_n.sp and benches/offset_pair_p.sp) hold both drains at a fixed voltage, feed the common source with 20 uA, and sweep the gate of B about the gate of A until both drain currents are equal. The voltage found is the input-referred offset. Its sigma over 40 mismatch samples at tt is a stretch row of the project, at most 2 mV, printed for the datasheet.
 
 | Row | Cell | Common mode (V) | Offset sigma, 40 samples at tt (mV) |
 |---|---|---|---|
 | offset_n | pair_n | 1.0 | 1.572 |
 | offset_p | pair_p | 0.3 | 1.820 |
+
+The pairs of the size list have their own offset benches (benches/offset_size_pair_n.sp and benches/offset_size_pair_p.sp), which are those of pair_n and pair_p with the cell's name. The nfet sweep spans +-0.4 V because the offsets of the 0.84 x 0.15 um pair reach some hundred millivolts. The stretch limit of each is the 2 mV of the large pairs scaled by Pelgrom's law to its gate area, 2 mV x sqrt(16 um2 / (W L)) with W and L of one side, rounded to one decimal.
+
+The next table gives the worst figure of every new row in `signoff run signoff/primitives.toml` on the tree of commit 74a4e14, with parasitics "rc". The run ended in SIGNOFF PASS, and every existing ratio row stayed met with the figures of the table above.
+
+| Row | Cell | Figure | Limit | Worst | Where | Status |
+|---|---|---|---|---|---|---|
+| weights_n_b0 | array_n_4x4 | error_b0_pct | +-1.0 % | +0.122 % | ff | met |
+| weights_n_b1 | array_n_4x4 | error_b1_pct | +-1.0 % | +0.060 % | ff | met |
+| weights_n_b2 | array_n_4x4 | error_b2_pct | +-1.0 % | +0.2795 % | ff | met |
+| weights_n_b3 | array_n_4x4 | error_b3_pct | +-1.0 % | +0.1697 % | ff | met |
+| weights_p_b0 | array_p_4x4 | error_b0_pct | +-1.0 % | +0.062 % | ff | met |
+| weights_p_b1 | array_p_4x4 | error_b1_pct | +-1.0 % | +0.0295 % | ff | met |
+| weights_p_b2 | array_p_4x4 | error_b2_pct | +-1.0 % | +0.3388 % | ff | met |
+| weights_p_b3 | array_p_4x4 | error_b3_pct | +-1.0 % | +0.1853 % | ff | met |
+| ratio_ring_n | mirror_n_1to3_ring | error_pct | +-1.0 % | -0.0007 % | ff | met |
+| ratio_ring_p | mirror_p_1to3_ring | error_pct | +-1.0 % | -0.0017 % | ff | met |
+| offset_s_n | size_pair_n_w0p84 | offset sigma, 40 samples | at most 22.5 mV (stretch) | 68.21 mV | tt | missed |
+| offset_s_p | size_pair_p_w10 | offset sigma, 40 samples | at most 3.6 mV (stretch) | 2.654 mV | tt | met |
+
+The offset sigma of size_pair_n_w0p84 is three times its scaled limit, with samples from -198 mV to +108 mV. The kit's mismatch model spreads this size much more than Pelgrom's law carries over from pair_n, and the miss is listed in signoff/pending (mirrorkit:miss:offset_s_n). A stretch row gates nothing, so the verdict is not changed by it.
 
 The ratio rows of the size list were met at tt, ss and ff in the same run. The largest error was +0.6595 % (size_mirror_p_1to2_w1 at ff), where the lone input finger shares a source region with an output finger. The crossing run of doc/crossings.rst repeats the ratio benches at ss, -40 C, 1.62 V and four other crossings outside CI.
 
