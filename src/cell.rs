@@ -177,6 +177,50 @@ impl Cell {
         self.devices.extend(part.devices);
     }
 
+    /// Takes a part drawn apart, moved by (dx, dy): its devices are renamed with `prefix` and
+    /// their nets renamed by `nets` (part net, net here), others kept. Returns the part's
+    /// labels, moved, with the part's own net names, for the routes that reach them.
+    pub fn place(
+        &mut self,
+        part: Cell,
+        dx: i64,
+        dy: i64,
+        prefix: &str,
+        nets: &[(&str, &str)],
+    ) -> Vec<Label> {
+        let rename = |net: &str| -> String {
+            nets.iter()
+                .find(|(from, _)| *from == net)
+                .map_or(net.to_string(), |(_, to)| to.to_string())
+        };
+        let labels = part
+            .labels
+            .iter()
+            .map(|l| Label {
+                net: l.net.clone(),
+                layer: l.layer,
+                at: Point::new(l.at.x + dx, l.at.y + dy),
+            })
+            .collect();
+        for shape in part.shapes.iter().filter(|s| s.layer != Layer::Boundary) {
+            self.shapes.push(Shape {
+                layer: shape.layer,
+                rect: shape.rect.translate(dx, dy),
+            });
+        }
+        for mos in part.devices {
+            self.devices.push(Mos {
+                name: format!("{prefix}{}", mos.name),
+                drain: rename(&mos.drain),
+                gate: rename(&mos.gate),
+                source: rename(&mos.source),
+                body: rename(&mos.body),
+                ..mos
+            });
+        }
+        labels
+    }
+
     /// Moves the cell so that its bounding box starts at the origin, then draws
     /// that box on prBoundary as the cell's boundary
     pub fn close_boundary(&mut self) -> Result<Rect> {

@@ -8,6 +8,7 @@ pub mod equations;
 pub mod error;
 pub mod geometry;
 pub mod mos;
+pub mod preamp;
 pub mod primitives;
 pub mod route;
 pub mod sky130;

@@ -24,12 +24,22 @@ pub fn via1(cell: &mut Cell, cx: i64, cy: i64) -> Result<Rect> {
     Ok(cut)
 }
 
+/// A via between metal 2 and metal 3 centred on (cx, cy), with square landing pads
+pub fn via2(cell: &mut Cell, cx: i64, cy: i64) -> Result<Rect> {
+    let cut = Rect::centred(cx, cy, VIA2_SIZE, VIA2_SIZE);
+    cell.rect(Layer::Via2, cut)?;
+    cell.rect(Layer::Met2, cut.expand(MET2_ENCLOSE_VIA2))?;
+    cell.rect(Layer::Met3, cut.expand(MET3_ENCLOSE_VIA2))?;
+    Ok(cut)
+}
+
 /// A horizontal strap on `layer`, refusing one under the layer's width
 pub fn strap(cell: &mut Cell, layer: Layer, rect: Rect) -> Result<Rect> {
     let (minimum, rule) = match layer {
         Layer::Li => (LI_WIDTH, "li.1"),
         Layer::Met1 => (MET1_WIDTH, "m1.1"),
         Layer::Met2 => (MET2_WIDTH, "m2.1"),
+        Layer::Met3 => (MET3_WIDTH, "m3.1"),
         _ => {
             return Err(Error::parameter(
                 "strap",

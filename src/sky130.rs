@@ -203,6 +203,21 @@ pub mod rules {
     /// LU.2 and LU.3: farthest that diffusion may lie from a tap of its own kind
     pub const LATCHUP_DISTANCE: i64 = 15_000;
 
+    /// via2.1a: via2 size
+    pub const VIA2_SIZE: i64 = 200;
+    /// via2.2: via2 spacing
+    pub const VIA2_SPACE: i64 = 200;
+    /// via2.4 and via2.4a: metal 2 enclosure of via2, on two adjacent sides
+    pub const MET2_ENCLOSE_VIA2: i64 = 85;
+    /// m3.4 and via2.5: metal 3 enclosure of via2, on two adjacent sides
+    pub const MET3_ENCLOSE_VIA2: i64 = 85;
+    /// m3.1: metal 3 width
+    pub const MET3_WIDTH: i64 = 300;
+    /// m3.2: metal 3 spacing
+    pub const MET3_SPACE: i64 = 300;
+    /// m3.6: metal 3 area, nm2
+    pub const MET3_AREA: i64 = 240_000;
+
     /// lvtn.4b: lvtn enclosure of a gate
     pub const LVTN_ENCLOSE_GATE: i64 = 180;
 

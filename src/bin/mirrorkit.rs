@@ -319,7 +319,9 @@ fn bench_files(netlist: PathBuf) -> std::result::Result<BenchFiles, String> {
 }
 
 fn project_cells() -> Result<Vec<Cell>> {
-    mirrorkit::primitives::project_cells()
+    let mut cells = mirrorkit::primitives::project_cells()?;
+    cells.extend(mirrorkit::preamp::cells()?);
+    Ok(cells)
 }
 
 fn run(args: &[String]) -> std::result::Result<(), String> {

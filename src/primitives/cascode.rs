@@ -62,6 +62,12 @@ impl CascodeMirror {
         self
     }
 
+    /// Mirror gates on a port G of their own; CAS then leaves at the right too
+    pub fn gate_port(mut self) -> Self {
+        self.mirror = self.mirror.gate_port();
+        self
+    }
+
     /// The cascode unit as a mirror of its own, for the same checks of grid, kit and fingers
     fn cascode_as_mirror(&self) -> Mirror {
         let mut cascode = self.mirror.clone();
@@ -77,7 +83,12 @@ impl CascodeMirror {
             .finger_width()
             .map_err(|e| e.with_prefix("cascode"))?;
         let supply = mirror.supply();
-        let mut cell = Cell::new(&mirror.name, &["IN", "OUT", "CAS", supply]);
+        let ports: Vec<&str> = if mirror.gate_port {
+            vec!["IN", "OUT", "CAS", "G", supply]
+        } else {
+            vec!["IN", "OUT", "CAS", supply]
+        };
+        let mut cell = Cell::new(&mirror.name, &ports);
         let (row, bar, rail) = mirror.draw_mirror_base(&mut cell, MID_NETS)?;
         let (input, output) = mirror.ratio;
         let fingers = mirror.fingers_per_unit;
@@ -199,13 +210,17 @@ impl CascodeMirror {
             via1(&mut cell, region.centre_x, target.centre().y)?;
         }
 
-        // mirror gates to IN at the right
+        // mirror gates to IN, or to a G pad, at the right
         let pad = side_tap(&mut cell, &bar, right, STRAP_HEIGHT)?;
-        cell.rect(Layer::Met1, Rect::new(pad.x0, pad.y0, pad.x1, in_strap.y1))?;
-        via1(&mut cell, right, in_strap.centre().y)?;
+        if !mirror.gate_port {
+            cell.rect(Layer::Met1, Rect::new(pad.x0, pad.y0, pad.x1, in_strap.y1))?;
+            via1(&mut cell, right, in_strap.centre().y)?;
+        }
 
-        // cascode gates to a CAS pad at the left
-        let cas = side_tap(&mut cell, &cascode_bar, left, STRAP_HEIGHT)?;
+        // cascode gates to a CAS pad, at the left beside the MID_OUT joint, or at the right
+        // over the G pad
+        let cas_x = if mirror.gate_port { right } else { left };
+        let cas = side_tap(&mut cell, &cascode_bar, cas_x, STRAP_HEIGHT)?;
 
         // A tall stack gets a second tap above the cascode row, tied down a supply column
         // at the far left.
@@ -244,6 +259,9 @@ impl CascodeMirror {
         cell.label("IN", Layer::Met2, in_strap.centre())?;
         cell.label("OUT", Layer::Met2, out_strap.centre())?;
         cell.label("CAS", Layer::Met1, cas.centre())?;
+        if mirror.gate_port {
+            cell.label("G", Layer::Met1, pad.centre())?;
+        }
         cell.label(supply, Layer::Met1, rail.met1.centre())?;
         cell.close_boundary()?;
         Ok(cell)

@@ -5,9 +5,9 @@
 use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::geometry::{check_grid, Rect};
-use crate::mos::{draw_row, MosRow};
+use crate::mos::{draw_row, MosRow, COLUMN_WIDTH};
 use crate::primitives::parts::{
-    gate_bar, tap_above_row, tap_rail_below, tie_regions, well, GateBar, Side,
+    gate_bar, met1_right, side_tap, tap_above_row, tap_rail_below, tie_regions, well, GateBar, Side,
 };
 use crate::primitives::pattern::{interdigitate, RegionKind};
 use crate::route::{strap, via1, TapRail};
@@ -30,6 +30,8 @@ pub struct Mirror {
     pub length: i64,
     pub fingers_per_unit: usize,
     pub ratio: (usize, usize),
+    /// Gates on a port G of their own instead of the input drain
+    pub gate_port: bool,
 }
 
 impl Mirror {
@@ -41,6 +43,7 @@ impl Mirror {
             length: 1000,
             fingers_per_unit: 1,
             ratio: (1, 1),
+            gate_port: false,
         }
     }
 
@@ -59,6 +62,21 @@ impl Mirror {
     pub fn ratio(mut self, input: usize, output: usize) -> Self {
         self.ratio = (input, output);
         self
+    }
+
+    /// Gates on a port G, driven from outside, so that IN is a plain drain
+    pub fn gate_port(mut self) -> Self {
+        self.gate_port = true;
+        self
+    }
+
+    /// The net of the active gates
+    pub fn gate_net(&self) -> &'static str {
+        if self.gate_port {
+            "G"
+        } else {
+            "IN"
+        }
     }
 
     pub fn supply(&self) -> &'static str {
@@ -113,9 +131,20 @@ impl Mirror {
 
     pub fn build(&self) -> Result<Cell> {
         let supply = self.supply();
-        let mut cell = Cell::new(&self.name, &["IN", "OUT", supply]);
+        let ports: Vec<&str> = if self.gate_port {
+            vec!["IN", "OUT", "G", supply]
+        } else {
+            vec!["IN", "OUT", supply]
+        };
+        let mut cell = Cell::new(&self.name, &ports);
         let (row, bar, rail) = self.draw_mirror_base(&mut cell, ["IN", "OUT"])?;
-        self.gate_tap(&mut cell, &row, &bar)?;
+        let gate_pad = if self.gate_port {
+            let right = met1_right(&[&row]) + MET1_SPACE + COLUMN_WIDTH / 2;
+            Some(side_tap(&mut cell, &bar, right, STRAP_HEIGHT)?)
+        } else {
+            self.gate_tap(&mut cell, &row, &bar)?;
+            None
+        };
         let straps = drain_straps(&mut cell, &row, bar.li.y1, &["OUT", "IN"])?;
         let (out_strap, in_strap) = (straps[0], straps[1]);
         let upper = tap_above_row(&mut cell, self.device, &row, &[bar], &rail, supply)?;
@@ -126,6 +155,9 @@ impl Mirror {
 
         cell.label("IN", Layer::Met2, in_strap.centre())?;
         cell.label("OUT", Layer::Met2, out_strap.centre())?;
+        if let Some(pad) = gate_pad {
+            cell.label("G", Layer::Met1, pad.centre())?;
+        }
         cell.label(supply, Layer::Met1, rail.met1.centre())?;
         cell.close_boundary()?;
         Ok(cell)
@@ -158,7 +190,7 @@ impl Mirror {
         let pattern = interdigitate(&counts)?;
         let supply = self.supply();
         let mut gate_nets = vec![supply];
-        gate_nets.extend(pattern.fingers.iter().map(|_| "IN"));
+        gate_nets.extend(pattern.fingers.iter().map(|_| self.gate_net()));
         gate_nets.push(supply);
         let mut region_nets = vec![supply];
         region_nets.extend(pattern.regions.iter().map(|r| match r {

@@ -10,6 +10,7 @@ pub mod parts;
 pub mod pattern;
 pub mod ring;
 pub mod sizes;
+pub mod transistor;
 
 pub use mirror::Mirror;
 

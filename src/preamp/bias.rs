@@ -1,0 +1,147 @@
+// ============================================================================
+// bias.rs                PBA, PBO, NBIAS and VCAS from IREF
+// ============================================================================
+
+use crate::cell::Cell;
+use crate::error::Result;
+use crate::preamp::stage::Fingers;
+use crate::preamp::strip::Strip;
+use crate::primitives::mirror::Mirror;
+use crate::primitives::transistor::Transistor;
+use crate::sky130::Device;
+
+/// Ports of the bias cell, in order
+pub const PORTS: [&str; 8] = [
+    "IREF", "PBA", "PBO", "NBIAS", "VCAS", "VDDA", "VDDO", "VSSA",
+];
+
+/// The devices of the bias cell. IREF enters a diode of NB's fingers, and every other
+/// current is a whole number of its fingers or of P_IN's.
+#[derive(Debug, Clone)]
+pub struct Bias {
+    pub name: String,
+    /// IREF diode, nfet_01v8, NB's finger
+    pub reference: Fingers,
+    /// Fingers of the reference that sink the current of each PBIAS diode
+    pub pbias_sink: usize,
+    /// PBA and PBO diodes, pfet_01v8, P_IN's finger
+    pub pbias_diode: Fingers,
+    /// Fingers of P_IN on PBA that feed the VCAS diode
+    pub vcas_feed: usize,
+    /// VCAS diode, nfet_01v8_lvt, part of N1C's finger at its current density
+    pub vcas_diode: Fingers,
+    /// Triode device under the VCAS diode, nfet_01v8_lvt, gate on VCAS
+    pub vcas_triode: Fingers,
+    /// NBIAS filter resistor, nfet_01v8 in triode, gate on VDDA
+    pub nbias_resistor: Fingers,
+    /// NBIAS filter capacitor, nfet_01v8
+    pub nbias_capacitor: Fingers,
+    /// PBA and PBO decoupling to their own supply, pfet_01v8
+    pub pbias_capacitor: Fingers,
+}
+
+impl Bias {
+    pub fn chosen() -> Self {
+        Bias {
+            name: "preamp_bias".to_string(),
+            reference: Fingers::new(800, 1_000, 2),
+            pbias_sink: 13,
+            pbias_diode: Fingers::new(25_000, 1_000, 4),
+            vcas_feed: 1,
+            vcas_diode: Fingers::new(5_000, 150, 1),
+            vcas_triode: Fingers::new(1_000, 1_400, 1),
+            nbias_resistor: Fingers::new(420, 7_000, 1),
+            nbias_capacitor: Fingers::new(10_000, 6_000, 6),
+            pbias_capacitor: Fingers::new(10_000, 6_000, 4),
+        }
+    }
+
+    pub fn build(&self) -> Result<Cell> {
+        let mut strip = Strip::new(Cell::new(&self.name, &PORTS), "VSSA");
+
+        // IREF diode with the PBA sink, under the NBIAS filter
+        let reference = Mirror::new("reference", Device::Nfet01v8)
+            .unit(self.reference.width, self.reference.length)
+            .fingers(1)
+            .ratio(self.reference.count, self.pbias_sink)
+            .build()?;
+        let resistor = Transistor::new("nbias_r", Device::Nfet01v8)
+            .finger(self.nbias_resistor.width, self.nbias_resistor.length)
+            .fingers(self.nbias_resistor.count)
+            .nets("NBIAS", "VDDA", "IREF")
+            .supply("VSSA")
+            .build()?;
+        let capacitor = Transistor::capacitor("nbias_c", Device::Nfet01v8, "NBIAS", "VSSA")
+            .finger(self.nbias_capacitor.width, self.nbias_capacitor.length)
+            .fingers(self.nbias_capacitor.count)
+            .build()?;
+        strip.add_stack(vec![
+            (
+                reference,
+                "NR_",
+                &[("IN", "IREF"), ("OUT", "PBA"), ("VSS", "VSSA")],
+            ),
+            (resistor, "RN_", &[]),
+            (capacitor, "CN_", &[]),
+        ])?;
+
+        // PBO sink, VCAS diode and its triode device
+        let pbo_sink = Transistor::new("pbo_sink", Device::Nfet01v8)
+            .finger(self.reference.width, self.reference.length)
+            .fingers(self.pbias_sink)
+            .nets("PBO", "IREF", "VSSA")
+            .supply("VSSA")
+            .build()?;
+        let triode = Transistor::new("vcas_t", Device::Nfet01v8Lvt)
+            .finger(self.vcas_triode.width, self.vcas_triode.length)
+            .fingers(self.vcas_triode.count)
+            .nets("VS", "VCAS", "VSSA")
+            .supply("VSSA")
+            .build()?;
+        let diode = Transistor::new("vcas_d", Device::Nfet01v8Lvt)
+            .finger(self.vcas_diode.width, self.vcas_diode.length)
+            .fingers(self.vcas_diode.count)
+            .nets("VCAS", "VCAS", "VS")
+            .supply("VSSA")
+            .build()?;
+        strip.add_stack(vec![
+            (pbo_sink, "NO_", &[]),
+            (triode, "CT_", &[]),
+            (diode, "CD_", &[]),
+        ])?;
+
+        // PBA diode with the VCAS feed
+        let pba = Mirror::new("pba", Device::Pfet01v8)
+            .unit(self.pbias_diode.width, self.pbias_diode.length)
+            .fingers(1)
+            .ratio(self.pbias_diode.count, self.vcas_feed)
+            .build()?;
+        strip.add(
+            pba,
+            "PA_",
+            &[("IN", "PBA"), ("OUT", "VCAS"), ("VDD", "VDDA")],
+        )?;
+
+        // PBO diode, then both decoupling capacitors, each on its own supply
+        let pbo = Transistor::new("pbo", Device::Pfet01v8)
+            .finger(self.pbias_diode.width, self.pbias_diode.length)
+            .fingers(self.pbias_diode.count)
+            .nets("PBO", "PBO", "VDDO")
+            .supply("VDDO")
+            .build()?;
+        strip.add(pbo, "PO_", &[])?;
+        let pba_c = Transistor::capacitor("pba_c", Device::Pfet01v8, "PBA", "VDDA")
+            .finger(self.pbias_capacitor.width, self.pbias_capacitor.length)
+            .fingers(self.pbias_capacitor.count)
+            .build()?;
+        let pbo_c = Transistor::capacitor("pbo_c", Device::Pfet01v8, "PBO", "VDDO")
+            .finger(self.pbias_capacitor.width, self.pbias_capacitor.length)
+            .fingers(self.pbias_capacitor.count)
+            .build()?;
+        strip.add_stack(vec![(pba_c, "CA_", &[]), (pbo_c, "CO_", &[])])?;
+
+        strip.finish(&[
+            "IREF", "PBA", "PBO", "NBIAS", "VCAS", "VS", "VDDA", "VDDO", "VSSA",
+        ])
+    }
+}

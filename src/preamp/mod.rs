@@ -1,0 +1,18 @@
+// ============================================================================
+// preamp/mod.rs          Cells of the current-mode preamplifier
+// ============================================================================
+
+pub mod bias;
+pub mod stage;
+pub mod strip;
+
+use crate::cell::Cell;
+use crate::error::Result;
+
+/// Every cell of the preamplifier that is drawn now
+pub fn cells() -> Result<Vec<Cell>> {
+    Ok(vec![
+        stage::Stage::chosen().build()?,
+        bias::Bias::chosen().build()?,
+    ])
+}

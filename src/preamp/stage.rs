@@ -1,0 +1,123 @@
+// ============================================================================
+// stage.rs               One current-mode preamplifier stage
+// ============================================================================
+
+use crate::cell::Cell;
+use crate::error::{Error, Result};
+use crate::preamp::strip::Strip;
+use crate::primitives::cascode::CascodeMirror;
+use crate::primitives::mirror::Mirror;
+use crate::primitives::transistor::Transistor;
+use crate::sky130::Device;
+
+/// Ports of the stage, in order
+pub const PORTS: [&str; 8] = ["X", "Y", "G", "PB", "NBIAS", "VCAS", "VDD", "VSS"];
+
+/// One finger: width and length in nm, and the count
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Fingers {
+    pub width: i64,
+    pub length: i64,
+    pub count: usize,
+}
+
+impl Fingers {
+    pub const fn new(width: i64, length: i64, count: usize) -> Self {
+        Fingers {
+            width,
+            length,
+            count,
+        }
+    }
+}
+
+/// The devices of a stage. N4A, N5 and P_OUT are three times N1, N1C and P_IN.
+#[derive(Debug, Clone)]
+pub struct Stage {
+    pub name: String,
+    pub n1: Fingers,
+    pub n1c: Fingers,
+    pub n2: Fingers,
+    pub nb: Fingers,
+    pub p_in: Fingers,
+    pub cx: Fingers,
+}
+
+impl Stage {
+    /// The chosen point of the stage study, with N2 as four fingers of 10 um and NB as ten
+    /// of 0.8 um, the same W/L as the study's, so that their rows match the others in height
+    /// and NB is an integer ratio of the IREF diode
+    pub fn chosen() -> Self {
+        Stage {
+            name: "preamp_stage".to_string(),
+            n1: Fingers::new(10_000, 1_500, 2),
+            n1c: Fingers::new(10_000, 150, 2),
+            n2: Fingers::new(10_000, 150, 4),
+            nb: Fingers::new(800, 1_000, 10),
+            p_in: Fingers::new(25_000, 1_000, 4),
+            cx: Fingers::new(4_500, 2_000, 4),
+        }
+    }
+
+    pub fn build(&self) -> Result<Cell> {
+        if self.n1c.count != self.n1.count {
+            return Err(Error::parameter(
+                "n1c",
+                format!(
+                    "N1C needs the {} fingers of N1, not {}",
+                    self.n1.count, self.n1c.count
+                ),
+            ));
+        }
+        let mut strip = Strip::new(Cell::new(&self.name, &PORTS), "VSS");
+
+        // NB, the buffer's sink, under N2, the buffer from X to G, under CX on X
+        let nb = Transistor::new("nb", Device::Nfet01v8)
+            .finger(self.nb.width, self.nb.length)
+            .fingers(self.nb.count)
+            .nets("G", "NBIAS", "VSS")
+            .build()?;
+        let n2 = Transistor::new("n2", Device::Nfet01v8Lvt)
+            .finger(self.n2.width, self.n2.length)
+            .fingers(self.n2.count)
+            .nets("VDD", "X", "G")
+            .supply("VSS")
+            .build()?;
+        let cx = Transistor::capacitor("cx", Device::Nfet01v8, "X", "VSS")
+            .finger(self.cx.width, self.cx.length)
+            .fingers(self.cx.count)
+            .build()?;
+        strip.add_stack(vec![(nb, "NB_", &[]), (n2, "N2_", &[]), (cx, "CX_", &[])])?;
+
+        // N1 and N4A under N1C and N5
+        let mirror = CascodeMirror::new("n1", Device::Nfet01v8Lvt)
+            .unit(self.n1.width * self.n1.count as i64, self.n1.length)
+            .cascode_unit(self.n1c.width * self.n1c.count as i64, self.n1c.length)
+            .fingers(self.n1.count)
+            .ratio(1, 3)
+            .gate_port()
+            .build()?;
+        strip.add(
+            mirror,
+            "N1_",
+            &[
+                ("IN", "X"),
+                ("OUT", "Y"),
+                ("CAS", "VCAS"),
+                ("MID_IN", "D1"),
+                ("MID_OUT", "D4"),
+            ],
+        )?;
+
+        // P_IN and P_OUT on PB
+        let sources = Mirror::new("p_in", Device::Pfet01v8)
+            .unit(self.p_in.width * self.p_in.count as i64, self.p_in.length)
+            .fingers(self.p_in.count)
+            .ratio(1, 3)
+            .gate_port()
+            .build()?;
+        strip.add(sources, "P_", &[("IN", "X"), ("OUT", "Y"), ("G", "PB")])?;
+
+        strip.finish(&["X", "Y", "G", "PB", "NBIAS", "VCAS", "VDD", "VSS"])
+    }
+}

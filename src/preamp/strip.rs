@@ -1,0 +1,279 @@
+// ============================================================================
+// strip.rs               Parts in a row, a channel of tracks above
+// ============================================================================
+
+use crate::cell::Cell;
+use crate::error::{Error, Result};
+use crate::geometry::Rect;
+use crate::route::{strap, via1, via2};
+use crate::sky130::rules::*;
+use crate::sky130::Layer;
+
+/// Height of a channel track and of the supply bus
+pub const TRACK_HEIGHT: i64 = 400;
+/// Distance between channel tracks
+pub const TRACK_PITCH: i64 = 800;
+/// Distance between metal 3 columns in a gutter
+pub const SLOT_PITCH: i64 = 700;
+/// Room between a part and the first or last column of its gutter
+pub const GUTTER_MARGIN: i64 = 600;
+/// Room between parts stacked in one place, more than the spacing of two n-wells (nwell.2a)
+pub const STACK_GAP: i64 = 1_500;
+
+/// Half the width of a metal 3 column, which is as wide as a via2 landing
+const HALF_COLUMN: i64 = VIA2_SIZE / 2 + MET3_ENCLOSE_VIA2;
+const _: () = assert!(2 * HALF_COLUMN >= MET3_WIDTH);
+const _: () = assert!(SLOT_PITCH >= 2 * HALF_COLUMN + MET3_SPACE);
+
+/// A metal 3 column from a pin up to the track of its net
+struct Column {
+    net: String,
+    x: i64,
+    bottom: i64,
+}
+
+/// Parts placed left to right with their bottoms on one line. The pins of each part leave
+/// on metal 3 columns in a gutter at its right and climb to metal 2 tracks above every
+/// part; the rails on the bus net drop onto a metal 1 bus below the parts.
+pub struct Strip {
+    cell: Cell,
+    bus: String,
+    next_x: i64,
+    columns: Vec<Column>,
+    rails: Vec<Rect>,
+    top: i64,
+}
+
+/// The shape under a label: the widest of its layer that holds the point
+fn pin_shape(part: &Cell, layer: Layer, at: crate::geometry::Point) -> Option<Rect> {
+    part.shapes
+        .iter()
+        .filter(|s| s.layer == layer && s.rect.contains_point(at))
+        .map(|s| s.rect)
+        .max_by_key(|r| (r.width(), r.area()))
+}
+
+impl Strip {
+    pub fn new(cell: Cell, bus: &str) -> Self {
+        Strip {
+            cell,
+            bus: bus.to_string(),
+            next_x: 0,
+            columns: Vec::new(),
+            rails: Vec::new(),
+            top: 0,
+        }
+    }
+
+    /// Places `part` with its devices renamed by `prefix` and its nets by `nets`. Every
+    /// labelled pin leaves to the channel, except a metal 1 rail on the bus net.
+    pub fn add(&mut self, part: Cell, prefix: &str, nets: &[(&str, &str)]) -> Result<()> {
+        self.add_stack(vec![(part, prefix, nets)])
+    }
+
+    /// Places parts one above the other, the first at the bottom, sharing one gutter. Only
+    /// the bottom part's rail on the bus net drops onto the bus; the others leave as pins.
+    pub fn add_stack(&mut self, parts: Vec<(Cell, &str, &[(&str, &str)])>) -> Result<()> {
+        let mut pins = Vec::new();
+        let mut floor = 0;
+        let mut right = self.next_x;
+        for (level, (part, prefix, nets)) in parts.into_iter().enumerate() {
+            let rename = |net: &str| -> String {
+                nets.iter()
+                    .find(|(from, _)| *from == net)
+                    .map_or(net.to_string(), |(_, to)| to.to_string())
+            };
+            let bbox = part
+                .bbox()
+                .ok_or_else(|| Error::parameter("strip", format!("{} has no shapes", part.name)))?;
+            let dx = self.next_x - bbox.x0;
+            let dy = floor - bbox.y0;
+            for label in &part.labels {
+                let rect = pin_shape(&part, label.layer, label.at).ok_or_else(|| {
+                    Error::parameter(
+                        "strip",
+                        format!(
+                            "{} of {} has no shape under its label",
+                            label.net, part.name
+                        ),
+                    )
+                })?;
+                let net = rename(&label.net);
+                let on_bus = level == 0 && net == self.bus && label.layer == Layer::Met1;
+                pins.push((
+                    net,
+                    label.layer,
+                    rect.translate(dx, dy),
+                    on_bus,
+                    part.name.clone(),
+                ));
+            }
+            self.cell.place(part, dx, dy, prefix, nets);
+            right = right.max(self.next_x + bbox.width());
+            floor += bbox.height() + STACK_GAP;
+        }
+        self.top = self.top.max(floor - STACK_GAP);
+
+        // pins from the bottom up, each to a column of its own
+        pins.sort_by_key(|(_, _, rect, _, _)| rect.y0);
+        let mut slot = 0;
+        for (net, layer, rect, on_bus, name) in pins {
+            if on_bus {
+                self.rails.push(rect);
+                continue;
+            }
+            let x = right + GUTTER_MARGIN + HALF_COLUMN + slot * SLOT_PITCH;
+            slot += 1;
+            let bottom = match layer {
+                Layer::Met2 => {
+                    strap(
+                        &mut self.cell,
+                        Layer::Met2,
+                        Rect::new(rect.x0, rect.y0, x + HALF_COLUMN, rect.y1),
+                    )?;
+                    rect.centre().y
+                }
+                Layer::Met1 if rect.width() > rect.height() => {
+                    // a rail: carried out on metal 1, then up to metal 2 beside the via
+                    let y = rect.centre().y;
+                    self.cell.rect(
+                        Layer::Met1,
+                        Rect::new(rect.x0, rect.y0, x + COLUMN_HALF_MET1, rect.y1),
+                    )?;
+                    via1(&mut self.cell, x, y)?;
+                    let up = y + TRACK_HEIGHT;
+                    self.cell.rect(
+                        Layer::Met2,
+                        Rect::new(
+                            x - HALF_COLUMN,
+                            y - HALF_COLUMN,
+                            x + HALF_COLUMN,
+                            up + HALF_COLUMN,
+                        ),
+                    )?;
+                    up
+                }
+                Layer::Met1 => {
+                    // a pad: a via in the pad, metal 2 out to the column
+                    let centre = rect.centre();
+                    via1(&mut self.cell, centre.x, centre.y)?;
+                    self.cell.rect(
+                        Layer::Met2,
+                        Rect::new(
+                            centre.x - HALF_COLUMN,
+                            centre.y - HALF_COLUMN,
+                            x + HALF_COLUMN,
+                            centre.y + HALF_COLUMN,
+                        ),
+                    )?;
+                    centre.y
+                }
+                _ => {
+                    return Err(Error::parameter(
+                        "strip",
+                        format!("{net} of {name} is labelled on {layer:?}"),
+                    ))
+                }
+            };
+            via2(&mut self.cell, x, bottom)?;
+            self.columns.push(Column { net, x, bottom });
+        }
+        self.next_x = right + 2 * GUTTER_MARGIN + slot * SLOT_PITCH;
+        Ok(())
+    }
+
+    /// Draws the tracks in the order of `tracks`, the columns up to them and the bus, labels
+    /// the tracks of ports and the bus, and closes the cell
+    pub fn finish(mut self, tracks: &[&str]) -> Result<Cell> {
+        let bus = self.rails.iter().map(|r| r.x0).min().map(|x0| {
+            let x1 = self.rails.iter().map(|r| r.x1).max().unwrap_or(x0);
+            Rect::new(x0, -GUTTER_MARGIN - TRACK_HEIGHT, x1, -GUTTER_MARGIN)
+        });
+
+        // a bus that has a track too climbs to it past the last gutter
+        let mut bus = bus;
+        if let Some(rect) = bus.filter(|_| tracks.contains(&self.bus.as_str())) {
+            let x = self.next_x + HALF_COLUMN;
+            let y = rect.centre().y;
+            let up = y + TRACK_HEIGHT;
+            bus = Some(Rect::new(rect.x0, rect.y0, x + COLUMN_HALF_MET1, rect.y1));
+            via1(&mut self.cell, x, y)?;
+            self.cell.rect(
+                Layer::Met2,
+                Rect::new(
+                    x - HALF_COLUMN,
+                    y - HALF_COLUMN,
+                    x + HALF_COLUMN,
+                    up + HALF_COLUMN,
+                ),
+            )?;
+            via2(&mut self.cell, x, up)?;
+            self.columns.push(Column {
+                net: self.bus.clone(),
+                x,
+                bottom: up,
+            });
+        }
+
+        let first = self.top + GUTTER_MARGIN;
+        for (k, net) in tracks.iter().enumerate() {
+            let y0 = first + k as i64 * TRACK_PITCH;
+            let centre = y0 + TRACK_HEIGHT / 2;
+            let xs: Vec<i64> = self
+                .columns
+                .iter()
+                .filter(|c| c.net == *net)
+                .map(|c| c.x)
+                .collect();
+            let (Some(low), Some(high)) = (xs.iter().min(), xs.iter().max()) else {
+                return Err(Error::parameter(
+                    "strip",
+                    format!("no pin reaches track {net}"),
+                ));
+            };
+            let track = Rect::new(low - HALF_COLUMN, y0, high + HALF_COLUMN, y0 + TRACK_HEIGHT);
+            strap(&mut self.cell, Layer::Met2, track)?;
+            for x in &xs {
+                via2(&mut self.cell, *x, centre)?;
+            }
+            if self.cell.ports.iter().any(|p| p == net) {
+                self.cell.label(net, Layer::Met2, track.centre())?;
+            }
+        }
+        for column in &self.columns {
+            let k = tracks
+                .iter()
+                .position(|n| *n == column.net)
+                .ok_or_else(|| Error::parameter("strip", format!("{} has no track", column.net)))?;
+            let centre = first + k as i64 * TRACK_PITCH + TRACK_HEIGHT / 2;
+            strap(
+                &mut self.cell,
+                Layer::Met3,
+                Rect::new(
+                    column.x - HALF_COLUMN,
+                    column.bottom - HALF_COLUMN,
+                    column.x + HALF_COLUMN,
+                    centre + HALF_COLUMN,
+                ),
+            )?;
+        }
+
+        // supply bus under the parts, one drop from each rail
+        if let Some(bus) = bus {
+            strap(&mut self.cell, Layer::Met1, bus)?;
+            for rail in &self.rails {
+                self.cell.rect(
+                    Layer::Met1,
+                    Rect::new(rail.x0, bus.y1 - 5, rail.x1, rail.y1),
+                )?;
+            }
+            let bus_net = self.bus.clone();
+            self.cell.label(&bus_net, Layer::Met1, bus.centre())?;
+        }
+        self.cell.close_boundary()?;
+        Ok(self.cell)
+    }
+}
+
+/// Half the width of the metal 1 under a rail's via
+const COLUMN_HALF_MET1: i64 = VIA_SIZE / 2 + MET1_ENCLOSE_VIA;
