@@ -397,3 +397,75 @@ the same launches add 15.8 minutes, and CI takes about 56 minutes against the
 60-minute limit, so the launch time must be measured before the budget is
 relied on. If the command also runs a nominal point at tt, each sampled bench
 and the fault take one launch (6 s) more.
+
+5 Findings of the Release 2 review
+==================================
+
+The table below gives D1 to D5 of "Design review of the architecture"
+(review of the Release 2 plan) with the fix that the plan now holds and what
+covers it. Where the part is not drawn yet, the step of "foyer-mirrorkit
+architecture", Section 8, that draws it is named, and the item stays in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 11 26 24
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - D1
+     - The gain trim balanced its switched segments but not its base of 1.052
+       of three N1 units, so after the offset search N1 of stage 5 moved by
+       4.4 to 6.4 uA over the codes, three times the 1.0 uA that the third
+       DAC rule keeps in hand. Segments of 1.8 um trimmed 2.82 dB instead of
+       3.09 dB.
+     - Risk to the eye and to the third DAC rule.
+     - The base and every segment group get a pfet partner on PBO, segments
+       are drawn at N4A's finger width, and preamp_trim has a row on the
+       movement of stage 5's N1 current over the codes (at most 1 uA).
+     - Not drawn yet. Step 2 (preamp_trim and its own rows), listed under
+       mirrorkit:gain-trim.
+   * - D2
+     - A binary DAC swaps all 31 sink units at the 15 to 16 carry, where the
+       offsets centre, so its step error there is sqrt(31) unit sigmas, and
+       the third DAC rule fails at 2 sigma.
+     - Risk to the eye, and a rule of the plan fails.
+     - The two MSBs become three unary groups of 8 units (or the LSB drops
+       toward IREF / 28), and preamp_dac has a row on its largest step over
+       mismatch, from which the rule is checked.
+     - Not drawn yet. Step 2 (preamp_dac and its own rows), listed under
+       mirrorkit:offset-dac.
+   * - D3
+     - Taking CX off stage 1 raised the chain's peaking from 3.6 to 6.4 dB at
+       tt for 19 MHz more bandwidth.
+     - Risk to the eye and the overshoot row.
+     - CX of 0.3 pF stays on every stage, and a stretch row limits peaking to
+       3 dB.
+     - preamp_stage holds CX as an nfet_01v8 MOS capacitor (four fingers of
+       4.5 x 2 um), and the same cell is every stage (cargo test
+       stage_spice_has_the_devices_sizes_and_port_order). The stage bench
+       prints the first stage's peaking. The peaking row of the whole chain
+       comes with the ac bench in step 4.
+   * - D4
+     - The eye bench took its noise level from noise.in_rms_na, which on a
+       clean run does not exist yet, because benches run in parallel.
+     - Risk to the eye row.
+     - The eye bench runs its own .noise at the same corner and codes in the
+       same session and prints the rms that it used.
+     - Not built yet. Step 5, under the stretch row eye (preamp:spec).
+   * - D5
+     - The bias branches need about 100 uA at their devices' densities, not
+       60 uA, the trim draws 10 to 98 uA more, and one eye transient took
+       83 s on the schematic chain.
+     - Risk to the CI limit.
+     - The current table counts every branch and the trim, and the eye bench
+       has its own line in the CI budget.
+     - preamp_bias draws IREF, two PBIAS branches of 65 uA (each a whole P_IN
+       copy, because every current is a whole number of the IREF diode's
+       0.8/1 um fingers at 5 uA) and the VCAS branch of 16.25 uA, 156.25 uA
+       by design. The bias bench and "Preamplifier stage and bias cells"
+       give the simulated figure. .ci/run prints the time of every step. The
+       trim and the eye wait for steps 2 and 5.

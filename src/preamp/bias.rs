@@ -51,8 +51,8 @@ impl Bias {
             vcas_diode: Fingers::new(5_000, 150, 1),
             vcas_triode: Fingers::new(1_000, 1_400, 1),
             nbias_resistor: Fingers::new(420, 7_000, 1),
-            nbias_capacitor: Fingers::new(10_000, 6_000, 6),
-            pbias_capacitor: Fingers::new(10_000, 6_000, 4),
+            nbias_capacitor: Fingers::new(12_000, 5_000, 6),
+            pbias_capacitor: Fingers::new(12_000, 5_000, 4),
         }
     }
 

@@ -157,13 +157,14 @@ impl Transistor {
         );
         let mut cell = Cell::new(&self.name, &self.ports());
 
-        // one row, dummies at the ends
-        let mut gate_nets = vec![supply];
+        // one row, dummies at the ends; a capacitor needs none
+        let dummy = usize::from(!self.is_capacitor());
+        let mut gate_nets = vec![supply; dummy];
         gate_nets.extend(std::iter::repeat(gate).take(self.fingers));
-        gate_nets.push(supply);
-        let mut region_nets = vec![supply];
+        gate_nets.extend(vec![supply; dummy]);
+        let mut region_nets = vec![supply; dummy];
         region_nets.extend((0..=self.fingers).map(|k| if k % 2 == 0 { source } else { drain }));
-        region_nets.push(supply);
+        region_nets.extend(vec![supply; dummy]);
         let row = draw_row(
             &mut cell,
             self.device,
@@ -178,7 +179,7 @@ impl Transistor {
         )?;
 
         // gate bar, pad at the right, rail below
-        let active: Vec<usize> = (1..=self.fingers).collect();
+        let active: Vec<usize> = (dummy..dummy + self.fingers).collect();
         let bar = gate_bar(&mut cell, &row, &active, Side::Above)?;
         let right = met1_right(&[&row]) + MET1_SPACE + COLUMN_WIDTH / 2;
         let pad = side_tap(&mut cell, &bar, right, STRAP_HEIGHT)?;
@@ -186,7 +187,7 @@ impl Transistor {
             &mut cell,
             self.device,
             &row,
-            &[0, self.fingers + 1],
+            &[0, self.fingers + 1][..2 * dummy],
             &[],
             STRAP_HEIGHT,
         )?;
