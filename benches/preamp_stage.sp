@@ -1,0 +1,60 @@
+* preamp_stage: two stages in cascade on preamp_bias
+* ============================================================================
+* preamp_stage.sp        Stage gain, bandwidth and operating point
+* ============================================================================
+
+* supplies and reference
+vdda vdda 0 {vdd}
+vddo vddo 0 {vdd}
+iref vdda iref 10u
+
+xbias iref pba pbo nbias vcas vdda vddo 0 preamp_bias
+
+* input with the photodiode's capacitance
+iin x1 0 dc 0 ac 1
+cin x1 0 0.5p
+
+* stage 1 into stage 2, interstage current read in vmid
+xs1  x1 y1 g1 pba nbias vcas vdda 0 preamp_stage
+vmid y1 x2 0
+xs2  x2 y2 g2 pba nbias vcas vdda 0 preamp_stage
+
+* Stage 2's output is held at 1.2 V, inside the range of X over the corners
+* (1.16 to 1.39 V), so that its N5 and P_OUT stay saturated at every corner.
+vy2  y2 0 1.2
+
+.control
+
+* ----------------------------------------------------------------------------
+* Operating point of stage 1
+* ----------------------------------------------------------------------------
+
+op
+let x_v        = v(x1)
+let g_v        = v(g1)
+let d1_v       = v(xs1.d1)
+let d4_v       = v(xs1.d4)
+let headroom_v = v(vdda) - v(x1)
+echo "x_v = $&x_v"
+echo "g_v = $&g_v"
+echo "d1_v = $&d1_v"
+echo "d4_v = $&d4_v"
+echo "headroom_v = $&headroom_v"
+
+* ----------------------------------------------------------------------------
+* Current gain of stage 1, bandwidth and peaking
+* ----------------------------------------------------------------------------
+
+ac dec 50 1meg 10g
+let gdb = db(i(vmid))
+meas ac gain_db find gdb at=1meg
+let g3 = gain_db - 3
+meas ac bw when gdb=g3 fall=1
+meas ac gmax max gdb
+let bw_mhz     = bw / 1e6
+let peaking_db = gmax - gain_db
+echo "gain_db = $&gain_db"
+echo "bw_mhz = $&bw_mhz"
+echo "peaking_db = $&peaking_db"
+.endc
+.end
