@@ -15,7 +15,8 @@ xbias iref pba pbo nbias vcas vdda vddo 0 preamp_bias
 * ----------------------------------------------------------------------------
 
 * Drains are held at 1.25 V, inside the range of X over the corners (1.16 to
-* 1.39 V). Moving them over that range changes the current by less than 1 %.
+* 1.39 V). The current then differs from P_IN's in the stage by at most 1.4 %,
+* at slow-cold, where P_IN is closest to the edge of saturation.
 xpa1 dpa pba vdda vdda sky130_fd_pr__pfet_01v8 W=25 L=1 nf=1
 xpa2 dpa pba vdda vdda sky130_fd_pr__pfet_01v8 W=25 L=1 nf=1
 xpa3 dpa pba vdda vdda sky130_fd_pr__pfet_01v8 W=25 L=1 nf=1

@@ -3,9 +3,6 @@
 * mos_units.sp           MOS capacitors at the bias of their nets
 * ============================================================================
 
-.param tw=2 tl=1.8
-.param rw=0.42 rl=6.5 cnw=10 cnl=9.5 cpw=14 cpl=6 cxw=10 cxl=0.95
-
 vdd  vdd  0 {vdd}
 iref vdd  iref 10u
 vy   y    0 1.2

@@ -4,7 +4,6 @@
 * ============================================================================
 
 .param tw=1 tl=2
-.param rw=0.42 rl=8 cnw=10 cnl=10 cpw=14 cpl=14 cxw=10 cxl=0.95
 
 vdd  vdd  0 {vdd}
 iref vdd  iref 10u
@@ -14,8 +13,8 @@ xbias iref pba pbo nbias vcas vdd vdd 0 preamp_bias
 xs1   x y g pba nbias vcas vdd 0 preamp_stage
 
 .control
-set widths  = ( 1    1    1    2   2    2    2    2    3    3    3    )
-set lengths = ( 0.6  0.65 0.7  1.1 1.2  1.3  1.4  1.5  1.8  1.95 2.1  )
+set widths  = ( 1    1    1    1    1    2    2    2    2    2    )
+set lengths = ( 0.5  0.65 1    1.5  2    1.2  1.5  1.8  2.1  2.4  )
 echo "tw tl vs d1 d4 vdsat1 margin1 x vcas pin_margin"
 let k = 1
 foreach l $lengths
