@@ -236,8 +236,9 @@ The nfet_01v8 stack tracks the corners better, because its higher threshold
 offsets the higher VCAS at ss. The 2/1.8 um device is chosen over 1/0.65 um
 for its area against mismatch. It runs at the edge of saturation (VDS - VDSAT
 from -0.054 V at ss to +0.037 V at ff, run ``check``), not deep in triode.
-X hardly depends on the stack: over the whole sweep X at sscold moves by
-4 mV, and at the chosen size it is 1.387 V against the study's 1.392 V.
+X hardly depends on the stack. Over the whole sweep of both models X at
+sscold stays within 1.385 to 1.392 V, and at the chosen size it is 1.387 V
+against the study's 1.392 V.
 
 2.3 Capacitors and the NBIAS resistor
 -------------------------------------
@@ -281,8 +282,8 @@ The PBIAS lines sit 1.06 to 1.24 V below their supplies, where the pfet
 capacitor is in inversion (5.7 to 6.3 fF/um2), so 336 um2 of gate a line
 gives 2 pF. The NBIAS resistor's gate is on VDDA and its source on IREF at
 0.81 to 0.87 V, so its overdrive and its resistance follow the supply. It is
-sized for at least 100 kOhm at every corner, which keeps the study's filter
-pole of 530 kHz or lower. At sscold the time constant is 16 us.
+sized for at least 100 kOhm at every corner, which keeps the filter pole at
+or below the study's 530 kHz (524 kHz at ff). At sscold the time constant is 16 us.
 
 3 Schematic figures
 ===================
@@ -363,7 +364,7 @@ table gives the nominal figures.
 
 The bias bench estimates the saturation voltage of its N1 copy as 2 I / gm,
 from the ac current of a second copy at the same gate and drain voltages.
-That estimate exceeds the BSIM4 VDSAT by 0.04 to 0.06 V, so vd1_margin_v is
+That estimate exceeds the BSIM4 VDSAT by 0.04 to 0.05 V, so vd1_margin_v is
 conservative. By device (run ``check``), N1 and N4A of stage 1 are 0.157 V
 (tt), 0.134 V (ss), 0.200 V (ff) and 0.132 V (sscold) above VDSAT, and P_IN
 0.441, 0.206, 0.703 and 0.120 V.
@@ -424,9 +425,10 @@ study/cells samples``). The table gives the spread.
 
 The pfet sources deliver less than I_B. The PBA diode carries 64.07 uA at tt
 and 61.27 uA at sscold, because the sinks see VDS = PBA (0.38 to 0.76 V)
-against 0.81 to 0.87 V on the reference diode, and P_IN loses about 2 % more
-at X against the diode's VSD. The reference diode has only 1.6 um2 of gate,
-so its mismatch moves every current of the block together by 3.3 to 3.6 %
-(one sigma). I_B of stage 5 enters the third rule of "foyer-mirrorkit
+against 0.81 to 0.87 V on the reference diode. P_IN of stage 1 then carries
+2 % (tt) to 5 % (sscold) less than the diode, because its VSD is lower. Over
+mismatch the currents spread by 3.3 to 3.6 % (one sigma). The reference
+diode, with 1.6 um2 of gate, is the likely main source, and it moves every
+current of the block together. The runs do not separate the sources. I_B of stage 5 enters the third rule of "foyer-mirrorkit
 architecture", Section 4.3, which the study met with 1.0 uA in hand at
 65 uA. At 62.8 uA (tt) the rule fails by 1.0 uA.
