@@ -33,16 +33,16 @@ vpo  dpo 0 1.25
 * NB unit, drain held at G (0.64 to 0.68 V over the corners)
 * ----------------------------------------------------------------------------
 
-xnb1  dnb nbias 0 0 sky130_fd_pr__nfet_01v8 W=0.8 L=1 nf=1
-xnb2  dnb nbias 0 0 sky130_fd_pr__nfet_01v8 W=0.8 L=1 nf=1
-xnb3  dnb nbias 0 0 sky130_fd_pr__nfet_01v8 W=0.8 L=1 nf=1
-xnb4  dnb nbias 0 0 sky130_fd_pr__nfet_01v8 W=0.8 L=1 nf=1
-xnb5  dnb nbias 0 0 sky130_fd_pr__nfet_01v8 W=0.8 L=1 nf=1
-xnb6  dnb nbias 0 0 sky130_fd_pr__nfet_01v8 W=0.8 L=1 nf=1
-xnb7  dnb nbias 0 0 sky130_fd_pr__nfet_01v8 W=0.8 L=1 nf=1
-xnb8  dnb nbias 0 0 sky130_fd_pr__nfet_01v8 W=0.8 L=1 nf=1
-xnb9  dnb nbias 0 0 sky130_fd_pr__nfet_01v8 W=0.8 L=1 nf=1
-xnb10 dnb nbias 0 0 sky130_fd_pr__nfet_01v8 W=0.8 L=1 nf=1
+xnb1  dnb nbias 0 0 sky130_fd_pr__nfet_01v8 W=1.6 L=2 nf=1
+xnb2  dnb nbias 0 0 sky130_fd_pr__nfet_01v8 W=1.6 L=2 nf=1
+xnb3  dnb nbias 0 0 sky130_fd_pr__nfet_01v8 W=1.6 L=2 nf=1
+xnb4  dnb nbias 0 0 sky130_fd_pr__nfet_01v8 W=1.6 L=2 nf=1
+xnb5  dnb nbias 0 0 sky130_fd_pr__nfet_01v8 W=1.6 L=2 nf=1
+xnb6  dnb nbias 0 0 sky130_fd_pr__nfet_01v8 W=1.6 L=2 nf=1
+xnb7  dnb nbias 0 0 sky130_fd_pr__nfet_01v8 W=1.6 L=2 nf=1
+xnb8  dnb nbias 0 0 sky130_fd_pr__nfet_01v8 W=1.6 L=2 nf=1
+xnb9  dnb nbias 0 0 sky130_fd_pr__nfet_01v8 W=1.6 L=2 nf=1
+xnb10 dnb nbias 0 0 sky130_fd_pr__nfet_01v8 W=1.6 L=2 nf=1
 vnb   dnb 0 0.66
 
 * ----------------------------------------------------------------------------

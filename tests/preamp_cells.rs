@@ -83,12 +83,15 @@ fn stage_spice_has_the_devices_sizes_and_port_order() {
         ([lvt, "W=10", "L=0.15", "Y", "VCAS", "D4", "VSS"], 6),
         ([lvt, "W=10", "L=0.15", "VDD", "X", "G", "VSS"], 4),
         (
-            ["nfet_01v8", "W=0.8", "L=1", "G", "NBIAS", "VSS", "VSS"],
+            ["nfet_01v8", "W=1.6", "L=2", "G", "NBIAS", "VSS", "VSS"],
             10,
         ),
         (["pfet_01v8", "W=25", "L=1", "X", "PB", "VDD", "VDD"], 4),
         (["pfet_01v8", "W=25", "L=1", "Y", "PB", "VDD", "VDD"], 12),
-        (["nfet_01v8", "W=4.5", "L=2", "VSS", "X", "VSS", "VSS"], 4),
+        (
+            ["nfet_01v8", "W=10", "L=0.935", "VSS", "X", "VSS", "VSS"],
+            4,
+        ),
     ] {
         assert_eq!(count(&found, row), expected, "{row:?}");
     }
@@ -172,15 +175,15 @@ fn bias_spice_has_the_branches_and_port_order() {
     let found = devices(&text);
     for (row, expected) in [
         (
-            ["nfet_01v8", "W=0.8", "L=1", "IREF", "IREF", "VSSA", "VSSA"],
+            ["nfet_01v8", "W=1.6", "L=2", "IREF", "IREF", "VSSA", "VSSA"],
             2,
         ),
         (
-            ["nfet_01v8", "W=0.8", "L=1", "PBA", "IREF", "VSSA", "VSSA"],
+            ["nfet_01v8", "W=1.6", "L=2", "PBA", "IREF", "VSSA", "VSSA"],
             13,
         ),
         (
-            ["nfet_01v8", "W=0.8", "L=1", "PBO", "IREF", "VSSA", "VSSA"],
+            ["nfet_01v8", "W=1.6", "L=2", "PBO", "IREF", "VSSA", "VSSA"],
             13,
         ),
         (

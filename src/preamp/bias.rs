@@ -30,7 +30,7 @@ pub struct Bias {
     pub vcas_feed: usize,
     /// VCAS diode, nfet_01v8_lvt, part of N1C's finger at its current density
     pub vcas_diode: Fingers,
-    /// Triode device under the VCAS diode, nfet_01v8_lvt, gate on VCAS
+    /// Device at the edge of triode under the VCAS diode, nfet_01v8, gate on VCAS
     pub vcas_triode: Fingers,
     /// NBIAS filter resistor, nfet_01v8 in triode, gate on VDDA
     pub nbias_resistor: Fingers,
@@ -44,15 +44,15 @@ impl Bias {
     pub fn chosen() -> Self {
         Bias {
             name: "preamp_bias".to_string(),
-            reference: Fingers::new(800, 1_000, 2),
+            reference: Fingers::new(1_600, 2_000, 2),
             pbias_sink: 13,
             pbias_diode: Fingers::new(25_000, 1_000, 4),
             vcas_feed: 1,
             vcas_diode: Fingers::new(5_000, 150, 1),
-            vcas_triode: Fingers::new(1_000, 1_400, 1),
-            nbias_resistor: Fingers::new(420, 7_000, 1),
-            nbias_capacitor: Fingers::new(12_000, 5_000, 6),
-            pbias_capacitor: Fingers::new(12_000, 5_000, 4),
+            vcas_triode: Fingers::new(2_000, 1_800, 1),
+            nbias_resistor: Fingers::new(420, 6_500, 1),
+            nbias_capacitor: Fingers::new(10_000, 9_500, 4),
+            pbias_capacitor: Fingers::new(14_000, 6_000, 4),
         }
     }
 
@@ -92,7 +92,7 @@ impl Bias {
             .nets("PBO", "IREF", "VSSA")
             .supply("VSSA")
             .build()?;
-        let triode = Transistor::new("vcas_t", Device::Nfet01v8Lvt)
+        let triode = Transistor::new("vcas_t", Device::Nfet01v8)
             .finger(self.vcas_triode.width, self.vcas_triode.length)
             .fingers(self.vcas_triode.count)
             .nets("VS", "VCAS", "VSSA")

@@ -45,17 +45,17 @@ pub struct Stage {
 
 impl Stage {
     /// The chosen point of the stage study, with N2 as four fingers of 10 um and NB as ten
-    /// of 0.8 um, the same W/L as the study's, so that their rows match the others in height
-    /// and NB is an integer ratio of the IREF diode
+    /// of 1.6/2 um, the same W/L as the study's, so that N2's row matches the others in
+    /// height and NB is a whole number of the IREF diode's fingers
     pub fn chosen() -> Self {
         Stage {
             name: "preamp_stage".to_string(),
             n1: Fingers::new(10_000, 1_500, 2),
             n1c: Fingers::new(10_000, 150, 2),
             n2: Fingers::new(10_000, 150, 4),
-            nb: Fingers::new(800, 1_000, 10),
+            nb: Fingers::new(1_600, 2_000, 10),
             p_in: Fingers::new(25_000, 1_000, 4),
-            cx: Fingers::new(4_500, 2_000, 4),
+            cx: Fingers::new(10_000, 935, 4),
         }
     }
 
@@ -71,12 +71,16 @@ impl Stage {
         }
         let mut strip = Strip::new(Cell::new(&self.name, &PORTS), "VSS");
 
-        // NB, the buffer's sink, under N2, the buffer from X to G, under CX on X
-        let nb = Transistor::new("nb", Device::Nfet01v8)
-            .finger(self.nb.width, self.nb.length)
-            .fingers(self.nb.count)
-            .nets("G", "NBIAS", "VSS")
-            .build()?;
+        // NB, the buffer's sink, in two halves under N2, the buffer from X to G, under CX on X
+        let half = |name: &str, count: usize| {
+            Transistor::new(name, Device::Nfet01v8)
+                .finger(self.nb.width, self.nb.length)
+                .fingers(count)
+                .nets("G", "NBIAS", "VSS")
+                .build()
+        };
+        let nb_low = half("nb_low", self.nb.count / 2)?;
+        let nb_high = half("nb_high", self.nb.count - self.nb.count / 2)?;
         let n2 = Transistor::new("n2", Device::Nfet01v8Lvt)
             .finger(self.n2.width, self.n2.length)
             .fingers(self.n2.count)
@@ -87,7 +91,12 @@ impl Stage {
             .finger(self.cx.width, self.cx.length)
             .fingers(self.cx.count)
             .build()?;
-        strip.add_stack(vec![(nb, "NB_", &[]), (n2, "N2_", &[]), (cx, "CX_", &[])])?;
+        strip.add_stack(vec![
+            (nb_low, "NBL_", &[]),
+            (nb_high, "NBH_", &[]),
+            (n2, "N2_", &[]),
+            (cx, "CX_", &[]),
+        ])?;
 
         // N1 and N4A under N1C and N5
         let mirror = CascodeMirror::new("n1", Device::Nfet01v8Lvt)
