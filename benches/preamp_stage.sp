@@ -68,12 +68,13 @@ echo "pout_margin_v = $&pout_margin_v"
 
 ac dec 50 1meg 10g
 let gdb = db(i(vmid))
-meas ac gain_db find gdb at=1meg
-let g3 = gain_db - 3
-meas ac bw when gdb=g3 fall=1
-meas ac gmax max gdb
-let bw_mhz     = bw / 1e6
-let peaking_db = gmax - gain_db
+meas ac gain_1meg find gdb at=1meg
+let g3 = gain_1meg - 3
+meas ac bw_hz when gdb=g3 fall=1
+meas ac gain_max max gdb
+let gain_db    = gain_1meg
+let bw_mhz     = bw_hz / 1e6
+let peaking_db = gain_max - gain_1meg
 echo "gain_db = $&gain_db"
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"

@@ -57,7 +57,8 @@ impl Bias {
     }
 
     pub fn build(&self) -> Result<Cell> {
-        let mut strip = Strip::new(Cell::new(&self.name, &PORTS), "VSSA");
+        let mut strip = Strip::new(Cell::new(&self.name, &PORTS), "VSSA")
+            .supplies(&["VDDA", "VDDO", "VSSA", "PBA", "PBO"]);
 
         // IREF diode with the PBA sink, under the NBIAS filter
         let reference = Mirror::new("reference", Device::Nfet01v8)

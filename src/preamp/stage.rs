@@ -69,7 +69,7 @@ impl Stage {
                 ),
             ));
         }
-        let mut strip = Strip::new(Cell::new(&self.name, &PORTS), "VSS");
+        let mut strip = Strip::new(Cell::new(&self.name, &PORTS), "VSS").supplies(&["VDD", "VSS"]);
 
         // NB, the buffer's sink, in two halves under N2, the buffer from X to G, under CX on X
         let half = |name: &str, count: usize| {

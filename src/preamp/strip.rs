@@ -11,8 +11,12 @@ use crate::sky130::Layer;
 
 /// Height of a channel track and of the supply bus
 pub const TRACK_HEIGHT: i64 = 400;
-/// Distance between channel tracks
-pub const TRACK_PITCH: i64 = 800;
+/// Height of a supply track, which carries every current of the cell
+pub const SUPPLY_TRACK_HEIGHT: i64 = 1_200;
+/// Gap between channel tracks
+pub const TRACK_GAP: i64 = 400;
+/// Distance between the two vias that join a supply column to its track, or a rail to its column
+const SUPPLY_VIA_STEP: i64 = 400;
 /// Distance between metal 3 columns in a gutter
 pub const SLOT_PITCH: i64 = 700;
 /// Room between a part and the first or last column of its gutter
@@ -38,6 +42,7 @@ struct Column {
 pub struct Strip {
     cell: Cell,
     bus: String,
+    supplies: Vec<String>,
     next_x: i64,
     columns: Vec<Column>,
     rails: Vec<Rect>,
@@ -58,11 +63,18 @@ impl Strip {
         Strip {
             cell,
             bus: bus.to_string(),
+            supplies: Vec::new(),
             next_x: 0,
             columns: Vec::new(),
             rails: Vec::new(),
             top: 0,
         }
+    }
+
+    /// Nets whose tracks are wide and whose rails and tracks take two vias a joint
+    pub fn supplies(mut self, nets: &[&str]) -> Self {
+        self.supplies = nets.iter().map(|n| n.to_string()).collect();
+        self
     }
 
     /// Places `part` with its devices renamed by `prefix` and its nets by `nets`. Every
@@ -141,16 +153,18 @@ impl Strip {
                         Rect::new(rect.x0, rect.y0, x + COLUMN_HALF_MET1, rect.y1),
                     )?;
                     via1(&mut self.cell, x, y)?;
+                    via1(&mut self.cell, x - SUPPLY_VIA_STEP, y)?;
                     let up = y + TRACK_HEIGHT;
                     self.cell.rect(
                         Layer::Met2,
                         Rect::new(
-                            x - HALF_COLUMN,
+                            x - SUPPLY_VIA_STEP - HALF_COLUMN,
                             y - HALF_COLUMN,
                             x + HALF_COLUMN,
-                            up + HALF_COLUMN,
+                            up + SUPPLY_VIA_STEP + HALF_COLUMN,
                         ),
                     )?;
+                    via2(&mut self.cell, x, up + SUPPLY_VIA_STEP)?;
                     up
                 }
                 Layer::Met1 => {
@@ -215,10 +229,21 @@ impl Strip {
             });
         }
 
-        let first = self.top + GUTTER_MARGIN;
-        for (k, net) in tracks.iter().enumerate() {
-            let y0 = first + k as i64 * TRACK_PITCH;
-            let centre = y0 + TRACK_HEIGHT / 2;
+        let mut spans = Vec::new();
+        let mut y0 = self.top + GUTTER_MARGIN;
+        for net in tracks {
+            let height = if self.supplies.iter().any(|n| n == net) {
+                SUPPLY_TRACK_HEIGHT
+            } else {
+                TRACK_HEIGHT
+            };
+            spans.push((y0, height));
+            y0 += height + TRACK_GAP;
+        }
+        for (net, (y0, height)) in tracks.iter().zip(&spans) {
+            let (y0, height) = (*y0, *height);
+            let centre = y0 + height / 2;
+            let wide = height > TRACK_HEIGHT;
             let xs: Vec<i64> = self
                 .columns
                 .iter()
@@ -231,10 +256,15 @@ impl Strip {
                     format!("no pin reaches track {net}"),
                 ));
             };
-            let track = Rect::new(low - HALF_COLUMN, y0, high + HALF_COLUMN, y0 + TRACK_HEIGHT);
+            let track = Rect::new(low - HALF_COLUMN, y0, high + HALF_COLUMN, y0 + height);
             strap(&mut self.cell, Layer::Met2, track)?;
             for x in &xs {
-                via2(&mut self.cell, *x, centre)?;
+                if wide {
+                    via2(&mut self.cell, *x, centre - SUPPLY_VIA_STEP / 2)?;
+                    via2(&mut self.cell, *x, centre + SUPPLY_VIA_STEP / 2)?;
+                } else {
+                    via2(&mut self.cell, *x, centre)?;
+                }
             }
             if self.cell.ports.iter().any(|p| p == net) {
                 self.cell.label(net, Layer::Met2, track.centre())?;
@@ -245,7 +275,14 @@ impl Strip {
                 .iter()
                 .position(|n| *n == column.net)
                 .ok_or_else(|| Error::parameter("strip", format!("{} has no track", column.net)))?;
-            let centre = first + k as i64 * TRACK_PITCH + TRACK_HEIGHT / 2;
+            let (y0, height) = spans[k];
+            let top = y0
+                + height / 2
+                + if height > TRACK_HEIGHT {
+                    SUPPLY_VIA_STEP / 2
+                } else {
+                    0
+                };
             strap(
                 &mut self.cell,
                 Layer::Met3,
@@ -253,7 +290,7 @@ impl Strip {
                     column.x - HALF_COLUMN,
                     column.bottom - HALF_COLUMN,
                     column.x + HALF_COLUMN,
-                    centre + HALF_COLUMN,
+                    top + HALF_COLUMN,
                 ),
             )?;
         }

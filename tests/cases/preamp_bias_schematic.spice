@@ -1,4 +1,4 @@
-* Stands in for the generated preamp_bias while the benches are written; dummy fingers are left out.
+* Schematic of preamp_bias for the sizing study in study/cells; the generated cell adds dummy fingers and wiring.
 * ============================================================================
 * preamp_bias_schematic.spice   Hand-written preamp_bias netlist
 * ============================================================================
@@ -6,36 +6,36 @@
 .subckt preamp_bias IREF PBA PBO NBIAS VCAS VDDA VDDO VSSA
 
 * reference diode
-XND_1    IREF   IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XND_2    IREF   IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
+XND_1    IREF   IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XND_2    IREF   IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
 
 * PBA and PBO sinks
-XNPA_1   PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPA_2   PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPA_3   PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPA_4   PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPA_5   PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPA_6   PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPA_7   PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPA_8   PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPA_9   PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPA_10  PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPA_11  PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPA_12  PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPA_13  PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPO_1   PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPO_2   PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPO_3   PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPO_4   PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPO_5   PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPO_6   PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPO_7   PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPO_8   PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPO_9   PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPO_10  PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPO_11  PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPO_12  PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNPO_13  PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
+XNPA_1   PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPA_2   PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPA_3   PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPA_4   PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPA_5   PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPA_6   PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPA_7   PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPA_8   PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPA_9   PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPA_10  PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPA_11  PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPA_12  PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPA_13  PBA    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPO_1   PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPO_2   PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPO_3   PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPO_4   PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPO_5   PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPO_6   PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPO_7   PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPO_8   PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPO_9   PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPO_10  PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPO_11  PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPO_12  PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNPO_13  PBO    IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
 
 * PBA and PBO diodes
 XPDA_1   PBA    PBA    VDDA   VDDA  sky130_fd_pr__pfet_01v8      W=25    L=1     nf=1

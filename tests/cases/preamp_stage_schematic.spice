@@ -1,4 +1,4 @@
-* Stands in for the generated preamp_stage while the benches are written; dummy fingers are left out.
+* Schematic of preamp_stage for the sizing study in study/cells; the generated cell adds dummy fingers and wiring.
 * ============================================================================
 * preamp_stage_schematic.spice  Hand-written preamp_stage netlist
 * ============================================================================
@@ -26,18 +26,20 @@ XN5_5    Y      VCAS   D4     VSS   sky130_fd_pr__nfet_01v8_lvt  W=10    L=0.15 
 XN5_6    Y      VCAS   D4     VSS   sky130_fd_pr__nfet_01v8_lvt  W=10    L=0.15  nf=1
 
 * buffer and its sink
-XN2_1    VDD    X      G      VSS   sky130_fd_pr__nfet_01v8_lvt  W=20    L=0.15  nf=1
-XN2_2    VDD    X      G      VSS   sky130_fd_pr__nfet_01v8_lvt  W=20    L=0.15  nf=1
-XNB_1    G      NBIAS  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNB_2    G      NBIAS  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNB_3    G      NBIAS  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNB_4    G      NBIAS  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNB_5    G      NBIAS  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNB_6    G      NBIAS  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNB_7    G      NBIAS  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNB_8    G      NBIAS  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNB_9    G      NBIAS  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
-XNB_10   G      NBIAS  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.8   L=1     nf=1
+XN2_1    VDD    X      G      VSS   sky130_fd_pr__nfet_01v8_lvt  W=10    L=0.15  nf=1
+XN2_2    VDD    X      G      VSS   sky130_fd_pr__nfet_01v8_lvt  W=10    L=0.15  nf=1
+XN2_3    VDD    X      G      VSS   sky130_fd_pr__nfet_01v8_lvt  W=10    L=0.15  nf=1
+XN2_4    VDD    X      G      VSS   sky130_fd_pr__nfet_01v8_lvt  W=10    L=0.15  nf=1
+XNB_1    G      NBIAS  VSS    VSS   sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNB_2    G      NBIAS  VSS    VSS   sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNB_3    G      NBIAS  VSS    VSS   sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNB_4    G      NBIAS  VSS    VSS   sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNB_5    G      NBIAS  VSS    VSS   sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNB_6    G      NBIAS  VSS    VSS   sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNB_7    G      NBIAS  VSS    VSS   sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNB_8    G      NBIAS  VSS    VSS   sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNB_9    G      NBIAS  VSS    VSS   sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
+XNB_10   G      NBIAS  VSS    VSS   sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
 
 * pfet sources
 XPIN_1   X      PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=25    L=1     nf=1

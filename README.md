@@ -2,7 +2,7 @@
 
 foyer-mirrorkit is a Rust library of typed layout primitives for the SKY130 1.8 V devices (sky130_fd_pr__nfet_01v8, __pfet_01v8 and __nfet_01v8_lvt). Each cell is described once, as one Rust value that holds the drawn shapes together with the devices and their nets. The SPICE, GDS and LEF views are all written from that value, so LVS of the GDS against the SPICE shows that the drawn connectivity is the intended one.
 
-The library is built for photonics groups that bond detectors onto SKY130 shuttle dies. Its first design is a five-stage current-mode optical-receiver preamplifier after the Scaleable Preamplifier paper, which is not drawn yet.
+The library is built for photonics groups that bond detectors onto SKY130 shuttle dies. Its first design is a five-stage current-mode optical-receiver preamplifier after the Scaleable Preamplifier paper. Its stage and its bias are drawn and signed off alone (Section 3). The DAC, the gain trim and the strip that places them are not drawn yet.
 
 ## 1 Set-up
 
@@ -89,7 +89,22 @@ Every diffusion is kept within 15 um of a tap of its own kind (LU.2 for nfets, L
 | size_cascode_nlvt_6to5_w12p15 | nfet_01v8_lvt | 12.15 x 0.15, cascode 12.15 x 0.15 | 2 | 6:5 | 219.70 |
 | size_pair_p_w31p5 | pfet_01v8 | 31.5 x 0.5 a side | 2 a side | 1:1 | 113.57 |
 
-## 3 Command line
+## 3 Preamplifier cells
+
+The stage and the bias cell are drawn from the primitives above and signed off in signoff/preamp.toml, where the strip `preamp` stays undrawn. Each cell places its parts side by side on one line, with rails of the ground net dropped onto a metal 1 bus below them. Every other pin leaves on a metal 3 column in a gutter at the right of its part and climbs to a metal 2 track of its net in a channel above all parts, where the ports are labelled. The report "Preamplifier stage and bias cells" (doc/preamp_cells.rst) gives the devices, the sizing of the bias and the figures after extraction.
+
+The table lists the ports.
+
+| Cell | Ports, in order |
+|---|---|
+| preamp_stage | X Y G PB NBIAS VCAS VDD VSS |
+| preamp_bias | IREF PBA PBO NBIAS VCAS VDDA VDDO VSSA |
+
+preamp_stage holds N1 and N4A (1:3, nfet_01v8_lvt, 10/1.5 um fingers) under N1C and N5 (10/0.15 um) as one cascode mirror whose gates are the port G, the buffer N2 (four 10/0.15 um fingers), its sink NB (ten 1.6/2 um fingers of nfet_01v8), P_IN and P_OUT (1:3, 25/1 um pfet_01v8 fingers) on PB, and CX, a 0.3 pF nfet_01v8 MOS capacitor on X. preamp_bias takes IREF into a diode of two NB fingers, so that NB is 5:1 of it, sinks 65 uA from each of a PBA and a PBO diode (four P_IN fingers each) with 13 fingers each, feeds a VCAS diode (half an N1C finger over an nfet_01v8 of 2/1.8 um) from one P_IN finger on PBA, filters NBIAS through a triode nfet of 0.42/6.5 um and 2.8 pF, and decouples PBA to VDDA and PBO to VDDO with 2 pF each.
+
+The primitives grew three options for these cells. A mirror or cascode mirror built with `gate_port()` has its gates on a port G instead of its input drain. A Transistor is one row of fingers on one gate with a dummy at each end, and it is a diode where its drain is its gate, or a MOS capacitor (without dummies) where drain and source are the supply. Its refusals are a gate on the supply, a source on the gate, drain and source on one net other than the supply, zero fingers, more fingers than a row holds, and the width, length and grid refusals of the mirrors.
+
+## 4 Command line
 
 | Command | Result |
 |---|---|
@@ -104,7 +119,7 @@ Every diffusion is kept within 15 um of a tap of its own kind (LU.2 for nfets, L
 
 A bad parameter gives one line naming the parameter or rule, a non-zero exit and no files. The classes refused are a ratio side of zero, a width or length under the kit's minimum (for the cascode unit too), a value off the 5 nm grid, a width that does not split into the fingers, zero fingers, an unknown device, more fingers than a row holds, a pair whose finger count has no common centroid in one row (an odd count), and diffusion that the cell's taps cannot bring within the latch-up distance (rule LU.2 or LU.3).
 
-## 4 Benches
+## 5 Benches
 
 The ratio benches simulate the extracted cell and the project's own netlist of the same cell in one deck, under signoff's header for the corner. Each input unit is fed 10 uA and the output drain is held at the input drain's voltage. The bench prints ratio_extracted, ratio_netlist, error_pct = 100 (ratio_extracted / ratio_netlist - 1) and vgs_v, the input gate-source voltage of the extracted view. For a cascode mirror the bench drives CAS at IN + 0.4 V (IN - 0.4 V for the pfet), held inside 0 V to VDD, and also prints vds_mid_v, the drain-source voltage of the input mirror device in the netlist view.
 
@@ -151,11 +166,11 @@ The offset sigma of size_pair_n_w0p84 is three times its scaled limit, with samp
 
 The ratio rows of the size list were met at tt, ss and ff in the same run. The largest error was +0.6595 % (size_mirror_p_1to2_w1 at ff), where the lone input finger shares a source region with an output finger. The crossing run of doc/crossings.rst repeats the ratio benches at ss, -40 C, 1.62 V and four other crossings outside CI.
 
-## 5 Studies
+## 6 Studies
 
 Two studies are run by hand and never by CI. `make crossings` repeats the ratio benches of the mirrors at five crossings of process, supply, temperature and parasitics (doc/crossings.rst). `make study` sizes one preamplifier stage in a five-stage chain of schematic devices at tt, ss, ff and ss at -40 C and 1.62 V, each over 40 mismatch samples, and writes its tables into study/results (doc/stage_study.rst). It takes about 27 minutes on six ngspice workers. Its chosen point runs I_B = 65 uA and I_F = 50 uA in every stage, with N1 units of 10/1.5 um on nfet_01v8_lvt, and meets every binding row of the specification in that study, with 160 MHz of bandwidth at ss as the tightest dynamic figure.
 
-## 6 Layout
+## 7 Layout
 
 | Path | Contents |
 |---|---|
