@@ -6,11 +6,13 @@ Preamplifier stage and bias cells
 =======
 
 The stage and bias cells follow "foyer-mirrorkit architecture", Sections 4.1
-and 4.4, at the point chosen in "Preamplifier stage study", Section 4. Every
-device is one finger (nf = 1), repeated. Dummy fingers are not listed. Until
-the generated cells exist, the hand-written netlists
+and 4.4, at the point chosen in "Preamplifier stage study", Section 4. They
+are written by src/preamp (``mirrorkit build``) and signed off alone in
+signoff/preamp.toml. Every device is one finger (nf = 1), repeated. Dummy
+fingers, whose gates are on the supply, are not listed. The schematics
 tests/cases/preamp_stage_schematic.spice and
-tests/cases/preamp_bias_schematic.spice stand in for them.
+tests/cases/preamp_bias_schematic.spice hold the same devices without dummies
+and serve the sizing runs of Section 2.
 
 1.1 preamp_stage
 ----------------
@@ -54,14 +56,14 @@ devices.
      - Y, VCAS, D4, VSS
    * - N2
      - sky130_fd_pr__nfet_01v8_lvt
-     - 20
+     - 10
      - 0.15
-     - 2
+     - 4
      - VDD, X, G, VSS
    * - NB
      - sky130_fd_pr__nfet_01v8
-     - 0.8
-     - 1
+     - 1.6
+     - 2
      - 10
      - G, NBIAS, VSS, VSS
    * - P_IN
@@ -83,8 +85,14 @@ devices.
      - 4
      - VSS, X, VSS, VSS
 
-NB is the study's two 4/1 um units drawn as ten 0.8/1 um fingers, so that it
-is an integer ratio of the reference diode.
+N2 is the study's two 20/0.15 um fingers drawn as four of 10 um, so that its
+row is as tall as the others. NB keeps the study's W/L of 8 in ten fingers of
+1.6/2 um, so that it is five times the reference diode of the bias cell. The
+first sizing took 0.8/1 um fingers. With them the P_IN copy on PBA spread by
+3.1 % (one sigma over 40 samples at tt, extracted), against 1.9 % with 1.6/2
+um and 1.4 % with 2.4/3 um, in one signoff run of the bias bench for each
+size on the drawn cells (not kept). The 1.6/2 um fingers are the shortest
+that keep the spread under 2 %.
 
 1.2 preamp_bias
 ---------------
@@ -105,20 +113,20 @@ gives the devices.
      - D, G, S, B
    * - IREF diode
      - sky130_fd_pr__nfet_01v8
-     - 0.8
-     - 1
+     - 1.6
+     - 2
      - 2
      - IREF, IREF, VSSA, VSSA
    * - PBA sink
      - sky130_fd_pr__nfet_01v8
-     - 0.8
-     - 1
+     - 1.6
+     - 2
      - 13
      - PBA, IREF, VSSA, VSSA
    * - PBO sink
      - sky130_fd_pr__nfet_01v8
-     - 0.8
-     - 1
+     - 1.6
+     - 2
      - 13
      - PBO, IREF, VSSA, VSSA
    * - PBA diode
@@ -226,11 +234,15 @@ drain D1 read at each corner. The table gives the lengths near 0.32 V at tt.
      - 0.267
      - 0.060
    * - nfet_01v8, 2/1.8 um
-     - 0.319
-     - 0.324
+     - 0.320
+     - 0.326
      - 0.328
-     - 0.256
-     - 0.072
+     - 0.259
+     - 0.069
+
+The first two rows were run with the first reference fingers of 0.8/1 um, and
+the last row again with 1.6/2 um (``make -C study/cells`` on the tree of
+commit 7a0896a, the ``corners`` run, as every figure of this section below).
 
 The nfet_01v8 stack tracks the corners better, because its higher threshold
 offsets the higher VCAS at ss. The 2/1.8 um device is chosen over 1/0.65 um
@@ -263,172 +275,26 @@ drain current from the same run. The table gives the values.
      - 0.302
      - 0.304
    * - NBIAS capacitor (pF)
-     - 2.80
      - 2.77
-     - 2.84
-     - 2.85
+     - 2.74
+     - 2.82
+     - 2.83
    * - PBA, PBO capacitor (pF)
      - 1.99
-     - 1.90
+     - 1.91
      - 2.11
-     - 2.11
+     - 2.12
    * - NBIAS resistor (kOhm)
-     - 276
-     - 1175
-     - 107
-     - 5764
+     - 243
+     - 797
+     - 101
+     - 2483
 
 The PBIAS lines sit 1.06 to 1.24 V below their supplies, where the pfet
 capacitor is in inversion (5.7 to 6.3 fF/um2), so 336 um2 of gate a line
 gives 2 pF. The NBIAS resistor's gate is on VDDA and its source on IREF at
-0.81 to 0.87 V, so its overdrive and its resistance follow the supply. It is
+0.79 to 0.84 V, so its overdrive and its resistance follow the supply. It is
 sized for at least 100 kOhm at every corner, which keeps the filter pole at
-or below the study's 530 kHz (524 kHz at ff). At sscold the time constant is 16 us.
+or below the study's 530 kHz (about 560 kHz at ff with 101 kOhm and
+2.82 pF). At sscold the time constant is 7 us.
 
-3 Schematic figures
-===================
-
-3.1 Corners
------------
-
-The bench decks benches/preamp_stage.sp and benches/preamp_bias.sp were run
-on the stand-in netlists at each corner, run ``corners`` (``make -C
-study/cells corners``). The stage bench has preamp_bias feeding two stages,
-stage 1 driven by 1 A ac with 0.5 pF, and stage 2's Y held at 1.2 V. The
-table gives the nominal figures.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 14 14 14 14
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - sscold
-   * - gain_db
-     - 9.31
-     - 9.12
-     - 9.37
-     - 9.01
-   * - bw_mhz
-     - 137
-     - 116
-     - 165
-     - 146
-   * - peaking_db
-     - 0.000
-     - 0.002
-     - 0.000
-     - 0.003
-   * - x_v
-     - 1.225
-     - 1.264
-     - 1.162
-     - 1.387
-   * - g_v
-     - 0.646
-     - 0.651
-     - 0.644
-     - 0.680
-   * - d1_v, d4_v
-     - 0.319
-     - 0.324
-     - 0.328
-     - 0.256
-   * - headroom_v
-     - 0.575
-     - 0.356
-     - 0.818
-     - 0.233
-   * - ipba_ua, ipbo_ua
-     - 62.77
-     - 61.43
-     - 63.67
-     - 59.21
-   * - inb_ua
-     - 49.25
-     - 49.21
-     - 49.23
-     - 49.00
-   * - vd1_v
-     - 0.318
-     - 0.320
-     - 0.333
-     - 0.247
-   * - vd1_margin_v
-     - 0.109
-     - 0.080
-     - 0.162
-     - 0.072
-
-The bias bench estimates the saturation voltage of its N1 copy as 2 I / gm,
-from the ac current of a second copy at the same gate and drain voltages.
-That estimate exceeds the BSIM4 VDSAT by 0.04 to 0.05 V, so vd1_margin_v is
-conservative. By device (run ``check``), N1 and N4A of stage 1 are 0.157 V
-(tt), 0.134 V (ss), 0.200 V (ff) and 0.132 V (sscold) above VDSAT, and P_IN
-0.441, 0.206, 0.703 and 0.120 V.
-
-3.2 Mismatch
-------------
-
-The same decks were run over 40 samples at tt, run ``samples`` (``make -C
-study/cells samples``). The table gives the spread.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 14 14 14 14
-
-   * - Figure
-     - Min
-     - Max
-     - Mean
-     - Sigma
-   * - gain_db
-     - 9.164
-     - 9.414
-     - 9.303
-     - 0.054
-   * - bw_mhz
-     - 132.5
-     - 145.6
-     - 137.0
-     - 2.57
-   * - d1_v
-     - 0.304
-     - 0.338
-     - 0.319
-     - 0.0072
-   * - ipba_ua
-     - 57.80
-     - 70.58
-     - 62.72
-     - 2.25
-   * - ipbo_ua
-     - 59.11
-     - 68.12
-     - 62.95
-     - 2.09
-   * - inb_ua
-     - 45.52
-     - 54.71
-     - 49.31
-     - 1.64
-   * - vd1_margin_v
-     - 0.091
-     - 0.126
-     - 0.108
-     - 0.0070
-
-3.3 Bias currents
------------------
-
-The pfet sources deliver less than I_B. The PBA diode carries 64.07 uA at tt
-and 61.27 uA at sscold, because the sinks see VDS = PBA (0.38 to 0.76 V)
-against 0.81 to 0.87 V on the reference diode. P_IN of stage 1 then carries
-2 % (tt) to 5 % (sscold) less than the diode, because its VSD is lower. Over
-mismatch the currents spread by 3.3 to 3.6 % (one sigma). The reference
-diode, with 1.6 um2 of gate, is the likely main source, and it moves every
-current of the block together. The runs do not separate the sources. I_B of stage 5 enters the third rule of "foyer-mirrorkit
-architecture", Section 4.3, which the study met with 1.0 uA in hand at
-65 uA. At 62.8 uA (tt) the rule fails by 1.0 uA.

@@ -97,7 +97,7 @@ fn stage_spice_has_the_devices_sizes_and_port_order() {
     }
 
     // every other finger is a dummy with its gate on the supply
-    let active: usize = 2 + 6 + 2 + 6 + 4 + 10 + 4 + 12 + 4;
+    let active: usize = 2 + 6 + 2 + 6 + 4 + 10 + 4 + 12 + 8;
     let dummies = text
         .lines()
         .filter(|l| l.starts_with('X'))

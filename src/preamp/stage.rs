@@ -55,7 +55,7 @@ impl Stage {
             n2: Fingers::new(10_000, 150, 4),
             nb: Fingers::new(1_600, 2_000, 10),
             p_in: Fingers::new(25_000, 1_000, 4),
-            cx: Fingers::new(10_000, 935, 4),
+            cx: Fingers::new(5_000, 935, 8),
         }
     }
 

@@ -15,6 +15,9 @@ pub const TRACK_HEIGHT: i64 = 400;
 pub const SUPPLY_TRACK_HEIGHT: i64 = 1_200;
 /// Gap between channel tracks
 pub const TRACK_GAP: i64 = 400;
+/// Least distance between landings of two nets in one gutter, so that a landing clears
+/// the metal 2 that passes it to a column further out
+const MIN_LANDING_STEP: i64 = HALF_COLUMN + MET2_SPACE + TRACK_HEIGHT / 2;
 /// Distance between the two vias that join a supply column to its track, or a rail to its column
 const SUPPLY_VIA_STEP: i64 = 400;
 /// Distance between metal 3 columns in a gutter
@@ -23,6 +26,8 @@ pub const SLOT_PITCH: i64 = 700;
 pub const GUTTER_MARGIN: i64 = 600;
 /// Room between parts stacked in one place, more than the spacing of two n-wells (nwell.2a)
 pub const STACK_GAP: i64 = 1_500;
+/// Room between stacked parts that have no n-well, whose bounding boxes end at their implants
+pub const STACK_GAP_SUBSTRATE: i64 = 400;
 
 /// Half the width of a metal 3 column, which is as wide as a via2 landing
 const HALF_COLUMN: i64 = VIA2_SIZE / 2 + MET3_ENCLOSE_VIA2;
@@ -89,7 +94,13 @@ impl Strip {
         let mut pins = Vec::new();
         let mut floor = 0;
         let mut right = self.next_x;
+        let mut below_has_well = false;
         for (level, (part, prefix, nets)) in parts.into_iter().enumerate() {
+            let has_well = part.shapes.iter().any(|s| s.layer == Layer::Nwell);
+            if level > 0 && !has_well && !below_has_well {
+                floor -= STACK_GAP - STACK_GAP_SUBSTRATE;
+            }
+            below_has_well = has_well;
             let rename = |net: &str| -> String {
                 nets.iter()
                     .find(|(from, _)| *from == net)
@@ -126,16 +137,34 @@ impl Strip {
         }
         self.top = self.top.max(floor - STACK_GAP);
 
-        // pins from the bottom up, each to a column of its own
+        // pins from the bottom up, one column for each net, which its lowest pin starts
         pins.sort_by_key(|(_, _, rect, _, _)| rect.y0);
-        let mut slot = 0;
+        let mut nets_in_gutter: Vec<String> = Vec::new();
+        let mut landings: Vec<(String, i64)> = Vec::new();
         for (net, layer, rect, on_bus, name) in pins {
             if on_bus {
                 self.rails.push(rect);
                 continue;
             }
-            let x = right + GUTTER_MARGIN + HALF_COLUMN + slot * SLOT_PITCH;
-            slot += 1;
+            let slot = match nets_in_gutter.iter().position(|n| *n == net) {
+                Some(slot) => slot,
+                None => {
+                    nets_in_gutter.push(net.clone());
+                    nets_in_gutter.len() - 1
+                }
+            };
+            let x = right + GUTTER_MARGIN + HALF_COLUMN + slot as i64 * SLOT_PITCH;
+            let y = rect.centre().y;
+            if let Some((other, _)) = landings
+                .iter()
+                .find(|(n, at)| *n != net && (at - y).abs() < MIN_LANDING_STEP)
+            {
+                return Err(Error::parameter(
+                    "strip",
+                    format!("{net} of {name} lands too near {other} in one gutter"),
+                ));
+            }
+            landings.push((net.clone(), y));
             let bottom = match layer {
                 Layer::Met2 => {
                     strap(
@@ -190,9 +219,12 @@ impl Strip {
                 }
             };
             via2(&mut self.cell, x, bottom)?;
-            self.columns.push(Column { net, x, bottom });
+            match self.columns.iter_mut().find(|c| c.x == x) {
+                Some(column) => column.bottom = column.bottom.min(bottom),
+                None => self.columns.push(Column { net, x, bottom }),
+            }
         }
-        self.next_x = right + 2 * GUTTER_MARGIN + slot * SLOT_PITCH;
+        self.next_x = right + 2 * GUTTER_MARGIN + nets_in_gutter.len() as i64 * SLOT_PITCH;
         Ok(())
     }
 

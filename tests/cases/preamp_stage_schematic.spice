@@ -60,8 +60,12 @@ XPOUT_11 Y      PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=25    L=1    
 XPOUT_12 Y      PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=25    L=1     nf=1
 
 * damping capacitor on X
-XCX_1    VSS    X      VSS    VSS   sky130_fd_pr__nfet_01v8      W=10    L=0.935 nf=1
-XCX_2    VSS    X      VSS    VSS   sky130_fd_pr__nfet_01v8      W=10    L=0.935 nf=1
-XCX_3    VSS    X      VSS    VSS   sky130_fd_pr__nfet_01v8      W=10    L=0.935 nf=1
-XCX_4    VSS    X      VSS    VSS   sky130_fd_pr__nfet_01v8      W=10    L=0.935 nf=1
+XCX_1    VSS    X      VSS    VSS   sky130_fd_pr__nfet_01v8      W=5     L=0.935 nf=1
+XCX_2    VSS    X      VSS    VSS   sky130_fd_pr__nfet_01v8      W=5     L=0.935 nf=1
+XCX_3    VSS    X      VSS    VSS   sky130_fd_pr__nfet_01v8      W=5     L=0.935 nf=1
+XCX_4    VSS    X      VSS    VSS   sky130_fd_pr__nfet_01v8      W=5     L=0.935 nf=1
+XCX_5    VSS    X      VSS    VSS   sky130_fd_pr__nfet_01v8      W=5     L=0.935 nf=1
+XCX_6    VSS    X      VSS    VSS   sky130_fd_pr__nfet_01v8      W=5     L=0.935 nf=1
+XCX_7    VSS    X      VSS    VSS   sky130_fd_pr__nfet_01v8      W=5     L=0.935 nf=1
+XCX_8    VSS    X      VSS    VSS   sky130_fd_pr__nfet_01v8      W=5     L=0.935 nf=1
 .ends preamp_stage
