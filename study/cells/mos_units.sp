@@ -18,10 +18,14 @@ vn  en  gn 0 ac 1
 ep  ep  0 pba 0 1
 vp  ep  gp 0 ac 1
 
-xcx1 0 gx 0 0 sky130_fd_pr__nfet_01v8 W=10   L=0.935 nf=1
-xcx2 0 gx 0 0 sky130_fd_pr__nfet_01v8 W=10   L=0.935 nf=1
-xcx3 0 gx 0 0 sky130_fd_pr__nfet_01v8 W=10   L=0.935 nf=1
-xcx4 0 gx 0 0 sky130_fd_pr__nfet_01v8 W=10   L=0.935 nf=1
+xcx1 0 gx 0 0 sky130_fd_pr__nfet_01v8 W=5    L=0.935 nf=1
+xcx2 0 gx 0 0 sky130_fd_pr__nfet_01v8 W=5    L=0.935 nf=1
+xcx3 0 gx 0 0 sky130_fd_pr__nfet_01v8 W=5    L=0.935 nf=1
+xcx4 0 gx 0 0 sky130_fd_pr__nfet_01v8 W=5    L=0.935 nf=1
+xcx5 0 gx 0 0 sky130_fd_pr__nfet_01v8 W=5    L=0.935 nf=1
+xcx6 0 gx 0 0 sky130_fd_pr__nfet_01v8 W=5    L=0.935 nf=1
+xcx7 0 gx 0 0 sky130_fd_pr__nfet_01v8 W=5    L=0.935 nf=1
+xcx8 0 gx 0 0 sky130_fd_pr__nfet_01v8 W=5    L=0.935 nf=1
 xcn1 0 gn 0 0 sky130_fd_pr__nfet_01v8 W=10   L=9.5   nf=1
 xcn2 0 gn 0 0 sky130_fd_pr__nfet_01v8 W=10   L=9.5   nf=1
 xcn3 0 gn 0 0 sky130_fd_pr__nfet_01v8 W=10   L=9.5   nf=1
@@ -38,7 +42,7 @@ let cnb = -imag(i(vn)) / (2 * pi * 1e6) * 1e12
 let cpa = -imag(i(vp)) / (2 * pi * 1e6) * 1e12
 op
 let rnb = 1 / @m.xbias.xnr_1.msky130_fd_pr__nfet_01v8[gds] / 1000
-let cgx = 4 * @m.xcx1.msky130_fd_pr__nfet_01v8[cgg] * 1e12
+let cgx = 8 * @m.xcx1.msky130_fd_pr__nfet_01v8[cgg] * 1e12
 echo "bias x = $&v(x) nbias = $&v(nbias) pba = $&v(pba)"
 echo "cap cx_pf = $&ac1.cx cnb_pf = $&ac1.cnb cpa_pf = $&ac1.cpa rnb_kohm = $&rnb cgg_cx = $&cgx"
 .endc
