@@ -24,7 +24,8 @@ arithmetic, and the stage study then ran S1, S2 and S3 at its chosen point.
 Release 1 is drawn. The project contains the mirrors, cascode mirrors and
 matched pairs given in the table below, the unit arrays array_n_4x4 and
 array_p_4x4, the ringed mirrors mirror_n_1to3_ring and mirror_p_1to3_ring, and
-a fixed list of twelve further sizes. A run of ``make signoff`` (``signoff run
+a fixed list of further sizes (twelve then, seventeen now, the last five
+with taps on both sides of their rows). A run of ``make signoff`` (``signoff run
 signoff/primitives.toml``) on the tree that added the arrays, rings and sizes
 ended with SIGNOFF PASS. DRC, LVS, extraction with parasitics "rc" and the LEF
 check passed for all 22 cells. The ratio rows compare the extracted ratio with
@@ -89,8 +90,13 @@ the cargo tests, where the kit's channel noise came out 2.8 times the Eq. 8
 thermal term for a 10/1 um nfet_01v8_lvt at 50 uA. That case is listed in
 signoff/pending as mirrorkit:miss:eq8-thermal-kit, and the noise figures of
 the study come from .noise with the kit's models, not from Eq. 8. The
-mirrors of the preamplifier, the offset DAC, the gain trim, the calibration
-and every preamplifier bench are still to be built.
+preamplifier's stage and bias are now drawn and signed off alone in
+signoff/preamp.toml ("Preamplifier stage and bias cells"). Their rows bear on
+R4 (X, the drains under the cascodes and the margins of P_IN and P_OUT, also
+at slow-cold in the crossing run), on R6 (P_IN and P_OUT of 25/1 um fingers)
+and on R9 (the areas in that report's Section 3). The offset DAC, the gain
+trim, the strip, the calibration and the block's benches are still to be
+built.
 
 3 Findings of the first review
 ==============================
@@ -444,11 +450,12 @@ signoff/pending.
      - Risk to the eye and the overshoot row.
      - CX of 0.3 pF stays on every stage, and a stretch row limits peaking to
        3 dB.
-     - preamp_stage holds CX as an nfet_01v8 MOS capacitor (four fingers of
-       4.5 x 2 um), and the same cell is every stage (cargo test
+     - preamp_stage holds CX as an nfet_01v8 MOS capacitor of eight 5/0.935
+       um fingers, 0.300 pF at tt ("Preamplifier stage and bias cells",
+       Section 2.3), and the same cell is every stage (cargo test
        stage_spice_has_the_devices_sizes_and_port_order). The stage bench
-       prints the first stage's peaking. The peaking row of the whole chain
-       comes with the ac bench in step 4.
+       prints the first stage's peaking (stretch row stage_peaking). The
+       peaking row of the whole chain comes with the ac bench in step 4.
    * - D4
      - The eye bench took its noise level from noise.in_rms_na, which on a
        clean run does not exist yet, because benches run in parallel.
@@ -465,7 +472,8 @@ signoff/pending.
        has its own line in the CI budget.
      - preamp_bias draws IREF, two PBIAS branches of 65 uA (each a whole P_IN
        copy, because every current is a whole number of the IREF diode's
-       0.8/1 um fingers at 5 uA) and the VCAS branch of 16.25 uA, 156.25 uA
-       by design. The bias bench and "Preamplifier stage and bias cells"
-       give the simulated figure. .ci/run prints the time of every step. The
-       trim and the eye wait for steps 2 and 5.
+       1.6/2 um fingers at 5 uA) and the VCAS branch of 16.25 uA, 156.25 uA
+       by design, 56 uA over the budget table ("Preamplifier stage and bias
+       cells", Section 6). The bias rows hold every branch to its target.
+       .ci/run prints the time of every step. The trim and the eye wait for
+       steps 2 and 5.

@@ -295,6 +295,254 @@ capacitor is in inversion (5.7 to 6.3 fF/um2), so 336 um2 of gate a line
 gives 2 pF. The NBIAS resistor's gate is on VDDA and its source on IREF at
 0.79 to 0.84 V, so its overdrive and its resistance follow the supply. It is
 sized for at least 100 kOhm at every corner, which keeps the filter pole at
-or below the study's 530 kHz (about 560 kHz at ff with 101 kOhm and
-2.82 pF). At sscold the time constant is 7 us.
+near the study's 530 kHz (559 kHz at ff, with 101 kOhm and 2.82 pF). At
+sscold the time constant is 7 us.
 
+3 Layout
+========
+
+Each cell places its parts side by side with their bottoms on one line, and
+stacks short parts that have no n-well. The rails of the ground net drop onto
+a metal 1 bus below the parts. Every other pin leaves on a metal 2 extension
+to a metal 3 column in a gutter at the right of its part, one column a net a
+gutter, and the column climbs to a metal 2 track of its net in a channel above
+every part. The supply tracks, and PBA and PBO in the bias cell, are 1.2 um
+tall and joined with two vias a joint. The table gives the areas (prBoundary,
+``mirrorkit cells`` on the tree of commit 28a083f) against the budget of
+"foyer-mirrorkit architecture", Section 7.5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 16 16
+
+   * - Cell
+     - Width (um)
+     - Height (um)
+     - Area (um2)
+     - Budget (um2)
+   * - preamp_stage
+     - 73.09
+     - 38.08
+     - 2783
+     - about 2050
+   * - preamp_bias
+     - 138.85
+     - 45.40
+     - 6304
+     - about 1500
+
+Both cells are over their budgets. The stage carries 703 um2 of gate,
+dummies included, and the bias 1501 um2, most of it in its three capacitors
+(2 x 336 um2 and 380 um2) and in its nine 25/1 um pfet fingers with their
+dummies. The rest is the channel
+(about 9 um of height over the whole width) and the gutters. Five stages and
+the bias take 20219 um2, more than the 20000 um2 of the area row before the
+DAC, the trim, the ring and the rails, so the strip must draw the stage more
+densely than a row of separate parts (step 3 of "foyer-mirrorkit
+architecture", Section 8).
+
+4 Figures before and after extraction
+=====================================
+
+4.1 Corners
+-----------
+
+The table gives each figure of the two benches on the schematics of Section 1
+(``make -C study/cells`` on the tree of commit 28a083f, ``corners``) and on
+the extracted cells with parasitics "rc" (``signoff run signoff/preamp.toml``
+on the same tree), as schematic / extracted. The study's figure is from
+"Preamplifier stage study", Section 5, with ideal bias and a five-stage chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Study, tt / ss / ff
+   * - gain_db
+     - 9.31 / 9.29
+     - 9.12 / 9.07
+     - 9.37 / 9.35
+     -
+   * - bw_mhz
+     - 138 / 113
+     - 117 / 96
+     - 165 / 135
+     -
+   * - peaking_db
+     - 0.001 / 0.094
+     - 0.003 / 0.063
+     - 0.000 / 0.111
+     -
+   * - x_v
+     - 1.226 / 1.230
+     - 1.268 / 1.271
+     - 1.162 / 1.166
+     - 1.227 / 1.268 / 1.163
+   * - g_v
+     - 0.647 / 0.650
+     - 0.653 / 0.656
+     - 0.644 / 0.648
+     - 0.647 / 0.655 / 0.645
+   * - d1_v (d4_v equal)
+     - 0.320 / 0.323
+     - 0.326 / 0.329
+     - 0.328 / 0.331
+     - 0.318 / 0.316 / 0.323
+   * - pin_margin_v
+     - 0.439 / 0.434
+     - 0.202 / 0.197
+     - 0.703 / 0.698
+     - 0.436 / 0.196 / 0.701
+   * - ipba_ua
+     - 63.22 / 64.96
+     - 62.25 / 63.75
+     - 63.86 / 65.97
+     -
+   * - ipbo_ua
+     - 63.22 / 64.79
+     - 62.25 / 63.60
+     - 63.86 / 65.76
+     -
+   * - inb_ua
+     - 49.62 / 50.99
+     - 49.63 / 50.83
+     - 49.57 / 51.22
+     -
+   * - vd1_v
+     - 0.319 / 0.320
+     - 0.322 / 0.324
+     - 0.333 / 0.334
+     -
+   * - vd1_margin_v
+     - 0.110 / 0.112
+     - 0.082 / 0.084
+     - 0.162 / 0.164
+     -
+
+The operating point of the drawn stage is the study's within 5 mV at X and G
+and 13 mV at the drains under the cascodes, and P_IN keeps the study's
+saturation margin within 3 mV. pout_margin_v is within 1 mV of pin_margin_v
+at every corner. The bandwidth of stage 1 falls by 18 % after extraction.
+Taking the wiring capacitance out of the extracted netlist at tt gave back
+about 14 points of it and the junction areas about 3 (one ngspice run of each
+variant on the extracted netlist of an earlier layout of the same cell, not
+kept). The wiring of X, G and Y, 45 to 65 fF a net in that layout, is the main
+risk to the bandwidth row of the block, as "foyer-mirrorkit architecture",
+Section 7.2 expects. In the study's chain the bandwidth was 1.38 times this
+bench's figure at ss (160 against 117 MHz), so the stage_bandwidth row asks
+75 MHz of this bench, and the chain itself is measured in step 4.
+
+The extracted bias delivers 2.3 to 3.3 % more current than its schematic. The
+resistance of its VDDA and PBA wiring lowers the PBA diode's source and gate
+against the port that the copy in the bench sees, by a few millivolts, which
+is what a P_IN of a stage would see too. Wider supply and PBIAS tracks cut the
+difference from 3.8 % to 2.7 % at tt. The strip must keep the VDDA and VDDO
+drops between the bias cell and every P_IN as small, because each millivolt
+moves I_B by about 1.2 % (gm / ID of P_IN is 12.1 /V at 65 uA at tt, one
+ngspice run of four 25/1 um pfet fingers, not kept).
+
+4.2 Mismatch
+------------
+
+The table gives the spread over 40 samples at tt, from the same two runs, as
+schematic / extracted. The extracted sigma over mean of ipba_ua and ipbo_ua
+are rows bias_pba_spread and bias_pbo_spread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Figure
+     - Min
+     - Max
+     - Mean
+     - Sigma
+   * - gain_db
+     - 9.160 / 9.186
+     - 9.404 / 9.370
+     - 9.302 / 9.287
+     - 0.053 / 0.040
+   * - ipba_ua
+     - 61.07 /
+     - 66.67 /
+     - 63.17 /
+     - 1.12 (1.8 %) / 1.7 %
+   * - ipbo_ua
+     - 61.52 /
+     - 66.46 /
+     - 63.28 /
+     - 1.04 (1.6 %) / 1.8 %
+   * - inb_ua
+     - 48.02 / 49.16
+     - 51.91 / 52.36
+     - 49.64 / 51.00
+     - 0.70 / 0.81
+   * - vd1_margin_v
+     - 0.099 / 0.101
+     - 0.120 / 0.123
+     - 0.109 / 0.112
+     - 0.005 / 0.004
+
+5 Crossings
+===========
+
+The stage and bias rows were run at the crossings of "foyer-mirrorkit
+architecture", Section 2.2 (``make crossings`` on the tree of commit 28a083f).
+The table gives the extracted figures at the slow-cold crossing, the tightest
+case, beside the study's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure at ss, -40 C, 1.62 V
+     - Extracted
+     - Study
+   * - X of stage 1 (V)
+     - 1.394
+     - 1.392
+   * - VDD - X (V)
+     - 0.226
+     - 0.228
+   * - P_IN and P_OUT above VDSAT (V)
+     - 0.110, 0.109
+     - 0.108
+   * - N1 and N4A drains (V)
+     - 0.262
+     - 0.319
+   * - Stage gain (dB)
+     - 8.88
+     -
+   * - Stage bandwidth (MHz)
+     - 119
+     -
+   * - P_IN copy on PBA (uA)
+     - 62.63
+     -
+   * - N1 copy's drain on VCAS, margin (V)
+     - 0.252, 0.077
+     -
+
+Every row holds at slow-cold. The drains under the cascodes sit 57 mV lower
+than with the study's ideal 0.3 V step, because the nfet_01v8 stack tracks
+the threshold of the VCAS copy only in part, and N1 keeps 77 mV by the
+conservative 2 I / gm estimate. At ff, 85 C, 1.62 V X of stage 1 is 1.073 V,
+under the 1.10 V of the stage_x window, which follows the study's corners.
+That miss is listed in signoff/pending (mirrorkit:miss:crossing-stage-x). A
+lower X only widens P_IN's headroom and leaves N1C 0.69 V. The other
+crossings hold every row.
+
+6 Bias currents
+===============
+
+"foyer-mirrorkit architecture", Section 7.1 counts about 100 uA for IREF and
+the PBA, PBO, NBIAS and VCAS branches. The drawn bias takes IREF (10 uA), the
+PBA and PBO branches (65 uA each, because each diode is a whole P_IN copy fed
+by 13 reference fingers) and the VCAS branch (16.25 uA), 156.25 uA by design.
+The NBIAS filter carries no current. The 56 uA over the table leave the
+supply at 1.55 + 0.156 + 0.016 + 0.098 = 1.82 mA at the highest trim code,
+against the 2.0 mA of the supply_current row.

@@ -166,9 +166,28 @@ The offset sigma of size_pair_n_w0p84 is three times its scaled limit, with samp
 
 The ratio rows of the size list were met at tt, ss and ff in the same run. The largest error was +0.6595 % (size_mirror_p_1to2_w1 at ff), where the lone input finger shares a source region with an output finger. The crossing run of doc/crossings.rst repeats the ratio benches at ss, -40 C, 1.62 V and four other crossings outside CI.
 
+The preamplifier benches are plain decks that signoff simulates on the extracted cells (rows in signoff/preamp.toml). benches/preamp_stage.sp feeds two stages from preamp_bias, drives X of the first through 0.5 pF and holds Y of the second at 1.2 V. It prints the first stage's current gain into the second at 1 MHz (gain_db), its -3 dB bandwidth (bw_mhz) and peaking, X, G, the drains under the cascodes, VDD - X, and the margin above VDSAT of P_IN and P_OUT, read from P_IN copies in the bench whose drains follow X and Y of the first stage. benches/preamp_bias.sp prints the current of a P_IN copy on PBA and on PBO into 1.25 V, of an NB copy on NBIAS into 0.66 V, and the drain of an N1 copy under an N1C copy on VCAS with its margin. The table gives the worst figure of each row in `signoff run signoff/preamp.toml` on the tree of commit 28a083f, at tt, ss and ff or over 40 samples at tt.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| stage_gain | 8.8 to 9.6 dB | 9.07 dB (corners), 9.186 to 9.370 dB (samples) | ss |
+| stage_bandwidth | at least 75 MHz | 96.1 MHz | ss |
+| stage_peaking (stretch) | at most 1 dB | 0.111 dB | ff |
+| stage_x | 1.10 to 1.40 V | 1.166 V | ff |
+| stage_g | 0.60 to 0.72 V | 0.648 to 0.656 V | |
+| stage_d1, stage_d4 | 0.24 to 0.40 V | 0.323 to 0.331 V | |
+| stage_headroom | at least 0.20 V | 0.349 V | ss |
+| stage_pin_margin, stage_pout_margin | at least 0.05 V | 0.196 V | ss |
+| bias_pba, bias_pbo | 61.75 to 68.25 uA | 63.60 to 65.97 uA | ss, ff |
+| bias_pba_spread, bias_pbo_spread | sigma/mean at most 2 % | 1.72 %, 1.84 % | samples |
+| bias_nb | 45 to 55 uA | 50.83 to 51.22 uA | |
+| bias_nb_samples | 40 to 60 uA | 49.16 to 52.36 uA | samples |
+| bias_vcas | 0.24 to 0.40 V | 0.320 to 0.334 V | |
+| bias_vcas_margin | at least 0.05 V | 0.101 V | samples |
+
 ## 6 Studies
 
-Two studies are run by hand and never by CI. `make crossings` repeats the ratio benches of the mirrors at five crossings of process, supply, temperature and parasitics (doc/crossings.rst). `make study` sizes one preamplifier stage in a five-stage chain of schematic devices at tt, ss, ff and ss at -40 C and 1.62 V, each over 40 mismatch samples, and writes its tables into study/results (doc/stage_study.rst). It takes about 27 minutes on six ngspice workers. Its chosen point runs I_B = 65 uA and I_F = 50 uA in every stage, with N1 units of 10/1.5 um on nfet_01v8_lvt, and meets every binding row of the specification in that study, with 160 MHz of bandwidth at ss as the tightest dynamic figure.
+Three studies are run by hand and never by CI. `make crossings` repeats the ratio benches of the mirrors and the stage and bias benches at five crossings of process, supply, temperature and parasitics (doc/crossings.rst, and "Preamplifier stage and bias cells", Section 5, for the preamplifier cells). `make -C study/cells` sizes the VCAS stack, the MOS capacitors and the NBIAS resistor of the bias on the schematics of the two cells, and runs both benches on them at four corners and over 40 samples, in about 4 minutes on four ngspice workers ("Preamplifier stage and bias cells", Section 2). `make study` sizes one preamplifier stage in a five-stage chain of schematic devices at tt, ss, ff and ss at -40 C and 1.62 V, each over 40 mismatch samples, and writes its tables into study/results (doc/stage_study.rst). It takes about 27 minutes on six ngspice workers. Its chosen point runs I_B = 65 uA and I_F = 50 uA in every stage, with N1 units of 10/1.5 um on nfet_01v8_lvt, and meets every binding row of the specification in that study, with 160 MHz of bandwidth at ss as the tightest dynamic figure.
 
 ## 7 Layout
 
