@@ -126,7 +126,7 @@ fn array_binary_groups_are_centred() {
             .flat_map(|(r, row)| {
                 row.iter()
                     .enumerate()
-                    .filter(move |(_, n)| n.as_str() == net)
+                    .filter(move |(_, n)| n.as_deref() == Some(net))
                     .map(move |(c, _)| (r as f64, c as f64))
             })
             .collect();

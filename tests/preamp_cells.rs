@@ -88,10 +88,7 @@ fn stage_spice_has_the_devices_sizes_and_port_order() {
         ),
         (["pfet_01v8", "W=25", "L=1", "X", "PB", "VDD", "VDD"], 4),
         (["pfet_01v8", "W=25", "L=1", "Y", "PB", "VDD", "VDD"], 12),
-        (
-            ["nfet_01v8", "W=5", "L=0.935", "VSS", "X", "VSS", "VSS"],
-            8,
-        ),
+        (["nfet_01v8", "W=5", "L=0.935", "VSS", "X", "VSS", "VSS"], 8),
     ] {
         assert_eq!(count(&found, row), expected, "{row:?}");
     }
@@ -170,7 +167,7 @@ fn stage_refuses_a_cascode_of_other_fingers() {
 #[test]
 fn bias_spice_has_the_branches_and_port_order() {
     let text = spice::netlist(&Bias::chosen().build().unwrap()).unwrap();
-    assert!(text.contains("\n.subckt preamp_bias IREF PBA PBO NBIAS VCAS VDDA VDDO VSSA\n"));
+    assert!(text.contains("\n.subckt preamp_bias IREF PBA PBO NBIAS VCAS NDAC VDDA VDDO VSSA\n"));
     assert!(!text.to_ascii_lowercase().contains(" m="));
     let found = devices(&text);
     for (row, expected) in [

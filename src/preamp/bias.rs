@@ -38,6 +38,10 @@ pub struct Bias {
     pub nbias_capacitor: Fingers,
     /// PBA and PBO decoupling to their own supply, pfet_01v8
     pub pbias_capacitor: Fingers,
+    /// Fingers of P_IN's width over 5 that feed the NDAC diode from PBA
+    pub ndac_feed: Fingers,
+    /// NDAC diode, fingers of the DAC's sink unit
+    pub ndac_diode: Fingers,
 }
 
 impl Bias {
@@ -53,6 +57,8 @@ impl Bias {
             nbias_resistor: Fingers::new(420, 6_500, 1),
             nbias_capacitor: Fingers::new(10_000, 9_500, 4),
             pbias_capacitor: Fingers::new(14_000, 6_000, 4),
+            ndac_feed: Fingers::new(5_000, 1_000, 1),
+            ndac_diode: Fingers::new(500, 4_000, 16),
         }
     }
 
@@ -111,6 +117,22 @@ impl Bias {
             (diode, "CD_", &[]),
         ])?;
 
+        // NDAC diode of DAC units, fed from PBA
+        let ndac = Transistor::new("ndac", Device::Nfet01v8)
+            .finger(self.ndac_diode.width, self.ndac_diode.length)
+            .fingers(self.ndac_diode.count)
+            .nets("NDAC", "NDAC", "VSSA")
+            .supply("VSSA")
+            .build()?;
+        strip.add(ndac, "ND_", &[])?;
+        let feed = Transistor::new("ndac_feed", Device::Pfet01v8)
+            .finger(self.ndac_feed.width, self.ndac_feed.length)
+            .fingers(self.ndac_feed.count)
+            .nets("NDAC", "PBA", "VDDA")
+            .supply("VDDA")
+            .build()?;
+        strip.add(feed, "NF_", &[])?;
+
         // PBA diode with the VCAS feed
         let pba = Mirror::new("pba", Device::Pfet01v8)
             .unit(self.pbias_diode.width, self.pbias_diode.length)
@@ -142,7 +164,7 @@ impl Bias {
         strip.add_stack(vec![(pba_c, "CA_", &[]), (pbo_c, "CO_", &[])])?;
 
         strip.finish(&[
-            "IREF", "PBA", "PBO", "NBIAS", "VCAS", "VS", "VDDA", "VDDO", "VSSA",
+            "IREF", "PBA", "PBO", "NBIAS", "VCAS", "NDAC", "VS", "VDDA", "VDDO", "VSSA",
         ])
     }
 }

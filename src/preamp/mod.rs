@@ -3,6 +3,7 @@
 // ============================================================================
 
 pub mod bias;
+pub mod dac;
 pub mod stage;
 pub mod strip;
 
@@ -14,5 +15,6 @@ pub fn cells() -> Result<Vec<Cell>> {
     Ok(vec![
         stage::Stage::chosen().build()?,
         bias::Bias::chosen().build()?,
+        dac::Dac::chosen().build()?,
     ])
 }

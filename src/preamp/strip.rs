@@ -135,7 +135,48 @@ impl Strip {
             right = right.max(self.next_x + bbox.width());
             floor += bbox.height() + STACK_GAP;
         }
-        self.top = self.top.max(floor - STACK_GAP);
+        let part_top = floor - STACK_GAP;
+        self.top = self.top.max(part_top);
+
+        // Tall pins, the columns of an array, climb above the part and leave it there, met2
+        // ones first and the rightmost lowest, so that no metal 2 exit crosses a metal 2 column.
+        let tall = |rect: &Rect| rect.height() > 4 * rect.width() && rect.height() > 2_000;
+        let mut climbing: Vec<usize> = (0..pins.len()).filter(|k| tall(&pins[*k].2)).collect();
+        let parts_here: std::collections::BTreeSet<&String> = pins.iter().map(|p| &p.4).collect();
+        if !climbing.is_empty() && parts_here.len() > 1 {
+            return Err(Error::parameter(
+                "strip",
+                "a part with column pins must stand alone, not in a stack",
+            ));
+        }
+        climbing.sort_by_key(|k| (pins[*k].1 != Layer::Met2, -pins[*k].2.x0));
+        for (order, k) in climbing.into_iter().enumerate() {
+            let (layer, rect) = (pins[k].1, pins[k].2);
+            let y = part_top + GUTTER_MARGIN + order as i64 * SLOT_PITCH;
+            let cx = rect.centre().x;
+            match layer {
+                Layer::Met2 => {
+                    self.cell.rect(
+                        Layer::Met2,
+                        Rect::new(rect.x0, rect.y0, rect.x1, y + TRACK_HEIGHT / 2),
+                    )?;
+                }
+                _ => {
+                    self.cell
+                        .rect(layer, Rect::new(rect.x0, rect.y0, rect.x1, y + HALF_COLUMN))?;
+                    via1(&mut self.cell, cx, y)?;
+                }
+            }
+            pins[k].1 = Layer::Met2;
+            pins[k].2 = Rect::new(
+                rect.x0.min(cx - HALF_COLUMN),
+                y - TRACK_HEIGHT / 2,
+                rect.x1.max(cx + HALF_COLUMN),
+                y + TRACK_HEIGHT / 2,
+            );
+            pins[k].3 = false;
+            self.top = self.top.max(y + TRACK_HEIGHT / 2);
+        }
 
         // pins from the bottom up, one column for each net, which its lowest pin starts
         pins.sort_by_key(|(_, _, rect, _, _)| rect.y0);

@@ -32,6 +32,8 @@ pub struct UnitArray {
     pub columns: usize,
     pub nets: Vec<String>,
     pub assignment: Vec<(String, Vec<(usize, usize)>)>,
+    /// Units inside the array drawn as dummies, gates and drains on the supply
+    pub spare: Vec<(usize, usize)>,
 }
 
 /// One drawn row of the array and the parts that the columns at the sides reach
@@ -53,6 +55,7 @@ impl UnitArray {
             columns: 1,
             nets: Vec::new(),
             assignment: Vec::new(),
+            spare: Vec::new(),
         }
     }
 
@@ -78,6 +81,13 @@ impl UnitArray {
         self
     }
 
+    /// Draws the units at (row, column) as dummies, so that a count that fills no
+    /// rectangle still sits in one
+    pub fn spare(mut self, units: &[(usize, usize)]) -> Self {
+        self.spare.extend_from_slice(units);
+        self
+    }
+
     pub fn supply(&self) -> &'static str {
         match self.device.polarity() {
             Polarity::N => "VSS",
@@ -85,22 +95,26 @@ impl UnitArray {
         }
     }
 
-    /// The net of every unit, checked: each unit named exactly once and inside the array
-    pub fn map(&self) -> Result<Vec<Vec<String>>> {
+    /// The net of every unit, None for a spare one, checked: each unit named exactly once
+    /// and inside the array
+    pub fn map(&self) -> Result<Vec<Vec<Option<String>>>> {
         if self.rows == 0 || self.columns == 0 {
             return Err(Error::parameter(
                 "size",
                 "an array needs at least one row and one column",
             ));
         }
-        let mut map: Vec<Vec<Option<String>>> = vec![vec![None; self.columns]; self.rows];
-        for (net, units) in &self.assignment {
-            if [GATE, self.supply()].contains(&net.as_str()) || net.is_empty() {
+        let mut map: Vec<Vec<Option<Option<String>>>> = vec![vec![None; self.columns]; self.rows];
+        let spare = (String::new(), self.spare.clone());
+        for (net, units) in self.assignment.iter().chain(std::iter::once(&spare)) {
+            let is_spare = net.is_empty();
+            if !is_spare && [GATE, self.supply()].contains(&net.as_str()) {
                 return Err(Error::parameter(
                     "map",
                     format!("'{net}' cannot be a drain net"),
                 ));
             }
+            let name = if is_spare { "a spare" } else { net.as_str() };
             for (row, column) in units {
                 let slot = map
                     .get_mut(*row)
@@ -109,18 +123,19 @@ impl UnitArray {
                         Error::parameter(
                             "map",
                             format!(
-                                "unit ({row}, {column}) of {net} is outside the {} x {} array",
+                                "unit ({row}, {column}) of {name} is outside the {} x {} array",
                                 self.rows, self.columns
                             ),
                         )
                     })?;
                 if let Some(first) = slot {
+                    let first = first.as_deref().unwrap_or("a spare");
                     return Err(Error::parameter(
                         "map",
-                        format!("unit ({row}, {column}) is named twice, for {first} and {net}"),
+                        format!("unit ({row}, {column}) is named twice, for {first} and {name}"),
                     ));
                 }
-                *slot = Some(net.clone());
+                *slot = Some((!is_spare).then(|| net.clone()));
             }
         }
         map.into_iter()
@@ -169,7 +184,11 @@ impl UnitArray {
                 .map(|grid_column| {
                     let inside = (1..=self.rows).contains(&grid_row)
                         && (1..=self.columns).contains(&grid_column);
-                    inside.then(|| map[grid_row - 1][grid_column - 1].as_str())
+                    if inside {
+                        map[grid_row - 1][grid_column - 1].as_deref()
+                    } else {
+                        None
+                    }
                 })
                 .collect();
             let mut part = Cell::new("row", &[]);
@@ -361,7 +380,7 @@ impl UnitArray {
         // an active row: dummy units at the ends on bars of their own below the row
         let bar = gate_bar(cell, &row, &active, Side::Above)?;
         let last = gate_nets.len() - 1;
-        let ends = [
+        let mut ends = vec![
             gate_bar(
                 cell,
                 &row,
@@ -375,6 +394,15 @@ impl UnitArray {
                 Side::Below,
             )?,
         ];
+
+        // spare units inside the row tie their gates down like the ends
+        for (unit, net) in nets.iter().enumerate().skip(1).take(nets.len() - 2) {
+            if net.is_none() {
+                let fingers: Vec<usize> =
+                    (unit * UNIT_FINGERS..(unit + 1) * UNIT_FINGERS).collect();
+                ends.push(gate_bar(cell, &row, &fingers, Side::Below)?);
+            }
+        }
         let rail = tap_rail_below(cell, self.device, &row, &[], &ends, STRAP_HEIGHT)?;
         for end in &ends {
             cell.rect(
