@@ -11,8 +11,8 @@ use crate::primitives::transistor::Transistor;
 use crate::sky130::Device;
 
 /// Ports of the bias cell, in order
-pub const PORTS: [&str; 8] = [
-    "IREF", "PBA", "PBO", "NBIAS", "VCAS", "VDDA", "VDDO", "VSSA",
+pub const PORTS: [&str; 9] = [
+    "IREF", "PBA", "PBO", "NBIAS", "VCAS", "NDAC", "VDDA", "VDDO", "VSSA",
 ];
 
 /// The devices of the bias cell. IREF enters a diode of NB's fingers, and every other
