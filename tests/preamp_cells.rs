@@ -278,3 +278,80 @@ fn gate_port_mirrors_refuse_what_the_plain_ones_refuse() {
         other => panic!("expected LU.3, got {other:?}"),
     }
 }
+
+// ----------------------------------------------------------------------------
+// Stage 5 with the gain trim
+// ----------------------------------------------------------------------------
+
+#[test]
+fn trimmed_stage_has_the_code_ports_segments_and_partners() {
+    use mirrorkit::preamp::trim::Trim;
+    let text = spice::netlist(&Stage::trimmed().build().unwrap()).unwrap();
+    assert!(text
+        .contains("\n.subckt preamp_stage5 X Y G PB NBIAS VCAS GAIN0 GAIN1 GAIN2 GAIN3 VDD VSS\n"));
+    assert!(!text.to_ascii_lowercase().contains(" m="));
+    let trim = Trim::chosen();
+    let found = devices(&text);
+    let w = |nm: i64| mirrorkit::geometry::format_um(nm);
+    let segment = (w(trim.segment.width), w(trim.segment.length));
+    for bit in 0..4 {
+        let drain = format!("DG{bit}");
+        let segments = count(
+            &found,
+            [
+                "nfet_01v8_lvt",
+                &format!("W={}", segment.0),
+                &format!("L={}", segment.1),
+                &drain,
+                "G",
+                "VSS",
+                "VSS",
+            ],
+        );
+        assert_eq!(segments, 1 << bit, "group {bit}");
+        let partners = count(
+            &found,
+            [
+                "pfet_01v8",
+                &format!("W={}", w(trim.partner_segment.width)),
+                &format!("L={}", w(trim.partner_segment.length)),
+                &format!("PD{bit}"),
+                "PB",
+                "VDD",
+                "VDD",
+            ],
+        );
+        assert_eq!(partners, 1 << bit, "partner {bit}");
+    }
+    // N4A is still six fingers beside the trim
+    assert_eq!(
+        count(
+            &found,
+            ["nfet_01v8_lvt", "W=10", "L=1.5", "D4", "G", "VSS", "VSS"]
+        ),
+        6
+    );
+}
+
+#[test]
+fn trim_refuses_other_code_widths_and_wide_segments() {
+    let parameter = |stage: Stage| match stage.build() {
+        Err(Error::Parameter { name, .. }) => name,
+        other => panic!(
+            "expected a parameter error, got {:?}",
+            other.map(|c| c.name)
+        ),
+    };
+    let mut five_bits = Stage::trimmed();
+    five_bits.trim.as_mut().unwrap().bits = 5;
+    assert_eq!(parameter(five_bits), "bits");
+    let mut wide = Stage::trimmed();
+    wide.trim.as_mut().unwrap().segment.width = 10_005;
+    assert_eq!(parameter(wide), "segment");
+    let mut as_wide = Stage::trimmed();
+    as_wide.trim.as_mut().unwrap().segment.width = 10_000;
+    assert!(
+        as_wide.build().is_ok(),
+        "a segment as wide as N4A's finger is drawn"
+    );
+}

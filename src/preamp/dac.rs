@@ -188,27 +188,27 @@ impl Dac {
                 .collect(),
         )?;
 
-        // decoder: T1 = OFS3 or OFS4, T3 = OFS3 and OFS4
-        let n = self.logic_n;
-        let nfets = vec![
+        // decoder: T1 = OFS3 or OFS4 and T3 = OFS3 and OFS4, each gate in a stack of its
+        // own so that its inner nets stay in one gutter
+        let (n, p) = (self.logic_n, self.logic_p);
+        let or_gate = vec![
             (self.nfet("nor_a", n, ("N1", "OFS3", "VSSA"))?, "NORNA_"),
             (self.nfet("nor_b", n, ("N1", "OFS4", "VSSA"))?, "NORNB_"),
-            (self.nfet("nand_a", n, ("N3", "OFS3", "M3"))?, "NANDNA_"),
-            (self.nfet("nand_b", n, ("M3", "OFS4", "VSSA"))?, "NANDNB_"),
             (self.nfet("inv_t1", n, ("T1", "N1", "VSSA"))?, "INV1N_"),
-            (self.nfet("inv_t3", n, ("T3", "N3", "VSSA"))?, "INV3N_"),
-        ];
-        strip.add_stack(nfets.into_iter().map(|(c, p)| (c, p, &[][..])).collect())?;
-        let p = self.logic_p;
-        let pfets = vec![
             (self.pfet("nor_pa", p, ("M1", "OFS3", "VDDA"))?, "NORPA_"),
             (self.pfet("nor_pb", p, ("N1", "OFS4", "M1"))?, "NORPB_"),
+            (self.pfet("inv_pt1", p, ("T1", "N1", "VDDA"))?, "INV1P_"),
+        ];
+        strip.add_stack(or_gate.into_iter().map(|(c, p)| (c, p, &[][..])).collect())?;
+        let and_gate = vec![
+            (self.nfet("nand_a", n, ("N3", "OFS3", "M3"))?, "NANDNA_"),
+            (self.nfet("nand_b", n, ("M3", "OFS4", "VSSA"))?, "NANDNB_"),
+            (self.nfet("inv_t3", n, ("T3", "N3", "VSSA"))?, "INV3N_"),
             (self.pfet("nand_pa", p, ("N3", "OFS3", "VDDA"))?, "NANDPA_"),
             (self.pfet("nand_pb", p, ("N3", "OFS4", "VDDA"))?, "NANDPB_"),
-            (self.pfet("inv_pt1", p, ("T1", "N1", "VDDA"))?, "INV1P_"),
             (self.pfet("inv_pt3", p, ("T3", "N3", "VDDA"))?, "INV3P_"),
         ];
-        strip.add_stack(pfets.into_iter().map(|(c, p)| (c, p, &[][..])).collect())?;
+        strip.add_stack(and_gate.into_iter().map(|(c, p)| (c, p, &[][..])).collect())?;
 
         // half-range source on PBA
         strip.add(
@@ -218,7 +218,7 @@ impl Dac {
         )?;
 
         let mut tracks = vec!["X", "OFS0", "OFS1", "OFS2", "OFS3", "OFS4", "PBA", "NDAC"];
-        tracks.extend(["T1", "T3", "N1", "N3", "M1", "M3"]);
+        tracks.extend(["T1", "T3"]);
         tracks.extend(GROUPS.iter().map(|(g, _)| *g));
         tracks.extend(["VDDA", "VSSA"]);
         strip.finish(&tracks)

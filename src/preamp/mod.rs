@@ -6,6 +6,7 @@ pub mod bias;
 pub mod dac;
 pub mod stage;
 pub mod strip;
+pub mod trim;
 
 use crate::cell::Cell;
 use crate::error::Result;
@@ -14,6 +15,7 @@ use crate::error::Result;
 pub fn cells() -> Result<Vec<Cell>> {
     Ok(vec![
         stage::Stage::chosen().build()?,
+        stage::Stage::trimmed().build()?,
         bias::Bias::chosen().build()?,
         dac::Dac::chosen().build()?,
     ])

@@ -5,6 +5,7 @@
 use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::preamp::strip::Strip;
+use crate::preamp::trim::{Trim, CODE};
 use crate::primitives::cascode::CascodeMirror;
 use crate::primitives::mirror::Mirror;
 use crate::primitives::transistor::Transistor;
@@ -12,6 +13,11 @@ use crate::sky130::Device;
 
 /// Ports of the stage, in order
 pub const PORTS: [&str; 8] = ["X", "Y", "G", "PB", "NBIAS", "VCAS", "VDD", "VSS"];
+
+/// Ports of stage 5, which holds the gain trim, in order
+pub const PORTS_TRIMMED: [&str; 12] = [
+    "X", "Y", "G", "PB", "NBIAS", "VCAS", "GAIN0", "GAIN1", "GAIN2", "GAIN3", "VDD", "VSS",
+];
 
 /// One finger: width and length in nm, and the count
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -41,6 +47,8 @@ pub struct Stage {
     pub nb: Fingers,
     pub p_in: Fingers,
     pub cx: Fingers,
+    /// The gain trim beside N4A, in stage 5 only
+    pub trim: Option<Trim>,
 }
 
 impl Stage {
@@ -56,6 +64,16 @@ impl Stage {
             nb: Fingers::new(1_600, 2_000, 10),
             p_in: Fingers::new(25_000, 1_000, 4),
             cx: Fingers::new(5_000, 935, 8),
+            trim: None,
+        }
+    }
+
+    /// Stage 5: the same stage with the gain trim
+    pub fn trimmed() -> Self {
+        Stage {
+            name: "preamp_stage5".to_string(),
+            trim: Some(Trim::chosen()),
+            ..Stage::chosen()
         }
     }
 
@@ -69,7 +87,14 @@ impl Stage {
                 ),
             ));
         }
-        let mut strip = Strip::new(Cell::new(&self.name, &PORTS), "VSS").supplies(&["VDD", "VSS"]);
+        if let Some(trim) = &self.trim {
+            trim.check(self.n1.width)?;
+        }
+        let ports: &[&str] = match self.trim {
+            Some(_) => &PORTS_TRIMMED,
+            None => &PORTS,
+        };
+        let mut strip = Strip::new(Cell::new(&self.name, ports), "VSS").supplies(&["VDD", "VSS"]);
 
         // NB, the buffer's sink, in two halves under N2, the buffer from X to G, under CX on X
         let half = |name: &str, count: usize| {
@@ -127,6 +152,12 @@ impl Stage {
             .build()?;
         strip.add(sources, "P_", &[("IN", "X"), ("OUT", "Y"), ("G", "PB")])?;
 
-        strip.finish(&["X", "Y", "G", "PB", "NBIAS", "VCAS", "VDD", "VSS"])
+        let mut tracks = vec!["X", "Y", "G", "PB", "NBIAS", "VCAS"];
+        if let Some(trim) = &self.trim {
+            trim.add_to(&mut strip)?;
+            tracks.extend(CODE);
+        }
+        tracks.extend(["VDD", "VSS"]);
+        strip.finish(&tracks)
     }
 }

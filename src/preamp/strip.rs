@@ -39,6 +39,8 @@ struct Column {
     net: String,
     x: i64,
     bottom: i64,
+    /// Highest landing, where a column that needs no track ends
+    top: i64,
 }
 
 /// Parts placed left to right with their bottoms on one line. The pins of each part leave
@@ -261,8 +263,16 @@ impl Strip {
             };
             via2(&mut self.cell, x, bottom)?;
             match self.columns.iter_mut().find(|c| c.x == x) {
-                Some(column) => column.bottom = column.bottom.min(bottom),
-                None => self.columns.push(Column { net, x, bottom }),
+                Some(column) => {
+                    column.bottom = column.bottom.min(bottom);
+                    column.top = column.top.max(bottom);
+                }
+                None => self.columns.push(Column {
+                    net,
+                    x,
+                    bottom,
+                    top: bottom,
+                }),
             }
         }
         self.next_x = right + 2 * GUTTER_MARGIN + nets_in_gutter.len() as i64 * SLOT_PITCH;
@@ -299,6 +309,7 @@ impl Strip {
                 net: self.bus.clone(),
                 x,
                 bottom: up,
+                top: up,
             });
         }
 
@@ -344,10 +355,26 @@ impl Strip {
             }
         }
         for column in &self.columns {
-            let k = tracks
-                .iter()
-                .position(|n| *n == column.net)
-                .ok_or_else(|| Error::parameter("strip", format!("{} has no track", column.net)))?;
+            // a net that stays in one gutter needs no track
+            let Some(k) = tracks.iter().position(|n| *n == column.net) else {
+                if self.columns.iter().filter(|c| c.net == column.net).count() > 1 {
+                    return Err(Error::parameter(
+                        "strip",
+                        format!("{} leaves two gutters and has no track", column.net),
+                    ));
+                }
+                strap(
+                    &mut self.cell,
+                    Layer::Met3,
+                    Rect::new(
+                        column.x - HALF_COLUMN,
+                        column.bottom - HALF_COLUMN,
+                        column.x + HALF_COLUMN,
+                        column.top.max(column.bottom + TRACK_HEIGHT) + HALF_COLUMN,
+                    ),
+                )?;
+                continue;
+            };
             let (y0, height) = spans[k];
             let top = y0
                 + height / 2

@@ -1,0 +1,160 @@
+// ============================================================================
+// trim.rs                Four-bit gain trim of stage 5
+// ============================================================================
+
+use crate::cell::Cell;
+use crate::error::{Error, Result};
+use crate::preamp::stage::Fingers;
+use crate::preamp::strip::Strip;
+use crate::primitives::transistor::Transistor;
+use crate::sky130::Device;
+
+/// Code inputs, GAIN3 the MSB
+pub const CODE: [&str; 4] = ["GAIN0", "GAIN1", "GAIN2", "GAIN3"];
+
+/// The gain trim: a base finger and binary groups of segments beside N4A on G, each under
+/// its own cascode, whose gate is switched between VCAS and VSS, and a pfet partner on PB
+/// for the base and for each group, switched by the same bit, that supplies its DC current
+#[derive(Debug, Clone)]
+pub struct Trim {
+    /// Code width in bits
+    pub bits: usize,
+    /// Base finger beside N4A, nfet_01v8_lvt
+    pub base: Fingers,
+    /// One segment, nfet_01v8_lvt; no wider than N4A's finger
+    pub segment: Fingers,
+    /// Cascode of the base and of each group, nfet_01v8_lvt
+    pub cascode: Fingers,
+    /// Cascode gate switches and the bit's inverter, nfet_01v8 and pfet_01v8
+    pub switch_n: Fingers,
+    pub switch_p: Fingers,
+    /// Partner of the base and of one segment, pfet_01v8 on PB
+    pub partner_base: Fingers,
+    pub partner_segment: Fingers,
+    /// Series switch of each group's partner, pfet_01v8
+    pub partner_switch: Fingers,
+}
+
+impl Trim {
+    pub fn chosen() -> Self {
+        Trim {
+            bits: 4,
+            base: Fingers::new(10_000, 4_800, 1),
+            segment: Fingers::new(10_000, 8_300, 1),
+            cascode: Fingers::new(2_000, 150, 1),
+            switch_n: Fingers::new(420, 150, 1),
+            switch_p: Fingers::new(840, 150, 1),
+            partner_base: Fingers::new(15_500, 1_000, 1),
+            partner_segment: Fingers::new(9_000, 1_000, 1),
+            partner_switch: Fingers::new(2_000, 150, 1),
+        }
+    }
+
+    /// Refuses a code of other than four bits and a segment wider than N4A's finger
+    pub fn check(&self, n4a_finger: i64) -> Result<()> {
+        if self.bits != 4 {
+            return Err(Error::parameter(
+                "bits",
+                format!("the trim decodes a code of 4 bits, not {}", self.bits),
+            ));
+        }
+        for (name, fingers) in [("segment", self.segment), ("base", self.base)] {
+            if fingers.width > n4a_finger {
+                return Err(Error::parameter(
+                    name,
+                    format!(
+                        "a {name} of {} nm is wider than N4A's finger of {n4a_finger} nm",
+                        fingers.width
+                    ),
+                ));
+            }
+        }
+        Ok(())
+    }
+
+    fn device(
+        name: &str,
+        device: Device,
+        fingers: Fingers,
+        count: usize,
+        nets: (&str, &str, &str),
+    ) -> Result<Cell> {
+        let supply = match device {
+            Device::Pfet01v8 => "VDD",
+            _ => "VSS",
+        };
+        Transistor::new(name, device)
+            .finger(fingers.width, fingers.length)
+            .fingers(count)
+            .nets(nets.0, nets.1, nets.2)
+            .supply(supply)
+            .build()
+    }
+
+    /// Adds the base and the four groups to a stage's strip, each in a stack of its own so
+    /// that its inner nets stay in one gutter
+    pub fn add_to(&self, strip: &mut Strip) -> Result<()> {
+        let lvt = Device::Nfet01v8Lvt;
+        let (nfet, pfet) = (Device::Nfet01v8, Device::Pfet01v8);
+
+        // base, always on
+        let base = vec![
+            (
+                Self::device("base", lvt, self.base, 1, ("DB", "G", "VSS"))?,
+                "TB_",
+            ),
+            (
+                Self::device("base_c", lvt, self.cascode, 1, ("Y", "VCAS", "DB"))?,
+                "TBC_",
+            ),
+            (
+                Self::device("base_p", pfet, self.partner_base, 1, ("Y", "PB", "VDD"))?,
+                "TBP_",
+            ),
+        ];
+        strip.add_stack(base.into_iter().map(|(c, p)| (c, p, &[][..])).collect())?;
+
+        // groups of 1, 2, 4 and 8 segments
+        for (bit, code) in CODE.iter().enumerate() {
+            let count = 1 << bit;
+            let drain = format!("DG{bit}");
+            let gate = format!("CG{bit}");
+            let inverse = format!("GB{bit}");
+            let partner = format!("PD{bit}");
+            let prefixes: Vec<String> = ["S", "C", "SP", "SN", "IN", "IP", "PS", "P"]
+                .iter()
+                .map(|p| format!("T{bit}{p}_"))
+                .collect();
+            let parts = vec![
+                Self::device("segments", lvt, self.segment, count, (&drain, "G", "VSS"))?,
+                Self::device("cascode", lvt, self.cascode, 1, ("Y", &gate, &drain))?,
+                Self::device("pass", nfet, self.switch_n, 1, ("VCAS", code, &gate))?,
+                Self::device("pull", nfet, self.switch_n, 1, (&gate, &inverse, "VSS"))?,
+                Self::device("inv_n", nfet, self.switch_n, 1, (&inverse, code, "VSS"))?,
+                Self::device("inv_p", pfet, self.switch_p, 1, (&inverse, code, "VDD"))?,
+                Self::device(
+                    "partner_s",
+                    pfet,
+                    self.partner_switch,
+                    1,
+                    ("Y", &inverse, &partner),
+                )?,
+                Self::device(
+                    "partner",
+                    pfet,
+                    self.partner_segment,
+                    count,
+                    (&partner, "PB", "VDD"),
+                )?,
+            ];
+            strip.add_stack(
+                parts
+                    .into_iter()
+                    .zip(&prefixes)
+                    .map(|(c, p)| (c, p.as_str(), &[][..]))
+                    .collect(),
+            )?;
+        }
+        Ok(())
+    }
+}
