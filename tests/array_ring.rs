@@ -286,3 +286,24 @@ fn ringed_mirror_keeps_its_devices_and_ports() {
     let inner = plain.boundary.unwrap();
     assert!(bbox.width() >= inner.width() + 2 * (CLEARANCE + MIN_WIDTH));
 }
+
+#[test]
+fn spare_places_are_dummies_named_once() {
+    let base = || {
+        UnitArray::new("spare", Device::Nfet01v8)
+            .unit(2000, 1000)
+            .size(1, 2)
+            .assign("A", &[(0, 0)])
+    };
+    let cell = base().spare(&[(0, 1)]).build().unwrap();
+    let active = cell.devices.iter().filter(|d| d.gate == "G").count();
+    assert_eq!(active, 2, "one unit of two fingers");
+    assert!(cell
+        .devices
+        .iter()
+        .filter(|d| d.gate != "G")
+        .all(|d| d.drain == "VSS" || d.source == "VSS"));
+    parameter_error(base().spare(&[(0, 0)]).build(), "named twice");
+    parameter_error(base().spare(&[(0, 2)]).build(), "outside the 1 x 2 array");
+    parameter_error(base().build(), "unit (0, 1) has no net");
+}
