@@ -8,7 +8,7 @@ vdda vdda 0 {vdd}
 vddo vddo 0 {vdd}
 iref vdda iref 10u
 
-xbias iref pba pbo nbias vcas vdda vddo 0 preamp_bias
+xbias iref pba pbo nbias vcas ndac vdda vddo 0 preamp_bias
 
 * input with the photodiode's capacitance
 iin x1 0 dc 0 ac 1

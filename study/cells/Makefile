@@ -1,5 +1,5 @@
 # ============================================================================
-# Makefile               Bias sizing and cell bench runs on the stand-ins
+# Makefile               Cell sizing and bench runs on the stand-ins
 # ============================================================================
 
 ifndef PDK_ROOT
@@ -9,8 +9,9 @@ endif
 CASES  := ../../tests/cases
 CELLS  := $(CASES)/preamp_bias_schematic.spice $(CASES)/preamp_stage_schematic.spice
 BENCH  := ../../benches
+DAC    := $(CASES)/preamp_bias_schematic.spice $(CASES)/preamp_dac_schematic.spice
 
-.PHONY: all sizing corners samples tables clean
+.PHONY: all sizing corners samples tables dac dac_sizing dac_corners dac_samples dac_tables clean
 
 all: sizing corners samples tables
 
@@ -39,6 +40,29 @@ samples:
 tables:
 	@./tabulate.sh stage
 	@./tabulate.sh bias
+
+# ----------------------------------------------------------------------------
+# Offset DAC: unit sizes, checks by device, bench at corners and samples
+# ----------------------------------------------------------------------------
+
+dac: dac_sizing dac_corners dac_samples dac_tables
+
+dac_sizing:
+	./mc.sh mc_dac_units dac_units.sp
+	./mc.sh mc_dac_units_long dac_units_long.sp
+	./run.sh dac_check dac_check.sp $(DAC)
+
+dac_corners:
+	./run.sh dac $(BENCH)/preamp_dac.sp $(DAC)
+
+dac_samples:
+	./mc.sh mc_dac $(BENCH)/preamp_dac.sp $(DAC)
+
+dac_tables:
+	@./units.sh dac_units
+	@./units.sh dac_units_long
+	@./tabulate.sh dac_check
+	@./tabulate.sh dac
 
 clean:
 	rm -rf work

@@ -9,7 +9,7 @@ vdd  vdd  0 {vdd}
 iref vdd  iref 10u
 vy   y    0 1.2
 
-xbias iref pba pbo nbias vcas vdd vdd 0 preamp_bias
+xbias iref pba pbo nbias vcas ndac vdd vdd 0 preamp_bias
 xs1   x y g pba nbias vcas vdd 0 preamp_stage
 
 .control
