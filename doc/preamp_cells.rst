@@ -546,3 +546,436 @@ by 13 reference fingers) and the VCAS branch (16.25 uA), 156.25 uA by design.
 The NBIAS filter carries no current. The 56 uA over the table leave the
 supply at 1.55 + 0.156 + 0.016 + 0.098 = 1.82 mA at the highest trim code,
 against the 2.0 mA of the supply_current row.
+
+7 Offset DAC
+============
+
+7.1 Cell
+--------
+
+preamp_dac is the offset DAC of "foyer-mirrorkit architecture", Section 4.5.
+A source of two 5/1 um pfet fingers on PBA feeds X with 16 LSB, and 31 sink
+units on NDAC take 0 to 31 LSB back through six nfet switches, so that code
+16 adds nothing. The two MSBs drive three unary groups of 8 units through a
+NOR2, a NAND2 and two inverters, and the three LSBs drive groups of 4, 2 and
+1 unit. No step swaps more than 15 units. NDAC is a diode of 8 units in
+preamp_bias fed by one 5/1 um pfet finger on PBA, so the LSB is IREF x 13/320
+(0.40625 uA) by design. The ports are, in order, X OFS0 OFS1 OFS2 OFS3 OFS4
+PBA NDAC VDDA VSSA. The ports of preamp_bias become IREF PBA PBO NBIAS VCAS
+NDAC VDDA VDDO VSSA.
+
+The table gives the devices of the schematic tests/cases/preamp_dac_schematic.spice
+and the new branch of the bias. The dummy ring is not listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 9 9 9 29
+
+   * - Device
+     - Model
+     - W (um)
+     - L (um)
+     - Fingers
+     - D, G, S, B
+   * - Source
+     - sky130_fd_pr__pfet_01v8
+     - 5
+     - 1
+     - 2
+     - X, PBA, VDDA, VDDA
+   * - Sink unit
+     - sky130_fd_pr__nfet_01v8
+     - 0.84
+     - 4
+     - 2 a unit, 62
+     - group net, NDAC, VSSA, VSSA
+   * - Spare unit
+     - sky130_fd_pr__nfet_01v8
+     - 0.84
+     - 4
+     - 2
+     - VSSA, VSSA, VSSA, VSSA
+   * - Switch
+     - sky130_fd_pr__nfet_01v8
+     - 1
+     - 0.15
+     - 1 a group
+     - X, line, group net, VSSA
+   * - Decoder nfet
+     - sky130_fd_pr__nfet_01v8
+     - 0.42
+     - 0.15
+     - 6
+     -
+   * - Decoder pfet
+     - sky130_fd_pr__pfet_01v8
+     - 0.84
+     - 0.15
+     - 6
+     -
+   * - NDAC feed (bias)
+     - sky130_fd_pr__pfet_01v8
+     - 5
+     - 1
+     - 1
+     - NDAC, PBA, VDDA, VDDA
+   * - NDAC diode (bias)
+     - sky130_fd_pr__nfet_01v8
+     - 0.84
+     - 4
+     - 16
+     - NDAC, NDAC, VSSA, VSSA
+
+The groups and their lines are given in the table below. T1 is OFS3 OR OFS4
+and T3 is OFS3 AND OFS4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20
+
+   * - Group net
+     - Units
+     - Switch gate
+   * - DB0
+     - 1
+     - OFS0
+   * - DB1
+     - 2
+     - OFS1
+   * - DB2
+     - 4
+     - OFS2
+   * - DT1
+     - 8
+     - T1
+   * - DT2
+     - 8
+     - OFS4
+   * - DT3
+     - 8
+     - T3
+
+7.2 Sink unit
+-------------
+
+The unit was sized from its current spread under the kit's mismatch model,
+taken about each sample's own mean, because the diode's mismatch moves every
+unit of a sample alike and leaves the steps as they are. Runs ``dac_units``
+and ``dac_units_long`` (``make -C study/cells dac_sizing``, 40 samples at tt,
+eight units of each size on one diode of eight at 3.25 uA, drains at 1.2 V)
+gave the figures below. The area is that of the 4 x 8 array with its ring of
+dummies, 60 units of 2 (L + 0.45) um by W + 1.2 um, where the 1.2 um of row
+overhead is an estimate and not a drawn figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 18 18 18
+
+   * - W/L (um)
+     - Unit (uA)
+     - Sigma within a sample (%)
+     - Carry sigma, 15 units (% LSB)
+     - Array (um2)
+   * - 0.42/2
+     - 0.459
+     - 7.41
+     - 28.7
+     - 476
+   * - 0.42/4
+     - 0.422
+     - 4.11
+     - 15.9
+     - 865
+   * - 0.42/6
+     - 0.414
+     - 2.81
+     - 10.9
+     - 1254
+   * - 0.42/8
+     - 0.411
+     - 1.95
+     - 7.6
+     - 1643
+   * - 0.84/2
+     - 0.438
+     - 4.76
+     - 18.4
+     - 600
+   * - 0.84/4
+     - 0.421
+     - 2.62
+     - 10.2
+     - 1090
+   * - 0.84/6
+     - 0.415
+     - 2.09
+     - 8.1
+     - 1579
+   * - 0.84/8
+     - 0.413
+     - 1.50
+     - 5.8
+     - 2069
+   * - 1/5
+     - 0.419
+     - 2.13
+     - 8.2
+     - 1439
+   * - 1.5/4
+     - 0.424
+     - 2.20
+     - 8.5
+     - 1442
+   * - 2/4
+     - 0.426
+     - 1.77
+     - 6.9
+     - 1709
+
+Narrow units spread much more than their gate area predicts, and length
+helps more than width. 0.84/4 um is chosen because it is the best-matched
+unit whose array leaves about 400 um2 of the 1500 um2 budget of
+"foyer-mirrorkit architecture", Section 7.5 for the source, switches,
+decoder and wiring. The next better sizes (1/5 and 1.5/4 um) take the whole
+budget for the array alone. The unit current at 1.2 V is 5 % above the diode's
+share, because the diode sits at 0.64 V and the unit at 1.2 V.
+
+Every sink stays saturated. With X at 1.16 V and every group on (run
+``dac_check``, ``make -C study/cells dac_sizing``), the switch holds its
+group net at 0.69 to 1.13 V, and the sinks keep at least 0.60 V above VDSAT
+(slow-cold, group DT1). The switches pass the group current with their gates
+at VDD and act as cascodes for the sinks.
+
+7.3 Figures of the schematic
+----------------------------
+
+Every figure below is from benches/preamp_dac.sp on the schematics of
+preamp_bias and preamp_dac, run ``dac`` (``make -C study/cells dac_corners``
+and ``dac_samples`` on the tree of commit 872be61). X is held at 1.25 V and
+each code is set with ``alter``. The table gives the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sscold
+   * - lsb_ua
+     - 0.486
+     - 0.466
+     - 0.512
+     - 0.468
+   * - lsb_error_pct
+     - 19.7
+     - 14.6
+     - 26.0
+     - 15.2
+   * - step_max_lsb
+     - 1.005
+     - 1.005
+     - 1.005
+     - 1.006
+   * - step_min_lsb
+     - 0.978
+     - 0.977
+     - 0.979
+     - 0.975
+   * - dnl_max_lsb
+     - 0.022
+     - 0.023
+     - 0.021
+     - 0.025
+   * - inl_max_lsb
+     - 0.016
+     - 0.017
+     - 0.016
+     - 0.019
+   * - zero_code_ua
+     - -0.271
+     - -0.243
+     - -0.353
+     - -0.166
+   * - rule3_margin_ua
+     - -7.78
+     - -6.95
+     - -8.83
+     - -7.06
+
+The LSB is 15 to 26 % above IREF x 13/320 at every corner. The cause is the
+width of the source and feed fingers. A 5/1 um pfet on PBA carries 0.750
+uA/um at tt against 0.632 uA/um for a 25/1 um P_IN finger at the same gate
+and drain voltages (16 to 23 % more over the corners, run ``dac_check``).
+The source and the feed share that excess, so code 16 stays near zero, but
+the LSB grows with it. The nfet units add about 5 % more, as in Section 7.2.
+
+The table gives the spread over 40 samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Figure
+     - Min
+     - Max
+     - Mean
+     - Sigma
+   * - lsb_ua
+     - 0.451
+     - 0.532
+     - 0.486
+     - 0.017
+   * - lsb_error_pct
+     - 10.9
+     - 31.0
+     - 19.5
+     - 4.3
+   * - step_max_lsb
+     - 1.017
+     - 1.206
+     - 1.080
+     - 0.051
+   * - step_min_lsb
+     - 0.685
+     - 0.969
+     - 0.867
+     - 0.075
+   * - dnl_max_lsb
+     - 0.057
+     - 0.315
+     - 0.151
+     - 0.069
+   * - inl_max_lsb
+     - 0.052
+     - 0.206
+     - 0.124
+     - 0.043
+   * - zero_code_ua
+     - -0.825
+     - 0.511
+     - -0.275
+     - 0.293
+   * - rule3_margin_ua
+     - -12.80
+     - -7.04
+     - -9.22
+     - 1.11
+
+The DAC is monotonic in every sample, with its least step at 0.685 LSB. The
+largest step of 1.206 LSB matches the carry sigma of Section 7.2 at about
+2 sigma.
+
+The transfer at tt (nominal devices) is given below as the current into X.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 12 16 12 16 12 16
+
+   * - Code
+     - I (uA)
+     - Code
+     - I (uA)
+     - Code
+     - I (uA)
+     - Code
+     - I (uA)
+   * - 0
+     - 7.501
+     - 8
+     - 3.615
+     - 16
+     - -0.271
+     - 24
+     - -4.157
+   * - 1
+     - 7.013
+     - 9
+     - 3.127
+     - 17
+     - -0.760
+     - 25
+     - -4.646
+   * - 2
+     - 6.526
+     - 10
+     - 2.640
+     - 18
+     - -1.246
+     - 26
+     - -5.133
+   * - 3
+     - 6.038
+     - 11
+     - 2.151
+     - 19
+     - -1.735
+     - 27
+     - -5.621
+   * - 4
+     - 5.554
+     - 12
+     - 1.668
+     - 20
+     - -2.218
+     - 28
+     - -6.104
+   * - 5
+     - 5.066
+     - 13
+     - 1.180
+     - 21
+     - -2.707
+     - 29
+     - -6.593
+   * - 6
+     - 4.579
+     - 14
+     - 0.693
+     - 22
+     - -3.193
+     - 30
+     - -7.080
+   * - 7
+     - 4.091
+     - 15
+     - 0.205
+     - 23
+     - -3.682
+     - 31
+     - -7.568
+
+7.4 DAC rules
+-------------
+
+The table checks the three rules of "foyer-mirrorkit architecture", Section
+4.3, with the least N1 current of stage 5 after the offset search from
+"Preamplifier stage study", Section 6.3 (59.0 uA at slow-cold) and the
+largest offset sigma from its Section 6.1 (1.202 uA at ff).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 16
+
+   * - Rule
+     - Check
+     - Result
+   * - range at least 4 sigma
+     - 15 x 0.451 = 6.76 uA (least sample) against 4 x 1.202 = 4.81 uA
+     - met
+   * - 81 LSB/2 below 0.4 I_B
+     - 81 x 0.532 / 2 = 21.5 uA (largest sample) against 26.0 uA
+     - met
+   * - 81 (r + 0.5 uA) below 59.0 uA less 0.1 I_B
+     - 81 x (1.206 x 0.486 / 2 + 0.5) = 64.2 uA against 52.5 uA
+     - not met
+
+The third rule cannot be met by any unit size at this LSB. Even with ideal
+steps of 0.40625 uA it needs 81 x 0.703 = 56.9 uA against 52.5 uA, and it
+asks for a largest step of at most 0.296 uA, while the range rule asks for
+an LSB of at least 4.81 / 15 = 0.321 uA. With 61.3 uA at tt the largest step
+may be 0.353 uA. The rule therefore needs a change of the plan (a finer DAC
+with more codes, or more current in stage 5) before the cell can meet it.
+The wide source and feed fingers of Section 7.3 bring back about 3.5 uA of
+the 4.9 uA that the LSB excess costs at tt.
