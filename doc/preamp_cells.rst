@@ -737,14 +737,13 @@ helps more than width. 0.84/4 um is chosen because it is the best-matched
 unit whose array leaves about 400 um2 of the 1500 um2 budget of
 "foyer-mirrorkit architecture", Section 7.5 for the source, switches,
 decoder and wiring. The next better sizes (1/5 and 1.5/4 um) take the whole
-budget for the array alone. The unit current at 1.2 V is 5 % above the diode's
-share, because the diode sits at 0.64 V and the unit at 1.2 V.
+budget for the array alone. The unit current at 1.2 V is 3.7 % above the
+diode's share, because the diode sits at 0.64 V and the unit at 1.2 V.
 
 Every sink stays saturated. With X at 1.16 V and every group on (run
 ``dac_check``, ``make -C study/cells dac_sizing``), the switch holds its
 group net at 0.69 to 1.13 V, and the sinks keep at least 0.60 V above VDSAT
-(slow-cold, group DT1). The switches pass the group current with their gates
-at VDD and act as cascodes for the sinks.
+(slow-cold, group DT1).
 
 7.3 Figures of the schematic
 ----------------------------
@@ -809,7 +808,8 @@ width of the source and feed fingers. A 5/1 um pfet on PBA carries 0.750
 uA/um at tt against 0.632 uA/um for a 25/1 um P_IN finger at the same gate
 and drain voltages (16 to 23 % more over the corners, run ``dac_check``).
 The source and the feed share that excess, so code 16 stays near zero, but
-the LSB grows with it. The nfet units add about 5 % more, as in Section 7.2.
+the LSB grows with it. The nfet units add 3.7 % (Section 7.2), and PBA runs
+2.7 % below its target (0.632 against 0.65 uA/um).
 
 The table gives the spread over 40 samples at tt.
 
@@ -968,7 +968,7 @@ largest offset sigma from its Section 6.1 (1.202 uA at ff).
      - 81 x 0.532 / 2 = 21.5 uA (largest sample) against 26.0 uA
      - met
    * - 81 (r + 0.5 uA) below 59.0 uA less 0.1 I_B
-     - 81 x (1.206 x 0.486 / 2 + 0.5) = 64.2 uA against 52.5 uA
+     - 65.3 uA (worst sample, rule3_margin_ua = -12.80 uA) against 52.5 uA
      - not met
 
 The third rule cannot be met by any unit size at this LSB. Even with ideal
@@ -977,5 +977,5 @@ asks for a largest step of at most 0.296 uA, while the range rule asks for
 an LSB of at least 4.81 / 15 = 0.321 uA. With 61.3 uA at tt the largest step
 may be 0.353 uA. The rule therefore needs a change of the plan (a finer DAC
 with more codes, or more current in stage 5) before the cell can meet it.
-The wide source and feed fingers of Section 7.3 bring back about 3.5 uA of
-the 4.9 uA that the LSB excess costs at tt.
+Bringing the LSB back to 0.40625 uA would regain 81 x (0.486 - 0.406) / 2 =
+3.2 uA at tt, which is not enough alone.
