@@ -77,6 +77,7 @@ let line          = icode[0] - lsb_ua * vector(32)
 let inl_max_lsb   = vecmax(abs(icode - line)) / lsb_ua
 let zero_code_ua  = icode[16]
 let step_max_ua   = vecmax(step_ua)
+let range_ua      = 15 * lsb_ua
 
 * 59.0 uA is the least N1 current of stage 5 after the offset search
 * (slow-cold), 6.5 uA is 0.1 I_B.
@@ -89,6 +90,7 @@ echo "step_min_lsb = $&step_min_lsb"
 echo "dnl_max_lsb = $&dnl_max_lsb"
 echo "inl_max_lsb = $&inl_max_lsb"
 echo "zero_code_ua = $&zero_code_ua"
+echo "range_ua = $&range_ua"
 echo "rule3_margin_ua = $&rule3_margin_ua"
 .endc
 .end

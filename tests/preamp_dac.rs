@@ -143,15 +143,15 @@ fn dac_netlist_has_the_units_source_and_ports() {
     assert!(devices
         .iter()
         .filter(|d| d.gate == "NDAC")
-        .all(|d| d.model == "nfet_01v8" && d.width == "W=0.5" && d.length == "L=4"));
+        .all(|d| d.model == "nfet_01v8" && d.width == "W=0.84" && d.length == "L=4"));
     let source: Vec<&Finger> = devices
         .iter()
         .filter(|d| d.gate == "PBA" && (d.drain == "X" || d.source == "X"))
         .collect();
-    assert_eq!(source.len(), 2);
+    assert_eq!(source.len(), 1);
     assert!(source
         .iter()
-        .all(|d| d.model == "pfet_01v8" && d.width == "W=5" && d.length == "L=1"));
+        .all(|d| d.model == "pfet_01v8" && d.width == "W=10" && d.length == "L=1"));
 }
 
 #[test]

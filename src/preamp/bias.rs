@@ -38,9 +38,9 @@ pub struct Bias {
     pub nbias_capacitor: Fingers,
     /// PBA and PBO decoupling to their own supply, pfet_01v8
     pub pbias_capacitor: Fingers,
-    /// Fingers of P_IN's width over 5 that feed the NDAC diode from PBA
+    /// Feed of the NDAC diode from PBA, pfet_01v8, as wide as the DAC's source
     pub ndac_feed: Fingers,
-    /// NDAC diode, fingers of the DAC's sink unit
+    /// NDAC diode, fingers of the DAC's sink unit, drawn in four rows
     pub ndac_diode: Fingers,
 }
 
@@ -57,8 +57,8 @@ impl Bias {
             nbias_resistor: Fingers::new(420, 6_500, 1),
             nbias_capacitor: Fingers::new(10_000, 9_500, 4),
             pbias_capacitor: Fingers::new(14_000, 6_000, 4),
-            ndac_feed: Fingers::new(5_000, 1_000, 1),
-            ndac_diode: Fingers::new(500, 4_000, 16),
+            ndac_feed: Fingers::new(10_000, 1_000, 1),
+            ndac_diode: Fingers::new(840, 4_000, 32),
         }
     }
 
@@ -117,14 +117,21 @@ impl Bias {
             (diode, "CD_", &[]),
         ])?;
 
-        // NDAC diode of DAC units, fed from PBA
-        let ndac = Transistor::new("ndac", Device::Nfet01v8)
-            .finger(self.ndac_diode.width, self.ndac_diode.length)
-            .fingers(self.ndac_diode.count)
-            .nets("NDAC", "NDAC", "VSSA")
-            .supply("VSSA")
-            .build()?;
-        strip.add(ndac, "ND_", &[])?;
+        // NDAC diode of DAC units in four rows, fed from PBA
+        let quarter = |name: &str| {
+            Transistor::new(name, Device::Nfet01v8)
+                .finger(self.ndac_diode.width, self.ndac_diode.length)
+                .fingers(self.ndac_diode.count / 4)
+                .nets("NDAC", "NDAC", "VSSA")
+                .supply("VSSA")
+                .build()
+        };
+        strip.add_stack(vec![
+            (quarter("ndac_a")?, "NDA_", &[]),
+            (quarter("ndac_b")?, "NDB_", &[]),
+            (quarter("ndac_c")?, "NDC_", &[]),
+            (quarter("ndac_d")?, "NDD_", &[]),
+        ])?;
         let feed = Transistor::new("ndac_feed", Device::Pfet01v8)
             .finger(self.ndac_feed.width, self.ndac_feed.length)
             .fingers(self.ndac_feed.count)

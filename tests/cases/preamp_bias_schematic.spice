@@ -52,24 +52,40 @@ XPVC_1   VCAS   PBA    VDDA   VDDA  sky130_fd_pr__pfet_01v8      W=25    L=1    
 XNVC_1   VCAS   VCAS   VS     VSSA  sky130_fd_pr__nfet_01v8_lvt  W=5     L=0.15  nf=1
 XNT_1    VS     VCAS   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=2     L=1.8   nf=1
 
-* NDAC feed and diode of eight DAC units
-XPND_1   NDAC   PBA    VDDA   VDDA  sky130_fd_pr__pfet_01v8      W=5     L=1     nf=1
-XNND_1   NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
-XNND_2   NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
-XNND_3   NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
-XNND_4   NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
-XNND_5   NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
-XNND_6   NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
-XNND_7   NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
-XNND_8   NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
-XNND_9   NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
-XNND_10  NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
-XNND_11  NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
-XNND_12  NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
-XNND_13  NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
-XNND_14  NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
-XNND_15  NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
-XNND_16  NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+* NDAC feed and diode of sixteen DAC units
+XPND_1   NDAC   PBA    VDDA   VDDA  sky130_fd_pr__pfet_01v8      W=10    L=1     nf=1
+XNND_1  NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_2  NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_3  NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_4  NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_5  NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_6  NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_7  NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_8  NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_9  NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_10 NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_11 NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_12 NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_13 NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_14 NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_15 NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_16 NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_17 NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_18 NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_19 NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_20 NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_21 NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_22 NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_23 NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_24 NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_25 NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_26 NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_27 NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_28 NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_29 NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_30 NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_31 NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
+XNND_32 NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
 
 * NBIAS filter
 XNR_1    NBIAS  VDDA   IREF   VSSA  sky130_fd_pr__nfet_01v8      W=0.42  L=6.5   nf=1

@@ -6,8 +6,7 @@
 .subckt preamp_dac X OFS0 OFS1 OFS2 OFS3 OFS4 PBA NDAC VDDA VSSA
 
 * source of 16 LSB
-XPS_1    X      PBA    VDDA   VDDA  sky130_fd_pr__pfet_01v8      W=5     L=1     nf=1
-XPS_2    X      PBA    VDDA   VDDA  sky130_fd_pr__pfet_01v8      W=5     L=1     nf=1
+XPS_1    X      PBA    VDDA   VDDA  sky130_fd_pr__pfet_01v8      W=10    L=1     nf=1
 
 * sink group DT1, 8 units
 XNDT1_1  DT1    NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.84  L=4     nf=1
