@@ -546,3 +546,545 @@ by 13 reference fingers) and the VCAS branch (16.25 uA), 156.25 uA by design.
 The NBIAS filter carries no current. The 56 uA over the table leave the
 supply at 1.55 + 0.156 + 0.016 + 0.098 = 1.82 mA at the highest trim code,
 against the 2.0 mA of the supply_current row.
+
+7 Gain trim
+===========
+
+7.1 preamp_stage5
+-----------------
+
+Stage 5 is preamp_stage with the gain trim of "foyer-mirrorkit architecture",
+Section 4.6, added on G and Y. The ports are, in order, X Y G PB NBIAS VCAS
+GAIN0 GAIN1 GAIN2 GAIN3 VDD VSS, with GAIN3 the MSB. PB is PBO in the block.
+A base device under its own cascode adds 0.052 of N4A to the output at every
+code. Fifteen segments in binary groups of 1, 2, 4 and 8 add 0.03 of N4A
+each when their group's bit is high. A group is switched at its cascode
+gates, which a pass device ties to VCAS when the bit is high and a pull-down
+ties to VSS when it is low, so the trim takes no headroom from Y. A pfet
+partner on PB supplies the DC current of the base, and one for each group,
+switched by the same bit, that of the group. The partners carry no signal.
+The schematic tests/cases/preamp_stage5_schematic.spice holds the devices of
+preamp_stage and the ones in the table below, without dummies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 24 9 9 12 28
+
+   * - Device
+     - Model
+     - W (um)
+     - L (um)
+     - Fingers
+     - D, G, S, B
+   * - Base
+     - sky130_fd_pr__nfet_01v8_lvt
+     - 10
+     - 5.25
+     - 1
+     - DB, G, VSS, VSS
+   * - Base cascode
+     - sky130_fd_pr__nfet_01v8_lvt
+     - 2
+     - 0.15
+     - 1
+     - Y, VCAS, DB, VSS
+   * - Segments, group k
+     - sky130_fd_pr__nfet_01v8_lvt
+     - 10
+     - 9.35
+     - 2^k
+     - DGk, G, VSS, VSS
+   * - Segment cascodes, group k
+     - sky130_fd_pr__nfet_01v8_lvt
+     - 2
+     - 0.15
+     - 2^k
+     - Y, CGk, DGk, VSS
+   * - Cascode gate pass
+     - sky130_fd_pr__nfet_01v8
+     - 0.42
+     - 0.15
+     - 1 a group
+     - VCAS, GAINk, CGk, VSS
+   * - Cascode gate pull-down
+     - sky130_fd_pr__nfet_01v8
+     - 0.42
+     - 0.15
+     - 1 a group
+     - CGk, GBk, VSS, VSS
+   * - Code inverter
+     - sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8
+     - 0.42, 0.84
+     - 0.15
+     - 1 each a group
+     - GBk, GAINk, VSS or VDD
+   * - Base partner
+     - sky130_fd_pr__pfet_01v8
+     - 17.8
+     - 1
+     - 1
+     - Y, PB, VDD, VDD
+   * - Group partners, group k
+     - sky130_fd_pr__pfet_01v8
+     - 10.2
+     - 1
+     - 2^k
+     - PDk, PB, VDD, VDD
+   * - Partner switch
+     - sky130_fd_pr__pfet_01v8
+     - 8
+     - 0.15
+     - 1 a group
+     - Y, GBk, PDk, VDD
+
+The segments are drawn at N4A's finger width, so their length is set by
+current, not by matching. Note that a long finger's DC current and its gm do
+not scale alike. At tt a segment sinks 6.72 uA, 3.5 % of N4A's DC current,
+but adds 3.0 % to the small-signal gain (one ngspice run of the bench at tt
+with the device currents printed, not kept), so the segment length was set
+from the gain and the partners from the DC current. The gate area of the trim on
+G is 1455 um2 against 120 um2 for N1 and N4A (Section 7.6).
+
+7.2 Testbench and method
+------------------------
+
+benches/preamp_trim.sp places stages 4 and 5 on PBO of the bias cell, as in
+the block. X of stage 4 is driven by an ideal current source with 0.5 pF, and
+Y of stage 5 is loaded by 50 Ohm to VTERM = VDD/2 through a 0 V source that
+reads the output current. A DC sweep of the input first finds the bias at
+which the load current is zero at code 0. At that fixed bias every code is
+set with ``alter`` and simulated with ``op`` and with ``ac`` at 1 MHz. The
+figures are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Meaning
+   * - gain_db_cN
+     - current gain of stage 5, output over the current into X, at 1 MHz and code N
+   * - gain_min_db, gain_max_db
+     - least and greatest of gain_db_cN
+   * - span_db
+     - gain_db_c15 - gain_db_c0
+   * - step_min_db, step_max_db
+     - least and greatest step between adjacent codes
+   * - iout_ua_cN
+     - DC load current at code N, at the input bias of code 0
+   * - balance_ua
+     - greatest minus least of iout_ua_cN
+   * - n1_move_ua
+     - movement of N1's current in stage 5 over the codes, after re-zeroing the load current at each code
+   * - x5_feed_ua
+     - DC current from stage 4 into X of stage 5 at code 0, with the load current zero
+
+N1's current cannot be read from an extracted netlist, because its devices
+are renumbered. The bench therefore repeats, at every code, a short sweep of
+the input that zeroes the load current again, as the offset search of the
+block would, and reads the current into X of stage 5 there. P_IN of stage 5
+does not see the code, so N1 moves exactly as that current does.
+
+The runs below are on the schematics of Section 1 and Section 7.1, with the
+method of Section 2.1 (``make -C study/cells trim``). The run ``trim_sizes``
+sweeps the sizes at tt (study/cells/trim_sizes.sh). ``trim_corners`` runs the
+chosen sizes at the four corners, together with a copy of the bench whose
+stage 5 is a plain preamp_stage (``trim_plain``), which gives the gain of
+three units. ``trim_samples`` runs 40 mismatch samples at tt.
+
+7.3 Sizing
+----------
+
+The base length sets the gain at code 0 against the plain stage, and the
+segment length sets the span. The partner widths set the DC balance. The
+table gives the runs of ``trim_sizes`` at tt. The ratio at code 0 is taken
+against the plain stage's 9.425 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 9 9 10 10 9 11 10 12 12
+
+   * - Run
+     - Base L (um)
+     - Segment L (um)
+     - Base partner W (um)
+     - Group partner W (um)
+     - Switch W (um)
+     - Code 0 ratio
+     - span_db
+     - balance_ua
+     - x5_feed_ua
+   * - s1
+     - 4.8
+     - 8.3
+     - 15.5
+     - 9
+     - 5
+     - 1.0565
+     - 3.392
+     - 21.49
+     - 0.272
+   * - s2
+     - 5.4
+     - 9.3
+     - 15.5
+     - 9
+     - 5
+     - 1.0506
+     - 3.110
+     - 10.59
+     - 0.680
+   * - s3
+     - 5.25
+     - 9.35
+     - 17
+     - 10.2
+     - 5
+     - 1.0519
+     - 3.093
+     - 0.748
+     - 0.886
+   * - s4
+     - 5.25
+     - 9.35
+     - 17
+     - 10.2
+     - 8
+     - 1.0519
+     - 3.093
+     - 0.891
+     - 0.886
+   * - s6
+     - 5.25
+     - 9.35
+     - 17.8
+     - 10.1
+     - 8
+     - 1.0519
+     - 3.092
+     - 0.257
+     - 1.046
+
+The aim is 1.052 at code 0 and 20 log10(1.502 / 1.052) = 3.094 dB of span
+("Preamplifier stage study", Section 4.1). The base partner of 17.8 um brings
+x5_feed_ua to the plain stage's 1.050 uA at tt, so the base leaves N1 of
+stage 5 where the plain stage has it. Runs s5 and s6 were also made at every
+corner. In both the partners fall short at every corner, by up to 1.56 uA at
+ss and 7.13 uA at slow-cold, so the group partner was widened by 1 % to 10.2 um
+for the chosen cell.
+
+7.4 Corners
+-----------
+
+The table gives the figures of the chosen cell at each corner (run
+``trim_corners``). The needed span is 1.052 to 1.405 of three units with one
+step of 0.03 to spare, 20 log10(1.435 / 1.052) = 2.70 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 15 15 15 15 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sscold
+     - Plain stage, tt / ss / ff / sscold
+   * - gain_min_db
+     - 9.864
+     - 9.770
+     - 9.918
+     - 9.722
+     - 9.425 / 9.344 / 9.468 / 9.283
+   * - gain_max_db
+     - 12.957
+     - 12.822
+     - 13.055
+     - 12.808
+     -
+   * - span_db
+     - 3.092
+     - 3.052
+     - 3.137
+     - 3.086
+     -
+   * - step_min_db
+     - 0.175
+     - 0.174
+     - 0.177
+     - 0.176
+     -
+   * - step_max_db
+     - 0.244
+     - 0.241
+     - 0.248
+     - 0.245
+     -
+   * - balance_ua
+     - 0.678
+     - 0.454
+     - 0.140
+     - 6.048
+     -
+   * - n1_move_ua
+     - 0.153
+     - 0.105
+     - 0.032
+     - 1.373
+     -
+   * - x5_feed_ua
+     - 1.046
+     - 1.768
+     - 0.483
+     - 2.487
+     - 1.050 / 1.768 / 0.544 / 2.668
+
+The span covers the needed 2.70 dB with at least 0.35 dB, or about two
+steps, at every corner. Every step is positive, and the least step is the
+last one, because equal current steps shrink in decibels as the gain grows.
+The balance holds within 0.7 uA at tt, ss and ff. At slow-cold the segments
+sink about 7 % more than their partners supply at code 15, because the ratio
+of a 9.35 um finger to N4A's 1.5 um fingers rises by 6.5 % from tt to
+slow-cold, while the pfet partners have P_OUT's length and keep their ratio
+(one ngspice run of the bench at each of the two corners with the device
+currents printed, not kept). N1 of stage 5 then moves by 1.37 uA, against the 1 uA of "foyer-mirrorkit
+architecture", Section 4.6 (Section 7.7).
+
+7.5 Gain at each code
+---------------------
+
+The table gives the gain of stage 5 at each code at tt (run
+``trim_corners``), with its ratio to the plain stage, which is three units of
+N1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22
+
+   * - Code
+     - Gain (dB)
+     - Of three units
+     - DC load current (uA)
+   * - 0
+     - 9.864
+     - 1.052
+     - 0.000
+   * - 1
+     - 10.109
+     - 1.082
+     - 0.066
+   * - 2
+     - 10.346
+     - 1.112
+     - 0.118
+   * - 3
+     - 10.577
+     - 1.142
+     - 0.184
+   * - 4
+     - 10.802
+     - 1.172
+     - 0.199
+   * - 5
+     - 11.022
+     - 1.202
+     - 0.265
+   * - 6
+     - 11.236
+     - 1.232
+     - 0.317
+   * - 7
+     - 11.445
+     - 1.262
+     - 0.384
+   * - 8
+     - 11.649
+     - 1.292
+     - 0.294
+   * - 9
+     - 11.848
+     - 1.322
+     - 0.360
+   * - 10
+     - 12.043
+     - 1.352
+     - 0.413
+   * - 11
+     - 12.234
+     - 1.382
+     - 0.479
+   * - 12
+     - 12.420
+     - 1.412
+     - 0.493
+   * - 13
+     - 12.603
+     - 1.442
+     - 0.559
+   * - 14
+     - 12.782
+     - 1.472
+     - 0.612
+   * - 15
+     - 12.957
+     - 1.502
+     - 0.678
+
+Every step is 0.0300 of three units within 0.0001.
+
+7.6 Mismatch and bandwidth
+--------------------------
+
+The table gives the spread over 40 samples at tt (run ``trim_samples``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16
+
+   * - Figure
+     - Min
+     - Max
+     - Mean
+     - Sigma
+   * - gain_min_db
+     - 9.769
+     - 10.007
+     - 9.859
+     - 0.047
+   * - gain_max_db
+     - 12.868
+     - 13.092
+     - 12.950
+     - 0.045
+   * - span_db
+     - 3.075
+     - 3.104
+     - 3.091
+     - 0.007
+   * - step_min_db
+     - 0.172
+     - 0.177
+     - 0.175
+     - 0.001
+   * - step_max_db
+     - 0.240
+     - 0.247
+     - 0.244
+     - 0.001
+   * - balance_ua
+     - 0.340
+     - 2.732
+     - 1.249
+     - 0.611
+   * - n1_move_ua
+     - 0.091
+     - 0.615
+     - 0.302
+     - 0.136
+   * - x5_feed_ua
+     - -1.752
+     - 2.814
+     - 1.026
+     - 0.931
+
+Mismatch barely moves the span and the steps, because the gain is set by
+gate area and the segments are large. The balance spreads by the mismatch of
+the fifteen partners against their segments and stays within 2.73 uA.
+
+The trim puts 1455 um2 of gate on G of stage 5. study/cells/trim_bandwidth.sp
+compares stage 5 with and without the trim in the same chain (run
+``trim_bandwidth``, -3 dB of the current gain from X to Y of stage 5). The
+table gives the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - Plain stage (MHz)
+     - Code 0 (MHz)
+     - Code 15 (MHz)
+   * - tt
+     - 330
+     - 122
+     - 108
+   * - ss
+     - 281
+     - 104
+     - 88
+
+Stage 5 loses almost two thirds of its bandwidth to the trim, and at ss it
+has less than the 100 MHz of the block's bandwidth row. The chain was not
+run with this stage 5.
+
+7.7 Proposed rows
+-----------------
+
+The rows below are proposed for preamp_trim on benches/preamp_trim.sp. They
+are not yet in signoff/preamp.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 14 10 42
+
+   * - Row
+     - Figure
+     - Limit
+     - Samples
+     - Basis
+   * - trim_span
+     - trim.span_db
+     - at least 2.70 dB
+     - 40
+     - the needed 1.052 to 1.405 of three units and one step of 0.03, 20 log10(1.435 / 1.052)
+   * - trim_step
+     - trim.step_min_db
+     - at least 0.05 dB
+     - 40
+     - every step positive, with room for extraction and the sign test
+   * - trim_step_max
+     - trim.step_max_db
+     - at most 0.30 dB
+     - 40
+     - half of it is the stage study's 0.12 dB of gain error after trim, with 0.03 dB for extraction
+   * - trim_base
+     - trim.gain_min_db
+     - 9.6 to 10.1 dB
+     - 40
+     - the plain stage's 9.28 to 9.47 dB over the corners, 0.44 dB for the base, 0.2 dB for extraction
+   * - trim_balance
+     - trim.balance_ua
+     - at most 3 uA
+     - 40
+     - 1 uA at N1 of stage 5 times the least gain of stage 5, three
+   * - trim_n1
+     - trim.n1_move_ua
+     - at most 1 uA
+     - 40
+     - "foyer-mirrorkit architecture", Section 4.6
+
+Each row holds at tt, ss and ff and over the samples with the schematic
+figures of Sections 7.4 and 7.6. trim_balance has the least margin, 0.27 uA
+in the worst sample.
+
+7.8 Open points
+---------------
+
+The trim is a schematic result. It has not been drawn, extracted or signed
+off, and benches/preamp_trim.sp has not been run by ``signoff``.
+
+At the slow-cold crossing the balance is 6.05 uA and N1 of stage 5 moves by
+1.37 uA, so the trim_n1 row would fail there. Widening the partner switch
+from 5 to 8 um recovered only 0.19 uA (runs s5 and s6), because the error is
+in the ratio of the long segments to N4A. Segments of N4A's length would
+track N4A over the corners, but at the same width they would be narrower
+than N4A's finger.
+
+The gate load of the segments on G, 12 times that of N1 and N4A, costs stage
+5 most of its bandwidth (Section 7.6). Segments of 10 um width are therefore
+in conflict with the bandwidth row, and the width and length of the segments
+must be traded against the chain's bandwidth before the trim is drawn.
+
+The bias schematic tests/cases/preamp_bias_schematic.spice gained the NDAC
+port and its diode and feed, so that it matches the drawn bias cell. The
+bias and stage runs of Sections 2 and 4 were made before that change.

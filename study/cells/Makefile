@@ -8,9 +8,10 @@ endif
 
 CASES  := ../../tests/cases
 CELLS  := $(CASES)/preamp_bias_schematic.spice $(CASES)/preamp_stage_schematic.spice
+TRIM   := $(CELLS) $(CASES)/preamp_stage5_schematic.spice
 BENCH  := ../../benches
 
-.PHONY: all sizing corners samples tables clean
+.PHONY: all sizing corners samples tables trim trim_sizes trim_corners trim_samples trim_bandwidth trim_tables clean
 
 all: sizing corners samples tables
 
@@ -39,6 +40,38 @@ samples:
 tables:
 	@./tabulate.sh stage
 	@./tabulate.sh bias
+
+# ----------------------------------------------------------------------------
+# Gain trim: size sweep at tt, then the chosen sizes at the corners and
+# over 40 samples, with a plain stage 5 for the base
+# ----------------------------------------------------------------------------
+
+trim: trim_sizes trim_corners trim_samples trim_bandwidth trim_tables
+
+trim_sizes:
+	./trim_sizes.sh s1 4.8  8.3  15.5 9    5
+	./trim_sizes.sh s2 5.4  9.3  15.5 9    5
+	./trim_sizes.sh s3 5.25 9.35 17   10.2 5
+	./trim_sizes.sh s4 5.25 9.35 17   10.2 8
+	CORNERS="tt ss ff sscold" ./trim_sizes.sh s5 5.25 9.35 17.8 10.1 5
+	CORNERS="tt ss ff sscold" ./trim_sizes.sh s6 5.25 9.35 17.8 10.1 8
+
+trim_corners:
+	mkdir -p work/inc
+	sed -E 's/^xs5 .*/xs5 x5 y5 g5 pbo nbias vcas vddo 0 preamp_stage/' \
+	    $(BENCH)/preamp_trim.sp > work/inc/trim_plain.sp
+	./run.sh trim_plain work/inc/trim_plain.sp $(CELLS)
+	./run.sh trim $(BENCH)/preamp_trim.sp $(TRIM)
+
+trim_samples:
+	./mc.sh mc_trim $(BENCH)/preamp_trim.sp $(TRIM)
+
+trim_bandwidth:
+	CORNERS="tt ss" ./run.sh trim_bandwidth trim_bandwidth.sp $(TRIM)
+
+trim_tables:
+	@./tabulate.sh trim_plain
+	@./tabulate.sh trim
 
 clean:
 	rm -rf work

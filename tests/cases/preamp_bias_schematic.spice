@@ -3,7 +3,7 @@
 * preamp_bias_schematic.spice   Hand-written preamp_bias netlist
 * ============================================================================
 
-.subckt preamp_bias IREF PBA PBO NBIAS VCAS VDDA VDDO VSSA
+.subckt preamp_bias IREF PBA PBO NBIAS VCAS NDAC VDDA VDDO VSSA
 
 * reference diode
 XND_1    IREF   IREF   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=1.6   L=2     nf=1
@@ -51,6 +51,25 @@ XPDO_4   PBO    PBO    VDDO   VDDO  sky130_fd_pr__pfet_01v8      W=25    L=1    
 XPVC_1   VCAS   PBA    VDDA   VDDA  sky130_fd_pr__pfet_01v8      W=25    L=1     nf=1
 XNVC_1   VCAS   VCAS   VS     VSSA  sky130_fd_pr__nfet_01v8_lvt  W=5     L=0.15  nf=1
 XNT_1    VS     VCAS   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=2     L=1.8   nf=1
+
+* NDAC diode of DAC units, fed from PBA
+XNDD_1   NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.5   L=4     nf=1
+XNDD_2   NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.5   L=4     nf=1
+XNDD_3   NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.5   L=4     nf=1
+XNDD_4   NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.5   L=4     nf=1
+XNDD_5   NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.5   L=4     nf=1
+XNDD_6   NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.5   L=4     nf=1
+XNDD_7   NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.5   L=4     nf=1
+XNDD_8   NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.5   L=4     nf=1
+XNDD_9   NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.5   L=4     nf=1
+XNDD_10  NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.5   L=4     nf=1
+XNDD_11  NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.5   L=4     nf=1
+XNDD_12  NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.5   L=4     nf=1
+XNDD_13  NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.5   L=4     nf=1
+XNDD_14  NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.5   L=4     nf=1
+XNDD_15  NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.5   L=4     nf=1
+XNDD_16  NDAC   NDAC   VSSA   VSSA  sky130_fd_pr__nfet_01v8      W=0.5   L=4     nf=1
+XPND_1   NDAC   PBA    VDDA   VDDA  sky130_fd_pr__pfet_01v8      W=5     L=1     nf=1
 
 * NBIAS filter
 XNR_1    NBIAS  VDDA   IREF   VSSA  sky130_fd_pr__nfet_01v8      W=0.42  L=6.5   nf=1
