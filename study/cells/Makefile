@@ -8,10 +8,11 @@ endif
 
 CASES  := ../../tests/cases
 CELLS  := $(CASES)/preamp_bias_schematic.spice $(CASES)/preamp_stage_schematic.spice
+TRIM   := $(CELLS) $(CASES)/preamp_stage5_schematic.spice
 BENCH  := ../../benches
 DAC    := $(CASES)/preamp_bias_schematic.spice $(CASES)/preamp_dac_schematic.spice
 
-.PHONY: all sizing corners samples tables dac dac_sizing dac_corners dac_samples dac_tables clean
+.PHONY: all sizing corners samples tables dac dac_sizing dac_corners dac_samples dac_tables trim trim_sizes trim_corners trim_samples trim_bandwidth trim_tables clean
 
 all: sizing corners samples tables
 
@@ -63,6 +64,38 @@ dac_tables:
 	@./units.sh dac_units_long
 	@./tabulate.sh dac_check
 	@./tabulate.sh dac
+
+# ----------------------------------------------------------------------------
+# Gain trim: size sweep at tt, then the chosen sizes at the corners and
+# over 40 samples, with a plain stage 5 for the base
+# ----------------------------------------------------------------------------
+
+trim: trim_sizes trim_corners trim_samples trim_bandwidth trim_tables
+
+trim_sizes:
+	./trim_sizes.sh s1 4.8  8.3  15.5 9    5
+	./trim_sizes.sh s2 5.4  9.3  15.5 9    5
+	./trim_sizes.sh s3 5.25 9.35 17   10.2 5
+	./trim_sizes.sh s4 5.25 9.35 17   10.2 8
+	CORNERS="tt ss ff sscold" ./trim_sizes.sh s5 5.25 9.35 17.8 10.1 5
+	CORNERS="tt ss ff sscold" ./trim_sizes.sh s6 5.25 9.35 17.8 10.1 8
+
+trim_corners:
+	mkdir -p work/inc
+	sed -E 's/^xs5 .*/xs5 x5 y5 g5 pbo nbias vcas vddo 0 preamp_stage/' \
+	    $(BENCH)/preamp_trim.sp > work/inc/trim_plain.sp
+	./run.sh trim_plain work/inc/trim_plain.sp $(CELLS)
+	./run.sh trim $(BENCH)/preamp_trim.sp $(TRIM)
+
+trim_samples:
+	./mc.sh mc_trim $(BENCH)/preamp_trim.sp $(TRIM)
+
+trim_bandwidth:
+	CORNERS="tt ss" ./run.sh trim_bandwidth trim_bandwidth.sp $(TRIM)
+
+trim_tables:
+	@./tabulate.sh trim_plain
+	@./tabulate.sh trim
 
 clean:
 	rm -rf work
