@@ -40,27 +40,32 @@ op
 let high = v(vddo)
 set high = "$&high"
 
-dc iin -20u 20u 0.25u
-meas dc coarse when i(vout)=0
-let low  = coarse - 0.5u
-let top  = coarse + 0.5u
-dc iin $&low $&top 2n
-meas dc bias when i(vout)=0
+* The chain is linear over a few microamps, so two operating points give the
+* input bias that zeroes the load current, and a third one checks it.
+let i_zero = i(vout)
+alter iin dc = 1u
+op
+let slope = (i(vout) - op1.i_zero) / 1u
+let bias  = -op1.i_zero / slope
 set bias = "$&bias"
 alter iin dc = $bias
+op
+let residual_ua = 1e6 * i(vout)
+echo "residual_ua = $&residual_ua"
 
 * ----------------------------------------------------------------------------
-* Gain, load current and stage 5 input current at every code
+* Gain and load current at every code
 * ----------------------------------------------------------------------------
 
-* Each code is also re-balanced by a short sweep of the input, as the offset
-* search would do. N1 of stage 5 then moves by exactly the change in vmid,
+* Re-zeroing the load at a code would move the current into stage 5's X by
+* the load current over stage 5's gain, and N1 of stage 5 by the same amount,
 * because P_IN of stage 5 does not see the code.
-setplot const
-let gain   = vector(16)
-let iout   = vector(16)
-let ix5    = vector(16)
-let code   = 0
+setplot new
+set const = $curplot
+let gain = vector(16)
+let iout = vector(16)
+let ix5  = vector(16)
+let code = 0
 while code < 16
   let bit0 = code - 2 * floor(code / 2)
   let bit1 = floor(code / 2) - 2 * floor(code / 4)
@@ -77,23 +82,20 @@ while code < 16
 
   op
   let current = 1e6 * i(vout)
+  let feed = 1e6 * i(vmid)
   set current = "$&current"
+  set feed = "$&feed"
 
   ac lin 1 1meg 1meg
   let ratio = db(i(vout) / i(vmid))
+  let signed = real(i(vout) / i(vmid))
   set ratio = "$&ratio"
+  set signed = "$&signed"
 
-  let low = $bias - 2u
-  let top = $bias + 2u
-  dc iin $&low $&top 5n
-  meas dc input find i(vmid) when i(vout)=0
-  let feed = 1e6 * input
-  set feed = "$&feed"
-
-  setplot const
+  setplot $const
   let gain[code] = $ratio
   let iout[code] = $current
-  let ix5[code]  = $feed
+  let ix5[code]  = $feed - $current / $signed
   echo "gain_db_c$&code = $ratio"
   echo "iout_ua_c$&code = $current"
   let code = code + 1

@@ -554,13 +554,15 @@ against the 2.0 mA of the supply_current row.
 --------
 
 preamp_dac is the offset DAC of "foyer-mirrorkit architecture", Section 4.5.
-A source of two 5/1 um pfet fingers on PBA feeds X with 16 LSB, and 31 sink
+A source of one 10/1 um pfet finger on PBA feeds X with 16 LSB, and 31 sink
 units on NDAC take 0 to 31 LSB back through six nfet switches, so that code
 16 adds nothing. The two MSBs drive three unary groups of 8 units through a
 NOR2, a NAND2 and two inverters, and the three LSBs drive groups of 4, 2 and
-1 unit. No step swaps more than 15 units. NDAC is a diode of 8 units in
-preamp_bias fed by one 5/1 um pfet finger on PBA, so the LSB is IREF x 13/320
-(0.40625 uA) by design. The ports are, in order, X OFS0 OFS1 OFS2 OFS3 OFS4
+1 unit. No step swaps more than 15 units. NDAC is a diode of 16 units in
+preamp_bias fed by another 10/1 um pfet finger on PBA, so the LSB is IREF x
+13/320 (0.40625 uA) by design. The first sizing took 5/1 um fingers for the
+source and the feed with a diode of 8 units (Section 7.3), and their narrow
+width put the LSB 15 to 26 % high, so both fingers were widened to 10 um. The ports are, in order, X OFS0 OFS1 OFS2 OFS3 OFS4
 PBA NDAC VDDA VSSA. The ports of preamp_bias become IREF PBA PBO NBIAS VCAS
 NDAC VDDA VDDO VSSA.
 
@@ -579,9 +581,9 @@ and the new branch of the bias. The dummy ring is not listed.
      - D, G, S, B
    * - Source
      - sky130_fd_pr__pfet_01v8
-     - 5
+     - 10
      - 1
-     - 2
+     - 1
      - X, PBA, VDDA, VDDA
    * - Sink unit
      - sky130_fd_pr__nfet_01v8
@@ -615,7 +617,7 @@ and the new branch of the bias. The dummy ring is not listed.
      -
    * - NDAC feed (bias)
      - sky130_fd_pr__pfet_01v8
-     - 5
+     - 10
      - 1
      - 1
      - NDAC, PBA, VDDA, VDDA
@@ -623,7 +625,7 @@ and the new branch of the bias. The dummy ring is not listed.
      - sky130_fd_pr__nfet_01v8
      - 0.84
      - 4
-     - 16
+     - 32
      - NDAC, NDAC, VSSA, VSSA
 
 The groups and their lines are given in the table below. T1 is OFS3 OR OFS4
@@ -749,7 +751,8 @@ group net at 0.69 to 1.13 V, and the sinks keep at least 0.60 V above VDSAT
 ----------------------------
 
 Every figure below is from benches/preamp_dac.sp on the schematics of
-preamp_bias and preamp_dac, run ``dac`` (``make -C study/cells dac_corners``
+preamp_bias and preamp_dac with the first source and feed of 5/1 um fingers
+and a diode of 8 units, run ``dac`` (``make -C study/cells dac_corners``
 and ``dac_samples`` on the tree of commit 872be61). X is held at 1.25 V and
 each code is set with ``alter``. The table gives the corners.
 

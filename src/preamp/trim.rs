@@ -23,7 +23,7 @@ pub struct Trim {
     pub base: Fingers,
     /// One segment, nfet_01v8_lvt; no wider than N4A's finger
     pub segment: Fingers,
-    /// Cascode of the base and of each group, nfet_01v8_lvt
+    /// Cascode of the base and of each segment, nfet_01v8_lvt
     pub cascode: Fingers,
     /// Cascode gate switches and the bit's inverter, nfet_01v8 and pfet_01v8
     pub switch_n: Fingers,
@@ -39,14 +39,14 @@ impl Trim {
     pub fn chosen() -> Self {
         Trim {
             bits: 4,
-            base: Fingers::new(10_000, 4_800, 1),
-            segment: Fingers::new(10_000, 8_300, 1),
+            base: Fingers::new(3_300, 1_500, 1),
+            segment: Fingers::new(2_000, 1_500, 1),
             cascode: Fingers::new(2_000, 150, 1),
             switch_n: Fingers::new(420, 150, 1),
             switch_p: Fingers::new(840, 150, 1),
-            partner_base: Fingers::new(15_500, 1_000, 1),
-            partner_segment: Fingers::new(9_000, 1_000, 1),
-            partner_switch: Fingers::new(2_000, 150, 1),
+            partner_base: Fingers::new(16_600, 1_000, 1),
+            partner_segment: Fingers::new(8_300, 1_000, 1),
+            partner_switch: Fingers::new(8_000, 150, 1),
         }
     }
 
@@ -127,7 +127,7 @@ impl Trim {
                 .collect();
             let parts = vec![
                 Self::device("segments", lvt, self.segment, count, (&drain, "G", "VSS"))?,
-                Self::device("cascode", lvt, self.cascode, 1, ("Y", &gate, &drain))?,
+                Self::device("cascode", lvt, self.cascode, count, ("Y", &gate, &drain))?,
                 Self::device("pass", nfet, self.switch_n, 1, ("VCAS", code, &gate))?,
                 Self::device("pull", nfet, self.switch_n, 1, (&gate, &inverse, "VSS"))?,
                 Self::device("inv_n", nfet, self.switch_n, 1, (&inverse, code, "VSS"))?,

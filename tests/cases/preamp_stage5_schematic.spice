@@ -70,25 +70,25 @@ XCX_7    VSS    X      VSS    VSS   sky130_fd_pr__nfet_01v8      W=5     L=0.935
 XCX_8    VSS    X      VSS    VSS   sky130_fd_pr__nfet_01v8      W=5     L=0.935 nf=1
 
 * trim base under its own cascode
-XNE_1    DB     G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=10    L=5.25  nf=1
+XNE_1    DB     G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=3.3 L=1.5  nf=1
 XNEC_1   Y      VCAS   DB     VSS   sky130_fd_pr__nfet_01v8_lvt  W=2     L=0.15  nf=1
 
 * trim segments in binary groups
-XNS0_1   DG0    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=10    L=9.35  nf=1
-XNS1_1   DG1    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=10    L=9.35  nf=1
-XNS1_2   DG1    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=10    L=9.35  nf=1
-XNS2_1   DG2    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=10    L=9.35  nf=1
-XNS2_2   DG2    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=10    L=9.35  nf=1
-XNS2_3   DG2    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=10    L=9.35  nf=1
-XNS2_4   DG2    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=10    L=9.35  nf=1
-XNS3_1   DG3    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=10    L=9.35  nf=1
-XNS3_2   DG3    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=10    L=9.35  nf=1
-XNS3_3   DG3    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=10    L=9.35  nf=1
-XNS3_4   DG3    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=10    L=9.35  nf=1
-XNS3_5   DG3    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=10    L=9.35  nf=1
-XNS3_6   DG3    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=10    L=9.35  nf=1
-XNS3_7   DG3    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=10    L=9.35  nf=1
-XNS3_8   DG3    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=10    L=9.35  nf=1
+XNS0_1   DG0    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=2.0 L=1.5  nf=1
+XNS1_1   DG1    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=2.0 L=1.5  nf=1
+XNS1_2   DG1    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=2.0 L=1.5  nf=1
+XNS2_1   DG2    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=2.0 L=1.5  nf=1
+XNS2_2   DG2    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=2.0 L=1.5  nf=1
+XNS2_3   DG2    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=2.0 L=1.5  nf=1
+XNS2_4   DG2    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=2.0 L=1.5  nf=1
+XNS3_1   DG3    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=2.0 L=1.5  nf=1
+XNS3_2   DG3    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=2.0 L=1.5  nf=1
+XNS3_3   DG3    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=2.0 L=1.5  nf=1
+XNS3_4   DG3    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=2.0 L=1.5  nf=1
+XNS3_5   DG3    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=2.0 L=1.5  nf=1
+XNS3_6   DG3    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=2.0 L=1.5  nf=1
+XNS3_7   DG3    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=2.0 L=1.5  nf=1
+XNS3_8   DG3    G      VSS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=2.0 L=1.5  nf=1
 
 * segment cascodes, one a segment
 XNSC0_1  Y      CG0    DG0    VSS   sky130_fd_pr__nfet_01v8_lvt  W=2     L=0.15  nf=1
@@ -128,26 +128,26 @@ XNIV3_1  GB3    GAIN3  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15 
 XPIV3_1  GB3    GAIN3  VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  nf=1
 
 * base partner on PB
-XPE_1    Y      PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=17.8  L=1     nf=1
+XPE_1    Y      PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=16.6  L=1     nf=1
 
 * group partners on PB and their switches
-XPS0_1   PD0    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=10.2  L=1     nf=1
+XPS0_1   PD0    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=8.3  L=1     nf=1
 XPW0_1   Y      GB0    PD0    VDD   sky130_fd_pr__pfet_01v8      W=8     L=0.15  nf=1
-XPS1_1   PD1    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=10.2  L=1     nf=1
-XPS1_2   PD1    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=10.2  L=1     nf=1
+XPS1_1   PD1    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=8.3  L=1     nf=1
+XPS1_2   PD1    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=8.3  L=1     nf=1
 XPW1_1   Y      GB1    PD1    VDD   sky130_fd_pr__pfet_01v8      W=8     L=0.15  nf=1
-XPS2_1   PD2    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=10.2  L=1     nf=1
-XPS2_2   PD2    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=10.2  L=1     nf=1
-XPS2_3   PD2    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=10.2  L=1     nf=1
-XPS2_4   PD2    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=10.2  L=1     nf=1
+XPS2_1   PD2    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=8.3  L=1     nf=1
+XPS2_2   PD2    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=8.3  L=1     nf=1
+XPS2_3   PD2    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=8.3  L=1     nf=1
+XPS2_4   PD2    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=8.3  L=1     nf=1
 XPW2_1   Y      GB2    PD2    VDD   sky130_fd_pr__pfet_01v8      W=8     L=0.15  nf=1
-XPS3_1   PD3    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=10.2  L=1     nf=1
-XPS3_2   PD3    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=10.2  L=1     nf=1
-XPS3_3   PD3    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=10.2  L=1     nf=1
-XPS3_4   PD3    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=10.2  L=1     nf=1
-XPS3_5   PD3    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=10.2  L=1     nf=1
-XPS3_6   PD3    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=10.2  L=1     nf=1
-XPS3_7   PD3    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=10.2  L=1     nf=1
-XPS3_8   PD3    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=10.2  L=1     nf=1
+XPS3_1   PD3    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=8.3  L=1     nf=1
+XPS3_2   PD3    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=8.3  L=1     nf=1
+XPS3_3   PD3    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=8.3  L=1     nf=1
+XPS3_4   PD3    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=8.3  L=1     nf=1
+XPS3_5   PD3    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=8.3  L=1     nf=1
+XPS3_6   PD3    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=8.3  L=1     nf=1
+XPS3_7   PD3    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=8.3  L=1     nf=1
+XPS3_8   PD3    PB     VDD    VDD   sky130_fd_pr__pfet_01v8      W=8.3  L=1     nf=1
 XPW3_1   Y      GB3    PD3    VDD   sky130_fd_pr__pfet_01v8      W=8     L=0.15  nf=1
 .ends preamp_stage5
