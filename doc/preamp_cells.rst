@@ -949,13 +949,176 @@ The transfer at tt (nominal devices) is given below as the current into X.
      - 31
      - -7.568
 
-7.4 DAC rules
+7.4 After extraction
+--------------------
+
+The drawn DAC places the sink array, the six switches, each decoder gate in a
+stack of its own and the source side by side, as the stage does. The rows of
+signoff/preamp.toml run benches/preamp_dac.sp on the extracted cells with
+parasitics "rc" (``signoff run signoff/preamp.toml`` on the tree of commit
+fca40b9, as every figure of Sections 7.4, 7.5 and 8). The table gives the
+figures at the corners and the spread over 40 samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 13 13 13 37
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - 40 samples at tt (least to greatest)
+   * - lsb_ua
+     - 0.441
+     - 0.427
+     - 0.458
+     - 0.417 to 0.475
+   * - lsb_error_pct
+     - 8.5
+     - 5.1
+     - 12.7
+     -
+   * - range_ua (15 LSB)
+     - 6.61
+     - 6.41
+     - 6.87
+     - 6.26 to 7.13
+   * - step_min_lsb
+     - 0.974
+     - 0.973
+     - 0.974
+     - 0.740 to 0.957
+   * - step_max_lsb
+     - 1.015
+     - 1.013
+     - 1.016
+     - 1.020 to 1.190
+   * - dnl_max_lsb
+     - 0.026
+     - 0.027
+     - 0.027
+     - 0.064 to 0.260
+   * - inl_max_lsb
+     - 0.088
+     - 0.078
+     - 0.103
+     - 0.074 to 0.258
+   * - zero_code_ua
+     - -0.316
+     - -0.274
+     - -0.401
+     - -0.797 to 0.078
+   * - rule3_margin_ua
+     - -6.12
+     - -5.53
+     - -6.84
+     - -9.35 to -5.82
+
+The 10 um source and feed bring the LSB from 20 % (schematic, 5 um) to 8.5 %
+above its target at tt. The rest of the excess is the 4.1 % that a 10/1 um
+pfet on PBA carries over a 25/1 um finger (one ngspice run of both widths on
+one PBA diode, not kept) and the units' higher drain voltage than the
+diode's (Section 7.2). The row dac_lsb_error (+-5 %) misses at tt and ff and
+is listed in signoff/pending. A feed of one whole 25/1 um finger into a
+diode of 40 units would remove the width error at about 1000 um2 more. The
+DAC is monotonic in every sample, and its steps, DNL, INL, zero and range
+rows hold.
+
+The transfer at tt, as the current into X, is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 12 16 12 16 12 16
+
+   * - Code
+     - I (uA)
+     - Code
+     - I (uA)
+     - Code
+     - I (uA)
+     - Code
+     - I (uA)
+   * - 0
+     - 6.768
+     - 8
+     - 3.217
+     - 16
+     - -0.316
+     - 24
+     - -3.830
+   * - 1
+     - 6.321
+     - 9
+     - 2.772
+     - 17
+     - -0.758
+     - 25
+     - -4.271
+   * - 2
+     - 5.875
+     - 10
+     - 2.329
+     - 18
+     - -1.199
+     - 26
+     - -4.709
+   * - 3
+     - 5.429
+     - 11
+     - 1.884
+     - 19
+     - -1.641
+     - 27
+     - -5.149
+   * - 4
+     - 4.987
+     - 12
+     - 1.445
+     - 20
+     - -2.079
+     - 28
+     - -5.584
+   * - 5
+     - 4.541
+     - 13
+     - 1.001
+     - 21
+     - -2.520
+     - 29
+     - -6.024
+   * - 6
+     - 4.097
+     - 14
+     - 0.559
+     - 22
+     - -2.960
+     - 30
+     - -6.461
+   * - 7
+     - 3.651
+     - 15
+     - 0.116
+     - 23
+     - -3.401
+     - 31
+     - -6.900
+
+The DAC measures 134.0 x 53.4 um, 7156 um2 (``mirrorkit cells`` on the same
+tree), against about 1500 um2 in "foyer-mirrorkit architecture", Section 7.5.
+The array takes 1090 um2 by the estimate of Section 7.2, and the rest goes to
+the gutters and the channel, which carries 18 tracks because the group nets
+run from the array to the switches.
+
+7.5 DAC rules
 -------------
 
 The table checks the three rules of "foyer-mirrorkit architecture", Section
-4.3, with the least N1 current of stage 5 after the offset search from
-"Preamplifier stage study", Section 6.3 (59.0 uA at slow-cold) and the
-largest offset sigma from its Section 6.1 (1.202 uA at ff).
+4.3, on the schematic figures of Section 7.3, with the least N1 current of
+stage 5 after the offset search from "Preamplifier stage study", Section 6.3
+(59.0 uA at slow-cold) and the largest offset sigma from its Section 6.1
+(1.202 uA at ff). The extracted cell gives rows dac_range (least 6.26 uA),
+dac_lsb (greatest 0.475 uA, 19.2 uA against 26.0 uA for the second rule) and
+dac_rule3 (at best -5.82 uA, listed in signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -982,3 +1145,258 @@ may be 0.353 uA. The rule therefore needs a change of the plan (a finer DAC
 with more codes, or more current in stage 5) before the cell can meet it.
 Bringing the LSB back to 0.40625 uA would regain 81 x (0.486 - 0.406) / 2 =
 3.2 uA at tt, which is not enough alone.
+
+8 Gain trim
+===========
+
+8.1 Cell
+--------
+
+preamp_stage5 is preamp_stage with the gain trim of "foyer-mirrorkit
+architecture", Section 4.6, drawn by the same generator. Its ports are, in
+order, X Y G PB NBIAS VCAS GAIN0 GAIN1 GAIN2 GAIN3 VDD VSS. N4A keeps its six
+10/1.5 um fingers. A base finger beside it makes 1.052 of three N1 units, and
+groups of 1, 2, 4 and 8 segments each add about 3 % of three units. The base
+and every segment sit under a cascode of their own, whose gate a pass switch
+puts on VCAS when the group's bit is high and a pull-down puts on VSS when it
+is low. The base has a pfet partner on PB that is always on, and each group
+has partners of its own count behind a pfet switch on the inverted bit, so
+that the trim's DC current is supplied in the stage. The table gives the
+devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 9 9 12 22
+
+   * - Device
+     - Model
+     - W (um)
+     - L (um)
+     - Fingers
+     - D, G, S
+   * - Base
+     - sky130_fd_pr__nfet_01v8_lvt
+     - 3.3
+     - 1.5
+     - 1
+     - DB, G, VSS
+   * - Segment
+     - sky130_fd_pr__nfet_01v8_lvt
+     - 2
+     - 1.5
+     - 1, 2, 4, 8
+     - DGk, G, VSS
+   * - Cascode
+     - sky130_fd_pr__nfet_01v8_lvt
+     - 2
+     - 0.15
+     - one a finger
+     - Y, VCAS or CGk, DB or DGk
+   * - Pass and pull-down
+     - sky130_fd_pr__nfet_01v8
+     - 0.42
+     - 0.15
+     - 1 each
+     - VCAS, GAINk, CGk and CGk, GBk, VSS
+   * - Inverter
+     - nfet_01v8 and pfet_01v8
+     - 0.42, 0.84
+     - 0.15
+     - 1 each
+     - GBk, GAINk, VSS or VDD
+   * - Base partner
+     - sky130_fd_pr__pfet_01v8
+     - 16.6
+     - 1
+     - 1
+     - Y, PB, VDD
+   * - Group partner
+     - sky130_fd_pr__pfet_01v8
+     - 8.3
+     - 1
+     - 1, 2, 4, 8
+     - PDk, PB, VDD
+   * - Partner switch
+     - sky130_fd_pr__pfet_01v8
+     - 8
+     - 0.15
+     - 1
+     - Y, GBk, PDk
+
+8.2 Sizing
+----------
+
+The first sizing drew the segments at N4A's finger width of 10 um, as the
+architecture asks where the length allows (``make -C study/cells trim`` on
+the tree of commit c8f7799). A step of 3 % then needs segments of 10/9.35 um
+and a base of 10/5.25 um. They met the span and the steps at every corner,
+but they put 1455 um2 of gate on G, against 120 um2 for N1 and N4A, and cut
+stage 5's bandwidth from 281 to 88 MHz at ss at code 15. Their current also
+drifts against N4A's by about 6.5 % from tt to slow-cold, so the DC current at
+OUT moved by 6.05 uA over the codes there. The length therefore does not
+allow N4A's width, and the segments are drawn at N4A's length of 1.5 um
+instead, 2 um wide. Run ``trim_short`` (``make -C study/cells trim_short`` on
+the tree of commit fca40b9) gave the figures below on the schematic. Widths
+1.8, 2.0 and 2.2 um gave spans of 2.83, 3.11 and 3.38 dB at tt, and 2.0 um
+was taken. The partners were then set from the balance, which moves by about
+9 uA for each micrometre of partner width and changes sign between ss and ff.
+8.3 um sits where ss and ff are about equal. The table gives the drawn sizes
+on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sscold
+   * - gain at code 0 (dB)
+     - 9.855
+     - 9.773
+     - 9.889
+     - 9.683
+   * - span_db
+     - 3.103
+     - 3.108
+     - 3.034
+     - 2.838
+   * - step_min_db, step_max_db
+     - 0.176, 0.245
+     - 0.177, 0.247
+     - 0.172, 0.239
+     - 0.163, 0.222
+   * - balance_ua
+     - 1.18
+     - 3.12
+     - 2.89
+     - 6.54
+   * - n1_move_ua
+     - 0.26
+     - 0.71
+     - 0.65
+     - 1.55
+
+The trim bench finds the input bias that zeroes the load current from two
+operating points, and takes N1's movement at each code as the load current
+over stage 5's gain, because P_IN of stage 5 does not see the code. The
+first form of the bench re-zeroed the load at every code with a sweep of the
+input, and on the same schematic it gave the same movement within 1 nA at
+tt, ss and ff (0.0571, 0.4963 and 0.8614 uA with partners of 8.4 um, runs of
+``trim_short`` and of the first bench). The sweeps took 16 minutes a run on
+the extracted cells, so the bench was changed.
+
+8.3 After extraction
+--------------------
+
+The table gives the trim rows on the extracted cells, at the corners and over
+40 samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 13 13 13 37
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - 40 samples at tt (least to greatest)
+   * - gain at code 0 (dB)
+     - 9.846
+     - 9.748
+     - 9.890
+     -
+   * - span_db
+     - 3.221
+     - 3.211
+     - 3.178
+     - 3.189 to 3.253
+   * - step_min_db
+     - 0.179
+     - 0.179
+     - 0.176
+     - 0.174 to 0.184
+   * - step_max_db
+     - 0.254
+     - 0.254
+     - 0.249
+     - 0.250 to 0.264
+   * - balance_ua
+     - 0.70
+     - 1.98
+     - 4.25
+     - 0.40 to 2.55
+   * - n1_move_ua
+     - 0.18
+     - 0.46
+     - 0.94
+     - 0.10 to 0.67
+
+The span covers the study's need of 2.70 dB (1.052 to 1.405 of three units
+and one step more) by at least 0.48 dB at every corner and sample. The gain
+at tt is given below for each code, from 9.846 dB at code 0 to 13.067 dB at
+code 15, about 1.05 to 1.52 of three units against the plain stage's
+9.425 dB on the schematic (run ``trim_plain``, ``make -C study/cells trim``
+on the tree of commit c8f7799).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 12 16 12 16 12 16
+
+   * - Code
+     - Gain (dB)
+     - Code
+     - Gain (dB)
+     - Code
+     - Gain (dB)
+     - Code
+     - Gain (dB)
+   * - 0
+     - 9.846
+     - 4
+     - 10.830
+     - 8
+     - 11.719
+     - 12
+     - 12.517
+   * - 1
+     - 10.099
+     - 5
+     - 11.057
+     - 9
+     - 11.924
+     - 13
+     - 12.703
+   * - 2
+     - 10.350
+     - 6
+     - 11.280
+     - 10
+     - 12.127
+     - 14
+     - 12.888
+   * - 3
+     - 10.589
+     - 7
+     - 11.495
+     - 11
+     - 12.322
+     - 15
+     - 13.067
+
+N1 of stage 5 moves by at most 0.94 uA (ff), inside the 1 uA of
+"foyer-mirrorkit architecture", Section 4.6, but the DC current at OUT moves
+by 4.25 uA at ff against the 3 uA of the trim_balance row, which the stage's
+gain of 3 turns into that 1 uA. The row is listed in signoff/pending. The
+narrow segments and the partners do not track each other over process, and
+the schematic also misses at slow-cold (1.55 uA at N1). A partner that
+tracks its segment is still to be found, and it must be chosen with the
+chain's bandwidth in view (step 4 of "foyer-mirrorkit architecture",
+Section 8).
+
+preamp_stage5 measures 165.5 x 62.2 um, 10290 um2, of which preamp_stage
+takes 2783 um2, so the trim costs about 7500 um2 against about 1000 um2 in
+"foyer-mirrorkit architecture", Section 7.5. Each bit's group, cascodes,
+switches, inverter and partners stand in one stack, so that their inner nets
+stay in its gutter, and the stacks are as tall as their eight parts.

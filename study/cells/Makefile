@@ -12,7 +12,7 @@ TRIM   := $(CELLS) $(CASES)/preamp_stage5_schematic.spice
 BENCH  := ../../benches
 DAC    := $(CASES)/preamp_bias_schematic.spice $(CASES)/preamp_dac_schematic.spice
 
-.PHONY: all sizing corners samples tables dac dac_sizing dac_corners dac_samples dac_tables trim trim_sizes trim_corners trim_samples trim_bandwidth trim_tables clean
+.PHONY: all sizing corners samples tables dac dac_sizing dac_corners dac_samples dac_tables trim trim_sizes trim_corners trim_samples trim_bandwidth trim_tables trim_short clean
 
 all: sizing corners samples tables
 
@@ -96,6 +96,20 @@ trim_bandwidth:
 trim_tables:
 	@./tabulate.sh trim_plain
 	@./tabulate.sh trim
+
+# ----------------------------------------------------------------------------
+# Gain trim with segments at N4A's length, the drawn sizes last
+# ----------------------------------------------------------------------------
+
+trim_short:
+	./trim_short.sh w1.8 3.1 1.8 15.6 9 8
+	./trim_short.sh w2.0 3.1 2.0 15.6 9 8
+	./trim_short.sh w2.2 3.1 2.2 15.6 9 8
+	CORNERS="tt ss ff" ./trim_short.sh p8.2 3.3 2.0 16.6 8.2 8
+	CORNERS="tt ss ff" ./trim_short.sh p8.4 3.3 2.0 16.6 8.4 8
+	CORNERS="tt ss ff" ./trim_short.sh p8.6 3.3 2.0 16.6 8.6 8
+	CORNERS="tt ss ff sscold" ./trim_short.sh drawn 3.3 2.0 16.6 8.3 8
+	@for run in w1.8 w2.0 w2.2 p8.2 p8.4 p8.6 drawn; do ./tabulate.sh trim_$$run; done
 
 clean:
 	rm -rf work
