@@ -432,8 +432,13 @@ signoff/pending.
      - The base and every segment group get a pfet partner on PBO, segments
        are drawn at N4A's finger width, and preamp_trim has a row on the
        movement of stage 5's N1 current over the codes (at most 1 uA).
-     - Not drawn yet. Step 2 (preamp_trim and its own rows), listed under
-       mirrorkit:gain-trim.
+     - preamp_stage5 holds the trim with a partner on PB for the base and
+       each group ("Preamplifier stage and bias cells", Section 8). Rows
+       trim_n1 and trim_n1_corners hold N1's movement of stage 5 under 1 uA
+       at tt, ss, ff and over 40 samples (0.94 uA at ff). Row
+       trim_balance_corners, the same at OUT within 3 uA, misses at ff with
+       4.25 uA and is listed in signoff/pending. Segments of N4A's 10 um
+       width cut stage 5's bandwidth to 88 MHz at ss, so they are 2/1.5 um.
    * - D2
      - A binary DAC swaps all 31 sink units at the 15 to 16 carry, where the
        offsets centre, so its step error there is sqrt(31) unit sigmas, and
@@ -442,8 +447,13 @@ signoff/pending.
      - The two MSBs become three unary groups of 8 units (or the LSB drops
        toward IREF / 28), and preamp_dac has a row on its largest step over
        mismatch, from which the rule is checked.
-     - Not drawn yet. Step 2 (preamp_dac and its own rows), listed under
-       mirrorkit:offset-dac.
+     - preamp_dac decodes the two MSBs to three unary groups of 8 units, so
+       the centre carry swaps 15 (cargo test centre_carry_swaps_fifteen_units).
+       Row dac_step_max prints the largest step over 40 samples (1.19 LSB),
+       and row dac_rule3 checks the restated rule with it. The rule misses in
+       every sample (at best -5.82 uA) and even with ideal steps, so it is
+       listed in signoff/pending for a change of plan ("Preamplifier stage
+       and bias cells", Section 7.5).
    * - D3
      - Taking CX off stage 1 raised the chain's peaking from 3.6 to 6.4 dB at
        tt for 19 MHz more bandwidth.

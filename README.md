@@ -191,6 +191,24 @@ The preamplifier benches are plain decks that signoff simulates on the extracted
 | bias_vcas | 0.24 to 0.40 V | 0.320 to 0.334 V | |
 | bias_vcas_margin | at least 0.05 V | 0.101 V | samples |
 
+benches/preamp_dac.sp feeds preamp_dac from preamp_bias, holds X at 1.25 V, sets each of the 32 codes with `alter` and prints the current into X at every code, the mean step (lsb_ua), its error against IREF x 13/320, the least and largest steps, DNL, INL, the current at code 16, 15 LSB of range, and the margin of the third DAC rule of the architecture. benches/preamp_trim.sp runs stage 4 into preamp_stage5 on PBO with a 50 Ohm load to VDD/2, zeroes the load current at code 0, and prints the gain of stage 5 at every code, the span and the steps, the movement of the load current over the codes (balance_ua) and that of N1 of stage 5 (n1_move_ua). Every row that is judged over 40 samples has a twin named ROW_corners at tt, ss and ff. The table gives the worst figures of `signoff run signoff/preamp.toml` on the tree of commit fca40b9.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| dac_lsb | 0.33 to 0.64 uA | 0.417 to 0.475 uA | samples |
+| dac_lsb_error | +-5 % | +12.7 % (listed in signoff/pending) | ff |
+| dac_range | at least 4.81 uA | 6.26 uA | samples |
+| dac_monotonic | least step at least 0.01 LSB | 0.740 LSB | samples |
+| dac_dnl, dac_inl | at most 0.5 and 1.0 LSB | 0.260 and 0.258 LSB | samples |
+| dac_zero | +-1.2 uA | -0.797 uA | samples |
+| dac_step_max (stretch) | at most 1.5 LSB | 1.190 LSB | samples |
+| dac_rule3 | margin at least 0 | -9.35 uA (listed in signoff/pending) | samples |
+| trim_span | at least 2.70 dB | 3.178 dB | ff |
+| trim_step_min, trim_step_max | at least 0.05 dB, at most 0.30 dB | 0.174 dB, 0.264 dB | samples |
+| trim_base | 9.6 to 10.1 dB | 9.748 dB | ss |
+| trim_balance | at most 3 uA | 4.25 uA at ff (listed in signoff/pending), 2.55 uA over samples | ff |
+| trim_n1 | at most 1 uA | 0.94 uA | ff |
+
 ## 6 Studies
 
 Three studies are run by hand and never by CI. `make crossings` repeats the ratio benches of the mirrors and the stage and bias benches at five crossings of process, supply, temperature and parasitics (doc/crossings.rst, and "Preamplifier stage and bias cells", Section 5, for the preamplifier cells). `make -C study/cells` sizes the VCAS stack, the MOS capacitors and the NBIAS resistor of the bias on the schematics of the two cells, and runs both benches on them at four corners and over 40 samples, in about 4 minutes on four ngspice workers ("Preamplifier stage and bias cells", Section 2). `make study` sizes one preamplifier stage in a five-stage chain of schematic devices at tt, ss, ff and ss at -40 C and 1.62 V, each over 40 mismatch samples, and writes its tables into study/results (doc/stage_study.rst). It takes about 27 minutes on six ngspice workers. Its chosen point runs I_B = 65 uA and I_F = 50 uA in every stage, with N1 units of 10/1.5 um on nfet_01v8_lvt, and meets every binding row of the specification in that study, with 160 MHz of bandwidth at ss as the tightest dynamic figure.
