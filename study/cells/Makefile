@@ -102,13 +102,13 @@ trim_tables:
 # ----------------------------------------------------------------------------
 
 trim_short:
-	./trim_short.sh w1.8 3.1 1.8 15.6 9 8
-	./trim_short.sh w2.0 3.1 2.0 15.6 9 8
-	./trim_short.sh w2.2 3.1 2.2 15.6 9 8
-	CORNERS="tt ss ff" ./trim_short.sh p8.2 3.3 2.0 16.6 8.2 8
-	CORNERS="tt ss ff" ./trim_short.sh p8.4 3.3 2.0 16.6 8.4 8
-	CORNERS="tt ss ff" ./trim_short.sh p8.6 3.3 2.0 16.6 8.6 8
-	CORNERS="tt ss ff sscold" ./trim_short.sh drawn 3.3 2.0 16.6 8.3 8
+	./trim_sizes.sh w1.8 1.5 1.5 15.6 9 8 3.1 1.8
+	./trim_sizes.sh w2.0 1.5 1.5 15.6 9 8 3.1 2.0
+	./trim_sizes.sh w2.2 1.5 1.5 15.6 9 8 3.1 2.2
+	CORNERS="tt ss ff" ./trim_sizes.sh p8.2 1.5 1.5 16.6 8.2 8 3.3 2.0
+	CORNERS="tt ss ff" ./trim_sizes.sh p8.4 1.5 1.5 16.6 8.4 8 3.3 2.0
+	CORNERS="tt ss ff" ./trim_sizes.sh p8.6 1.5 1.5 16.6 8.6 8 3.3 2.0
+	CORNERS="tt ss ff sscold" ./trim_sizes.sh drawn 1.5 1.5 16.6 8.3 8 3.3 2.0
 	@for run in w1.8 w2.0 w2.2 p8.2 p8.4 p8.6 drawn; do ./tabulate.sh trim_$$run; done
 
 clean:
