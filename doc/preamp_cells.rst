@@ -1236,7 +1236,7 @@ drifts against N4A's by about 6.5 % from tt to slow-cold, so the DC current at
 OUT moved by 6.05 uA over the codes there. The length therefore does not
 allow N4A's width, and the segments are drawn at N4A's length of 1.5 um
 instead, 2 um wide. Run ``trim_short`` (``make -C study/cells trim_short`` on
-the tree of commit fca40b9) gave the figures below on the schematic. Widths
+the tree of commit 6b69d13) gave the figures below on the schematic. Widths
 1.8, 2.0 and 2.2 um gave spans of 2.83, 3.11 and 3.38 dB at tt, and 2.0 um
 was taken. The partners were then set from the balance, which moves by about
 9 uA for each micrometre of partner width and changes sign between ss and ff.
