@@ -1284,7 +1284,7 @@ over stage 5's gain, because P_IN of stage 5 does not see the code. The
 first form of the bench re-zeroed the load at every code with a sweep of the
 input, and on the same schematic it gave the same movement within 1 nA at
 tt, ss and ff (0.0571, 0.4963 and 0.8614 uA with partners of 8.4 um, runs of
-``trim_short`` and of the first bench). The sweeps took 16 minutes a run on
+``trim_short`` and of the first bench, the latter not kept). The sweeps took 16 minutes a run on
 the extracted cells, so the bench was changed.
 
 8.3 After extraction
