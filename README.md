@@ -211,7 +211,7 @@ benches/preamp_dac.sp feeds preamp_dac from preamp_bias, holds X at 1.25 V, sets
 
 ## 6 Studies
 
-Three studies are run by hand and never by CI. `make crossings` repeats the ratio benches of the mirrors and the stage and bias benches at five crossings of process, supply, temperature and parasitics (doc/crossings.rst, and "Preamplifier stage and bias cells", Section 5, for the preamplifier cells). `make -C study/cells` sizes the VCAS stack, the MOS capacitors and the NBIAS resistor of the bias on the schematics of the two cells, and runs both benches on them at four corners and over 40 samples, in about 4 minutes on four ngspice workers ("Preamplifier stage and bias cells", Section 2). `make study` sizes one preamplifier stage in a five-stage chain of schematic devices at tt, ss, ff and ss at -40 C and 1.62 V, each over 40 mismatch samples, and writes its tables into study/results (doc/stage_study.rst). It takes about 27 minutes on six ngspice workers. Its chosen point runs I_B = 65 uA and I_F = 50 uA in every stage, with N1 units of 10/1.5 um on nfet_01v8_lvt, and meets every binding row of the specification in that study, with 160 MHz of bandwidth at ss as the tightest dynamic figure.
+Three studies are run by hand and never by CI. `make crossings` repeats the ratio benches of the mirrors and the stage and bias benches at five crossings of process, supply, temperature and parasitics (doc/crossings.rst, and "Preamplifier stage and bias cells", Section 5, for the preamplifier cells). `make -C study/cells` sizes the VCAS stack, the MOS capacitors and the NBIAS resistor of the bias on the schematics of the two cells, and runs both benches on them at four corners and over 40 samples, in about 4 minutes on four ngspice workers ("Preamplifier stage and bias cells", Section 2). `make -C study/cells dac`, `trim` and `trim_short` size the DAC's sink unit and the trim's segments and partners on the schematics in the same way (Sections 7 and 8 of that report). `make study` sizes one preamplifier stage in a five-stage chain of schematic devices at tt, ss, ff and ss at -40 C and 1.62 V, each over 40 mismatch samples, and writes its tables into study/results (doc/stage_study.rst). It takes about 27 minutes on six ngspice workers. Its chosen point runs I_B = 65 uA and I_F = 50 uA in every stage, with N1 units of 10/1.5 um on nfet_01v8_lvt, and meets every binding row of the specification in that study, with 160 MHz of bandwidth at ss as the tightest dynamic figure.
 
 ## 7 Layout
 
