@@ -1397,6 +1397,10 @@ Section 8).
 
 preamp_stage5 measures 165.5 x 62.2 um, 10290 um2, of which preamp_stage
 takes 2783 um2, so the trim costs about 7500 um2 against about 1000 um2 in
-"foyer-mirrorkit architecture", Section 7.5. Each bit's group, cascodes,
+"foyer-mirrorkit architecture", Section 7.5. The trim drawn alone as
+preamp_trim, with the same parts and ports G Y VCAS PB GAIN0 GAIN1 GAIN2
+GAIN3 VDD VSS, measures 92.8 x 60.6 um, 5620 um2 (``mirrorkit cells``). It
+passes DRC, LVS, extraction and LEF alone, and its rows are measured in
+stage 5. Each bit's group, cascodes,
 switches, inverter and partners stand in one stack, so that their inner nets
 stay in its gutter, and the stacks are as tall as their eight parts.

@@ -355,3 +355,22 @@ fn trim_refuses_other_code_widths_and_wide_segments() {
         "a segment as wide as N4A's finger is drawn"
     );
 }
+
+#[test]
+fn trim_alone_has_its_ports_and_every_part_of_stage_5s_trim() {
+    use mirrorkit::preamp::trim::Trim;
+    let alone = spice::netlist(&Trim::chosen().build(10_000).unwrap()).unwrap();
+    assert!(alone.contains("\n.subckt preamp_trim G Y VCAS PB GAIN0 GAIN1 GAIN2 GAIN3 VDD VSS\n"));
+    let stage5 = spice::netlist(&Stage::trimmed().build().unwrap()).unwrap();
+    let trim_lines = |text: &str| -> Vec<String> {
+        let mut lines: Vec<String> = text
+            .lines()
+            .filter(|l| l.starts_with("XT"))
+            .map(|l| l.to_string())
+            .collect();
+        lines.sort();
+        lines
+    };
+    assert!(!trim_lines(&alone).is_empty());
+    assert_eq!(trim_lines(&alone), trim_lines(&stage5));
+}

@@ -16,6 +16,7 @@ pub fn cells() -> Result<Vec<Cell>> {
     Ok(vec![
         stage::Stage::chosen().build()?,
         stage::Stage::trimmed().build()?,
+        trim::Trim::chosen().build(stage::Stage::chosen().n1.width)?,
         bias::Bias::chosen().build()?,
         dac::Dac::chosen().build()?,
     ])

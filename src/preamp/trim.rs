@@ -12,6 +12,11 @@ use crate::sky130::Device;
 /// Code inputs, GAIN3 the MSB
 pub const CODE: [&str; 4] = ["GAIN0", "GAIN1", "GAIN2", "GAIN3"];
 
+/// Ports of the trim drawn alone, in order
+pub const PORTS: [&str; 10] = [
+    "G", "Y", "VCAS", "PB", "GAIN0", "GAIN1", "GAIN2", "GAIN3", "VDD", "VSS",
+];
+
 /// The gain trim: a base finger and binary groups of segments beside N4A on G, each under
 /// its own cascode, whose gate is switched between VCAS and VSS, and a pfet partner on PB
 /// for the base and for each group, switched by the same bit, that supplies its DC current
@@ -89,6 +94,19 @@ impl Trim {
             .nets(nets.0, nets.1, nets.2)
             .supply(supply)
             .build()
+    }
+
+    /// The trim alone, as preamp_trim, for its own DRC, LVS and LEF; stage 5 draws the
+    /// same parts beside N4A
+    pub fn build(&self, n4a_finger: i64) -> Result<Cell> {
+        self.check(n4a_finger)?;
+        let mut strip =
+            Strip::new(Cell::new("preamp_trim", &PORTS), "VSS").supplies(&["VDD", "VSS"]);
+        self.add_to(&mut strip)?;
+        let mut tracks = vec!["G", "Y", "VCAS", "PB"];
+        tracks.extend(CODE);
+        tracks.extend(["VDD", "VSS"]);
+        strip.finish(&tracks)
     }
 
     /// Adds the base and the four groups to a stage's strip, each in a stack of its own so

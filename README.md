@@ -101,12 +101,13 @@ The table lists the ports.
 | preamp_stage5 | X Y G PB NBIAS VCAS GAIN0 GAIN1 GAIN2 GAIN3 VDD VSS |
 | preamp_bias | IREF PBA PBO NBIAS VCAS NDAC VDDA VDDO VSSA |
 | preamp_dac | X OFS0 OFS1 OFS2 OFS3 OFS4 PBA NDAC VDDA VSSA |
+| preamp_trim | G Y VCAS PB GAIN0 GAIN1 GAIN2 GAIN3 VDD VSS |
 
 preamp_stage holds N1 and N4A (1:3, nfet_01v8_lvt, 10/1.5 um fingers) under N1C and N5 (10/0.15 um) as one cascode mirror whose gates are the port G, the buffer N2 (four 10/0.15 um fingers), its sink NB (ten 1.6/2 um fingers of nfet_01v8), P_IN and P_OUT (1:3, 25/1 um pfet_01v8 fingers) on PB, and CX, a 0.3 pF nfet_01v8 MOS capacitor on X. preamp_bias takes IREF into a diode of two NB fingers, so that NB is 5:1 of it, sinks 65 uA from each of a PBA and a PBO diode (four P_IN fingers each) with 13 fingers each, feeds a VCAS diode (half an N1C finger over an nfet_01v8 of 2/1.8 um) from one P_IN finger on PBA, filters NBIAS through a triode nfet of 0.42/6.5 um and 2.8 pF, and decouples PBA to VDDA and PBO to VDDO with 2 pF each.
 
 preamp_dac sources 16 LSB into X from one 10/1 um pfet finger on PBA and sinks 0 to 31 LSB through six series switches from 31 nfet_01v8 units on NDAC, which preamp_bias makes from a diode of sixteen units fed by another 10/1 um finger on PBA, so that the LSB is IREF x 13/320 = 0.406 uA. The units sit in a 4 x 8 array with one spare unit and a ring of dummies. Each group is paired through the array's centre, so that every group but the single unit of the LSB has its centroid there. The two MSBs drive three unary groups of 8 units through a decoder of CMOS gates (T1 = OFS3 or OFS4, OFS4 itself, T3 = OFS3 and OFS4), and the three LSBs drive groups of 1, 2 and 4 units, so that the centre carry swaps 15 units. Code 16 adds nothing.
 
-preamp_stage5 is preamp_stage with the gain trim beside N4A: a base finger under its own cascode on VCAS, and groups of 1, 2, 4 and 8 segments (GAIN0 to GAIN3), each under a cascode whose gate a pass switch puts on VCAS when its bit is high and a pull-down puts on VSS when it is low. The base and each group have a pfet partner on PB that feeds Y with their DC current, the group's partner through a pfet switch driven by the same bit.
+preamp_stage5 is preamp_stage with the gain trim beside N4A: a base finger under its own cascode on VCAS, and groups of 1, 2, 4 and 8 segments (GAIN0 to GAIN3), each under a cascode whose gate a pass switch puts on VCAS when its bit is high and a pull-down puts on VSS when it is low. The base and each group have a pfet partner on PB that feeds Y with their DC current, the group's partner through a pfet switch driven by the same bit. The trim is also written alone as preamp_trim, with the same parts, so that it is signed off in DRC, LVS, extraction and LEF by itself. It is measured inside preamp_stage5.
 
 The primitives grew four options for these cells. A unit array takes spare places, drawn as dummies with their gates tied down, so that a count that fills no rectangle still sits in one. A mirror or cascode mirror built with `gate_port()` has its gates on a port G instead of its input drain. A Transistor is one row of fingers on one gate with a dummy at each end, and it is a diode where its drain is its gate, or a MOS capacitor (without dummies) where drain and source are the supply. Its refusals are a gate on the supply, a source on the gate, drain and source on one net other than the supply, zero fingers, more fingers than a row holds, and the width, length and grid refusals of the mirrors.
 
