@@ -1107,7 +1107,9 @@ The DAC measures 134.0 x 53.4 um, 7156 um2 (``mirrorkit cells`` on the same
 tree), against about 1500 um2 in "foyer-mirrorkit architecture", Section 7.5.
 The array takes 1090 um2 by the estimate of Section 7.2, and the rest goes to
 the gutters and the channel, which carries 18 tracks because the group nets
-run from the array to the switches.
+run from the array to the switches. The NDAC diode of 32 fingers in four rows and
+its feed grow preamp_bias from the 6304 um2 of Section 3 to 193.1 x 46.2 um,
+8922 um2.
 
 7.5 DAC rules
 -------------
