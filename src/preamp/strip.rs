@@ -356,33 +356,24 @@ impl Strip {
         }
         for column in &self.columns {
             // a net that stays in one gutter needs no track
-            let Some(k) = tracks.iter().position(|n| *n == column.net) else {
-                if self.columns.iter().filter(|c| c.net == column.net).count() > 1 {
+            let top = match tracks.iter().position(|n| *n == column.net) {
+                Some(k) => {
+                    let (y0, height) = spans[k];
+                    let step = if height > TRACK_HEIGHT {
+                        SUPPLY_VIA_STEP / 2
+                    } else {
+                        0
+                    };
+                    y0 + height / 2 + step
+                }
+                None if self.columns.iter().filter(|c| c.net == column.net).count() > 1 => {
                     return Err(Error::parameter(
                         "strip",
                         format!("{} leaves two gutters and has no track", column.net),
                     ));
                 }
-                strap(
-                    &mut self.cell,
-                    Layer::Met3,
-                    Rect::new(
-                        column.x - HALF_COLUMN,
-                        column.bottom - HALF_COLUMN,
-                        column.x + HALF_COLUMN,
-                        column.top.max(column.bottom + TRACK_HEIGHT) + HALF_COLUMN,
-                    ),
-                )?;
-                continue;
+                None => column.top.max(column.bottom + TRACK_HEIGHT),
             };
-            let (y0, height) = spans[k];
-            let top = y0
-                + height / 2
-                + if height > TRACK_HEIGHT {
-                    SUPPLY_VIA_STEP / 2
-                } else {
-                    0
-                };
             strap(
                 &mut self.cell,
                 Layer::Met3,
