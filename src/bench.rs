@@ -284,20 +284,8 @@ pub fn simulate(
 }
 
 /// Runs the ratio bench in `run_dir` on the extracted netlist and the project's netlist of the cell
-pub fn run(
-    mirror: &Target,
-    header: &Path,
-    extracted: &Path,
-    netlist: &Path,
-    run_dir: &Path,
-) -> Result<Ratio> {
-    let views = Views {
-        header,
-        extracted,
-        netlist,
-        run_dir,
-    };
-    let log = simulate(&mirror.name, "ratio", &views, |header| deck(mirror, header))?;
+pub fn run(mirror: &Target, views: &Views) -> Result<Ratio> {
+    let log = simulate(&mirror.name, "ratio", views, |header| deck(mirror, header))?;
     parse(&log, mirror.cascode)
 }
 

@@ -171,21 +171,9 @@ pub fn parse(output: &str, array: &Target) -> Result<Weights> {
 }
 
 /// Runs the weight bench in `run_dir` on the extracted netlist and the project's netlist of the array
-pub fn run(
-    array: &Target,
-    header: &Path,
-    extracted: &Path,
-    netlist: &Path,
-    run_dir: &Path,
-) -> Result<Weights> {
+pub fn run(array: &Target, views: &Views) -> Result<Weights> {
     array.check()?;
-    let views = Views {
-        header,
-        extracted,
-        netlist,
-        run_dir,
-    };
-    let log = simulate(&array.name, "weights", &views, |header| deck(array, header))?;
+    let log = simulate(&array.name, "weights", views, |header| deck(array, header))?;
     parse(&log, array)
 }
 

@@ -308,6 +308,17 @@ fn bench_args(args: &[String]) -> std::result::Result<(&str, PathBuf), String> {
 }
 
 /// The files that signoff names in SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR
+impl BenchFiles {
+    fn views(&self) -> mirrorkit::bench::Views<'_> {
+        mirrorkit::bench::Views {
+            header: &self.header,
+            extracted: &self.extracted,
+            netlist: &self.netlist,
+            run_dir: &self.run_dir,
+        }
+    }
+}
+
 fn bench_files(netlist: PathBuf) -> std::result::Result<BenchFiles, String> {
     let env = |key: &str| std::env::var(key).map_err(|_| format!("{key} is not set"));
     Ok(BenchFiles {
@@ -369,14 +380,8 @@ fn run(args: &[String]) -> std::result::Result<(), String> {
             let target = mirrorkit::primitives::ratio_target(name)
                 .ok_or(format!("no mirror named {name}"))?;
             let files = bench_files(netlist)?;
-            let ratio = mirrorkit::bench::run(
-                &target,
-                &files.header,
-                &files.extracted,
-                &files.netlist,
-                &files.run_dir,
-            )
-            .map_err(|e| e.to_string())?;
+            let ratio =
+                mirrorkit::bench::run(&target, &files.views()).map_err(|e| e.to_string())?;
             println!("ratio_extracted = {:.6}", ratio.extracted);
             println!("ratio_netlist = {:.6}", ratio.netlist);
             println!("error_pct = {:.4}", ratio.error_pct);
@@ -391,14 +396,8 @@ fn run(args: &[String]) -> std::result::Result<(), String> {
             let target = mirrorkit::primitives::weights_target(name)
                 .ok_or(format!("no unit array named {name}"))?;
             let files = bench_files(netlist)?;
-            let weights = mirrorkit::bench::weights::run(
-                &target,
-                &files.header,
-                &files.extracted,
-                &files.netlist,
-                &files.run_dir,
-            )
-            .map_err(|e| e.to_string())?;
+            let weights = mirrorkit::bench::weights::run(&target, &files.views())
+                .map_err(|e| e.to_string())?;
             for line in mirrorkit::bench::weights::report(&weights) {
                 println!("{line}");
             }

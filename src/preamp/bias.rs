@@ -7,7 +7,6 @@ use crate::error::Result;
 use crate::preamp::stage::Fingers;
 use crate::preamp::strip::Strip;
 use crate::primitives::mirror::Mirror;
-use crate::primitives::transistor::Transistor;
 use crate::sky130::Device;
 
 /// Ports of the bias cell, in order
@@ -72,16 +71,13 @@ impl Bias {
             .fingers(1)
             .ratio(self.reference.count, self.pbias_sink)
             .build()?;
-        let resistor = Transistor::new("nbias_r", Device::Nfet01v8)
-            .finger(self.nbias_resistor.width, self.nbias_resistor.length)
-            .fingers(self.nbias_resistor.count)
-            .nets("NBIAS", "VDDA", "IREF")
-            .supply("VSSA")
-            .build()?;
-        let capacitor = Transistor::capacitor("nbias_c", Device::Nfet01v8, "NBIAS", "VSSA")
-            .finger(self.nbias_capacitor.width, self.nbias_capacitor.length)
-            .fingers(self.nbias_capacitor.count)
-            .build()?;
+        let (n, p, lvt) = (Device::Nfet01v8, Device::Pfet01v8, Device::Nfet01v8Lvt);
+        let resistor = self
+            .nbias_resistor
+            .part("nbias_r", n, ("NBIAS", "VDDA", "IREF"), "VSSA")?;
+        let capacitor =
+            self.nbias_capacitor
+                .part("nbias_c", n, ("VSSA", "NBIAS", "VSSA"), "VSSA")?;
         strip.add_stack(vec![
             (
                 reference,
@@ -93,24 +89,18 @@ impl Bias {
         ])?;
 
         // PBO sink, VCAS diode and its triode device
-        let pbo_sink = Transistor::new("pbo_sink", Device::Nfet01v8)
-            .finger(self.reference.width, self.reference.length)
-            .fingers(self.pbias_sink)
-            .nets("PBO", "IREF", "VSSA")
-            .supply("VSSA")
-            .build()?;
-        let triode = Transistor::new("vcas_t", Device::Nfet01v8)
-            .finger(self.vcas_triode.width, self.vcas_triode.length)
-            .fingers(self.vcas_triode.count)
-            .nets("VS", "VCAS", "VSSA")
-            .supply("VSSA")
-            .build()?;
-        let diode = Transistor::new("vcas_d", Device::Nfet01v8Lvt)
-            .finger(self.vcas_diode.width, self.vcas_diode.length)
-            .fingers(self.vcas_diode.count)
-            .nets("VCAS", "VCAS", "VS")
-            .supply("VSSA")
-            .build()?;
+        let pbo_sink = self.reference.times(self.pbias_sink).part(
+            "pbo_sink",
+            n,
+            ("PBO", "IREF", "VSSA"),
+            "VSSA",
+        )?;
+        let triode = self
+            .vcas_triode
+            .part("vcas_t", n, ("VS", "VCAS", "VSSA"), "VSSA")?;
+        let diode = self
+            .vcas_diode
+            .part("vcas_d", lvt, ("VCAS", "VCAS", "VS"), "VSSA")?;
         strip.add_stack(vec![
             (pbo_sink, "NO_", &[]),
             (triode, "CT_", &[]),
@@ -119,12 +109,12 @@ impl Bias {
 
         // NDAC diode of DAC units in four rows, fed from PBA
         let quarter = |name: &str| {
-            Transistor::new(name, Device::Nfet01v8)
-                .finger(self.ndac_diode.width, self.ndac_diode.length)
-                .fingers(self.ndac_diode.count / 4)
-                .nets("NDAC", "NDAC", "VSSA")
-                .supply("VSSA")
-                .build()
+            self.ndac_diode.times(self.ndac_diode.count / 4).part(
+                name,
+                n,
+                ("NDAC", "NDAC", "VSSA"),
+                "VSSA",
+            )
         };
         strip.add_stack(vec![
             (quarter("ndac_a")?, "NDA_", &[]),
@@ -132,12 +122,9 @@ impl Bias {
             (quarter("ndac_c")?, "NDC_", &[]),
             (quarter("ndac_d")?, "NDD_", &[]),
         ])?;
-        let feed = Transistor::new("ndac_feed", Device::Pfet01v8)
-            .finger(self.ndac_feed.width, self.ndac_feed.length)
-            .fingers(self.ndac_feed.count)
-            .nets("NDAC", "PBA", "VDDA")
-            .supply("VDDA")
-            .build()?;
+        let feed = self
+            .ndac_feed
+            .part("ndac_feed", p, ("NDAC", "PBA", "VDDA"), "VDDA")?;
         strip.add(feed, "NF_", &[])?;
 
         // PBA diode with the VCAS feed
@@ -153,21 +140,16 @@ impl Bias {
         )?;
 
         // PBO diode, then both decoupling capacitors, each on its own supply
-        let pbo = Transistor::new("pbo", Device::Pfet01v8)
-            .finger(self.pbias_diode.width, self.pbias_diode.length)
-            .fingers(self.pbias_diode.count)
-            .nets("PBO", "PBO", "VDDO")
-            .supply("VDDO")
-            .build()?;
+        let pbo = self
+            .pbias_diode
+            .part("pbo", p, ("PBO", "PBO", "VDDO"), "VDDO")?;
         strip.add(pbo, "PO_", &[])?;
-        let pba_c = Transistor::capacitor("pba_c", Device::Pfet01v8, "PBA", "VDDA")
-            .finger(self.pbias_capacitor.width, self.pbias_capacitor.length)
-            .fingers(self.pbias_capacitor.count)
-            .build()?;
-        let pbo_c = Transistor::capacitor("pbo_c", Device::Pfet01v8, "PBO", "VDDO")
-            .finger(self.pbias_capacitor.width, self.pbias_capacitor.length)
-            .fingers(self.pbias_capacitor.count)
-            .build()?;
+        let pba_c = self
+            .pbias_capacitor
+            .part("pba_c", p, ("VDDA", "PBA", "VDDA"), "VDDA")?;
+        let pbo_c = self
+            .pbias_capacitor
+            .part("pbo_c", p, ("VDDO", "PBO", "VDDO"), "VDDO")?;
         strip.add_stack(vec![(pba_c, "CA_", &[]), (pbo_c, "CO_", &[])])?;
 
         strip.finish(&[

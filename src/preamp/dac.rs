@@ -7,7 +7,6 @@ use crate::error::{Error, Result};
 use crate::preamp::stage::Fingers;
 use crate::preamp::strip::Strip;
 use crate::primitives::array::UnitArray;
-use crate::primitives::transistor::Transistor;
 use crate::sky130::Device;
 
 /// Ports of the DAC, in order
@@ -149,21 +148,11 @@ impl Dac {
     }
 
     fn nfet(&self, name: &str, fingers: Fingers, nets: (&str, &str, &str)) -> Result<Cell> {
-        Transistor::new(name, Device::Nfet01v8)
-            .finger(fingers.width, fingers.length)
-            .fingers(fingers.count)
-            .nets(nets.0, nets.1, nets.2)
-            .supply("VSSA")
-            .build()
+        fingers.part(name, Device::Nfet01v8, nets, "VSSA")
     }
 
     fn pfet(&self, name: &str, fingers: Fingers, nets: (&str, &str, &str)) -> Result<Cell> {
-        Transistor::new(name, Device::Pfet01v8)
-            .finger(fingers.width, fingers.length)
-            .fingers(fingers.count)
-            .nets(nets.0, nets.1, nets.2)
-            .supply("VDDA")
-            .build()
+        fingers.part(name, Device::Pfet01v8, nets, "VDDA")
     }
 
     pub fn build(&self) -> Result<Cell> {

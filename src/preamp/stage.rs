@@ -35,6 +35,28 @@ impl Fingers {
             count,
         }
     }
+
+    /// The same fingers, `count` of them
+    pub const fn times(self, count: usize) -> Self {
+        Fingers { count, ..self }
+    }
+
+    /// One row of these fingers on nets (drain, gate, source), its body and dummies on
+    /// `supply`; drain and source on the supply make it a MOS capacitor
+    pub fn part(
+        self,
+        name: &str,
+        device: Device,
+        nets: (&str, &str, &str),
+        supply: &str,
+    ) -> Result<Cell> {
+        Transistor::new(name, device)
+            .finger(self.width, self.length)
+            .fingers(self.count)
+            .nets(nets.0, nets.1, nets.2)
+            .supply(supply)
+            .build()
+    }
 }
 
 /// The devices of a stage. N4A, N5 and P_OUT are three times N1, N1C and P_IN.
@@ -97,25 +119,19 @@ impl Stage {
         let mut strip = Strip::new(Cell::new(&self.name, ports), "VSS").supplies(&["VDD", "VSS"]);
 
         // NB, the buffer's sink, in two halves under N2, the buffer from X to G, under CX on X
-        let half = |name: &str, count: usize| {
-            Transistor::new(name, Device::Nfet01v8)
-                .finger(self.nb.width, self.nb.length)
-                .fingers(count)
-                .nets("G", "NBIAS", "VSS")
-                .build()
+        let nb = |name: &str, count: usize| {
+            self.nb
+                .times(count)
+                .part(name, Device::Nfet01v8, ("G", "NBIAS", "VSS"), "VSS")
         };
-        let nb_low = half("nb_low", self.nb.count / 2)?;
-        let nb_high = half("nb_high", self.nb.count - self.nb.count / 2)?;
-        let n2 = Transistor::new("n2", Device::Nfet01v8Lvt)
-            .finger(self.n2.width, self.n2.length)
-            .fingers(self.n2.count)
-            .nets("VDD", "X", "G")
-            .supply("VSS")
-            .build()?;
-        let cx = Transistor::capacitor("cx", Device::Nfet01v8, "X", "VSS")
-            .finger(self.cx.width, self.cx.length)
-            .fingers(self.cx.count)
-            .build()?;
+        let nb_low = nb("nb_low", self.nb.count / 2)?;
+        let nb_high = nb("nb_high", self.nb.count - self.nb.count / 2)?;
+        let n2 = self
+            .n2
+            .part("n2", Device::Nfet01v8Lvt, ("VDD", "X", "G"), "VSS")?;
+        let cx = self
+            .cx
+            .part("cx", Device::Nfet01v8, ("VSS", "X", "VSS"), "VSS")?;
         strip.add_stack(vec![
             (nb_low, "NBL_", &[]),
             (nb_high, "NBH_", &[]),

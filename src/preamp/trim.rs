@@ -6,7 +6,6 @@ use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::preamp::stage::Fingers;
 use crate::preamp::strip::Strip;
-use crate::primitives::transistor::Transistor;
 use crate::sky130::Device;
 
 /// Code inputs, GAIN3 the MSB
@@ -88,12 +87,7 @@ impl Trim {
             Device::Pfet01v8 => "VDD",
             _ => "VSS",
         };
-        Transistor::new(name, device)
-            .finger(fingers.width, fingers.length)
-            .fingers(count)
-            .nets(nets.0, nets.1, nets.2)
-            .supply(supply)
-            .build()
+        fingers.times(count).part(name, device, nets, supply)
     }
 
     /// The trim alone, as preamp_trim, for its own DRC, LVS and LEF; stage 5 draws the
