@@ -33,6 +33,15 @@ pub fn via2(cell: &mut Cell, cx: i64, cy: i64) -> Result<Rect> {
     Ok(cut)
 }
 
+/// A via between metal 3 and metal 4 centred on (cx, cy), with square landing pads
+pub fn via3(cell: &mut Cell, cx: i64, cy: i64) -> Result<Rect> {
+    let cut = Rect::centred(cx, cy, VIA3_SIZE, VIA3_SIZE);
+    cell.rect(Layer::Via3, cut)?;
+    cell.rect(Layer::Met3, cut.expand(MET3_ENCLOSE_VIA3))?;
+    cell.rect(Layer::Met4, cut.expand(MET4_ENCLOSE_VIA3.max((MET4_WIDTH - VIA3_SIZE) / 2)))?;
+    Ok(cut)
+}
+
 /// A horizontal strap on `layer`, refusing one under the layer's width
 pub fn strap(cell: &mut Cell, layer: Layer, rect: Rect) -> Result<Rect> {
     let (minimum, rule) = match layer {
@@ -40,6 +49,7 @@ pub fn strap(cell: &mut Cell, layer: Layer, rect: Rect) -> Result<Rect> {
         Layer::Met1 => (MET1_WIDTH, "m1.1"),
         Layer::Met2 => (MET2_WIDTH, "m2.1"),
         Layer::Met3 => (MET3_WIDTH, "m3.1"),
+        Layer::Met4 => (MET4_WIDTH, "m4.1"),
         _ => {
             return Err(Error::parameter(
                 "strap",

@@ -29,6 +29,8 @@ pub enum Layer {
     Met2,
     Via2,
     Met3,
+    Via3,
+    Met4,
     SubstrateCut,
     Boundary,
 }
@@ -53,6 +55,8 @@ impl Layer {
             Layer::Met2 => (69, 20),
             Layer::Via2 => (69, 44),
             Layer::Met3 => (70, 20),
+            Layer::Via3 => (70, 44),
+            Layer::Met4 => (71, 20),
             Layer::SubstrateCut => (81, 53),
             Layer::Boundary => (235, 4),
         }
@@ -65,15 +69,19 @@ impl Layer {
             Layer::Met1 => Some((68, 5)),
             Layer::Met2 => Some((69, 5)),
             Layer::Met3 => Some((70, 5)),
+            Layer::Met4 => Some((71, 5)),
             _ => None,
         }
     }
 
     pub fn is_metal(self) -> bool {
-        matches!(self, Layer::Li | Layer::Met1 | Layer::Met2 | Layer::Met3)
+        matches!(
+            self,
+            Layer::Li | Layer::Met1 | Layer::Met2 | Layer::Met3 | Layer::Met4
+        )
     }
 
-    pub const ALL: [Layer; 18] = [
+    pub const ALL: [Layer; 20] = [
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -90,6 +98,8 @@ impl Layer {
         Layer::Met2,
         Layer::Via2,
         Layer::Met3,
+        Layer::Via3,
+        Layer::Met4,
         Layer::SubstrateCut,
         Layer::Boundary,
     ];
@@ -217,6 +227,21 @@ pub mod rules {
     pub const MET3_SPACE: i64 = 300;
     /// m3.6: metal 3 area, nm2
     pub const MET3_AREA: i64 = 240_000;
+
+    /// via3.1a: via3 size
+    pub const VIA3_SIZE: i64 = 200;
+    /// via3.2: via3 spacing
+    pub const VIA3_SPACE: i64 = 200;
+    /// via3.4 and via3.5: metal 3 enclosure of via3, taken on every side
+    pub const MET3_ENCLOSE_VIA3: i64 = 90;
+    /// m4.3: metal 4 enclosure of via3
+    pub const MET4_ENCLOSE_VIA3: i64 = 65;
+    /// m4.1: metal 4 width
+    pub const MET4_WIDTH: i64 = 300;
+    /// m4.2: metal 4 spacing
+    pub const MET4_SPACE: i64 = 300;
+    /// m4.5ab and m3.3cd: spacing to metal wider than 3 um
+    pub const WIDE_METAL_SPACE: i64 = 400;
 
     /// lvtn.4b: lvtn enclosure of a gate
     pub const LVTN_ENCLOSE_GATE: i64 = 180;

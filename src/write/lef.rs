@@ -17,11 +17,12 @@ use lef21::{
 // ----------------------------------------------------------------------------
 
 /// Metal layers in the order they are written
-const METALS: [(Layer, &str); 4] = [
+const METALS: [(Layer, &str); 5] = [
     (Layer::Li, "li1"),
     (Layer::Met1, "met1"),
     (Layer::Met2, "met2"),
     (Layer::Met3, "met3"),
+    (Layer::Met4, "met4"),
 ];
 
 /// Database units per micron, so that one unit is one nm as in the GDS
@@ -136,10 +137,12 @@ fn port_metal(cell: &Cell, port: &str, metal: &[Shape]) -> Result<Vec<usize>> {
 }
 
 fn pin_use(port: &str) -> LefPinUse {
-    match port {
-        "VDD" => LefPinUse::Power,
-        "VSS" => LefPinUse::Ground,
-        _ => LefPinUse::Signal,
+    if port.starts_with("VDD") {
+        LefPinUse::Power
+    } else if port.starts_with("VSS") {
+        LefPinUse::Ground
+    } else {
+        LefPinUse::Signal
     }
 }
 
