@@ -38,7 +38,10 @@ pub fn via3(cell: &mut Cell, cx: i64, cy: i64) -> Result<Rect> {
     let cut = Rect::centred(cx, cy, VIA3_SIZE, VIA3_SIZE);
     cell.rect(Layer::Via3, cut)?;
     cell.rect(Layer::Met3, cut.expand(MET3_ENCLOSE_VIA3))?;
-    cell.rect(Layer::Met4, cut.expand(MET4_ENCLOSE_VIA3.max((MET4_WIDTH - VIA3_SIZE) / 2)))?;
+    cell.rect(
+        Layer::Met4,
+        cut.expand(MET4_ENCLOSE_VIA3.max((MET4_WIDTH - VIA3_SIZE) / 2)),
+    )?;
     Ok(cut)
 }
 

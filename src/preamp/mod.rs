@@ -3,6 +3,7 @@
 // ============================================================================
 
 pub mod bias;
+pub mod block;
 pub mod dac;
 pub mod stage;
 pub mod strip;
@@ -19,5 +20,6 @@ pub fn cells() -> Result<Vec<Cell>> {
         trim::Trim::chosen().build(stage::Stage::chosen().n1.width)?,
         bias::Bias::chosen().build()?,
         dac::Dac::chosen().build()?,
+        block::build()?.0,
     ])
 }

@@ -1,0 +1,673 @@
+// ============================================================================
+// block.rs               The whole preamplifier as one strip
+// ============================================================================
+
+use crate::cell::{Cell, Instance, Shape};
+use crate::error::{Error, Result};
+use crate::geometry::{Point, Rect, Transform};
+use crate::preamp::bias::Bias;
+use crate::preamp::dac::Dac;
+use crate::preamp::stage::Stage;
+use crate::primitives::ring::{GuardRing, RingKind, CLEARANCE};
+use crate::route::{strap, via1, via2, via3};
+use crate::sky130::rules::*;
+use crate::sky130::Layer;
+
+/// Ports of the block, in order
+pub const PORTS: [&str; 16] = [
+    "IN", "OUT", "IREF", "OFS0", "OFS1", "OFS2", "OFS3", "OFS4", "GAIN0", "GAIN1", "GAIN2",
+    "GAIN3", "VDDA", "VDDO", "VSSA", "VSSO",
+];
+
+/// Pins that leave along the bottom edge
+const BOTTOM_PINS: [&str; 10] = [
+    "IREF", "OFS0", "OFS1", "OFS2", "OFS3", "OFS4", "GAIN0", "GAIN1", "GAIN2", "GAIN3",
+];
+
+// ----------------------------------------------------------------------------
+// Dimensions, nm
+// ----------------------------------------------------------------------------
+
+/// Room between neighbouring cells, more than the spacing of two n-wells on different nets
+pub const CELL_GAP: i64 = 1_500;
+/// Width of the guard ring's tap
+pub const RING_WIDTH: i64 = 600;
+/// Room between the substrate cut and the cells on either side of its edge
+pub const CUT_MARGIN: i64 = 700;
+/// Width of each metal 4 supply rail
+pub const RAIL_WIDTH: i64 = 4_000;
+/// Pitch of the metal 4 signal tracks
+pub const TRACK_PITCH: i64 = 800;
+/// Height of a metal 4 signal track
+pub const TRACK_WIDTH: i64 = 400;
+/// Room left of the guard ring for the IN pin, and right of stage 5 for OUT
+pub const PIN_MARGIN: i64 = 2_000;
+/// Spacing of the risers that join one cell's supply track to its rail
+pub const SUPPLY_RISER_STEP: i64 = 6_000;
+
+/// Half the width of a metal 3 riser, as wide as a via3 landing
+const HALF_RISER: i64 = VIA3_SIZE / 2 + MET3_ENCLOSE_VIA3;
+const _: () = assert!(2 * HALF_RISER >= MET3_WIDTH);
+/// Distance between the two via2 or via3 cuts of a supply joint
+const VIA_STEP: i64 = 400;
+
+// ----------------------------------------------------------------------------
+// Floorplan
+// ----------------------------------------------------------------------------
+
+/// Which supplies a cell uses
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Half {
+    Input,
+    Output,
+}
+
+/// One placed cell: its instance name, nets on its ports, and its half
+struct Slot {
+    name: &'static str,
+    cell: Cell,
+    nets: Vec<String>,
+    half: Half,
+}
+
+/// A drawn cell placed by name, with its position, for the report
+#[derive(Debug, Clone, PartialEq)]
+pub struct Placement {
+    pub instance: String,
+    pub cell: String,
+    pub at: Rect,
+}
+
+fn nets(list: &[&str]) -> Vec<String> {
+    list.iter().map(|n| n.to_string()).collect()
+}
+
+/// The cells left to right, with their nets
+fn slots() -> Result<Vec<Slot>> {
+    let stage = Stage::chosen().build()?;
+    let stage5 = Stage::trimmed().build()?;
+    let stage_nets = |x: &str, y: &str, g: &str, half: Half| match half {
+        Half::Input => nets(&[x, y, g, "PBA", "NBIAS", "VCAS", "VDDA", "VSSA"]),
+        Half::Output => nets(&[x, y, g, "PBO", "NBIAS", "VCAS", "VDDO", "VSSO"]),
+    };
+    Ok(vec![
+        Slot {
+            name: "dac",
+            cell: Dac::chosen().build()?,
+            nets: nets(&[
+                "IN", "OFS0", "OFS1", "OFS2", "OFS3", "OFS4", "PBA", "NDAC", "VDDA", "VSSA",
+            ]),
+            half: Half::Input,
+        },
+        Slot {
+            name: "stage1",
+            cell: stage.clone(),
+            nets: stage_nets("IN", "Y1", "G1", Half::Input),
+            half: Half::Input,
+        },
+        Slot {
+            name: "stage2",
+            cell: stage.clone(),
+            nets: stage_nets("Y1", "Y2", "G2", Half::Input),
+            half: Half::Input,
+        },
+        Slot {
+            name: "stage3",
+            cell: stage.clone(),
+            nets: stage_nets("Y2", "Y3", "G3", Half::Input),
+            half: Half::Input,
+        },
+        Slot {
+            name: "bias",
+            cell: Bias::chosen().build()?,
+            nets: nets(&[
+                "IREF", "PBA", "PBO", "NBIAS", "VCAS", "NDAC", "VDDA", "VDDO", "VSSA",
+            ]),
+            half: Half::Input,
+        },
+        Slot {
+            name: "stage4",
+            cell: stage,
+            nets: stage_nets("Y3", "Y4", "G4", Half::Output),
+            half: Half::Output,
+        },
+        Slot {
+            name: "stage5",
+            cell: stage5,
+            nets: {
+                let mut list = nets(&["Y4", "OUT", "G5", "PBO", "NBIAS", "VCAS"]);
+                list.extend(nets(&["GAIN0", "GAIN1", "GAIN2", "GAIN3", "VDDO", "VSSO"]));
+                list
+            },
+            half: Half::Output,
+        },
+    ])
+}
+
+/// Instances in the guard ring
+const RINGED: [&str; 2] = ["dac", "stage1"];
+
+// ----------------------------------------------------------------------------
+// Routing
+// ----------------------------------------------------------------------------
+
+/// One joint between a cell's metal 2 port track and the block
+#[derive(Clone)]
+struct Joint {
+    net: String,
+    track: Rect,
+    /// Metal 3 of the cell on the same net, which a riser may overlap
+    own: Vec<Rect>,
+    /// Via2 cuts of the cell on this track, which a new cut must match or clear
+    cuts: Vec<Rect>,
+    supply: bool,
+}
+
+/// A vertical metal 3 riser already drawn, with its net
+struct Riser {
+    net: String,
+    rect: Rect,
+}
+
+pub struct Block {
+    cell: Cell,
+    /// Metal 3 of every placed cell, in block coordinates
+    obstacles: Vec<Rect>,
+    risers: Vec<Riser>,
+    placements: Vec<Placement>,
+}
+
+/// The shape under a label: the largest of its layer that holds the point
+fn labelled_shape(shapes: &[Shape], layer: Layer, at: Point) -> Option<Rect> {
+    shapes
+        .iter()
+        .filter(|s| s.layer == layer && s.rect.contains_point(at))
+        .map(|s| s.rect)
+        .max_by_key(|r| r.area())
+}
+
+impl Block {
+    /// Joints of one placed cell: each port track on a block net, moved to (dx, dy)
+    fn joints(slot: &Slot, dx: i64, dy: i64) -> Result<Vec<Joint>> {
+        let shapes = slot.cell.flat_shapes();
+        let mut joints = Vec::new();
+        for label in &slot.cell.labels {
+            let Some(position) = slot.cell.ports.iter().position(|p| *p == label.net) else {
+                continue;
+            };
+            let net = &slot.nets[position];
+            if net.starts_with('G') && !net.starts_with("GAIN") {
+                continue;
+            }
+            if label.layer != Layer::Met2 {
+                continue;
+            }
+            let track = labelled_shape(&shapes, Layer::Met2, label.at).ok_or_else(|| {
+                Error::parameter(
+                    "block",
+                    format!(
+                        "{} of {} has no metal 2 under its label",
+                        label.net, slot.name
+                    ),
+                )
+            })?;
+
+            // metal 3 columns that land on this track through a via2
+            let cuts: Vec<Rect> = shapes
+                .iter()
+                .filter(|s| s.layer == Layer::Via2 && track.contains(&s.rect))
+                .map(|s| s.rect)
+                .collect();
+            let mut own: Vec<Rect> = shapes
+                .iter()
+                .filter(|s| s.layer == Layer::Met3 && cuts.iter().any(|c| s.rect.contains(c)))
+                .map(|s| s.rect)
+                .collect();
+            let columns = own.clone();
+            own.extend(
+                shapes
+                    .iter()
+                    .filter(|s| {
+                        s.layer == Layer::Met3 && columns.iter().any(|c| c.touches(&s.rect))
+                    })
+                    .map(|s| s.rect),
+            );
+            joints.push(Joint {
+                net: net.clone(),
+                track: track.translate(dx, dy),
+                own: own.iter().map(|r| r.translate(dx, dy)).collect(),
+                cuts: cuts.iter().map(|r| r.translate(dx, dy)).collect(),
+                supply: label.net.starts_with("VDD") || label.net.starts_with("VSS"),
+            });
+        }
+        Ok(joints)
+    }
+
+    /// The free x nearest `want` in `span` for a riser from y0 to y1 on `net`. A column of
+    /// the cell on the same net is taken first; elsewhere the riser's via2 must clear the
+    /// cell's own cuts, because two cuts that overlap in part make one that is too large.
+    fn free_x(
+        &self,
+        net: &str,
+        joint: Option<&Joint>,
+        span: (i64, i64),
+        want: i64,
+        y0: i64,
+        y1: i64,
+    ) -> Option<i64> {
+        let (low, high) = span;
+        let (own, cuts): (&[Rect], &[Rect]) = match joint {
+            Some(joint) => (&joint.own, &joint.cuts),
+            None => (&[], &[]),
+        };
+        let reach = MET3_SPACE + HALF_RISER;
+        let blocked: Vec<(i64, i64)> = self
+            .obstacles
+            .iter()
+            .filter(|r| !own.contains(r))
+            .chain(self.risers.iter().filter(|r| r.net != net).map(|r| &r.rect))
+            .filter(|r| r.y0 < y1 + reach && r.y1 > y0 - reach)
+            .map(|r| (r.x0 - reach, r.x1 + reach))
+            .collect();
+        let is_free = |x: i64| blocked.iter().all(|(a, b)| x <= *a || x >= *b);
+        let columns: Vec<i64> = cuts.iter().map(|c| c.centre().x).collect();
+        if let Some(x) = columns
+            .iter()
+            .copied()
+            .filter(|x| is_free(*x))
+            .min_by_key(|x| ((x - want).abs(), *x))
+        {
+            return Some(x);
+        }
+        let pitch = VIA2_SIZE + VIA2_SPACE;
+        let clear_of_cuts = |x: i64| columns.iter().all(|c| (x - c).abs() >= pitch);
+        let mut candidates: Vec<i64> = vec![want];
+        for (a, b) in &blocked {
+            candidates.push(*a);
+            candidates.push(*b);
+        }
+        for c in &columns {
+            candidates.push(c - pitch);
+            candidates.push(c + pitch);
+        }
+        candidates
+            .into_iter()
+            .map(|x| x.div_euclid(GRID_STEP) * GRID_STEP)
+            .flat_map(|x| [x, x + GRID_STEP])
+            .filter(|x| *x >= low && *x <= high && is_free(*x) && clear_of_cuts(*x))
+            .min_by_key(|x| ((x - want).abs(), *x))
+    }
+
+    fn riser(&mut self, net: &str, x: i64, y0: i64, y1: i64) -> Result<()> {
+        let rect = Rect::new(
+            x - HALF_RISER,
+            y0.min(y1) - HALF_RISER,
+            x + HALF_RISER,
+            y0.max(y1) + HALF_RISER,
+        );
+        strap(&mut self.cell, Layer::Met3, rect)?;
+        self.risers.push(Riser {
+            net: net.to_string(),
+            rect,
+        });
+        Ok(())
+    }
+}
+
+/// Grid of riser positions
+const GRID_STEP: i64 = 5;
+
+/// The strip, drawn: cells placed as instances, the ring, the cut, the rails and the tracks
+pub fn build() -> Result<(Cell, Vec<Placement>)> {
+    let slots = slots()?;
+    let top = slots
+        .iter()
+        .map(|s| s.cell.boundary.map_or(0, |b| b.height()))
+        .max()
+        .unwrap_or(0);
+
+    let mut block = Block {
+        cell: Cell::new("preamp", &PORTS),
+        obstacles: Vec::new(),
+        risers: Vec::new(),
+        placements: Vec::new(),
+    };
+
+    // cells left to right, tops on one line, the ringed ones inside the ring's room
+    let ring_room = CLEARANCE + RING_WIDTH;
+    let mut x = PIN_MARGIN + ring_room;
+    let mut joints = Vec::new();
+    let mut ring_box: Option<Rect> = None;
+    let mut cut_x0 = None;
+    let mut last_input_x1 = 0;
+    for (index, slot) in slots.iter().enumerate() {
+        let boundary = slot
+            .cell
+            .boundary
+            .ok_or_else(|| Error::parameter("block", format!("{} has no boundary", slot.name)))?;
+        if slot.half == Half::Output && cut_x0.is_none() {
+            x += 2 * CUT_MARGIN;
+            cut_x0 = Some(x - CUT_MARGIN);
+        }
+        let dx = x - boundary.x0;
+        let dy = top - boundary.y1;
+        let at = boundary.translate(dx, dy);
+        joints.extend(Block::joints(slot, dx, dy)?.into_iter().map(|j| (index, j)));
+        for shape in slot.cell.flat_shapes() {
+            if shape.layer == Layer::Met3 {
+                block.obstacles.push(shape.rect.translate(dx, dy));
+            }
+        }
+        block.cell.instances.push(Instance {
+            name: slot.name.to_string(),
+            cell: Box::new(slot.cell.clone()),
+            transform: Transform::translate(dx, dy),
+            nets: slot.nets.clone(),
+        });
+        block.placements.push(Placement {
+            instance: slot.name.to_string(),
+            cell: slot.cell.name.clone(),
+            at,
+        });
+        if RINGED.contains(&slot.name) {
+            ring_box = Some(ring_box.map_or(at, |r| r.union(&at)));
+        }
+        if slot.half == Half::Input {
+            last_input_x1 = at.x1;
+        }
+        x = at.x1 + CELL_GAP;
+        let next_ringed = slots
+            .get(index + 1)
+            .is_some_and(|s| RINGED.contains(&s.name));
+        if RINGED.contains(&slot.name) && !next_ringed {
+            x += ring_room;
+        }
+    }
+    let cells_x1 = x - CELL_GAP;
+    let _ = last_input_x1;
+
+    // guard ring on VSSA around the DAC and stage 1
+    let ring_box = ring_box.ok_or_else(|| Error::parameter("block", "nothing in the ring"))?;
+    let ring = GuardRing::new("input_ring", RingKind::PTap)
+        .width(RING_WIDTH)
+        .draw(&mut block.cell, ring_box.expand(CLEARANCE))?;
+    let bottom = ring
+        .outer
+        .y0
+        .min(block.placements.iter().map(|p| p.at.y0).min().unwrap_or(0));
+
+    // rails over the cells' channels, tracks below them
+    let rail_y = |k: i64| top - RAIL_WIDTH / 2 - k * (RAIL_WIDTH + WIDE_METAL_SPACE);
+    let first_track = top - 2 * (RAIL_WIDTH + WIDE_METAL_SPACE) - TRACK_PITCH / 2;
+    let left = PIN_MARGIN - 2 * HALF_RISER;
+    let right = cells_x1 + PIN_MARGIN;
+    let cut_x0 = cut_x0.ok_or_else(|| Error::parameter("block", "no output half"))?;
+    let rail = |net: &str| -> (i64, i64, i64) {
+        let (x0, x1) = if net.ends_with('A') {
+            (left, cut_x0 - CUT_MARGIN)
+        } else {
+            (cut_x0 + CUT_MARGIN, right)
+        };
+        let k = if net.starts_with("VDD") { 0 } else { 1 };
+        (x0, x1, rail_y(k))
+    };
+
+    // a supply joint outside its own rail's half goes by track, and the track joins the rail
+    let mut joints: Vec<Joint> = joints.into_iter().map(|(_, j)| j).collect();
+    let mut feeds: Vec<String> = Vec::new();
+    for joint in joints.iter_mut().filter(|j| j.supply) {
+        let (x0, x1, _) = rail(&joint.net);
+        if joint.track.x0 < x0 || joint.track.x1 > x1 {
+            joint.supply = false;
+            if !feeds.contains(&joint.net) {
+                feeds.push(joint.net.clone());
+            }
+        }
+    }
+    let feed_x = |net: &str| {
+        let (x0, x1, _) = rail(net);
+        if x0 > left {
+            (x0 + RAIL_WIDTH, x0 + 10 * RAIL_WIDTH)
+        } else {
+            (x1 - 10 * RAIL_WIDTH, x1 - RAIL_WIDTH)
+        }
+    };
+
+    // signal nets: extent, then a track each by the left-edge rule
+    let mut signal: Vec<(String, i64, i64)> = Vec::new();
+    for joint in joints.iter().filter(|j| !j.supply) {
+        if BOTTOM_PINS.contains(&joint.net.as_str()) {
+            continue;
+        }
+        let (x0, x1) = (joint.track.x0, joint.track.x1);
+        match signal.iter_mut().find(|(n, _, _)| *n == joint.net) {
+            Some(entry) => {
+                entry.1 = entry.1.min(x0);
+                entry.2 = entry.2.max(x1);
+            }
+            None => signal.push((joint.net.clone(), x0, x1)),
+        }
+    }
+    for entry in signal.iter_mut() {
+        if entry.0 == "IN" {
+            entry.1 = left;
+        }
+        if entry.0 == "OUT" {
+            entry.2 = right;
+        }
+        if feeds.contains(&entry.0) {
+            let (x0, x1) = feed_x(&entry.0);
+            entry.1 = entry.1.min(x0);
+            entry.2 = entry.2.max(x1);
+        }
+    }
+    signal.sort_by_key(|(_, x0, _)| *x0);
+    let mut level_end: Vec<i64> = Vec::new();
+    let mut level_of: Vec<(String, i64)> = Vec::new();
+    for (net, x0, x1) in &signal {
+        let level = match level_end.iter().position(|end| *end + 2 * MET4_SPACE < *x0) {
+            Some(k) => k,
+            None => {
+                level_end.push(0);
+                level_end.len() - 1
+            }
+        };
+        level_end[level] = *x1;
+        level_of.push((net.clone(), first_track - level as i64 * TRACK_PITCH));
+    }
+    let level_y = |net: &str| level_of.iter().find(|(n, _)| n == net).map(|(_, y)| *y);
+
+    // risers from every signal joint to its track, or down to the bottom edge
+    let mut spans: Vec<(String, i64, i64)> = Vec::new();
+    let widen = |spans: &mut Vec<(String, i64, i64)>, net: &str, x: i64| match spans
+        .iter_mut()
+        .find(|(n, _, _)| *n == net)
+    {
+        Some(entry) => {
+            entry.1 = entry.1.min(x);
+            entry.2 = entry.2.max(x);
+        }
+        None => spans.push((net.to_string(), x, x)),
+    };
+    for joint in joints.iter().filter(|j| !j.supply) {
+        let track_y = joint.track.centre().y;
+        let (target, to_edge) = match level_y(&joint.net) {
+            Some(y) => (y, false),
+            None if BOTTOM_PINS.contains(&joint.net.as_str()) => (bottom + HALF_RISER, true),
+            None => {
+                return Err(Error::parameter(
+                    "block",
+                    format!("{} has no track", joint.net),
+                ))
+            }
+        };
+        let span = (joint.track.x0 + HALF_RISER, joint.track.x1 - HALF_RISER);
+        let (y0, y1) = (track_y.min(target), track_y.max(target));
+        let x = block
+            .free_x(&joint.net, Some(joint), span, joint.track.centre().x, y0, y1)
+            .ok_or_else(|| {
+                Error::parameter(
+                    "block",
+                    format!("no room for a riser of {} on its track {:?} from {y0} to {y1}, columns {:?}", joint.net, joint.track, joint.cuts),
+                )
+            })?;
+        via2(&mut block.cell, x, track_y)?;
+        block.riser(&joint.net, x, track_y, target)?;
+        if to_edge {
+            let pin = Rect::new(
+                x - HALF_RISER,
+                bottom,
+                x + HALF_RISER,
+                bottom + 2 * HALF_RISER,
+            );
+            block.cell.label(&joint.net, Layer::Met3, pin.centre())?;
+        } else {
+            via3(&mut block.cell, x, target)?;
+            widen(&mut spans, &joint.net, x);
+        }
+    }
+
+    // feeds from a track up to its rail
+    for net in &feeds {
+        let (_, _, rail_centre) = rail(net);
+        let y = level_y(net).unwrap_or(0);
+        let (x0, x1) = feed_x(net);
+        let x = block
+            .free_x(
+                net,
+                None,
+                (x0, x1),
+                (x0 + x1) / 2,
+                y - VIA_STEP,
+                rail_centre + VIA_STEP,
+            )
+            .ok_or_else(|| {
+                Error::parameter("block", format!("no room to feed {net} to its rail"))
+            })?;
+        block.riser(net, x, y, rail_centre + VIA_STEP / 2)?;
+        via3(&mut block.cell, x, y)?;
+        via3(&mut block.cell, x, rail_centre - VIA_STEP / 2)?;
+        via3(&mut block.cell, x, rail_centre + VIA_STEP / 2)?;
+        widen(&mut spans, net, x);
+    }
+
+    for (net, x0, x1) in &spans {
+        let y = level_y(net).unwrap_or(0);
+        let (mut x0, mut x1) = (*x0 - HALF_RISER, *x1 + HALF_RISER);
+        if net == "IN" {
+            x0 = left;
+        }
+        if net == "OUT" {
+            x1 = right;
+        }
+        let track = Rect::new(x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2);
+        strap(&mut block.cell, Layer::Met4, track)?;
+        if net == "IN" || net == "OUT" {
+            let end = if net == "IN" {
+                x0 + TRACK_WIDTH / 2
+            } else {
+                x1 - TRACK_WIDTH / 2
+            };
+            block.cell.label(net, Layer::Met4, Point::new(end, y))?;
+        }
+    }
+
+    // supply rails, VDD above VSS, each half its own
+    for net in ["VDDA", "VSSA", "VDDO", "VSSO"] {
+        let (x0, x1, y) = rail(net);
+        let rect = Rect::new(x0, y - RAIL_WIDTH / 2, x1, y + RAIL_WIDTH / 2);
+        strap(&mut block.cell, Layer::Met4, rect)?;
+        block
+            .cell
+            .label(net, Layer::Met4, Point::new(x0 + RAIL_WIDTH / 2, y))?;
+    }
+    for joint in joints.iter().filter(|j| j.supply) {
+        let (_, _, rail_centre) = rail(&joint.net);
+        let track_y = joint.track.centre().y;
+        let count = (joint.track.width() / SUPPLY_RISER_STEP).max(1);
+        let span = (joint.track.x0 + HALF_RISER, joint.track.x1 - HALF_RISER);
+        let (y0, y1) = (track_y.min(rail_centre), track_y.max(rail_centre));
+        let mut drawn = 0;
+        for k in 0..count {
+            let want = joint.track.x0 + (2 * k + 1) * joint.track.width() / (2 * count);
+            let Some(x) = block.free_x(
+                &joint.net,
+                Some(joint),
+                span,
+                want,
+                y0 - VIA_STEP,
+                y1 + VIA_STEP,
+            ) else {
+                continue;
+            };
+            if block.risers.iter().any(|r| {
+                r.net == joint.net && r.rect.x0 < x + HALF_RISER && r.rect.x1 > x - HALF_RISER
+            }) {
+                continue;
+            }
+            via2(&mut block.cell, x, track_y - VIA_STEP / 2)?;
+            via2(&mut block.cell, x, track_y + VIA_STEP / 2)?;
+            block.riser(
+                &joint.net,
+                x,
+                track_y - VIA_STEP / 2,
+                rail_centre + VIA_STEP / 2,
+            )?;
+            via3(&mut block.cell, x, rail_centre - VIA_STEP / 2)?;
+            via3(&mut block.cell, x, rail_centre + VIA_STEP / 2)?;
+            drawn += 1;
+        }
+        if drawn == 0 {
+            return Err(Error::parameter(
+                "block",
+                format!("no room for a riser of {} to its rail", joint.net),
+            ));
+        }
+    }
+
+    // ring to VSSA: metal 1 of its top side up to the rail
+    let (_, _, vssa_y) = rail("VSSA");
+    let tie_y = ring.met1[1].centre().y;
+    let mut tied = 0;
+    for k in 0..4 {
+        let want = ring.outer.x0 + (2 * k + 1) * ring.outer.width() / 8;
+        let span = (
+            ring.met1[1].x0 + 2 * HALF_RISER,
+            ring.met1[1].x1 - 2 * HALF_RISER,
+        );
+        let (y0, y1) = (tie_y.min(vssa_y), tie_y.max(vssa_y));
+        let Some(x) = block.free_x("VSSA", None, span, want, y0, y1 + VIA_STEP) else {
+            continue;
+        };
+        via1(&mut block.cell, x, tie_y)?;
+        via2(&mut block.cell, x, tie_y)?;
+        block.riser("VSSA", x, tie_y, vssa_y + VIA_STEP / 2)?;
+        via3(&mut block.cell, x, vssa_y - VIA_STEP / 2)?;
+        via3(&mut block.cell, x, vssa_y + VIA_STEP / 2)?;
+        tied += 1;
+    }
+    if tied == 0 {
+        return Err(Error::parameter(
+            "block",
+            "the ring has no room for a tie to VSSA",
+        ));
+    }
+
+    // substrate cut over the output half
+    let block_top = ring.outer.y1.max(top);
+    block.cell.rect(
+        Layer::SubstrateCut,
+        Rect::new(cut_x0, bottom, right, block_top),
+    )?;
+
+    let mut cell = block.cell;
+    let mut placements = block.placements;
+    let bbox = cell
+        .bbox()
+        .ok_or_else(|| Error::parameter("block", "empty"))?;
+    cell.close_boundary()?;
+    for placement in &mut placements {
+        placement.at = placement.at.translate(-bbox.x0, -bbox.y0);
+    }
+    Ok((cell, placements))
+}
