@@ -4,6 +4,7 @@
 
 pub mod bench;
 pub mod cell;
+pub mod check;
 pub mod equations;
 pub mod error;
 pub mod geometry;

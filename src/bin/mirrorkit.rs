@@ -6,14 +6,14 @@ use mirrorkit::geometry::um;
 use mirrorkit::primitives::{cascode, mirror, pair};
 use mirrorkit::sky130::Device;
 use mirrorkit::{Cell, Result};
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 const USAGE: &str = "usage: mirrorkit build [--out DIR] | mirrorkit cells | \
 mirrorkit mirror NAME --device D --w UM --l UM [--fingers N] --ratio A:B [--out DIR] | \
 mirrorkit cascode NAME --device D --w UM --l UM [--cw UM --cl UM] [--fingers N] --ratio A:B [--out DIR] | \
 mirrorkit pair NAME --device D --w UM --l UM [--fingers N] [--out DIR] | mirrorkit ratio CELL [--netlist FILE] | \
-mirrorkit weights CELL [--netlist FILE] | \
+mirrorkit weights CELL [--netlist FILE] | mirrorkit check-layout GDS | \
 mirrorkit equations (--gm S | --kp A/V2, half of SPICE KP) --cgs F --cdb F [--w UM (10)] [--l UM (1)] \
 [--ids A (50e-6)] [--w-n4a UM (30)] [--w-n1 UM (10)] [--ct F (0.5e-12)] [--rl OHM (50)] [--stages N (5)] \
 [--bandwidth HZ (100e6)] [--temp K (300.15)] [--idark A (1e-9)] [--igate A (1e-12)]";
@@ -329,6 +329,23 @@ fn bench_files(netlist: PathBuf) -> std::result::Result<BenchFiles, String> {
     })
 }
 
+// ============================================================================
+// Layout check
+// ============================================================================
+
+/// Rails apart and the guard ring closed on VSSA, one line for each failure
+fn check_layout_command(args: &[String]) -> std::result::Result<(), String> {
+    let [path] = args else {
+        return Err(USAGE.to_string());
+    };
+    let report = mirrorkit::check::check_layout(Path::new(path)).map_err(|e| e.to_string())?;
+    if !report.passed() {
+        return Err(report.failures.join("\n"));
+    }
+    println!("mirrorkit: check-layout passed on {}", report.summary);
+    Ok(())
+}
+
 fn project_cells() -> Result<Vec<Cell>> {
     let mut cells = mirrorkit::primitives::project_cells()?;
     cells.extend(mirrorkit::preamp::cells()?);
@@ -404,6 +421,7 @@ fn run(args: &[String]) -> std::result::Result<(), String> {
             Ok(())
         }
         Some("equations") => equations_command(&args[1..]),
+        Some("check-layout") => check_layout_command(&args[1..]),
         _ => Err(USAGE.to_string()),
     }
 }
@@ -413,7 +431,9 @@ fn main() -> ExitCode {
     match run(&args) {
         Ok(()) => ExitCode::SUCCESS,
         Err(message) => {
-            eprintln!("mirrorkit: {message}");
+            for line in message.lines() {
+                eprintln!("mirrorkit: {line}");
+            }
             ExitCode::FAILURE
         }
     }
