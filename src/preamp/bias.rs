@@ -3,11 +3,24 @@
 // ============================================================================
 
 use crate::cell::Cell;
-use crate::error::Result;
+use crate::error::{Error, Result};
+use crate::geometry::Orientation;
+use crate::preamp::floor::Floor;
 use crate::preamp::stage::Fingers;
-use crate::preamp::strip::Strip;
 use crate::primitives::mirror::Mirror;
 use crate::sky130::Device;
+
+/// Room between n parts side by side, as between stacked ones in a strip
+const SUBSTRATE_GAP: i64 = 400;
+/// Room between an n-well and another n-well or an n part
+const WELL_GAP: i64 = 1_500;
+/// Room around the NDAC feed's n-well, which sits among n parts
+const FEED_GAP: i64 = 1_000;
+/// Offset of the VCAS diode from the triode device under it, so that one column reaches
+/// both VS straps
+const DIODE_SHIFT: i64 = 300;
+/// Offset of the PBO diode from the PBA diode under it, so that their pins reach separate columns
+const PBO_SHIFT: i64 = 1_400;
 
 /// Ports of the bias cell, in order
 pub const PORTS: [&str; 9] = [
@@ -62,33 +75,18 @@ impl Bias {
     }
 
     pub fn build(&self) -> Result<Cell> {
-        let mut strip = Strip::new(Cell::new(&self.name, &PORTS), "VSSA")
-            .supplies(&["VDDA", "VDDO", "VSSA", "PBA", "PBO"]);
-
-        // IREF diode with the PBA sink, under the NBIAS filter
-        let reference = Mirror::new("reference", Device::Nfet01v8)
+        let (n, p, lvt) = (Device::Nfet01v8, Device::Pfet01v8, Device::Nfet01v8Lvt);
+        let reference = Mirror::new("reference", n)
             .unit(self.reference.width, self.reference.length)
             .fingers(1)
             .ratio(self.reference.count, self.pbias_sink)
             .build()?;
-        let (n, p, lvt) = (Device::Nfet01v8, Device::Pfet01v8, Device::Nfet01v8Lvt);
         let resistor = self
             .nbias_resistor
             .part("nbias_r", n, ("NBIAS", "VDDA", "IREF"), "VSSA")?;
         let capacitor =
             self.nbias_capacitor
                 .part("nbias_c", n, ("VSSA", "NBIAS", "VSSA"), "VSSA")?;
-        strip.add_stack(vec![
-            (
-                reference,
-                "NR_",
-                &[("IN", "IREF"), ("OUT", "PBA"), ("VSS", "VSSA")],
-            ),
-            (resistor, "RN_", &[]),
-            (capacitor, "CN_", &[]),
-        ])?;
-
-        // PBO sink, VCAS diode and its triode device
         let pbo_sink = self.reference.times(self.pbias_sink).part(
             "pbo_sink",
             n,
@@ -101,13 +99,6 @@ impl Bias {
         let diode = self
             .vcas_diode
             .part("vcas_d", lvt, ("VCAS", "VCAS", "VS"), "VSSA")?;
-        strip.add_stack(vec![
-            (pbo_sink, "NO_", &[]),
-            (triode, "CT_", &[]),
-            (diode, "CD_", &[]),
-        ])?;
-
-        // NDAC diode of DAC units in four rows, fed from PBA
         let quarter = |name: &str| {
             self.ndac_diode.times(self.ndac_diode.count / 4).part(
                 name,
@@ -116,44 +107,116 @@ impl Bias {
                 "VSSA",
             )
         };
-        strip.add_stack(vec![
-            (quarter("ndac_a")?, "NDA_", &[]),
-            (quarter("ndac_b")?, "NDB_", &[]),
-            (quarter("ndac_c")?, "NDC_", &[]),
-            (quarter("ndac_d")?, "NDD_", &[]),
-        ])?;
+        let ndac = [
+            quarter("ndac_a")?,
+            quarter("ndac_b")?,
+            quarter("ndac_c")?,
+            quarter("ndac_d")?,
+        ];
         let feed = self
             .ndac_feed
             .part("ndac_feed", p, ("NDAC", "PBA", "VDDA"), "VDDA")?;
-        strip.add(feed, "NF_", &[])?;
-
-        // PBA diode with the VCAS feed
-        let pba = Mirror::new("pba", Device::Pfet01v8)
+        let pba = Mirror::new("pba", p)
             .unit(self.pbias_diode.width, self.pbias_diode.length)
             .fingers(1)
             .ratio(self.pbias_diode.count, self.vcas_feed)
             .build()?;
-        strip.add(
-            pba,
-            "PA_",
-            &[("IN", "PBA"), ("OUT", "VCAS"), ("VDD", "VDDA")],
-        )?;
-
-        // PBO diode, then both decoupling capacitors, each on its own supply
         let pbo = self
             .pbias_diode
             .part("pbo", p, ("PBO", "PBO", "VDDO"), "VDDO")?;
-        strip.add(pbo, "PO_", &[])?;
         let pba_c = self
             .pbias_capacitor
             .part("pba_c", p, ("VDDA", "PBA", "VDDA"), "VDDA")?;
         let pbo_c = self
             .pbias_capacitor
             .part("pbo_c", p, ("VDDO", "PBO", "VDDO"), "VDDO")?;
-        strip.add_stack(vec![(pba_c, "CA_", &[]), (pbo_c, "CO_", &[])])?;
 
-        strip.finish(&[
-            "IREF", "PBA", "PBO", "NBIAS", "VCAS", "NDAC", "VS", "VDDA", "VDDO", "VSSA",
+        // Left block: the long n rows stood on end side by side, the NBIAS resistor and the
+        // VCAS pair across their tops, the NDAC feed over the PBO sink
+        let turned = |part: &Cell| size(part, true);
+        let mut x = 0;
+        let mut ndac_at = Vec::new();
+        for quarter in &ndac {
+            ndac_at.push(x);
+            x += turned(quarter)?.0 + SUBSTRATE_GAP;
+        }
+        let ndac_top = turned(&ndac[0])?.1;
+        let reference_at = x;
+        x += turned(&reference)?.0 + SUBSTRATE_GAP;
+        let capacitor_at = x;
+        x += turned(&capacitor)?.0 + SUBSTRATE_GAP;
+        let capacitor_top = turned(&capacitor)?.1;
+        let sink_at = x;
+        let sink_top = turned(&pbo_sink)?.1;
+        let resistor_at = (0, ndac_top + SUBSTRATE_GAP);
+        let triode_at = (
+            resistor_at.0 + size(&resistor, false)?.0 + SUBSTRATE_GAP,
+            capacitor_top + SUBSTRATE_GAP,
+        );
+        let diode_at = (
+            triode_at.0 + DIODE_SHIFT,
+            triode_at.1 + size(&triode, false)?.1 + SUBSTRATE_GAP,
+        );
+        let feed_at = (
+            capacitor_at + turned(&capacitor)?.0 + FEED_GAP,
+            sink_top + FEED_GAP,
+        );
+        let left = feed_at.0 + size(&feed, false)?.0;
+
+        // Right block: the two decoupling capacitors on end, the PBA and PBO diodes on their sides above
+        let right = left + WELL_GAP;
+        let pbo_c_at = right + turned(&pba_c)?.0 + WELL_GAP;
+        let pba_at = (right, turned(&pba_c)?.1 + WELL_GAP);
+        let pbo_at = (right + PBO_SHIFT, pba_at.1 + turned(&pba)?.1 + WELL_GAP);
+
+        let mut floor = Floor::new(Cell::new(&self.name, &PORTS))
+            .supplies(&["VDDA", "VDDO", "VSSA", "PBA", "PBO"]);
+        use Orientation::{MXR90, R0, R270, R90};
+        floor.place(
+            reference,
+            R270,
+            (reference_at, 0),
+            "NR_",
+            &[("IN", "IREF"), ("OUT", "PBA"), ("VSS", "VSSA")],
+        )?;
+        floor.place(resistor, R0, resistor_at, "RN_", &[])?;
+        floor.place(capacitor, MXR90, (capacitor_at, 0), "CN_", &[])?;
+        floor.place(pbo_sink, MXR90, (sink_at, 0), "NO_", &[])?;
+        floor.place(triode, R0, triode_at, "CT_", &[])?;
+        floor.place(diode, R90, diode_at, "CD_", &[])?;
+        for ((quarter, prefix), x) in ndac
+            .into_iter()
+            .zip(["NDA_", "NDB_", "NDC_", "NDD_"])
+            .zip(ndac_at)
+        {
+            floor.place(quarter, R270, (x, 0), prefix, &[])?;
+        }
+        floor.place(feed, R0, feed_at, "NF_", &[])?;
+        floor.place(
+            pba,
+            R90,
+            pba_at,
+            "PA_",
+            &[("IN", "PBA"), ("OUT", "VCAS"), ("VDD", "VDDA")],
+        )?;
+        floor.place(pbo, R90, pbo_at, "PO_", &[])?;
+        floor.place(pba_c, R90, (right, 0), "CA_", &[])?;
+        floor.place(pbo_c, R90, (pbo_c_at, 0), "CO_", &[])?;
+
+        floor.finish(&[
+            "IREF", "PBA", "PBO", "NBIAS", "VCAS", "NDAC", "VDDA", "VDDO", "VSSA",
         ])
     }
+}
+
+/// Width and height of a part's bounding box, turned a quarter when `turned`
+fn size(part: &Cell, turned: bool) -> Result<(i64, i64)> {
+    let bbox = part
+        .bbox()
+        .ok_or_else(|| Error::parameter("bias", format!("{} has no shapes", part.name)))?;
+    Ok(if turned {
+        (bbox.height(), bbox.width())
+    } else {
+        (bbox.width(), bbox.height())
+    })
 }
