@@ -4,18 +4,22 @@
 
 use crate::cell::Cell;
 use crate::error::{Error, Result};
-use crate::geometry::Orientation;
+use crate::geometry::{Orientation, Rect};
 use crate::preamp::floor::Floor;
 use crate::preamp::stage::Fingers;
 use crate::primitives::mirror::Mirror;
-use crate::sky130::Device;
+use crate::sky130::{Device, Layer};
 
 /// Room between n parts side by side, as between stacked ones in a strip
 const SUBSTRATE_GAP: i64 = 400;
 /// Room between an n-well and another n-well or an n part
 const WELL_GAP: i64 = 1_500;
+/// Room between the n-wells of VDDA and VDDO, just over nwell.2a
+const SUPPLY_WELL_GAP: i64 = 1_300;
+/// Room between two n-wells on VDDA, which are joined across it
+const SHARED_WELL_GAP: i64 = 400;
 /// Room around the NDAC feed's n-well, which sits among n parts
-const FEED_GAP: i64 = 1_000;
+const FEED_GAP: i64 = 600;
 /// Offset of the VCAS diode from the triode device under it, so that one column reaches
 /// both VS straps
 const DIODE_SHIFT: i64 = 300;
@@ -164,8 +168,8 @@ impl Bias {
         let left = feed_at.0 + size(&feed, false)?.0;
 
         // Right block: the two decoupling capacitors on end, the PBA and PBO diodes on their sides above
-        let right = left + WELL_GAP;
-        let pbo_c_at = right + turned(&pba_c)?.0 + WELL_GAP;
+        let right = left + SHARED_WELL_GAP;
+        let pbo_c_at = right + turned(&pba_c)?.0 + SUPPLY_WELL_GAP;
         let pba_at = (right, turned(&pba_c)?.1 + WELL_GAP);
         let pbo_at = (right + PBO_SHIFT, pba_at.1 + turned(&pba)?.1 + WELL_GAP);
 
@@ -191,14 +195,35 @@ impl Bias {
         {
             floor.place(quarter, R270, (x, 0), prefix, &[])?;
         }
-        floor.place(feed, R0, feed_at, "NF_", &[])?;
-        floor.place(
+        let feed_box = floor.place(feed, R0, feed_at, "NF_", &[])?;
+        let pba_box = floor.place(
             pba,
             R90,
             pba_at,
             "PA_",
             &[("IN", "PBA"), ("OUT", "VCAS"), ("VDD", "VDDA")],
         )?;
+
+        // one n-well across the gap between the feed and the PBA diode
+        let wells = floor
+            .extent(Layer::Nwell, feed_box)
+            .zip(floor.extent(Layer::Nwell, pba_box));
+        let Some((feed_well, pba_well)) = wells else {
+            return Err(Error::parameter(
+                "bias",
+                "the feed and PBA need their n-wells",
+            ));
+        };
+        floor.rect(
+            Layer::Nwell,
+            Rect::new(
+                feed_well.x1,
+                feed_well.y0.max(pba_well.y0),
+                pba_well.x0,
+                feed_well.y1.min(pba_well.y1),
+            ),
+        )?;
+
         floor.place(pbo, R90, pbo_at, "PO_", &[])?;
         floor.place(pba_c, R90, (right, 0), "CA_", &[])?;
         floor.place(pbo_c, R90, (pbo_c_at, 0), "CO_", &[])?;

@@ -222,6 +222,22 @@ impl Floor {
         Ok(bbox)
     }
 
+    /// Draws a shape of the cell's own, such as a well that joins two parts
+    pub fn rect(&mut self, layer: Layer, rect: Rect) -> Result<()> {
+        self.cell.rect(layer, rect)
+    }
+
+    /// Bounding box of the shapes on `layer` that lie inside `within`, such as a placed part's well
+    pub fn extent(&self, layer: Layer, within: Rect) -> Option<Rect> {
+        Rect::bounding(
+            self.cell
+                .shapes
+                .iter()
+                .filter(|s| s.layer == layer && within.contains(&s.rect))
+                .map(|s| &s.rect),
+        )
+    }
+
     /// Reaches every pin from a column, draws the tracks in the order of `tracks` with the
     /// columns up to them, labels the tracks of ports and closes the cell
     pub fn finish(mut self, tracks: &[&str]) -> Result<Cell> {
