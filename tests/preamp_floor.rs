@@ -1,0 +1,124 @@
+// ============================================================================
+// preamp_floor.rs        Refusals of the floor router
+// ============================================================================
+
+use mirrorkit::geometry::{Orientation, Point, Rect};
+use mirrorkit::preamp::floor::{Floor, COLUMN_PITCH};
+use mirrorkit::sky130::Layer;
+use mirrorkit::{Cell, Error};
+
+/// A part with a vertical metal 2 strap for each (net, x)
+fn straps(name: &str, pins: &[(&str, i64)]) -> Cell {
+    let nets: Vec<&str> = pins.iter().map(|(n, _)| *n).collect();
+    let mut cell = Cell::new(name, &nets);
+    for (net, x) in pins {
+        let rect = Rect::new(*x, 0, x + 400, 4_000);
+        cell.rect(Layer::Met2, rect).unwrap();
+        cell.label(net, Layer::Met2, Point::new(x + 200, 2_000))
+            .unwrap();
+    }
+    cell
+}
+
+fn says(result: mirrorkit::Result<impl std::fmt::Debug>, text: &str) {
+    match result {
+        Err(Error::Parameter { reason, .. }) => assert!(reason.contains(text), "{reason}"),
+        other => panic!("expected a refusal naming '{text}', got {other:?}"),
+    }
+}
+
+#[test]
+fn columns_of_two_nets_too_close_are_refused() {
+    let near = COLUMN_PITCH - 5;
+    let mut floor = Floor::new(Cell::new("t", &["A", "B"]));
+    floor
+        .place(
+            straps("p", &[("A", 0), ("B", near)]),
+            Orientation::R0,
+            (0, 0),
+            "P_",
+            &[],
+        )
+        .unwrap();
+    says(floor.finish(&["A", "B"]), "too near");
+
+    let mut floor = Floor::new(Cell::new("t", &["A", "B"]));
+    floor
+        .place(
+            straps("p", &[("A", 0), ("B", COLUMN_PITCH)]),
+            Orientation::R0,
+            (0, 0),
+            "P_",
+            &[],
+        )
+        .unwrap();
+    assert!(floor.finish(&["A", "B"]).is_ok());
+}
+
+#[test]
+fn overlapping_parts_are_refused() {
+    let mut floor = Floor::new(Cell::new("t", &["A"]));
+    floor
+        .place(straps("p", &[("A", 0)]), Orientation::R0, (0, 0), "P_", &[])
+        .unwrap();
+    says(
+        floor.place(
+            straps("q", &[("A", 0)]),
+            Orientation::R0,
+            (200, 1_000),
+            "Q_",
+            &[],
+        ),
+        "overlaps",
+    );
+}
+
+#[test]
+fn an_inner_net_in_two_columns_needs_a_track() {
+    let mut floor = Floor::new(Cell::new("t", &["A"]));
+    floor
+        .place(
+            straps("p", &[("A", 0), ("N", 2_000)]),
+            Orientation::R0,
+            (0, 0),
+            "P_",
+            &[],
+        )
+        .unwrap();
+    floor
+        .place(
+            straps("q", &[("N", 0)]),
+            Orientation::R0,
+            (5_000, 0),
+            "Q_",
+            &[],
+        )
+        .unwrap();
+    says(floor.finish(&["A"]), "has no track");
+}
+
+#[test]
+fn a_turned_part_keeps_its_pins() {
+    // a horizontal strap turned a quarter stands at its own x, reached by one column
+    let mut part = Cell::new("h", &["A"]);
+    part.rect(Layer::Met2, Rect::new(0, 0, 4_000, 400)).unwrap();
+    part.label("A", Layer::Met2, Point::new(2_000, 200))
+        .unwrap();
+    let mut floor = Floor::new(Cell::new("t", &["A"]));
+    let placed = floor
+        .place(part, Orientation::R90, (1_000, 0), "H_", &[])
+        .unwrap();
+    assert_eq!(placed, Rect::new(1_000, 0, 1_400, 4_000));
+    let cell = floor.finish(&["A"]).unwrap();
+    let strap = cell
+        .shapes
+        .iter()
+        .find(|s| s.layer == Layer::Met2 && s.rect.height() == 4_000)
+        .map(|s| s.rect)
+        .unwrap();
+    assert_eq!(strap.width(), 400);
+    assert!(cell
+        .shapes
+        .iter()
+        .any(|s| s.layer == Layer::Via2 && s.rect.centre().x == strap.centre().x));
+}
