@@ -28,6 +28,8 @@ const PAD_LENGTH: i64 = 1_000;
 const SUPPLY_VIA_STEP: i64 = 400;
 /// Shortest column, for the area of metal 3
 const MIN_COLUMN: i64 = 800;
+/// Least distance between landings along a standing rail or strap
+const LANDING_STEP: i64 = 5_000;
 
 const _: () = assert!(2 * HALF_COLUMN >= MET3_WIDTH);
 const _: () = assert!(2 * HALF_LANDING >= 2 * RAIL_VIA_OFFSET - VIA_SIZE);
@@ -93,6 +95,25 @@ impl Pin {
                 y: (r.y1 - margin) / 5 * 5,
             })
         }
+    }
+
+    /// Heights of the landings at the column's x: one, or for a standing rail or strap,
+    /// spread over its length so that its current need not run along it
+    fn heights(&self, top: i64) -> Vec<i64> {
+        if !self.long() || self.horizontal() {
+            return vec![top];
+        }
+        let bottom = self.rect.y0 + self.margin();
+        let gaps = (top - bottom) / LANDING_STEP;
+        (0..=gaps.max(0))
+            .map(|k| {
+                if gaps == 0 {
+                    top
+                } else {
+                    (top - (top - bottom) * k / gaps) / 5 * 5
+                }
+            })
+            .collect()
     }
 
     fn refusal(&self, what: &str) -> Error {
@@ -358,15 +379,16 @@ impl Floor {
                     x, other.net, other.x
                 )));
             }
+            let bottom = pin.heights(y).into_iter().min().unwrap_or(y);
             match columns.iter_mut().find(|c| c.net == pin.net && c.x == x) {
                 Some(column) => {
-                    column.bottom = column.bottom.min(y);
+                    column.bottom = column.bottom.min(bottom);
                     column.top = column.top.max(y);
                 }
                 None => columns.push(Column {
                     net: pin.net.clone(),
                     x,
-                    bottom: y,
+                    bottom,
                     top: y,
                     cuts: Vec::new(),
                 }),
@@ -424,33 +446,35 @@ impl Floor {
                     (column.x, y)
                 }
             };
-            if pin.layer == Layer::Met1 {
-                let along_x = pin.horizontal();
-                let offsets: &[i64] = if pin.long() {
-                    &[-RAIL_VIA_OFFSET, RAIL_VIA_OFFSET]
-                } else {
-                    &[0]
-                };
-                let mut pad = Rect::centred(x, y, 2 * HALF_LANDING, 2 * HALF_LANDING);
-                for d in offsets {
-                    let (cx, cy) = if along_x { (x + d, y) } else { (x, y + d) };
-                    let cut = Rect::centred(cx, cy, VIA_SIZE, VIA_SIZE);
-                    self.cell.rect(Layer::Via, cut)?;
-                    let (ex, ey) = if along_x {
-                        (MET1_ENCLOSE_VIA_END, MET1_ENCLOSE_VIA)
+            for y in pin.heights(y) {
+                if pin.layer == Layer::Met1 {
+                    let along_x = pin.horizontal();
+                    let offsets: &[i64] = if pin.long() {
+                        &[-RAIL_VIA_OFFSET, RAIL_VIA_OFFSET]
                     } else {
-                        (MET1_ENCLOSE_VIA, MET1_ENCLOSE_VIA_END)
+                        &[0]
                     };
-                    self.cell.rect(Layer::Met1, cut.expand_xy(ex, ey))?;
-                    pad = pad.union(&cut.expand(MET2_ENCLOSE_VIA_END));
+                    let mut pad = Rect::centred(x, y, 2 * HALF_LANDING, 2 * HALF_LANDING);
+                    for d in offsets {
+                        let (cx, cy) = if along_x { (x + d, y) } else { (x, y + d) };
+                        let cut = Rect::centred(cx, cy, VIA_SIZE, VIA_SIZE);
+                        self.cell.rect(Layer::Via, cut)?;
+                        let (ex, ey) = if along_x {
+                            (MET1_ENCLOSE_VIA_END, MET1_ENCLOSE_VIA)
+                        } else {
+                            (MET1_ENCLOSE_VIA, MET1_ENCLOSE_VIA_END)
+                        };
+                        self.cell.rect(Layer::Met1, cut.expand_xy(ex, ey))?;
+                        pad = pad.union(&cut.expand(MET2_ENCLOSE_VIA_END));
+                    }
+                    self.cell.rect(Layer::Met2, pad)?;
+                } else if pin.layer != Layer::Met2 {
+                    return Err(pin.refusal(&format!("is labelled on {:?}", pin.layer)));
                 }
-                self.cell.rect(Layer::Met2, pad)?;
-            } else if pin.layer != Layer::Met2 {
-                return Err(pin.refusal(&format!("is labelled on {:?}", pin.layer)));
-            }
-            via2(&mut self.cell, x, y)?;
-            if let Some(column) = columns.iter_mut().find(|c| c.net == pin.net && c.x == x) {
-                column.cuts.push(y);
+                via2(&mut self.cell, x, y)?;
+                if let Some(column) = columns.iter_mut().find(|c| c.net == pin.net && c.x == x) {
+                    column.cuts.push(y);
+                }
             }
         }
         Ok(())
