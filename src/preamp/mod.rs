@@ -5,6 +5,7 @@
 pub mod bias;
 pub mod block;
 pub mod dac;
+pub mod floor;
 pub mod stage;
 pub mod strip;
 pub mod trim;
