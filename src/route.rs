@@ -33,11 +33,15 @@ pub fn via2(cell: &mut Cell, cx: i64, cy: i64) -> Result<Rect> {
     Ok(cut)
 }
 
-/// A via between metal 3 and metal 4 centred on (cx, cy), with square landing pads
+/// A via between metal 3 and metal 4 centred on (cx, cy), its metal 3 landing taller than
+/// wide so that it fits a column of via2 width
 pub fn via3(cell: &mut Cell, cx: i64, cy: i64) -> Result<Rect> {
     let cut = Rect::centred(cx, cy, VIA3_SIZE, VIA3_SIZE);
     cell.rect(Layer::Via3, cut)?;
-    cell.rect(Layer::Met3, cut.expand(MET3_ENCLOSE_VIA3))?;
+    cell.rect(
+        Layer::Met3,
+        cut.expand_xy(MET3_ENCLOSE_VIA3_SIDE, MET3_ENCLOSE_VIA3),
+    )?;
     cell.rect(
         Layer::Met4,
         cut.expand(MET4_ENCLOSE_VIA3.max((MET4_WIDTH - VIA3_SIZE) / 2)),

@@ -232,8 +232,10 @@ pub mod rules {
     pub const VIA3_SIZE: i64 = 200;
     /// via3.2: via3 spacing
     pub const VIA3_SPACE: i64 = 200;
-    /// via3.4 and via3.5: metal 3 enclosure of via3, taken on every side
+    /// via3.5: metal 3 enclosure of via3 on two adjacent sides
     pub const MET3_ENCLOSE_VIA3: i64 = 90;
+    /// via3.4: metal 3 enclosure of via3 on every side
+    pub const MET3_ENCLOSE_VIA3_SIDE: i64 = 60;
     /// m4.3: metal 4 enclosure of via3
     pub const MET4_ENCLOSE_VIA3: i64 = 65;
     /// m4.1: metal 4 width

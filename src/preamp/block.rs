@@ -46,8 +46,13 @@ pub const PIN_MARGIN: i64 = 2_000;
 pub const SUPPLY_RISER_STEP: i64 = 6_000;
 
 /// Half the width of a metal 3 riser, as wide as a via3 landing
-const HALF_RISER: i64 = VIA3_SIZE / 2 + MET3_ENCLOSE_VIA3;
+/// Half the width of a metal 3 riser, as wide as the cells' columns, so that a riser that
+/// continues a column leaves no notch
+const HALF_RISER: i64 = VIA2_SIZE / 2 + MET3_ENCLOSE_VIA2;
 const _: () = assert!(2 * HALF_RISER >= MET3_WIDTH);
+const _: () = assert!(HALF_RISER - VIA3_SIZE / 2 >= MET3_ENCLOSE_VIA3_SIDE);
+/// Least length of a riser, for the area of metal 3
+const RISER_LENGTH: i64 = MET3_AREA / (2 * HALF_RISER) + GRID_STEP;
 /// Distance between the two via2 or via3 cuts of a supply joint
 const VIA_STEP: i64 = 400;
 
@@ -298,13 +303,12 @@ impl Block {
             .min_by_key(|x| ((x - want).abs(), *x))
     }
 
-    fn riser(&mut self, net: &str, x: i64, y0: i64, y1: i64) -> Result<()> {
-        let rect = Rect::new(
-            x - HALF_RISER,
-            y0.min(y1) - HALF_RISER,
-            x + HALF_RISER,
-            y0.max(y1) + HALF_RISER,
-        );
+    /// A riser at `x` through every via position in `ys`
+    fn riser(&mut self, net: &str, x: i64, ys: &[i64]) -> Result<()> {
+        let low = ys.iter().min().copied().unwrap_or(0) - HALF_RISER;
+        let high = ys.iter().max().copied().unwrap_or(0) + HALF_RISER;
+        let high = high.max(low + RISER_LENGTH.div_euclid(GRID_STEP) * GRID_STEP + GRID_STEP);
+        let rect = Rect::new(x - HALF_RISER, low, x + HALF_RISER, high);
         strap(&mut self.cell, Layer::Met3, rect)?;
         self.risers.push(Riser {
             net: net.to_string(),
@@ -504,15 +508,32 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
         let span = (joint.track.x0 + HALF_RISER, joint.track.x1 - HALF_RISER);
         let (y0, y1) = (track_y.min(target), track_y.max(target));
         let x = block
-            .free_x(&joint.net, Some(joint), span, joint.track.centre().x, y0, y1)
+            .free_x(
+                &joint.net,
+                Some(joint),
+                span,
+                joint.track.centre().x,
+                y0 - VIA_STEP / 2,
+                y1 + VIA_STEP / 2,
+            )
             .ok_or_else(|| {
                 Error::parameter(
                     "block",
-                    format!("no room for a riser of {} on its track {:?} from {y0} to {y1}, columns {:?}", joint.net, joint.track, joint.cuts),
+                    format!("no room for a riser of {} on its track", joint.net),
                 )
             })?;
-        via2(&mut block.cell, x, track_y)?;
-        block.riser(&joint.net, x, track_y, target)?;
+        if joint.track.height() >= 2 * VIA_STEP {
+            via2(&mut block.cell, x, track_y - VIA_STEP / 2)?;
+            via2(&mut block.cell, x, track_y + VIA_STEP / 2)?;
+        } else {
+            via2(&mut block.cell, x, track_y)?;
+        }
+        let step = if joint.track.height() >= 2 * VIA_STEP {
+            VIA_STEP / 2
+        } else {
+            0
+        };
+        block.riser(&joint.net, x, &[track_y - step, track_y + step, target])?;
         if to_edge {
             let pin = Rect::new(
                 x - HALF_RISER,
@@ -544,7 +565,11 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
             .ok_or_else(|| {
                 Error::parameter("block", format!("no room to feed {net} to its rail"))
             })?;
-        block.riser(net, x, y, rail_centre + VIA_STEP / 2)?;
+        block.riser(
+            net,
+            x,
+            &[y, rail_centre - VIA_STEP / 2, rail_centre + VIA_STEP / 2],
+        )?;
         via3(&mut block.cell, x, y)?;
         via3(&mut block.cell, x, rail_centre - VIA_STEP / 2)?;
         via3(&mut block.cell, x, rail_centre + VIA_STEP / 2)?;
@@ -610,8 +635,12 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
             block.riser(
                 &joint.net,
                 x,
-                track_y - VIA_STEP / 2,
-                rail_centre + VIA_STEP / 2,
+                &[
+                    track_y - VIA_STEP / 2,
+                    track_y + VIA_STEP / 2,
+                    rail_centre - VIA_STEP / 2,
+                    rail_centre + VIA_STEP / 2,
+                ],
             )?;
             via3(&mut block.cell, x, rail_centre - VIA_STEP / 2)?;
             via3(&mut block.cell, x, rail_centre + VIA_STEP / 2)?;
@@ -636,12 +665,16 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
             ring.met1[1].x1 - 2 * HALF_RISER,
         );
         let (y0, y1) = (tie_y.min(vssa_y), tie_y.max(vssa_y));
-        let Some(x) = block.free_x("VSSA", None, span, want, y0, y1 + VIA_STEP) else {
+        let Some(x) = block.free_x("VSSA", None, span, want, y0 - VIA_STEP, y1 + VIA_STEP) else {
             continue;
         };
         via1(&mut block.cell, x, tie_y)?;
         via2(&mut block.cell, x, tie_y)?;
-        block.riser("VSSA", x, tie_y, vssa_y + VIA_STEP / 2)?;
+        block.riser(
+            "VSSA",
+            x,
+            &[tie_y, vssa_y - VIA_STEP / 2, vssa_y + VIA_STEP / 2],
+        )?;
         via3(&mut block.cell, x, vssa_y - VIA_STEP / 2)?;
         via3(&mut block.cell, x, vssa_y + VIA_STEP / 2)?;
         tied += 1;
