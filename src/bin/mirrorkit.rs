@@ -422,8 +422,59 @@ fn run(args: &[String]) -> std::result::Result<(), String> {
         }
         Some("equations") => equations_command(&args[1..]),
         Some("check-layout") => check_layout_command(&args[1..]),
+        Some("strip") => strip_command(),
         _ => Err(USAGE.to_string()),
     }
+}
+
+/// Floorplan and rail table of the strip
+fn strip_command() -> std::result::Result<(), String> {
+    let (block, placements) = mirrorkit::preamp::block::build().map_err(|e| e.to_string())?;
+    println!(
+        "{:<10} {:<16} {:>9} {:>9} {:>9} {:>9} {:>10}",
+        "instance", "cell", "x_um", "y_um", "width_um", "height_um", "area_um2"
+    );
+    for p in &placements {
+        println!(
+            "{:<10} {:<16} {:>9.3} {:>9.3} {:>9.3} {:>9.3} {:>10.1}",
+            p.instance,
+            p.cell,
+            p.at.x0 as f64 / 1e3,
+            p.at.y0 as f64 / 1e3,
+            p.at.width() as f64 / 1e3,
+            p.at.height() as f64 / 1e3,
+            p.at.area() as f64 / 1e6
+        );
+    }
+    let boundary = block.boundary.ok_or("the strip has no boundary")?;
+    println!(
+        "{:<10} {:<16} {:>9.3} {:>9.3} {:>9.3} {:>9.3} {:>10.1}",
+        "strip",
+        block.name,
+        0.0,
+        0.0,
+        boundary.width() as f64 / 1e3,
+        boundary.height() as f64 / 1e3,
+        boundary.area() as f64 / 1e6
+    );
+    println!();
+    println!(
+        "{:<6} {:>10} {:>9} {:>8} {:>11} {:>8} {:<10}",
+        "rail", "length_um", "width_um", "ohm", "current_ua", "drop_mv", "worst"
+    );
+    for row in mirrorkit::preamp::rails::table(&block, &placements).map_err(|e| e.to_string())? {
+        println!(
+            "{:<6} {:>10.1} {:>9.2} {:>8.3} {:>11.1} {:>8.3} {:<10}",
+            row.net,
+            row.length_um,
+            row.width_um,
+            row.resistance_ohm,
+            row.current_ua,
+            row.drop_mv,
+            row.worst
+        );
+    }
+    Ok(())
 }
 
 fn main() -> ExitCode {

@@ -6,6 +6,7 @@ pub mod bias;
 pub mod block;
 pub mod dac;
 pub mod floor;
+pub mod rails;
 pub mod stage;
 pub mod strip;
 pub mod trim;
