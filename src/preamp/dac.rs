@@ -4,10 +4,13 @@
 
 use crate::cell::Cell;
 use crate::error::{Error, Result};
+use crate::geometry::{Orientation, Point, Rect};
 use crate::preamp::stage::Fingers;
-use crate::preamp::strip::Strip;
+use crate::preamp::strip::{Strip, GUTTER_MARGIN, TRACK_HEIGHT};
 use crate::primitives::array::UnitArray;
-use crate::sky130::Device;
+use crate::route::{strap, via1};
+use crate::sky130::rules::*;
+use crate::sky130::{Device, Layer};
 
 /// Ports of the DAC, in order
 pub const PORTS: [&str; 10] = [
@@ -156,24 +159,35 @@ impl Dac {
     }
 
     pub fn build(&self) -> Result<Cell> {
-        let sink = self.sink()?.build()?;
+        let mut sink = self.sink()?.drain_lines();
+        if sink.columns == 2 * sink.rows {
+            sink = sink.folded();
+        }
+        let array = sink.build()?.reoriented(Orientation::MXR90)?;
         let mut strip =
             Strip::new(Cell::new(&self.name, &PORTS), "VSSA").supplies(&["VDDA", "VSSA"]);
 
-        // sink units
-        strip.add(sink, "U_", &[("G", "NDAC"), ("VSS", "VSSA")])?;
-
-        // switches onto X
+        // switches onto X; each source is joined to its units by hand below
         let mut switches = Vec::new();
+        let mut sources = Vec::new();
         for (group, line) in LINES {
-            switches.push(self.nfet(&format!("s_{group}"), self.switch, ("X", line, group))?);
+            let mut part = self.nfet(&format!("s_{group}"), self.switch, ("X", line, group))?;
+            let label = part
+                .labels
+                .iter()
+                .position(|l| l.net == group)
+                .ok_or_else(|| Error::parameter("switch", format!("{group} has no pin")))?;
+            let at = part.labels.remove(label).at;
+            let pin = widest(&part, Layer::Met2, at)
+                .ok_or_else(|| Error::parameter("switch", format!("{group} has no strap")))?;
+            sources.push((group, format!("S{group}_"), pin));
+            switches.push(part);
         }
-        let prefixes: Vec<String> = LINES.iter().map(|(g, _)| format!("S{g}_")).collect();
         strip.add_stack(
             switches
                 .into_iter()
-                .zip(&prefixes)
-                .map(|(cell, prefix)| (cell, prefix.as_str(), &[][..]))
+                .zip(&sources)
+                .map(|(cell, (_, prefix, _))| (cell, prefix.as_str(), &[][..]))
                 .collect(),
         )?;
 
@@ -189,6 +203,8 @@ impl Dac {
             (self.pfet("inv_pt1", p, ("T1", "N1", "VDDA"))?, "INV1P_"),
         ];
         strip.add_stack(or_gate.into_iter().map(|(c, p)| (c, p, &[][..])).collect())?;
+
+        // and gate with the half-range source on PBA above it
         let and_gate = vec![
             (self.nfet("nand_a", n, ("N3", "OFS3", "M3"))?, "NANDNA_"),
             (self.nfet("nand_b", n, ("M3", "OFS4", "VSSA"))?, "NANDNB_"),
@@ -196,20 +212,174 @@ impl Dac {
             (self.pfet("nand_pa", p, ("N3", "OFS3", "VDDA"))?, "NANDPA_"),
             (self.pfet("nand_pb", p, ("N3", "OFS4", "VDDA"))?, "NANDPB_"),
             (self.pfet("inv_pt3", p, ("T3", "N3", "VDDA"))?, "INV3P_"),
+            (
+                self.pfet("source", self.source, ("X", "PBA", "VDDA"))?,
+                "P_",
+            ),
         ];
         strip.add_stack(and_gate.into_iter().map(|(c, p)| (c, p, &[][..])).collect())?;
 
-        // half-range source on PBA
-        strip.add(
-            self.pfet("source", self.source, ("X", "PBA", "VDDA"))?,
-            "P_",
-            &[],
-        )?;
+        let sources: Vec<(&str, Rect)> = sources
+            .iter()
+            .map(|(group, prefix, pin)| {
+                let (dx, dy) = strip.offset_of(prefix).expect("switch placed");
+                (*group, pin.translate(dx, dy))
+            })
+            .collect();
+        self.join_sink(strip.cell_mut(), array, &sources)?;
 
-        let mut tracks = vec!["X", "OFS0", "OFS1", "OFS2", "OFS3", "OFS4", "PBA", "NDAC"];
-        tracks.extend(["T1", "T3"]);
-        tracks.extend(GROUPS.iter().map(|(g, _)| *g));
-        tracks.extend(["VDDA", "VSSA"]);
-        strip.finish(&tracks)
+        let mut tracks = vec!["X", "OFS0", "OFS1", "OFS2", "OFS3", "OFS4", "PBA"];
+        tracks.extend(["T1", "T3", "VDDA", "VSSA"]);
+        let mut cell = strip.finish(&tracks)?;
+
+        // the units lead the netlist, as they are the first part
+        let (mut units, rest): (Vec<_>, Vec<_>) = std::mem::take(&mut cell.devices)
+            .into_iter()
+            .partition(|d| d.name.starts_with("U_"));
+        units.extend(rest);
+        cell.devices = units;
+        Ok(cell)
     }
+
+    /// Places the turned sink array left of the strip, at a height where the metal 2 from
+    /// each switch's source to its drain strap crosses no drain line of another group, and
+    /// joins its gate, supply and drains
+    fn join_sink(&self, cell: &mut Cell, array: Cell, sources: &[(&str, Rect)]) -> Result<()> {
+        let pin = |net: &str, layer: Layer| -> Result<Rect> {
+            let label = array
+                .labels
+                .iter()
+                .find(|l| l.net == net && l.layer == layer)
+                .ok_or_else(|| Error::parameter("sink", format!("{net} has no pin")))?;
+            widest(&array, layer, label.at)
+                .ok_or_else(|| Error::parameter("sink", format!("{net} has no shape")))
+        };
+        let gate = pin("G", Layer::Met1)?;
+        let supply = pin("VSS", Layer::Met2)?;
+        let bbox = array
+            .bbox()
+            .ok_or_else(|| Error::parameter("sink", "the array has no shapes"))?;
+
+        // NDAC pad under the gate bar
+        let pad_y = gate.y0 - MET2_SPACE - TRACK_HEIGHT / 2 - 100;
+        let pad = Rect::new(
+            gate.x0,
+            pad_y - TRACK_HEIGHT / 2,
+            gate.x1,
+            pad_y + TRACK_HEIGHT / 2,
+        );
+        let bottom = pad.y0.min(bbox.y0);
+
+        // drop from the supply bar's last rail down to the bus
+        let drop = Rect::new(supply.x1 - TRACK_HEIGHT, 0, supply.x1, supply.y1);
+        if drop.x0 < gate.x1 + MET1_SPACE {
+            return Err(Error::rule(
+                "m1.2",
+                "the supply drop of the sink array meets its gate bar",
+            ));
+        }
+
+        // height: the lowest at which every source reaches its drains in the clear
+        let dx = -GUTTER_MARGIN - bbox.x1;
+        let lowest = -GUTTER_MARGIN - TRACK_HEIGHT - bottom;
+        let met2: Vec<Rect> = array
+            .shapes
+            .iter()
+            .filter(|s| s.layer == Layer::Met2)
+            .map(|s| s.rect)
+            .collect();
+        let columns: Vec<(&str, Rect)> = sources
+            .iter()
+            .map(|(group, _)| pin(group, Layer::Met1).map(|r| (*group, r)))
+            .collect::<Result<_>>()?;
+        let clear = |dy: i64| {
+            sources
+                .iter()
+                .zip(&columns)
+                .all(|((_, strap), (_, column))| {
+                    let x = column.centre().x + dx;
+                    let window = Rect::new(
+                        x - VIA_SIZE / 2 - MET2_ENCLOSE_VIA_END - MET2_SPACE,
+                        strap.y0 - MET2_SPACE,
+                        strap.x0,
+                        strap.y1 + MET2_SPACE,
+                    )
+                    .translate(-dx, -dy);
+                    !met2.iter().any(|r| r.overlaps(&window))
+                })
+        };
+        let dy = (0..2_000)
+            .map(|k| lowest + k * 10)
+            .find(|dy| clear(*dy))
+            .ok_or_else(|| {
+                Error::parameter("sink", "no height lets every source reach its drains")
+            })?;
+        cell.place(array, dx, dy, "U_", &[("G", "NDAC"), ("VSS", "VSSA")]);
+
+        // gate: a tab down to the NDAC pad
+        let gate = gate.translate(dx, dy);
+        let pad = pad.translate(dx, dy);
+        let tab_x = gate.x0 + COLUMN_HALF;
+        cell.rect(
+            Layer::Met1,
+            Rect::new(
+                gate.x0,
+                pad.centre().y - 160,
+                gate.x0 + 2 * COLUMN_HALF,
+                gate.y1,
+            ),
+        )?;
+        via1(cell, tab_x, pad.centre().y)?;
+        strap(cell, Layer::Met2, pad)?;
+        cell.label("NDAC", Layer::Met2, pad.centre())?;
+
+        // supply: down to the level of the strip's bus and along it
+        let drop = drop.translate(dx, dy);
+        let bus = Rect::new(drop.x0, -GUTTER_MARGIN - TRACK_HEIGHT, 400, -GUTTER_MARGIN);
+        cell.rect(Layer::Met1, Rect::new(drop.x0, bus.y0, drop.x1, drop.y1))?;
+        strap(cell, Layer::Met1, bus)?;
+
+        // sources: metal 2 to a via on the drain strap of the group
+        for ((_, strap_rect), (_, column)) in sources.iter().zip(&columns) {
+            let column = column.translate(dx, dy);
+            let x = column.centre().x;
+            let y = strap_rect.centre().y;
+            strap(
+                cell,
+                Layer::Met2,
+                Rect::new(
+                    x - VIA_SIZE / 2 - MET2_ENCLOSE_VIA_END,
+                    strap_rect.y0,
+                    strap_rect.x0 + 100,
+                    strap_rect.y1,
+                ),
+            )?;
+            via1(cell, x, y)?;
+            let reach = VIA_SIZE / 2 + MET1_ENCLOSE_VIA_END;
+            if y - reach < column.y0 || y + reach > column.y1 {
+                cell.rect(
+                    Layer::Met1,
+                    Rect::new(
+                        column.x0,
+                        column.y0.min(y - reach),
+                        column.x1,
+                        column.y1.max(y + reach),
+                    ),
+                )?;
+            }
+        }
+        Ok(())
+    }
+}
+
+/// Half the width of a metal 1 column under a via
+const COLUMN_HALF: i64 = VIA_SIZE / 2 + MET1_ENCLOSE_VIA;
+
+/// The widest shape of `layer` under a point
+fn widest(cell: &Cell, layer: Layer, at: Point) -> Option<Rect> {
+    cell.shapes
+        .iter()
+        .filter(|s| s.layer == layer && s.rect.contains_point(at))
+        .map(|s| s.rect)
+        .max_by_key(|r| (r.width(), r.area()))
 }

@@ -54,6 +54,8 @@ pub struct Strip {
     columns: Vec<Column>,
     rails: Vec<Rect>,
     top: i64,
+    /// Prefix of every placed part and the offset of its own coordinates
+    placed: Vec<(String, i64, i64)>,
 }
 
 /// The shape under a label: the widest of its layer that holds the point
@@ -75,7 +77,21 @@ impl Strip {
             columns: Vec::new(),
             rails: Vec::new(),
             top: 0,
+            placed: Vec::new(),
         }
+    }
+
+    /// The offset at which the part of `prefix` was placed
+    pub fn offset_of(&self, prefix: &str) -> Option<(i64, i64)> {
+        self.placed
+            .iter()
+            .find(|(p, _, _)| p == prefix)
+            .map(|(_, dx, dy)| (*dx, *dy))
+    }
+
+    /// The cell as drawn so far, for routes that the strip does not draw
+    pub fn cell_mut(&mut self) -> &mut Cell {
+        &mut self.cell
     }
 
     /// Nets whose tracks are wide and whose rails and tracks take two vias a joint
@@ -134,6 +150,7 @@ impl Strip {
                 ));
             }
             self.cell.place(part, dx, dy, prefix, nets);
+            self.placed.push((prefix.to_string(), dx, dy));
             right = right.max(self.next_x + bbox.width());
             floor += bbox.height() + STACK_GAP;
         }

@@ -34,7 +34,21 @@ pub struct UnitArray {
     pub assignment: Vec<(String, Vec<(usize, usize)>)>,
     /// Units inside the array drawn as dummies, gates and drains on the supply
     pub spare: Vec<(usize, usize)>,
+    /// Each row drawn as two rows of half the columns
+    pub folded: bool,
+    /// Drains on metal 2 lines over the gates, joined by straps above the array
+    pub drain_lines: bool,
 }
+
+/// The net of every unit by row and column, None for a spare
+type UnitMap = Vec<Vec<Option<String>>>;
+
+/// Distance from a drain to the first line over the gate at its right, and between lines
+const LINE_OFFSET: i64 = 500;
+const LINE_PITCH: i64 = 500;
+/// Width of a drain line
+const LINE_WIDTH: i64 = 260;
+const _: () = assert!(LINE_PITCH >= VIA_SIZE + 2 * MET2_ENCLOSE_VIA_END + MET2_SPACE);
 
 /// One drawn row of the array and the parts that the columns at the sides reach
 struct RowBlock {
@@ -42,6 +56,8 @@ struct RowBlock {
     rail: TapRail,
     bar: Option<GateBar>,
     straps: Vec<(String, Rect)>,
+    /// Drain regions of the units, for drain lines: net, centre and metal 1
+    drains: Vec<(String, i64, Rect)>,
 }
 
 impl UnitArray {
@@ -56,6 +72,8 @@ impl UnitArray {
             nets: Vec::new(),
             assignment: Vec::new(),
             spare: Vec::new(),
+            folded: false,
+            drain_lines: false,
         }
     }
 
@@ -86,6 +104,81 @@ impl UnitArray {
     pub fn spare(mut self, units: &[(usize, usize)]) -> Self {
         self.spare.extend_from_slice(units);
         self
+    }
+
+    /// Draws each row of units as two rows of half the columns, the left half below. The
+    /// mirror image of a unit through the centre stays its mirror image, so that a common
+    /// centroid stays common, and the devices keep the names and order of the rows as given.
+    pub fn folded(mut self) -> Self {
+        self.folded = true;
+        self
+    }
+
+    /// Joins the drains on metal 2 lines that run over the gates, one for each net in each
+    /// column of units, and on metal 1 straps above the array, instead of on straps in
+    /// every row and columns at the right
+    pub fn drain_lines(mut self) -> Self {
+        self.drain_lines = true;
+        self
+    }
+
+    /// Rows, columns and the net of every unit as drawn
+    fn drawn_map(&self) -> Result<(usize, usize, UnitMap)> {
+        let map = self.map()?;
+        if !self.folded {
+            return Ok((self.rows, self.columns, map));
+        }
+        if !self.columns.is_multiple_of(2) {
+            return Err(Error::parameter(
+                "size",
+                format!("{} columns cannot be folded in two", self.columns),
+            ));
+        }
+        if self.columns != 2 * self.rows {
+            return Err(Error::parameter(
+                "size",
+                format!(
+                    "a folded array of {} x {} units needs twice as many columns as rows to keep its dummies",
+                    self.rows, self.columns
+                ),
+            ));
+        }
+        let half = self.columns / 2;
+        let drawn = (0..2 * self.rows)
+            .map(|row| map[row / 2][row % 2 * half..(row % 2 + 1) * half].to_vec())
+            .collect();
+        Ok((2 * self.rows, half, drawn))
+    }
+
+    /// The grid row and unit, counted with the dummy ring, that each drawn unit stands for
+    fn given_places(&self, rows: usize, columns: usize) -> Vec<Vec<(usize, usize)>> {
+        let units = columns + 2;
+        if !self.folded {
+            return (0..rows + 2)
+                .map(|row| (0..units).map(|unit| (row, unit)).collect())
+                .collect();
+        }
+        let given_units = self.columns + 2;
+        let inside = |row: usize, unit: usize, rows: usize, units: usize| {
+            (1..=rows).contains(&row) && (1..units - 1).contains(&unit)
+        };
+        let mut dummies = (0..self.rows + 2)
+            .flat_map(|row| (0..given_units).map(move |unit| (row, unit)))
+            .filter(|(row, unit)| !inside(*row, *unit, self.rows, given_units));
+        (0..rows + 2)
+            .map(|row| {
+                (0..units)
+                    .map(|unit| {
+                        if inside(row, unit, rows, units) {
+                            let half = (row - 1) % 2;
+                            ((row - 1) / 2 + 1, half * columns + unit)
+                        } else {
+                            dummies.next().expect("as many dummies drawn as given")
+                        }
+                    })
+                    .collect()
+            })
+            .collect()
     }
 
     pub fn supply(&self) -> &'static str {
@@ -155,18 +248,19 @@ impl UnitArray {
     }
 
     pub fn build(&self) -> Result<Cell> {
-        let map = self.map()?;
+        let (drawn_rows, drawn_columns, map) = self.drawn_map()?;
+        let places = self.given_places(drawn_rows, drawn_columns);
         let width = Mirror::new(&self.name, self.device)
             .unit(self.unit_width, self.length)
             .fingers(UNIT_FINGERS)
             .finger_width()?;
-        let units = self.columns + 2;
+        let units = drawn_columns + 2;
         if units * UNIT_FINGERS > MAX_FINGERS {
             return Err(Error::parameter(
                 "size",
                 format!(
                     "{} columns and two dummy units overflow a row of {MAX_FINGERS} fingers",
-                    self.columns
+                    drawn_columns
                 ),
             ));
         }
@@ -179,11 +273,12 @@ impl UnitArray {
         // rows from the bottom, dummy rows first and last
         let mut blocks: Vec<RowBlock> = Vec::new();
         let mut floor: Option<i64> = None;
-        for grid_row in 0..self.rows + 2 {
+        let mut devices = Vec::new();
+        for grid_row in 0..drawn_rows + 2 {
             let nets: Vec<Option<&str>> = (0..units)
                 .map(|grid_column| {
-                    let inside = (1..=self.rows).contains(&grid_row)
-                        && (1..=self.columns).contains(&grid_column);
+                    let inside = (1..=drawn_rows).contains(&grid_row)
+                        && (1..=drawn_columns).contains(&grid_column);
                     if inside {
                         map[grid_row - 1][grid_column - 1].as_deref()
                     } else {
@@ -196,6 +291,15 @@ impl UnitArray {
             let bottom = part.bbox().map(|b| b.y0).unwrap_or(0);
             let top = part.bbox().map(|b| b.y1).unwrap_or(0);
             let lift = floor.map_or(0, |f| f + STRAP_GAP - bottom);
+            if self.folded {
+                // devices take the names of the places they stand for
+                for (k, mut mos) in std::mem::take(&mut part.devices).into_iter().enumerate() {
+                    let (row, unit) = places[grid_row][k / UNIT_FINGERS];
+                    let finger = unit * UNIT_FINGERS + k % UNIT_FINGERS;
+                    mos.name = format!("R{row}_{finger}");
+                    devices.push(((row, finger), mos));
+                }
+            }
             cell.absorb(part, 0, lift);
             floor = Some(top + lift);
             blocks.push(RowBlock {
@@ -211,8 +315,15 @@ impl UnitArray {
                     .into_iter()
                     .map(|(net, rect)| (net, rect.translate(0, lift)))
                     .collect(),
+                drains: block
+                    .drains
+                    .into_iter()
+                    .map(|(net, x, rect)| (net, x, rect.translate(0, lift)))
+                    .collect(),
             });
         }
+        devices.sort_by_key(|(place, _)| *place);
+        cell.devices.extend(devices.into_iter().map(|(_, mos)| mos));
 
         // each row between its own rail and the next row's
         for (k, block) in blocks.iter().enumerate() {
@@ -234,7 +345,7 @@ impl UnitArray {
         let supply_x = left_edge - MET2_SPACE - COLUMN_WIDTH / 2;
         let gate_x = supply_x - pitch;
         let mut net_columns = Vec::new();
-        for (k, net) in self.nets.iter().enumerate() {
+        for (k, net) in self.nets.iter().enumerate().filter(|_| !self.drain_lines) {
             let x = right0 + k as i64 * pitch;
             let straps: Vec<Rect> = blocks
                 .iter()
@@ -303,13 +414,19 @@ impl UnitArray {
         let gate_column = Rect::new(first_pad.x0, first_pad.y0, first_pad.x1, last_pad.y1);
         cell.rect(Layer::Met1, gate_column)?;
 
+        let lines = if self.drain_lines {
+            self.join_drains(&mut cell, &blocks)?
+        } else {
+            Vec::new()
+        };
+
         let body: Vec<Rect> = blocks
             .iter()
             .flat_map(|b| [b.row.diff, b.rail.tap])
             .collect();
         well(&mut cell, self.device, &body)?;
 
-        for (net, column) in self.nets.iter().zip(&net_columns) {
+        for (net, column) in self.nets.iter().zip(net_columns.iter().chain(&lines)) {
             cell.label(net, Layer::Met1, column.centre())?;
         }
         cell.label(GATE, Layer::Met1, gate_column.centre())?;
@@ -374,6 +491,7 @@ impl UnitArray {
                 rail,
                 bar: None,
                 straps: Vec::new(),
+                drains: Vec::new(),
             });
         }
 
@@ -418,13 +536,110 @@ impl UnitArray {
                 row_nets.push(net);
             }
         }
+        if self.drain_lines {
+            let drains = row
+                .regions
+                .iter()
+                .filter(|r| row_nets.contains(&r.net.as_str()))
+                .map(|r| (r.net.clone(), r.centre_x, r.met1))
+                .collect();
+            return Ok(RowBlock {
+                row,
+                rail,
+                bar: Some(bar),
+                straps: Vec::new(),
+                drains,
+            });
+        }
         let straps = drain_straps(cell, &row, bar.li.y1, &row_nets)?;
         Ok(RowBlock {
             row,
             rail,
             bar: Some(bar),
             straps: row_nets.iter().map(|n| n.to_string()).zip(straps).collect(),
+            drains: Vec::new(),
         })
+    }
+
+    /// Drain lines over the gates right of each drain, and one metal 1 strap for each net
+    /// above the array; returns the straps in the order of the nets
+    fn join_drains(&self, cell: &mut Cell, blocks: &[RowBlock]) -> Result<Vec<Rect>> {
+        let pitch = blocks[0].row.pitch;
+        let reach = LINE_OFFSET + (self.nets.len() as i64 - 1) * LINE_PITCH;
+        let clear = pitch - COLUMN_WIDTH / 2 - MET1_SPACE - (VIA_SIZE / 2 + MET1_ENCLOSE_VIA);
+        if self.nets.len() > 1 && reach > clear {
+            return Err(Error::rule(
+                "m1.2",
+                format!(
+                    "{} drain lines do not fit over a gate of pitch {pitch} nm",
+                    self.nets.len()
+                ),
+            ));
+        }
+        let offset = |net: &str| -> i64 {
+            let k = self.nets.iter().position(|n| n == net).unwrap_or(0);
+            LINE_OFFSET + k as i64 * LINE_PITCH
+        };
+
+        // a stub from each drain to a via on its line
+        let mut lines: Vec<(String, i64, i64)> = Vec::new();
+        for (net, centre_x, met1) in blocks.iter().flat_map(|b| b.drains.iter()) {
+            let x = centre_x + offset(net);
+            let y = met1.centre().y / 5 * 5;
+            cell.rect(Layer::Met1, *met1)?;
+            cell.rect(
+                Layer::Met1,
+                Rect::new(
+                    met1.x0,
+                    y - COLUMN_WIDTH / 2,
+                    x + COLUMN_WIDTH / 2,
+                    y + COLUMN_WIDTH / 2,
+                ),
+            )?;
+            via1(cell, x, y)?;
+            match lines.iter_mut().find(|(n, at, _)| n == net && *at == x) {
+                Some(line) => line.2 = line.2.min(y),
+                None => lines.push((net.clone(), x, y)),
+            }
+        }
+
+        // straps above the array, lines up to them
+        let top = cell.bbox().map_or(0, |b| b.y1);
+        let mut straps = Vec::new();
+        for (k, net) in self.nets.iter().enumerate() {
+            let xs: Vec<i64> = lines
+                .iter()
+                .filter(|(n, _, _)| n == net)
+                .map(|(_, x, _)| *x)
+                .collect();
+            let (Some(low), Some(high)) = (xs.iter().min(), xs.iter().max()) else {
+                return Err(Error::parameter("map", format!("{net} has no unit")));
+            };
+            let y0 = top + STRAP_GAP + k as i64 * (STRAP_HEIGHT + STRAP_GAP);
+            let rect = Rect::new(
+                low - COLUMN_WIDTH / 2,
+                y0,
+                high + COLUMN_WIDTH / 2,
+                y0 + STRAP_HEIGHT,
+            );
+            strap(cell, Layer::Met1, rect)?;
+            let centre = rect.centre().y;
+            for (_, x, bottom) in lines.iter().filter(|(n, _, _)| n == net) {
+                strap(
+                    cell,
+                    Layer::Met2,
+                    Rect::new(
+                        x - LINE_WIDTH / 2,
+                        bottom - LINE_WIDTH / 2,
+                        x + LINE_WIDTH / 2,
+                        centre + LINE_WIDTH / 2,
+                    ),
+                )?;
+                via1(cell, *x, centre)?;
+            }
+            straps.push(rect);
+        }
+        Ok(straps)
     }
 }
 
