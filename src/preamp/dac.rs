@@ -270,14 +270,9 @@ impl Dac {
         );
         let bottom = pad.y0.min(bbox.y0);
 
-        // drop from the supply bar's last rail down to the bus
-        let drop = Rect::new(supply.x1 - TRACK_HEIGHT, 0, supply.x1, supply.y1);
-        if drop.x0 < gate.x1 + MET1_SPACE {
-            return Err(Error::rule(
-                "m1.2",
-                "the supply drop of the sink array meets its gate bar",
-            ));
-        }
+        // drop from beyond the supply bar's last rail down to the bus
+        let drop_x = supply.x1 + MET1_SPACE + COLUMN_HALF;
+        let drop = Rect::new(drop_x - COLUMN_HALF, 0, drop_x + COLUMN_HALF, supply.y1);
 
         // height: the lowest at which every source reaches its drains in the clear
         let dx = -GUTTER_MARGIN - bbox.x1;
@@ -335,7 +330,24 @@ impl Dac {
 
         // supply: down to the level of the strip's bus and along it
         let drop = drop.translate(dx, dy);
+        let supply = supply.translate(dx, dy);
         let bus = Rect::new(drop.x0, -GUTTER_MARGIN - TRACK_HEIGHT, 400, -GUTTER_MARGIN);
+        strap(
+            cell,
+            Layer::Met2,
+            Rect::new(
+                supply.x0,
+                supply.y0,
+                drop_x + dx + VIA_SIZE / 2 + MET2_ENCLOSE_VIA_END,
+                supply.y1,
+            ),
+        )?;
+        // the via's metal 1 stays inside the bar's height, clear of the last row's ties
+        via1(
+            cell,
+            drop_x + dx,
+            supply.y1 - VIA_SIZE / 2 - MET1_ENCLOSE_VIA_END,
+        )?;
         cell.rect(Layer::Met1, Rect::new(drop.x0, bus.y0, drop.x1, drop.y1))?;
         strap(cell, Layer::Met1, bus)?;
 

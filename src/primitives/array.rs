@@ -8,8 +8,8 @@ use crate::geometry::Rect;
 use crate::mos::{draw_row, MosRow, COLUMN_WIDTH};
 use crate::primitives::mirror::{drain_straps, Mirror, MAX_FINGERS, STRAP_GAP, STRAP_HEIGHT};
 use crate::primitives::parts::{
-    check_latchup, gate_bar, met1_left, met1_right, side_tap, tap_rail_below, tie_regions, well,
-    GateBar, Side,
+    check_latchup, gate_bar, met1_left, met1_right, side_tap, tap_rail_below, tap_rail_close,
+    tie_regions, well, GateBar, Side,
 };
 use crate::route::{strap, via1, TapRail};
 use crate::sky130::rules::*;
@@ -46,6 +46,11 @@ type UnitMap = Vec<Vec<Option<String>>>;
 /// Distance from a drain to the first line over the gate at its right, and between lines
 const LINE_OFFSET: i64 = 500;
 const LINE_PITCH: i64 = 500;
+/// Gap between rows over drain lines, from a row's gate bar contacts to the next row's tap
+/// (licon.9 with psdm.5a, 0.235 um, less the npc and the implant margins that bound the rows)
+const ROW_GAP: i64 = POLY_LICON_PSDM_SPACE - NPC_ENCLOSE_LICON;
+/// Height of a strap that joins the lines of one net, as tall as a via's metal 1
+const JOIN_HEIGHT: i64 = VIA_SIZE + 2 * MET1_ENCLOSE_VIA_END;
 /// Width of a drain line
 const LINE_WIDTH: i64 = 260;
 const _: () = assert!(LINE_PITCH >= VIA_SIZE + 2 * MET2_ENCLOSE_VIA_END + MET2_SPACE);
@@ -290,7 +295,8 @@ impl UnitArray {
             let block = self.draw_row(&mut part, width, grid_row, &nets)?;
             let bottom = part.bbox().map(|b| b.y0).unwrap_or(0);
             let top = part.bbox().map(|b| b.y1).unwrap_or(0);
-            let lift = floor.map_or(0, |f| f + STRAP_GAP - bottom);
+            let gap = if self.drain_lines { ROW_GAP } else { STRAP_GAP };
+            let lift = floor.map_or(0, |f| f + gap - bottom);
             if self.folded {
                 // devices take the names of the places they stand for
                 for (k, mut mos) in std::mem::take(&mut part.devices).into_iter().enumerate() {
@@ -472,7 +478,11 @@ impl UnitArray {
             // a dummy row: every gate on a bar tapped from a supply column
             let all: Vec<usize> = (0..gate_nets.len()).collect();
             let bar = gate_bar(cell, &row, &all, Side::Above)?;
-            let rail = tap_rail_below(cell, self.device, &row, &[], &[], STRAP_HEIGHT)?;
+            let rail = if self.drain_lines {
+                tap_rail_close(cell, self.device, &row, &[], STRAP_HEIGHT)?
+            } else {
+                tap_rail_below(cell, self.device, &row, &[], &[], STRAP_HEIGHT)?
+            };
             tie_regions(cell, &row, supply, &rail)?;
             let middle = &row.regions[row.regions.len() / 2];
             let mcon = Rect::centred(middle.centre_x, bar.cuts.centre().y, MCON_SIZE, MCON_SIZE);
@@ -521,7 +531,11 @@ impl UnitArray {
                 ends.push(gate_bar(cell, &row, &fingers, Side::Below)?);
             }
         }
-        let rail = tap_rail_below(cell, self.device, &row, &[], &ends, STRAP_HEIGHT)?;
+        let rail = if self.drain_lines {
+            tap_rail_close(cell, self.device, &row, &ends, STRAP_HEIGHT)?
+        } else {
+            tap_rail_below(cell, self.device, &row, &[], &ends, STRAP_HEIGHT)?
+        };
         for end in &ends {
             cell.rect(
                 Layer::Li,
@@ -615,12 +629,12 @@ impl UnitArray {
             let (Some(low), Some(high)) = (xs.iter().min(), xs.iter().max()) else {
                 return Err(Error::parameter("map", format!("{net} has no unit")));
             };
-            let y0 = top + STRAP_GAP + k as i64 * (STRAP_HEIGHT + STRAP_GAP);
+            let y0 = top + STRAP_GAP + k as i64 * (JOIN_HEIGHT + MET1_SPACE);
             let rect = Rect::new(
                 low - COLUMN_WIDTH / 2,
                 y0,
                 high + COLUMN_WIDTH / 2,
-                y0 + STRAP_HEIGHT,
+                y0 + JOIN_HEIGHT,
             );
             strap(cell, Layer::Met1, rect)?;
             let centre = rect.centre().y;

@@ -225,6 +225,29 @@ pub fn tap_rail_below(
     Ok(rail)
 }
 
+/// A tap rail under the row as close as the row and `bars` allow, with no dummy gate pads
+pub fn tap_rail_close(
+    cell: &mut Cell,
+    device: Device,
+    row: &MosRow,
+    bars: &[GateBar],
+    rail_height: i64,
+) -> Result<TapRail> {
+    let li_bottom = row.regions[0].li.y0;
+    let mut tap_y1 = (row.diff.y0 - DIFFTAP_SPACE)
+        .min(row.diff.y0 - 2 * IMPLANT_ENCLOSE_DIFF)
+        .min(li_bottom - LI_SPACE - TAP_ENCLOSE_LICON_END + LI_ENCLOSE_LICON_END);
+    for bar in bars {
+        tap_y1 = tap_y1
+            .min(bar.poly.y0 - POLY_TAP_SPACE)
+            .min(bar.cuts.y0 - POLY_LICON_DIFF_SPACE)
+            .min(bar.li.y0 - LI_SPACE - TAP_ENCLOSE_LICON_END + LI_ENCLOSE_LICON_END);
+    }
+    let tap_height = LICON_SIZE + 2 * TAP_ENCLOSE_LICON_END;
+    let tap = Rect::new(row.diff.x0, tap_y1 - tap_height, row.diff.x1, tap_y1);
+    tap_rail(cell, device.polarity(), tap, rail_height)
+}
+
 /// Runs the metal 1 columns of every region on `net` down onto the rail
 pub fn tie_regions(cell: &mut Cell, row: &MosRow, net: &str, rail: &TapRail) -> Result<()> {
     for region in row.regions.iter().filter(|r| r.net == net) {
