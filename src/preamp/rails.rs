@@ -54,7 +54,7 @@ pub struct RailRow {
     pub current_ua: f64,
     /// Worst drop from the pin end to a cell's supply track, mV
     pub drop_mv: f64,
-    /// The instance that sees it
+    /// The instance that draws most through the riser that sees it
     pub worst: String,
 }
 
@@ -117,8 +117,9 @@ pub fn rail(block: &Cell, net: &str) -> Result<(Rect, i64)> {
 }
 
 /// The rail table of a drawn strip. Each rail is fed at its labelled end. An instance
-/// draws its current through its own risers in parallel, or through the riser nearest to
-/// it where it has none on that rail (the bias's VDDO, which arrives by a track).
+/// shares its current among its own risers, or draws it through the riser nearest to it
+/// where it has none on that rail (the bias's VDDO, which arrives by a track). The drop
+/// of a riser is the rail's drop at its foot plus its whole current through it.
 pub fn table(block: &Cell, placements: &[Placement]) -> Result<Vec<RailRow>> {
     let total: f64 = CURRENTS
         .iter()
@@ -134,8 +135,9 @@ pub fn table(block: &Cell, placements: &[Placement]) -> Result<Vec<RailRow>> {
             return Err(Error::parameter("rails", format!("nothing lands on {net}")));
         }
 
-        // loads: (x, current in uA, resistance of its risers, instance)
-        let mut loads: Vec<(i64, f64, f64, String)> = Vec::new();
+        // each instance's current shared among its own risers, or put on the nearest
+        let mut load = vec![0.0; taps.len()];
+        let mut owners: Vec<Vec<(f64, String)>> = vec![Vec::new(); taps.len()];
         for (instance, rail_net, current) in CURRENTS {
             if rail_net != net || current == 0.0 {
                 continue;
@@ -144,49 +146,53 @@ pub fn table(block: &Cell, placements: &[Placement]) -> Result<Vec<RailRow>> {
                 .iter()
                 .find(|p| p.instance == instance)
                 .ok_or_else(|| Error::parameter("rails", format!("no instance {instance}")))?;
-            let own: Vec<&Tap> = taps
-                .iter()
-                .filter(|t| t.x >= placement.at.x0 && t.x <= placement.at.x1)
+            let mut own: Vec<usize> = (0..taps.len())
+                .filter(|&k| taps[k].x >= placement.at.x0 && taps[k].x <= placement.at.x1)
                 .collect();
-            let chosen: Vec<&Tap> = if own.is_empty() {
+            if own.is_empty() {
                 let centre = placement.at.centre().x;
-                taps.iter()
-                    .min_by_key(|t| (t.x - centre).abs())
+                own = (0..taps.len())
+                    .min_by_key(|&k| (taps[k].x - centre).abs())
                     .into_iter()
-                    .collect()
-            } else {
-                own
-            };
-            let share = current * scale / chosen.len() as f64;
-            let conductance: f64 = chosen.iter().map(|t| 1.0 / t.ohm).sum();
-            for tap in &chosen {
-                loads.push((tap.x, share, 1.0 / conductance, instance.to_string()));
+                    .collect();
+            }
+            let share = current * scale / own.len() as f64;
+            for k in own {
+                load[k] += share;
+                owners[k].push((share, instance.to_string()));
             }
         }
 
-        // drop along the rail from the feed, then up each load's risers
+        // drop along the rail from the feed, then up the riser
         let width_um = rail.height() as f64 / 1e3;
         let ohm_per_um = MET4_SHEET / width_um;
-        let current_ua: f64 = loads.iter().map(|l| l.1).sum();
+        let current_ua: f64 = load.iter().sum();
         let mut worst = (0.0, String::new());
-        for (x, _, riser_ohm, instance) in &loads {
+        for (k, tap) in taps.iter().enumerate() {
+            if load[k] == 0.0 {
+                continue;
+            }
             let mut rail_mv = 0.0;
-            for (other_x, current, _, _) in &loads {
-                let shared = if (*x - feed).signum() == (*other_x - feed).signum() {
-                    (x - feed).abs().min((other_x - feed).abs())
+            for (other, current) in taps.iter().zip(&load) {
+                let shared = if (tap.x - feed).signum() == (other.x - feed).signum() {
+                    (tap.x - feed).abs().min((other.x - feed).abs())
                 } else {
                     0
                 };
                 rail_mv += current * 1e-3 * ohm_per_um * shared as f64 / 1e3;
             }
-            let own_current: f64 = loads
-                .iter()
-                .filter(|l| l.3 == *instance)
-                .map(|l| l.1)
-                .sum();
-            let drop = rail_mv + own_current * 1e-3 * riser_ohm;
+            let drop = rail_mv + load[k] * 1e-3 * tap.ohm;
             if drop > worst.0 {
-                worst = (drop, instance.clone());
+                // the first of equal shares, in the order of CURRENTS
+                let owner = owners[k]
+                    .iter()
+                    .fold(None::<&(f64, String)>, |best, o| match best {
+                        Some(b) if b.0 >= o.0 => Some(b),
+                        _ => Some(o),
+                    })
+                    .map(|o| o.1.clone())
+                    .unwrap_or_default();
+                worst = (drop, owner);
             }
         }
         let length_um = rail.width() as f64 / 1e3;
