@@ -4,12 +4,16 @@
 
 use crate::cell::Cell;
 use crate::error::{Error, Result};
-use crate::preamp::strip::Strip;
+use crate::geometry::Rect;
+use crate::preamp::floor::{turn, Floor, Pin, HALF_COLUMN};
+use crate::preamp::strip::{Strip, SUPPLY_TRACK_HEIGHT, TRACK_GAP, TRACK_HEIGHT};
 use crate::preamp::trim::{Trim, CODE};
 use crate::primitives::cascode::CascodeMirror;
 use crate::primitives::mirror::Mirror;
 use crate::primitives::transistor::Transistor;
+use crate::sky130::rules::MET2_WIDTH;
 use crate::sky130::Device;
+use crate::sky130::Layer;
 
 /// Ports of the stage, in order
 pub const PORTS: [&str; 8] = ["X", "Y", "G", "PB", "NBIAS", "VCAS", "VDD", "VSS"];
@@ -111,6 +115,8 @@ impl Stage {
         }
         if let Some(trim) = &self.trim {
             trim.check(self.n1.width)?;
+        } else {
+            return self.build_compact();
         }
         let ports: &[&str] = match self.trim {
             Some(_) => &PORTS_TRIMMED,
@@ -176,4 +182,203 @@ impl Stage {
         tracks.extend(["VDD", "VSS"]);
         strip.finish(&tracks)
     }
+
+    /// The stage in two columns: P_IN and P_OUT over N1 and N4A, and NB, N2 and CX turned
+    /// upright beside them under the tracks
+    fn build_compact(&self) -> Result<Cell> {
+        let mut floor = Floor::new(Cell::new(&self.name, &PORTS), &["VDD", "VSS"]);
+
+        // parts, in the order of the netlist
+        let nb = |name: &str, count: usize| {
+            self.nb
+                .times(count)
+                .part(name, Device::Nfet01v8, ("G", "NBIAS", "VSS"), "VSS")
+        };
+        let nb_low = turn(nb("nb_low", self.nb.count / 2)?)?;
+        let nb_high = turn(nb("nb_high", self.nb.count - self.nb.count / 2)?)?;
+        let n2 = self
+            .n2
+            .part("n2", Device::Nfet01v8Lvt, ("VDD", "X", "G"), "VSS")?;
+        let cx = turn(
+            self.cx
+                .part("cx", Device::Nfet01v8, ("VSS", "X", "VSS"), "VSS")?,
+        )?;
+        let mirror = CascodeMirror::new("n1", Device::Nfet01v8Lvt)
+            .unit(self.n1.width * self.n1.count as i64, self.n1.length)
+            .cascode_unit(self.n1c.width * self.n1c.count as i64, self.n1c.length)
+            .fingers(self.n1.count)
+            .ratio(1, 3)
+            .gate_port()
+            .build()?;
+        let sources = Mirror::new("p_in", Device::Pfet01v8)
+            .unit(self.p_in.width * self.p_in.count as i64, self.p_in.length)
+            .fingers(self.p_in.count)
+            .ratio(1, 3)
+            .gate_port()
+            .build()?;
+
+        // left column: P_IN and P_OUT over N1 and N4A
+        let size = |cell: &Cell| {
+            cell.bbox()
+                .map(|b| (b.width(), b.height()))
+                .unwrap_or((0, 0))
+        };
+        let (mirror_width, mirror_height) = size(&mirror);
+        let (sources_width, _) = size(&sources);
+        let sources_y = mirror_height + WELL_GAP;
+
+        // right column: the NB halves side by side, N2 over them and CX on top
+        let right_x = sources_width.max(mirror_width) + COLUMN_GAP;
+        let (nb_width, nb_height) = size(&nb_low);
+        let (n2_width, n2_height) = size(&n2);
+        let (cx_width, _) = size(&cx);
+        let nb_y = BUS_Y1 + PART_GAP;
+        let nb_high_x = right_x + nb_width + COLUMN_GAP;
+        let n2_y = nb_y + nb_height + PART_GAP;
+        let cx_y = n2_y + n2_height + PART_GAP;
+        let right = (nb_high_x + size(&nb_high).0)
+            .max(right_x + n2_width)
+            .max(right_x + cx_width);
+
+        let low = floor.place(nb_low, right_x, nb_y, "NBL_", &[])?;
+        let high = floor.place(nb_high, nb_high_x, nb_y, "NBH_", &[])?;
+        let n2 = floor.place(n2, right_x, n2_y, "N2_", &[])?;
+        let cx = floor.place(cx, right_x, cx_y, "CX_", &[])?;
+        let n1 = floor.place(
+            mirror,
+            0,
+            0,
+            "N1_",
+            &[
+                ("IN", "X"),
+                ("OUT", "Y"),
+                ("CAS", "VCAS"),
+                ("MID_IN", "D1"),
+                ("MID_OUT", "D4"),
+            ],
+        )?;
+        let p = floor.place(
+            sources,
+            0,
+            sources_y,
+            "P_",
+            &[("IN", "X"), ("OUT", "Y"), ("G", "PB")],
+        )?;
+
+        // VSS bus: N1's rail carried under the right column, the NB rails dropped onto it
+        let rail = n1.pin("VSS", Layer::Met1)?;
+        let bus = Rect::new(rail.rect.x0, rail.rect.y0, right, rail.rect.y1);
+        floor.metal1("VSS", bus)?;
+        for half in [&low, &high] {
+            let rail = half.pin("VSS", Layer::Met1)?.rect;
+            floor.metal1("VSS", Rect::new(rail.x0, bus.y0, rail.x1, rail.y1))?;
+        }
+        floor.label("VSS", Layer::Met1, bus.centre())?;
+        let bus = Pin {
+            net: "VSS".to_string(),
+            layer: Layer::Met1,
+            rect: bus,
+        };
+
+        // columns over the left column
+        let x_left = COLUMN_START;
+        let y_left = x_left + COLUMN_STEP;
+        floor.drop(&n1.pin("X", Layer::Met2)?, x_left, None)?;
+        floor.drop(&p.pin("X", Layer::Met2)?, x_left, None)?;
+        floor.drop(&n1.pin("Y", Layer::Met2)?, y_left, None)?;
+        floor.drop(&p.pin("Y", Layer::Met2)?, y_left, None)?;
+        let cas = n1.pin("VCAS", Layer::Met1)?;
+        let vcas_x = cas.rect.centre().x + 2 * COLUMN_STEP;
+        floor.drop(&cas, vcas_x, None)?;
+        let vdd_x = vcas_x - 4 * COLUMN_STEP;
+        floor.drop(&p.pin("VDD", Layer::Met1)?, vdd_x, None)?;
+
+        // G: N1's pad across to both NB drain straps on one run of metal 2
+        let gate = n1.pin("G", Layer::Met1)?;
+        floor.tie(&gate)?;
+        let strap = high.pin("G", Layer::Met2)?.rect;
+        let g_y = gate.rect.centre().y;
+        let g_run = Rect::new(
+            gate.rect.centre().x - HALF_COLUMN,
+            g_y - RUN_HALF,
+            strap.x1,
+            g_y + RUN_HALF,
+        );
+        floor.metal2("G", g_run)?;
+        let g_run = Pin {
+            net: "G".to_string(),
+            layer: Layer::Met2,
+            rect: g_run,
+        };
+
+        // columns over the right column
+        let g_x = right_x + COLUMN_STEP - 200;
+        let vdd_right = g_x + COLUMN_STEP;
+        let vss_x = vdd_right + COLUMN_STEP;
+        floor.drop(&g_run, g_x, None)?;
+        floor.drop(&n2.pin("G", Layer::Met2)?, g_x, None)?;
+        floor.drop(&n2.pin("VDD", Layer::Met2)?, vdd_right, None)?;
+        floor.drop(&bus, vss_x, None)?;
+        floor.drop(&n2.pin("VSS", Layer::Met1)?, vss_x, None)?;
+        let cx_rail = cx.pin("VSS", Layer::Met1)?;
+        floor.drop(&cx_rail, vss_x, None)?;
+
+        let bias_low = low.pin("NBIAS", Layer::Met1)?;
+        let bias_high = high.pin("NBIAS", Layer::Met1)?;
+        let bias_low_x = vss_x + COLUMN_STEP + COLUMN_GAP;
+        let bias_high_x = bias_high.rect.centre().x + VIA_CLEAR;
+        floor.drop(&bias_low, bias_low_x, None)?;
+        floor.drop(&bias_high, bias_high_x, None)?;
+
+        let n2_gate = n2.pin("X", Layer::Met1)?;
+        let x_right = n2_gate.rect.centre().x + VIA_CLEAR;
+        floor.drop(&n2_gate, x_right, None)?;
+        floor.drop(&cx.pin("X", Layer::Met1)?, x_right, None)?;
+
+        // X and Y: P's straps carried on to the right edge
+        let x_strap = p.pin("X", Layer::Met2)?.rect;
+        let y_strap = p.pin("Y", Layer::Met2)?.rect;
+        let from = x_strap.x1 - MET2_WIDTH;
+        floor.track("X", x_strap.y0, x_strap.height(), from, right)?;
+        floor.track("Y", y_strap.y0, y_strap.height(), from, right)?;
+
+        // PB over P's gate pad, then the other tracks downwards
+        let pad = p.pin("PB", Layer::Met1)?;
+        floor.tie(&pad)?;
+        let pb_y0 = pad.rect.centre().y - TRACK_HEIGHT / 2;
+        floor.track("PB", pb_y0, TRACK_HEIGHT, pad.rect.x0 - 100, right)?;
+        let mut y1 = pb_y0 - TRACK_GAP;
+        for (net, x0) in [
+            ("VCAS", vcas_x),
+            ("G", g_x),
+            ("NBIAS", bias_low_x),
+            ("VDD", vdd_x),
+            ("VSS", vss_x),
+        ] {
+            let height = if net.starts_with('V') && net != "VCAS" {
+                SUPPLY_TRACK_HEIGHT
+            } else {
+                TRACK_HEIGHT
+            };
+            floor.track(net, y1 - height, height, x0 - HALF_COLUMN, right)?;
+            y1 -= height + TRACK_GAP;
+        }
+        floor.finish()
+    }
 }
+
+/// Room between the two columns of the stage
+const COLUMN_GAP: i64 = 300;
+/// Room between N1 and the well of P_IN and P_OUT over it
+const WELL_GAP: i64 = 100;
+/// Room between parts stacked in the right column
+const PART_GAP: i64 = 300;
+/// Top of the VSS bus, N1's rail
+const BUS_Y1: i64 = 530;
+/// First column from a part's left edge, and the step between columns
+const COLUMN_START: i64 = 1_500;
+const COLUMN_STEP: i64 = 700;
+/// Distance from a pad to its column
+const VIA_CLEAR: i64 = 500;
+/// Half the height of a metal 2 run between parts
+const RUN_HALF: i64 = 185;
