@@ -6,7 +6,7 @@ CARGO     ?= cargo
 MIRRORKIT := target/release/mirrorkit
 CONFIGS   := signoff/primitives.toml signoff/preamp.toml
 
-.PHONY: all build signoff crossings test clean
+.PHONY: all build signoff crossings test check-layout clean
 
 all: build
 
@@ -47,7 +47,15 @@ test:
 	@start=$$(date +%s); \
 	$(CARGO) test --release --locked || exit 1; \
 	echo "== cargo test took $$(( $$(date +%s) - start )) s"
+	$(MAKE) check-layout
 	$(MAKE) signoff
+
+# ----------------------------------------------------------------------------
+# Rail and guard-ring check of the strip
+# ----------------------------------------------------------------------------
+
+check-layout: build
+	$(MIRRORKIT) check-layout build/gds/preamp.gds
 
 clean:
 	rm -rf build target

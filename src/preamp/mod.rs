@@ -4,7 +4,7 @@
 
 pub mod bias;
 pub mod dac;
-pub mod floor;
+pub mod place;
 pub mod stage;
 pub mod strip;
 pub mod trim;

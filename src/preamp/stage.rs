@@ -5,7 +5,7 @@
 use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::geometry::Rect;
-use crate::preamp::floor::{turn, Floor, Pin, HALF_COLUMN};
+use crate::preamp::place::{turn, Floor, Pin, HALF_COLUMN};
 use crate::preamp::strip::{Strip, SUPPLY_TRACK_HEIGHT, TRACK_GAP, TRACK_HEIGHT};
 use crate::preamp::trim::{Trim, CODE};
 use crate::primitives::cascode::CascodeMirror;

@@ -1,5 +1,5 @@
 // ============================================================================
-// floor.rs               Parts at chosen places, columns over them
+// place.rs               Parts at chosen places, columns over them
 // ============================================================================
 
 use crate::cell::Cell;
