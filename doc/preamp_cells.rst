@@ -341,6 +341,14 @@ DAC, the trim, the ring and the rails, so the strip must draw the stage more
 densely than a row of separate parts (step 3 of "foyer-mirrorkit
 architecture", Section 8).
 
+For the strip, the stage, the bias and the DAC were redrawn with the same
+netlists. The stage and the bias place their parts freely with metal 3
+columns over them, and the DAC's array is folded into eight rows of four units
+and turned, with its drains on metal 2 lines over the gates. On commit 0cbf792
+they measure 32.45 x 54.16 um (1758 um2), 69.69 x 59.45 um (4143 um2) and
+58.32 x 53.22 um (3103 um2). "Preamplifier strip", Section 2, gives them with
+the strip, and its Section 7 gives the cells' rows after the redraw.
+
 4 Figures before and after extraction
 =====================================
 

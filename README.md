@@ -11,7 +11,7 @@ Two commands are used.
 | Command | What it does |
 |---|---|
 | `make signoff` | builds the crate, writes every cell's views into build/ and runs `signoff run` on signoff/primitives.toml and signoff/preamp.toml (the main job) |
-| `make test` | runs the crate's tests, then `make signoff` (this is what .ci/run calls) |
+| `make test` | runs the crate's tests, `mirrorkit check-layout` on the built strip, then `make signoff` (this is what .ci/run calls) |
 
 The project needs the sign-off command `signoff`, which is installed on the project's machines, together with ngspice, Magic, Netgen, KLayout and the SKY130 PDK at `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which .ci/run prints at its end.
 
@@ -91,7 +91,7 @@ Every diffusion is kept within 15 um of a tap of its own kind (LU.2 for nfets, L
 
 ## 3 Preamplifier cells
 
-The stage and the bias cell are drawn from the primitives above and signed off in signoff/preamp.toml, where the strip `preamp` stays undrawn. Each cell places its parts side by side on one line, with rails of the ground net dropped onto a metal 1 bus below them. Every other pin leaves on a metal 3 column in a gutter at the right of its part and climbs to a metal 2 track of its net in a channel above all parts, where the ports are labelled. The report "Preamplifier stage and bias cells" (doc/preamp_cells.rst) gives the devices, the sizing of the bias and the figures after extraction.
+The preamplifier's cells are drawn from the primitives above and signed off alone in signoff/preamp.toml, and then placed as instances in the strip `preamp`, which is signed off in the same file. Every port of a cell is labelled on a metal 2 track in a channel at the top of the cell. The stage, the bias and the DAC's array place their parts freely, with metal 3 columns over the parts. The DAC's decoder and stage 5's trim place theirs side by side, each pin leaving on a metal 3 column in a gutter at the right of its part. The report "Preamplifier strip" (doc/preamp_strip.rst) gives the floorplan, the area, the rail table and the layout faults. The report "Preamplifier stage and bias cells" (doc/preamp_cells.rst) gives the devices, the sizing of the bias and the figures after extraction.
 
 The table lists the ports.
 
@@ -102,6 +102,9 @@ The table lists the ports.
 | preamp_bias | IREF PBA PBO NBIAS VCAS NDAC VDDA VDDO VSSA |
 | preamp_dac | X OFS0 OFS1 OFS2 OFS3 OFS4 PBA NDAC VDDA VSSA |
 | preamp_trim | G Y VCAS PB GAIN0 GAIN1 GAIN2 GAIN3 VDD VSS |
+| preamp | IN OUT IREF OFS0 OFS1 OFS2 OFS3 OFS4 GAIN0 GAIN1 GAIN2 GAIN3 VDDA VDDO VSSA VSSO |
+
+The strip holds, from left to right, the DAC and stage 1 inside a p-tap guard ring on VSSA, stages 2 and 3 and the bias on VDDA and VSSA, and stages 4 and 5 on VDDO and VSSO under the substrate cut (81/53), which keeps their substrate apart from VSSA. It is routed on metal 3 risers and metal 4 tracks over the cells, with 4 um metal 4 rails for the four supplies along the top. IN and OUT are on metal 4 at the left and right edges, IREF and the codes on metal 3 at the bottom edge. The strip is extracted with parasitics "c", because Magic's resistance extraction does not keep the split substrate.
 
 preamp_stage holds N1 and N4A (1:3, nfet_01v8_lvt, 10/1.5 um fingers) under N1C and N5 (10/0.15 um) as one cascode mirror whose gates are the port G, the buffer N2 (four 10/0.15 um fingers), its sink NB (ten 1.6/2 um fingers of nfet_01v8), P_IN and P_OUT (1:3, 25/1 um pfet_01v8 fingers) on PB, and CX, a 0.3 pF nfet_01v8 MOS capacitor on X. preamp_bias takes IREF into a diode of two NB fingers, so that NB is 5:1 of it, sinks 65 uA from each of a PBA and a PBO diode (four P_IN fingers each) with 13 fingers each, feeds a VCAS diode (half an N1C finger over an nfet_01v8 of 2/1.8 um) from one P_IN finger on PBA, filters NBIAS through a triode nfet of 0.42/6.5 um and 2.8 pF, and decouples PBA to VDDA and PBO to VDDO with 2 pF each.
 
@@ -122,6 +125,8 @@ The primitives grew four options for these cells. A unit array takes spare place
 | `mirrorkit pair NAME --device D --w UM --l UM --fingers N [--out DIR]` | builds one matched pair, with W and fingers given for each side |
 | `mirrorkit ratio CELL [--netlist FILE]` | the ratio bench of a mirror, cascode mirror or ringed mirror, run inside signoff |
 | `mirrorkit weights CELL [--netlist FILE]` | the weight bench of a unit array, run inside signoff |
+| `mirrorkit strip` | prints the strip's floorplan and its rail table |
+| `mirrorkit check-layout GDS` | the rail and guard-ring check of a strip: fails when two of VDDA, VDDO, VSSA and VSSO are joined, when no closed p-tap loop on VSSA holds every device of the instances on IN, or on any shape it cannot read |
 | `mirrorkit equations (--gm S \| --kp A/V2) --cgs F --cdb F [options]` | prints Eq. 1, 2, 5, 7, 8 and 9 of the Scaleable Preamplifier for the given device values; a missing value gives one error line |
 
 A bad parameter gives one line naming the parameter or rule, a non-zero exit and no files. The classes refused are a ratio side of zero, a width or length under the kit's minimum (for the cascode unit too), a value off the 5 nm grid, a width that does not split into the fingers, zero fingers, an unknown device, more fingers than a row holds, a pair whose finger count has no common centroid in one row (an odd count), and diffusion that the cell's taps cannot bring within the latch-up distance (rule LU.2 or LU.3).
