@@ -141,8 +141,12 @@ drc,lvs,pex,lef`` on a configuration holding only the strip).
 
 The faults below are planted by signoff in a copy of the project, one at a
 time. Each patch in tests/faults says in its first lines that it is a
-deliberate test bug. In ``signoff run signoff/preamp.toml`` on commit 0cbf792
-each was caught by the check named.
+deliberate test bug. In the CI run on commit ce0675a (``signoff run
+signoff/preamp.toml`` inside ``.ci/run`` on a clean clone, 42 s for the five)
+each was caught by the check named. In the run before it, on commit 0cbf792,
+drain_strap_open cut the strap itself to a stub under its label, and the
+stage's placer refused to build that (a failed build is no catch), so the
+patch now cuts the drains off the strap instead.
 
 ==================  =========================================  ==========================
 Fault               Patch                                      Caught by
