@@ -303,6 +303,13 @@ impl Block {
             .min_by_key(|x| ((x - want).abs(), *x))
     }
 
+    /// Two via3 cuts, one above the other, from a riser at `x` onto a rail centred at `y`
+    fn rail_joint(&mut self, x: i64, y: i64) -> Result<()> {
+        via3(&mut self.cell, x, y - VIA_STEP / 2)?;
+        via3(&mut self.cell, x, y + VIA_STEP / 2)?;
+        Ok(())
+    }
+
     /// A riser at `x` through every via position in `ys`
     fn riser(&mut self, net: &str, x: i64, ys: &[i64]) -> Result<()> {
         let low = ys.iter().min().copied().unwrap_or(0) - HALF_RISER;
@@ -571,8 +578,7 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
             &[y, rail_centre - VIA_STEP / 2, rail_centre + VIA_STEP / 2],
         )?;
         via3(&mut block.cell, x, y)?;
-        via3(&mut block.cell, x, rail_centre - VIA_STEP / 2)?;
-        via3(&mut block.cell, x, rail_centre + VIA_STEP / 2)?;
+        block.rail_joint(x, rail_centre)?;
         widen(&mut spans, net, x);
     }
 
@@ -642,8 +648,7 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
                     rail_centre + VIA_STEP / 2,
                 ],
             )?;
-            via3(&mut block.cell, x, rail_centre - VIA_STEP / 2)?;
-            via3(&mut block.cell, x, rail_centre + VIA_STEP / 2)?;
+            block.rail_joint(x, rail_centre)?;
             drawn += 1;
         }
         if drawn == 0 {
@@ -675,8 +680,7 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
             x,
             &[tie_y, vssa_y - VIA_STEP / 2, vssa_y + VIA_STEP / 2],
         )?;
-        via3(&mut block.cell, x, vssa_y - VIA_STEP / 2)?;
-        via3(&mut block.cell, x, vssa_y + VIA_STEP / 2)?;
+        block.rail_joint(x, vssa_y)?;
         tied += 1;
     }
     if tied == 0 {
