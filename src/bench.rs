@@ -2,6 +2,7 @@
 // bench.rs               Extracted-against-netlist benches and their runner
 // ============================================================================
 
+pub mod preamp;
 pub mod weights;
 
 use crate::error::{Error, Result};

@@ -16,6 +16,8 @@ pub enum Error {
     UnknownDevice(String),
     /// A failure while writing or reading a view
     Io(String),
+    /// A simulation that failed or printed what could not be read
+    Simulation(String),
 }
 
 pub type Result<T> = std::result::Result<T, Error>;
@@ -64,6 +66,7 @@ impl fmt::Display for Error {
             }
             Error::UnknownDevice(name) => write!(f, "device: the kit has no device named {name}"),
             Error::Io(message) => write!(f, "io: {message}"),
+            Error::Simulation(message) => write!(f, "simulation: {message}"),
         }
     }
 }

@@ -3,6 +3,7 @@
 // ============================================================================
 
 pub mod bench;
+pub mod calibrate;
 pub mod cell;
 pub mod check;
 pub mod equations;

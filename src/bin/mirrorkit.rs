@@ -14,6 +14,7 @@ mirrorkit mirror NAME --device D --w UM --l UM [--fingers N] --ratio A:B [--out 
 mirrorkit cascode NAME --device D --w UM --l UM [--cw UM --cl UM] [--fingers N] --ratio A:B [--out DIR] | \
 mirrorkit pair NAME --device D --w UM --l UM [--fingers N] [--out DIR] | mirrorkit ratio CELL [--netlist FILE] | \
 mirrorkit weights CELL [--netlist FILE] | mirrorkit check-layout GDS | \
+mirrorkit calibrate | mirrorkit bench trim|ac|dc|noise|psrr|held|step | \
 mirrorkit equations (--gm S | --kp A/V2, half of SPICE KP) --cgs F --cdb F [--w UM (10)] [--l UM (1)] \
 [--ids A (50e-6)] [--w-n4a UM (30)] [--w-n1 UM (10)] [--ct F (0.5e-12)] [--rl OHM (50)] [--stages N (5)] \
 [--bandwidth HZ (100e6)] [--temp K (300.15)] [--idark A (1e-9)] [--igate A (1e-12)]";
@@ -405,6 +406,37 @@ fn run(args: &[String]) -> std::result::Result<(), String> {
             println!("vgs_v = {:.4}", ratio.vgs);
             if let Some(vds) = ratio.vds_mid {
                 println!("vds_mid_v = {vds:.4}");
+            }
+            Ok(())
+        }
+        Some("calibrate") => {
+            let views = mirrorkit::calibrate::Views::from_env().map_err(|e| e.to_string())?;
+            let mut session =
+                mirrorkit::calibrate::start(&views, "calibrate", "preamp calibration")
+                    .map_err(|e| e.to_string())?;
+            let mut progress = std::io::stdout();
+            let found =
+                mirrorkit::calibrate::Calibrator::new(&mut session, views.vdd, &mut progress)
+                    .run()
+                    .map_err(|e| e.to_string())?;
+            for line in found.figures() {
+                println!("{line}");
+            }
+            match found.unmet {
+                Some(reason) => Err(format!("calibration: {reason}")),
+                None => Ok(()),
+            }
+        }
+        Some("bench") => {
+            let [_, name] = args else {
+                return Err(USAGE.to_string());
+            };
+            let views = mirrorkit::calibrate::Views::from_env().map_err(|e| e.to_string())?;
+            let mut progress = std::io::stdout();
+            let lines = mirrorkit::bench::preamp::run(name, &views, &mut progress)
+                .map_err(|e| e.to_string())?;
+            for line in lines {
+                println!("{line}");
             }
             Ok(())
         }

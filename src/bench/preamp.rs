@@ -1,0 +1,336 @@
+// ============================================================================
+// preamp.rs              Calibrated benches of the preamplifier strip
+// ============================================================================
+
+use crate::calibrate::{self, Calibration, Calibrator, Codes, Session, Spice, Views};
+use crate::error::{Error, Result};
+use std::io::Write;
+
+pub const BENCHES: [&str; 7] = ["trim", "ac", "dc", "noise", "psrr", "held", "step"];
+
+// ----------------------------------------------------------------------------
+// Sweeps and windows
+// ----------------------------------------------------------------------------
+
+/// AC sweep of the bandwidth search, points a decade from 100 kHz to 3 GHz
+pub const AC_POINTS_PER_DECADE: u32 = 40;
+pub const AC_START: f64 = 1e5;
+pub const AC_STOP: f64 = 3e9;
+
+/// Noise band of the noise row
+pub const NOISE_START: f64 = 1e3;
+pub const NOISE_STOP: f64 = 1e8;
+pub const NOISE_POINTS_PER_DECADE: u32 = 20;
+
+/// Temperatures at which the held bench reads the codes found at 27 C
+pub const HELD_FIND_TEMP: f64 = 27.0;
+pub const HELD_TEMPS: [f64; 2] = [-40.0, 85.0];
+
+/// Input step of the step bench, A, with its start and edge, s
+pub const STEP_CURRENT: f64 = 1e-6;
+pub const STEP_START: f64 = 2e-9;
+pub const STEP_EDGE: f64 = 100e-12;
+pub const STEP_STOP: f64 = 40e-9;
+pub const STEP_PRINT: f64 = 10e-12;
+pub const SETTLE_BAND: f64 = 0.01;
+
+// ----------------------------------------------------------------------------
+// Figures from vectors
+// ----------------------------------------------------------------------------
+
+/// First -3 dB point above `from` against a reference magnitude, log-interpolated, Hz
+pub fn bandwidth(freqs: &[f64], mags: &[f64], reference: f64, from: f64) -> Option<f64> {
+    let corner = reference / 2f64.sqrt();
+    let db = |m: f64| 20.0 * m.log10();
+    for k in 1..freqs.len().min(mags.len()) {
+        if freqs[k] <= from || mags[k] >= corner {
+            continue;
+        }
+        if freqs[k - 1] < from || mags[k - 1] < corner {
+            return Some(freqs[k]);
+        }
+        let (f0, f1) = (freqs[k - 1].log10(), freqs[k].log10());
+        let (m0, m1, target) = (db(mags[k - 1]), db(mags[k]), db(corner));
+        return Some(10f64.powf(f0 + (f1 - f0) * (m0 - target) / (m0 - m1)));
+    }
+    None
+}
+
+/// Highest magnitude above `from` over the reference, dB, never below zero
+pub fn peaking_db(freqs: &[f64], mags: &[f64], reference: f64, from: f64) -> f64 {
+    freqs
+        .iter()
+        .zip(mags)
+        .filter(|(f, _)| **f >= from)
+        .map(|(_, m)| 20.0 * (m / reference).log10())
+        .fold(0.0, f64::max)
+}
+
+/// Overshoot in percent of the step and settling time to the band after
+/// `start`, from a response that settles by its last point
+pub fn overshoot_settle(times: &[f64], values: &[f64], start: f64) -> Option<(f64, f64)> {
+    let n = times.len().min(values.len());
+    if n < 3 {
+        return None;
+    }
+    let before = times.iter().position(|t| *t >= start)?;
+    let initial = values[before.saturating_sub(1).min(n - 1)];
+    let last = values[n - 1];
+    let swing = last - initial;
+    if swing == 0.0 {
+        return None;
+    }
+    let normal = |v: f64| (v - initial) / swing;
+    let peak = values[before..n]
+        .iter()
+        .map(|v| normal(*v))
+        .fold(f64::MIN, f64::max);
+    let outside = (before..n)
+        .rev()
+        .find(|k| (normal(values[*k]) - 1.0).abs() > SETTLE_BAND);
+    let settle = match outside {
+        Some(k) if k + 1 < n => times[k + 1] - start,
+        Some(_) => return None,
+        None => 0.0,
+    };
+    Some((100.0 * (peak - 1.0).max(0.0), settle))
+}
+
+// ----------------------------------------------------------------------------
+// N1 devices
+// ----------------------------------------------------------------------------
+
+/// Instances of the extracted netlist that make N1 of each stage: lvt nfets
+/// with G of the stage on the gate, its D1 on one side and a ground on the other
+pub fn n1_devices(netlist: &str) -> Result<Vec<Vec<String>>> {
+    let mut inside = false;
+    let mut stages: Vec<Vec<String>> = vec![Vec::new(); 5];
+    for line in netlist.lines() {
+        let lower = line.to_lowercase();
+        let words: Vec<&str> = lower.split_whitespace().collect();
+        match words.first() {
+            Some(&".subckt") => inside = words.get(1) == Some(&"preamp"),
+            Some(&".ends") => inside = false,
+            Some(name) if inside && name.starts_with('x') && words.len() >= 6 => {
+                if words[5] != "sky130_fd_pr__nfet_01v8_lvt" {
+                    continue;
+                }
+                for (k, devices) in stages.iter_mut().enumerate() {
+                    let d1 = format!("xstage{}_d1", k + 1);
+                    let g = format!("g{}", k + 1);
+                    let ground = |n: &str| n.starts_with("vss");
+                    let sides = (words[1], words[3]);
+                    if words[2] == g
+                        && ((sides.0 == d1 && ground(sides.1))
+                            || (sides.1 == d1 && ground(sides.0)))
+                    {
+                        devices.push(name.to_string());
+                    }
+                }
+            }
+            _ => {}
+        }
+    }
+    if let Some(k) = stages.iter().position(Vec::is_empty) {
+        return Err(Error::Simulation(format!(
+            "no N1 device of stage {} in the netlist (lvt nfet from xstage{}_d1 to a ground, gate g{})",
+            k + 1,
+            k + 1,
+            k + 1
+        )));
+    }
+    Ok(stages)
+}
+
+/// Least N1 current over the stages at the present operating point, A
+pub fn n1_least(spice: &mut impl Spice, stages: &[Vec<String>]) -> Result<f64> {
+    let mut least = f64::MAX;
+    for devices in stages {
+        let mut total = 0.0;
+        for name in devices {
+            total += spice
+                .value(&format!("@m.xdut.{name}.msky130_fd_pr__nfet_01v8_lvt[id]"))?
+                .abs();
+        }
+        least = least.min(total);
+    }
+    Ok(least)
+}
+
+// ----------------------------------------------------------------------------
+// Benches
+// ----------------------------------------------------------------------------
+
+/// Calibrates one sample and measures one bench in the same session; the
+/// figures come back as "name = number" lines
+pub fn run(name: &str, views: &Views, progress: &mut dyn Write) -> Result<Vec<String>> {
+    if !BENCHES.contains(&name) {
+        return Err(Error::parameter(
+            "bench",
+            format!(
+                "no bench named {name}; the benches are {}",
+                BENCHES.join(", ")
+            ),
+        ));
+    }
+    let netlist = std::fs::read_to_string(&views.netlist)
+        .map_err(|e| Error::Io(format!("{}: {e}", views.netlist.display())))?;
+    let stages = n1_devices(&netlist)?;
+    let mut session = calibrate::start(views, name, &format!("preamp bench {name}"))?;
+    if name == "held" {
+        session.command(&format!("option temp={HELD_FIND_TEMP}"))?;
+    }
+    let mut calibrator = Calibrator::new(&mut session, views.vdd, progress);
+    let found = calibrator.run()?;
+    let mut lines = Vec::new();
+    if let Some(reason) = &found.unmet {
+        lines.push(format!("calibration: {reason}"));
+    }
+    match name {
+        "trim" => lines.extend(found.figures()),
+        "ac" => lines.extend(ac(&mut calibrator, &found)?),
+        "dc" => lines.extend(dc(&mut calibrator, &found, &stages)?),
+        "noise" => lines.extend(noise(&mut calibrator, &found)?),
+        "psrr" => lines.extend(psrr(&mut calibrator, &found)?),
+        "held" => lines.extend(held(&mut calibrator, &found, &stages)?),
+        "step" => lines.extend(step(&mut calibrator, &found)?),
+        _ => unreachable!(),
+    }
+    lines.extend(codes(&found.codes));
+    Ok(lines)
+}
+
+fn codes(codes: &Codes) -> Vec<String> {
+    vec![
+        format!("found_offset_code = {}", codes.offset),
+        format!("found_gain_code = {}", codes.gain),
+    ]
+}
+
+/// Gain, bandwidth and peaking of one sweep, against the gain at 1 MHz
+fn sweep(calibrator: &mut Calibrator<Session>, codes: Codes) -> Result<(f64, f64, f64)> {
+    let (gain_db, _) = calibrator.gain(codes)?;
+    let spice = calibrator.spice();
+    spice.command(&format!(
+        "ac dec {AC_POINTS_PER_DECADE} {AC_START:e} {AC_STOP:e}"
+    ))?;
+    let freqs = spice.vector("real(frequency)")?;
+    let mags = spice.vector(&format!("mag({})", calibrate::LOAD_CURRENT))?;
+    spice.command("destroy all")?;
+    let reference = 10f64.powf(gain_db / 20.0);
+    let bw = bandwidth(&freqs, &mags, reference, calibrate::GAIN_FREQUENCY).ok_or_else(|| {
+        Error::Simulation(format!("no -3 dB point between 1 MHz and {AC_STOP:e} Hz"))
+    })?;
+    let peaking = peaking_db(&freqs, &mags, reference, calibrate::GAIN_FREQUENCY);
+    Ok((gain_db, bw, peaking))
+}
+
+fn ac(calibrator: &mut Calibrator<Session>, found: &Calibration) -> Result<Vec<String>> {
+    let (gain_db, bw, peaking) = sweep(calibrator, found.codes)?;
+    let spice = calibrator.spice();
+    spice.command(&format!("ac lin 1 {0:e} {0:e}", calibrate::GAIN_FREQUENCY))?;
+    let zt = spice.value("mag(v(out))")?;
+    spice.command("destroy all")?;
+    Ok(vec![
+        format!("gain_db = {gain_db:.4}"),
+        format!("bw_mhz = {:.3}", bw / 1e6),
+        format!("zt_kohm = {:.4}", zt / 1e3),
+        format!("peaking_db = {peaking:.4}"),
+    ])
+}
+
+fn dc(
+    calibrator: &mut Calibrator<Session>,
+    found: &Calibration,
+    stages: &[Vec<String>],
+) -> Result<Vec<String>> {
+    calibrator.set(found.codes)?;
+    let spice = calibrator.spice();
+    spice.command("op")?;
+    let idd = -spice.value("i(vdda)")? - spice.value("i(vddo)")?;
+    let mut lines = vec![format!("idd_ma = {:.5}", 1e3 * idd)];
+    for node in ["in", "xdut.y1", "xdut.y2", "xdut.y3", "xdut.y4"] {
+        let volts = spice.value(&format!("v({node})"))?;
+        let label = node.trim_start_matches("xdut.");
+        lines.push(format!("{label}_v = {volts:.5}"));
+    }
+    for stage in 1..=5 {
+        let volts = spice.value(&format!("v(xdut.g{stage})"))?;
+        lines.push(format!("g{stage}_v = {volts:.5}"));
+    }
+    let least = n1_least(spice, stages)?;
+    lines.push(format!("n1_min_ua = {:.4}", 1e6 * least));
+    lines.push(format!("out_ua = {:.4}", 1e6 * spice.value("i(vout)")?));
+    spice.command("destroy all")?;
+    Ok(lines)
+}
+
+fn noise(calibrator: &mut Calibrator<Session>, found: &Calibration) -> Result<Vec<String>> {
+    calibrator.set(found.codes)?;
+    let spice = calibrator.spice();
+    spice.command(&format!(
+        "noise v(load,term) iin dec {NOISE_POINTS_PER_DECADE} {NOISE_START:e} {NOISE_STOP:e}"
+    ))?;
+    let total = spice.value("inoise_total")?;
+    spice.command("destroy all")?;
+    Ok(vec![format!("in_rms_na = {:.4}", 1e9 * total)])
+}
+
+fn psrr(calibrator: &mut Calibrator<Session>, found: &Calibration) -> Result<Vec<String>> {
+    calibrator.set(found.codes)?;
+    let spice = calibrator.spice();
+    for line in [
+        "alter iin acmag=0",
+        "alter vdda acmag=1",
+        "alter vddo acmag=1",
+    ] {
+        spice.command(line)?;
+    }
+    spice.command(&format!("ac lin 1 {0:e} {0:e}", calibrate::GAIN_FREQUENCY))?;
+    let ripple = spice.value("mag(v(out))")?;
+    spice.command("destroy all")?;
+    Ok(vec![format!("psrr_db = {:.3}", -20.0 * ripple.log10())])
+}
+
+fn held(
+    calibrator: &mut Calibrator<Session>,
+    found: &Calibration,
+    stages: &[Vec<String>],
+) -> Result<Vec<String>> {
+    let mut lines = Vec::new();
+    for temp in HELD_TEMPS {
+        calibrator.spice().command(&format!("option temp={temp}"))?;
+        let (gain_db, bw, _) = sweep(calibrator, found.codes)?;
+        calibrator.set(found.codes)?;
+        let spice = calibrator.spice();
+        spice.command("op")?;
+        let least = n1_least(spice, stages)?;
+        spice.command("destroy all")?;
+        lines.push(format!("gain_db = {gain_db:.4}"));
+        lines.push(format!("bw_mhz = {:.3}", bw / 1e6));
+        lines.push(format!("n1_min_ua = {:.4}", 1e6 * least));
+        let label = if temp < 0.0 { "cold" } else { "hot" };
+        lines.push(format!("gain_{label}_db = {gain_db:.4}"));
+        lines.push(format!("bw_{label}_mhz = {:.3}", bw / 1e6));
+    }
+    Ok(lines)
+}
+
+fn step(calibrator: &mut Calibrator<Session>, found: &Calibration) -> Result<Vec<String>> {
+    calibrator.set(found.codes)?;
+    let spice = calibrator.spice();
+    spice.command(&format!(
+        "alter @iin[pulse] = [ 0 {STEP_CURRENT:e} {STEP_START:e} {STEP_EDGE:e} {STEP_EDGE:e} 1 2 ]"
+    ))?;
+    spice.command(&format!("tran {STEP_PRINT:e} {STEP_STOP:e}"))?;
+    let times = spice.vector("time")?;
+    let values = spice.vector(calibrate::LOAD_CURRENT)?;
+    spice.command("destroy all")?;
+    let (overshoot, settle) = overshoot_settle(&times, &values, STEP_START).ok_or_else(|| {
+        Error::Simulation("the step response did not settle by the end of the run".into())
+    })?;
+    Ok(vec![
+        format!("overshoot_pct = {overshoot:.3}"),
+        format!("settle_ns = {:.4}", settle * 1e9),
+    ])
+}

@@ -126,6 +126,8 @@ The primitives grew four options for these cells. A unit array takes spare place
 | `mirrorkit ratio CELL [--netlist FILE]` | the ratio bench of a mirror, cascode mirror or ringed mirror, run inside signoff |
 | `mirrorkit weights CELL [--netlist FILE]` | the weight bench of a unit array, run inside signoff |
 | `mirrorkit strip` | prints the strip's floorplan and its rail table |
+| `mirrorkit calibrate` | finds the offset and gain codes of one corner and sample of the extracted strip in one ngspice session, inside signoff; exits non-zero when a code at the end of its range leaves its target unmet |
+| `mirrorkit bench trim\|ac\|dc\|noise\|psrr\|held\|step` | calibrates the sample as above and measures one bench in the same session, inside signoff |
 | `mirrorkit check-layout GDS` | the rail and guard-ring check of a strip: fails when two of VDDA, VDDO, VSSA and VSSO are joined, when no closed p-tap loop on VSSA holds every device of the instances on IN, or on any shape it cannot read |
 | `mirrorkit equations (--gm S \| --kp A/V2) --cgs F --cdb F [options]` | prints Eq. 1, 2, 5, 7, 8 and 9 of the Scaleable Preamplifier for the given device values; a missing value gives one error line |
 
