@@ -99,6 +99,28 @@ pub fn turn(part: Cell) -> Result<Cell> {
     Ok(turned)
 }
 
+/// Where a via1 on a metal 1 pad or short rail stands for a column at `x`: as near the
+/// column as the landing allows, but clear of the column's via2
+fn pad_via(r: &Rect, x: i64) -> Option<i64> {
+    let half = if r.width() > r.height() {
+        VIA_SIZE / 2 + MET1_ENCLOSE_VIA_END
+    } else {
+        VIA_SIZE / 2 + MET1_ENCLOSE_VIA
+    };
+    let (low, high) = (r.x0 + half, r.x1 - half);
+    let grid = |v: i64| v.div_euclid(5) * 5;
+    [
+        grid(r.centre().x),
+        low,
+        high,
+        x - VIA_OFFSET,
+        x + VIA_OFFSET,
+    ]
+    .into_iter()
+    .filter(|v| *v >= low && *v <= high && (v - x).abs() >= VIA_OFFSET)
+    .min_by_key(|v| (v - x).abs())
+}
+
 /// Distance between two rectangles, zero when they touch or overlap
 fn gap(a: &Rect, b: &Rect) -> i64 {
     let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0);
@@ -266,15 +288,14 @@ impl Floor {
                     } else {
                         vec![x - VIA_OFFSET]
                     }
+                } else if (r.centre().x - x).abs() >= VIA_OFFSET {
+                    vec![r.centre().x]
                 } else {
-                    let cx = r.centre().x;
-                    if (cx - x).abs() < VIA_OFFSET {
-                        return Err(Error::parameter(
-                            "floor",
-                            format!("the column of {net} stands on its pad"),
-                        ));
-                    }
-                    vec![cx]
+                    // a pad or a short rail under its column: one via as near as the landing allows
+                    let via = pad_via(&r, x).ok_or_else(|| {
+                        Error::parameter("floor", format!("the column of {net} stands on its pad"))
+                    })?;
+                    vec![via]
                 };
                 let across = r.width() > r.height();
                 for vx in &vias {
@@ -303,6 +324,109 @@ impl Floor {
         self.via2(&net, x, y)?;
         self.reach(&net, x, y);
         Ok(())
+    }
+
+    /// Places parts one above another from (x, y), `gap` apart, and joins every pin to a
+    /// column of its net over the stack. Nets with no track end at their highest pin, so
+    /// that nets one above the other share a column; nets in `tracked` climb on. A metal 1
+    /// pin of `bus` on the lowest part is left to the caller. Returns the stack's outline.
+    pub fn stack(
+        &mut self,
+        parts: Vec<(Cell, String)>,
+        x: i64,
+        y: i64,
+        gap: i64,
+        tracked: &[&str],
+        bus: &str,
+    ) -> Result<Rect> {
+        let mut floor = y;
+        let mut pins: Vec<Pin> = Vec::new();
+        let mut outline: Option<Rect> = None;
+        let mut below_well: Option<Rect> = None;
+        for (level, (part, prefix)) in parts.into_iter().enumerate() {
+            let well = Rect::bounding(
+                part.shapes
+                    .iter()
+                    .filter(|s| s.layer == Layer::Nwell)
+                    .map(|s| &s.rect),
+            );
+            let origin = part
+                .bbox()
+                .ok_or_else(|| Error::parameter("floor", format!("{} has no shapes", part.name)))?;
+            let placed = self.place(part, x, floor, &prefix, &[])?;
+            let well =
+                well.map(|w| w.translate(placed.bbox.x0 - origin.x0, placed.bbox.y0 - origin.y0));
+
+            // wells of stacked pfets closer than the well spacing are joined into one
+            if let (Some(low), Some(high)) = (below_well, well) {
+                let (x0, x1) = (low.x0.max(high.x0), low.x1.min(high.x1));
+                if x1 - x0 >= NWELL_WIDTH && high.y0 > low.y1 {
+                    self.cell
+                        .rect(Layer::Nwell, Rect::new(x0, low.y1, x1, high.y0))?;
+                }
+            }
+            below_well = well;
+            pins.extend(
+                placed
+                    .pins
+                    .into_iter()
+                    .filter(|p| !(level == 0 && p.net == bus && p.layer == Layer::Met1)),
+            );
+            outline = Some(outline.map_or(placed.bbox, |o| o.union(&placed.bbox)));
+            floor = placed.bbox.y1 + gap;
+        }
+        let outline =
+            outline.ok_or_else(|| Error::parameter("floor", "a stack needs at least one part"))?;
+
+        // one column a net, shared by nets whose spans do not meet
+        let mut nets: Vec<(String, i64, i64)> = Vec::new();
+        for pin in &pins {
+            let y = pin.rect.centre().y;
+            match nets.iter_mut().find(|(n, _, _)| *n == pin.net) {
+                Some(span) => {
+                    span.1 = span.1.min(y);
+                    span.2 = span.2.max(y);
+                }
+                None => nets.push((pin.net.clone(), y, y)),
+            }
+        }
+        for span in &mut nets {
+            if tracked.contains(&span.0.as_str()) {
+                span.2 = i64::MAX / 4;
+            }
+        }
+        nets.sort_by_key(|(_, bottom, _)| *bottom);
+        let mut slots: Vec<i64> = Vec::new();
+        for (net, bottom, top) in &nets {
+            let fits = |slot: usize| -> bool {
+                let column_x = x + FIRST_SLOT + slot as i64 * COLUMN_PITCH_SLOT;
+                pins.iter()
+                    .filter(|p| {
+                        p.net == *net && p.layer == Layer::Met1 && p.rect.width() <= 4 * VIA_OFFSET
+                    })
+                    .all(|p| pad_via(&p.rect, column_x).is_some())
+            };
+            let slot = (0..MAX_SLOTS)
+                .find(|k| (*k >= slots.len() || slots[*k] + SLOT_CLEAR < *bottom) && fits(*k))
+                .ok_or_else(|| {
+                    Error::parameter("floor", format!("no column of the stack can take {net}"))
+                })?;
+            while slots.len() <= slot {
+                slots.push(i64::MIN / 4);
+            }
+            slots[slot] = *top;
+            let column_x = x + FIRST_SLOT + slot as i64 * COLUMN_PITCH_SLOT;
+            for pin in pins.iter().filter(|p| p.net == *net) {
+                self.drop(pin, column_x, None)?;
+            }
+        }
+        let columns_x1 = x + FIRST_SLOT + slots.len() as i64 * COLUMN_PITCH_SLOT;
+        Ok(Rect::new(
+            outline.x0,
+            outline.y0,
+            outline.x1.max(columns_x1),
+            outline.y1,
+        ))
     }
 
     /// A via1 in the middle of a metal 1 pad, for a track drawn over it
@@ -349,6 +473,15 @@ impl Floor {
     /// Metal 2 of `net`, such as a strap carried on as a track
     pub fn metal2(&mut self, net: &str, rect: Rect) -> Result<()> {
         self.route(net, Layer::Met2, rect)
+    }
+
+    /// The leftmost column of `net`
+    pub fn column_x0(&self, net: &str) -> Option<i64> {
+        self.columns
+            .iter()
+            .filter(|c| c.net == net)
+            .map(|c| c.x)
+            .min()
     }
 
     /// Labels a port on a drawn shape
@@ -416,6 +549,14 @@ impl Floor {
         Ok(self.cell)
     }
 }
+
+/// First column of a stack from its left edge, and the step between its columns
+const FIRST_SLOT: i64 = 400;
+const COLUMN_PITCH_SLOT: i64 = 700;
+/// Least height between the ends of two nets that share a column
+const SLOT_CLEAR: i64 = 700;
+/// Most columns over one stack
+const MAX_SLOTS: usize = 32;
 
 /// Half the height of a metal 2 run out of a strap
 const TRACK_HALF: i64 = 200;

@@ -6,7 +6,7 @@ use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::geometry::Rect;
 use crate::preamp::place::{turn, Floor, Pin, HALF_COLUMN};
-use crate::preamp::strip::{Strip, SUPPLY_TRACK_HEIGHT, TRACK_GAP, TRACK_HEIGHT};
+use crate::preamp::strip::{SUPPLY_TRACK_HEIGHT, TRACK_GAP, TRACK_HEIGHT};
 use crate::preamp::trim::{Trim, CODE};
 use crate::primitives::cascode::CascodeMirror;
 use crate::primitives::mirror::Mirror;
@@ -115,78 +115,18 @@ impl Stage {
         }
         if let Some(trim) = &self.trim {
             trim.check(self.n1.width)?;
-        } else {
-            return self.build_compact();
         }
-        let ports: &[&str] = match self.trim {
-            Some(_) => &PORTS_TRIMMED,
-            None => &PORTS,
-        };
-        let mut strip = Strip::new(Cell::new(&self.name, ports), "VSS").supplies(&["VDD", "VSS"]);
-
-        // NB, the buffer's sink, in two halves under N2, the buffer from X to G, under CX on X
-        let nb = |name: &str, count: usize| {
-            self.nb
-                .times(count)
-                .part(name, Device::Nfet01v8, ("G", "NBIAS", "VSS"), "VSS")
-        };
-        let nb_low = nb("nb_low", self.nb.count / 2)?;
-        let nb_high = nb("nb_high", self.nb.count - self.nb.count / 2)?;
-        let n2 = self
-            .n2
-            .part("n2", Device::Nfet01v8Lvt, ("VDD", "X", "G"), "VSS")?;
-        let cx = self
-            .cx
-            .part("cx", Device::Nfet01v8, ("VSS", "X", "VSS"), "VSS")?;
-        strip.add_stack(vec![
-            (nb_low, "NBL_", &[]),
-            (nb_high, "NBH_", &[]),
-            (n2, "N2_", &[]),
-            (cx, "CX_", &[]),
-        ])?;
-
-        // N1 and N4A under N1C and N5
-        let mirror = CascodeMirror::new("n1", Device::Nfet01v8Lvt)
-            .unit(self.n1.width * self.n1.count as i64, self.n1.length)
-            .cascode_unit(self.n1c.width * self.n1c.count as i64, self.n1c.length)
-            .fingers(self.n1.count)
-            .ratio(1, 3)
-            .gate_port()
-            .build()?;
-        strip.add(
-            mirror,
-            "N1_",
-            &[
-                ("IN", "X"),
-                ("OUT", "Y"),
-                ("CAS", "VCAS"),
-                ("MID_IN", "D1"),
-                ("MID_OUT", "D4"),
-            ],
-        )?;
-
-        // P_IN and P_OUT on PB
-        let sources = Mirror::new("p_in", Device::Pfet01v8)
-            .unit(self.p_in.width * self.p_in.count as i64, self.p_in.length)
-            .fingers(self.p_in.count)
-            .ratio(1, 3)
-            .gate_port()
-            .build()?;
-        strip.add(sources, "P_", &[("IN", "X"), ("OUT", "Y"), ("G", "PB")])?;
-
-        let mut tracks = vec!["X", "Y", "G", "PB", "NBIAS", "VCAS"];
-        if let Some(trim) = &self.trim {
-            trim.add_to(&mut strip)?;
-            tracks.extend(CODE);
-        }
-        tracks.extend(["VDD", "VSS"]);
-        strip.finish(&tracks)
+        self.build_compact()
     }
 
     /// The stage in two columns: P_IN and P_OUT over N1 and N4A, and NB, N2 and CX turned
     /// upright beside them under the tracks
     fn build_compact(&self) -> Result<Cell> {
-        let mut floor = Floor::new(Cell::new(&self.name, &PORTS), &["VDD", "VSS"]);
+        let ports: &[&str] = match self.trim {
+            Some(_) => &PORTS_TRIMMED,
+            None => &PORTS,
+        };
+        let mut floor = Floor::new(Cell::new(&self.name, ports), &["VDD", "VSS"]);
 
         // parts, in the order of the netlist
         let nb = |name: &str, count: usize| {
@@ -236,7 +176,7 @@ impl Stage {
         let nb_high_x = right_x + nb_width + COLUMN_GAP;
         let n2_y = nb_y + nb_height + PART_GAP;
         let cx_y = n2_y + n2_height + PART_GAP;
-        let right = (nb_high_x + size(&nb_high).0)
+        let mut right = (nb_high_x + size(&nb_high).0)
             .max(right_x + n2_width)
             .max(right_x + cx_width);
 
@@ -264,6 +204,14 @@ impl Stage {
             "P_",
             &[("IN", "X"), ("OUT", "Y"), ("G", "PB")],
         )?;
+
+        // gain trim of stage 5 to the right
+        let mut trim_top = 0;
+        if let Some(trim) = &self.trim {
+            let outline = trim.lay(&mut floor, right + COLUMN_GAP + STACK_GAP, 0)?;
+            right = outline.x1;
+            trim_top = outline.y1;
+        }
 
         // VSS bus: N1's rail carried under the right column, the NB rails dropped onto it
         let rail = n1.pin("VSS", Layer::Met1)?;
@@ -335,33 +283,66 @@ impl Stage {
         floor.drop(&n2_gate, x_right, None)?;
         floor.drop(&cx.pin("X", Layer::Met1)?, x_right, None)?;
 
-        // X and Y: P's straps carried on to the right edge
+        // Tracks under P's straps need stacks lower than the channel, else every track
+        // goes over the whole cell.
         let x_strap = p.pin("X", Layer::Met2)?.rect;
         let y_strap = p.pin("Y", Layer::Met2)?.rect;
-        let from = x_strap.x1 - MET2_WIDTH;
-        floor.track("X", x_strap.y0, x_strap.height(), from, right)?;
-        floor.track("Y", y_strap.y0, y_strap.height(), from, right)?;
-
-        // PB over P's gate pad, then the other tracks downwards
         let pad = p.pin("PB", Layer::Met1)?;
-        floor.tie(&pad)?;
-        let pb_y0 = pad.rect.centre().y - TRACK_HEIGHT / 2;
-        floor.track("PB", pb_y0, TRACK_HEIGHT, pad.rect.x0 - 100, right)?;
-        let mut y1 = pb_y0 - TRACK_GAP;
-        for (net, x0) in [
+        let lower: [(&str, i64); 5] = [
             ("VCAS", vcas_x),
             ("G", g_x),
             ("NBIAS", bias_low_x),
             ("VDD", vdd_x),
             ("VSS", vss_x),
-        ] {
-            let height = if net.starts_with('V') && net != "VCAS" {
+        ];
+        let height = |net: &str| {
+            if net == "VDD" || net == "VSS" {
                 SUPPLY_TRACK_HEIGHT
             } else {
                 TRACK_HEIGHT
-            };
-            floor.track(net, y1 - height, height, x0 - HALF_COLUMN, right)?;
-            y1 -= height + TRACK_GAP;
+            }
+        };
+        let pb_y0 = pad.rect.centre().y - TRACK_HEIGHT / 2;
+        let channel_bottom = lower
+            .iter()
+            .fold(pb_y0, |y, (net, _)| y - TRACK_GAP - height(net));
+        let mut y0 = if trim_top + CHANNEL_MARGIN <= channel_bottom {
+            // X and Y: P's straps carried on to the right edge
+            let from = x_strap.x1 - MET2_WIDTH;
+            floor.track("X", x_strap.y0, x_strap.height(), from, right)?;
+            floor.track("Y", y_strap.y0, y_strap.height(), from, right)?;
+
+            // PB over P's gate pad, then the other tracks downwards
+            floor.tie(&pad)?;
+            floor.track("PB", pb_y0, TRACK_HEIGHT, pad.rect.x0 - 100, right)?;
+            let mut y1 = pb_y0 - TRACK_GAP;
+            for (net, x0) in lower {
+                floor.track(net, y1 - height(net), height(net), x0 - HALF_COLUMN, right)?;
+                y1 -= height(net) + TRACK_GAP;
+            }
+            x_strap.y1 + TRACK_GAP
+        } else {
+            floor.drop(&pad, pad.rect.centre().x - VIA_CLEAR, None)?;
+            let mut y0 = trim_top.max(x_strap.y1) + CHANNEL_MARGIN;
+            for net in ["VSS", "VDD", "NBIAS", "G", "VCAS", "PB", "Y", "X"] {
+                let x0 = floor
+                    .column_x0(net)
+                    .ok_or_else(|| Error::parameter("stage", format!("no column reaches {net}")))?;
+                floor.track(net, y0, height(net), x0 - HALF_COLUMN, right)?;
+                y0 += height(net) + TRACK_GAP;
+            }
+            y0
+        };
+
+        // code tracks on top
+        if self.trim.is_some() {
+            for net in CODE {
+                let x0 = floor
+                    .column_x0(net)
+                    .ok_or_else(|| Error::parameter("trim", format!("no column reaches {net}")))?;
+                floor.track(net, y0, TRACK_HEIGHT, x0 - HALF_COLUMN, right)?;
+                y0 += TRACK_HEIGHT + TRACK_GAP;
+            }
         }
         floor.finish()
     }
@@ -371,6 +352,10 @@ impl Stage {
 const COLUMN_GAP: i64 = 300;
 /// Room between N1 and the well of P_IN and P_OUT over it
 const WELL_GAP: i64 = 100;
+/// Extra room between the stage and the trim's stacks
+const STACK_GAP: i64 = 100;
+/// Room between the parts and a channel over them
+const CHANNEL_MARGIN: i64 = 600;
 /// Room between parts stacked in the right column
 const PART_GAP: i64 = 300;
 /// Top of the VSS bus, N1's rail

@@ -4,9 +4,11 @@
 
 use crate::cell::Cell;
 use crate::error::{Error, Result};
+use crate::geometry::Rect;
+use crate::preamp::place::{Floor, HALF_COLUMN};
 use crate::preamp::stage::Fingers;
-use crate::preamp::strip::Strip;
-use crate::sky130::Device;
+use crate::preamp::strip::{SUPPLY_TRACK_HEIGHT, TRACK_GAP, TRACK_HEIGHT};
+use crate::sky130::{Device, Layer};
 
 /// Code inputs, GAIN3 the MSB
 pub const CODE: [&str; 4] = ["GAIN0", "GAIN1", "GAIN2", "GAIN3"];
@@ -91,40 +93,69 @@ impl Trim {
     }
 
     /// The trim alone, as preamp_trim, for its own DRC, LVS and LEF; stage 5 draws the
-    /// same parts beside N4A
+    /// same stacks beside the stage
     pub fn build(&self, n4a_finger: i64) -> Result<Cell> {
         self.check(n4a_finger)?;
-        let mut strip =
-            Strip::new(Cell::new("preamp_trim", &PORTS), "VSS").supplies(&["VDD", "VSS"]);
-        self.add_to(&mut strip)?;
-        let mut tracks = vec!["G", "Y", "VCAS", "PB"];
+        let mut floor = Floor::new(Cell::new("preamp_trim", &PORTS), &["VDD", "VSS"]);
+        let outline = self.lay(&mut floor, 0, 0)?;
+
+        // VSS bus along the rails of the lowest parts
+        let bus = Rect::new(outline.x0, BUS_Y0, outline.x1, BUS_Y1);
+        floor.metal1("VSS", bus)?;
+        floor.label("VSS", Layer::Met1, bus.centre())?;
+
+        let mut y0 = outline.y1 + CHANNEL_MARGIN;
+        let mut tracks = vec!["VSS", "VDD"];
         tracks.extend(CODE);
-        tracks.extend(["VDD", "VSS"]);
-        strip.finish(&tracks)
+        tracks.extend(["PB", "VCAS", "Y", "G"]);
+        for net in tracks {
+            let height = if net == "VDD" || net == "VSS" {
+                SUPPLY_TRACK_HEIGHT
+            } else {
+                TRACK_HEIGHT
+            };
+            let x0 = floor
+                .column_x0(net)
+                .ok_or_else(|| Error::parameter("trim", format!("no column reaches {net}")))?;
+            floor.track(net, y0, height, x0 - HALF_COLUMN, outline.x1)?;
+            y0 += height + TRACK_GAP;
+        }
+        floor.finish()
     }
 
-    /// Adds the base and the four groups to a stage's strip, each in a stack of its own so
-    /// that its inner nets stay in one gutter
-    pub fn add_to(&self, strip: &mut Strip) -> Result<()> {
+    /// The base and the four groups in stacks side by side from (x, y), each pin on a
+    /// column over its stack; returns the outline of the stacks
+    pub fn lay(&self, floor: &mut Floor, x: i64, y: i64) -> Result<Rect> {
+        let mut x = x;
+        let mut outline: Option<Rect> = None;
+        for parts in self.stacks()? {
+            let stack = floor.stack(parts, x, y, PART_GAP, &TRACKED, "")?;
+            x = stack.x1 + STACK_GAP;
+            outline = Some(outline.map_or(stack, |o| o.union(&stack)));
+        }
+        outline.ok_or_else(|| Error::parameter("trim", "no stacks"))
+    }
+
+    /// The base, then each group, as stacks of parts from the bottom up with their prefixes
+    fn stacks(&self) -> Result<Vec<Vec<(Cell, String)>>> {
         let lvt = Device::Nfet01v8Lvt;
         let (nfet, pfet) = (Device::Nfet01v8, Device::Pfet01v8);
 
         // base, always on
-        let base = vec![
+        let mut stacks = vec![vec![
             (
                 Self::device("base", lvt, self.base, 1, ("DB", "G", "VSS"))?,
-                "TB_",
+                "TB_".to_string(),
             ),
             (
                 Self::device("base_c", lvt, self.cascode, 1, ("Y", "VCAS", "DB"))?,
-                "TBC_",
+                "TBC_".to_string(),
             ),
             (
                 Self::device("base_p", pfet, self.partner_base, 1, ("Y", "PB", "VDD"))?,
-                "TBP_",
+                "TBP_".to_string(),
             ),
-        ];
-        strip.add_stack(base.into_iter().map(|(c, p)| (c, p, &[][..])).collect())?;
+        ]];
 
         // groups of 1, 2, 4 and 8 segments
         for (bit, code) in CODE.iter().enumerate() {
@@ -133,10 +164,6 @@ impl Trim {
             let gate = format!("CG{bit}");
             let inverse = format!("GB{bit}");
             let partner = format!("PD{bit}");
-            let prefixes: Vec<String> = ["S", "C", "SP", "SN", "IN", "IP", "PS", "P"]
-                .iter()
-                .map(|p| format!("T{bit}{p}_"))
-                .collect();
             let parts = vec![
                 Self::device("segments", lvt, self.segment, count, (&drain, "G", "VSS"))?,
                 Self::device("cascode", lvt, self.cascode, count, ("Y", &gate, &drain))?,
@@ -159,14 +186,29 @@ impl Trim {
                     (&partner, "PB", "VDD"),
                 )?,
             ];
-            strip.add_stack(
+            let prefixes = ["S", "C", "SP", "SN", "IN", "IP", "PS", "P"];
+            stacks.push(
                 parts
                     .into_iter()
-                    .zip(&prefixes)
-                    .map(|(c, p)| (c, p.as_str(), &[][..]))
+                    .zip(prefixes)
+                    .map(|(part, prefix)| (part, format!("T{bit}{prefix}_")))
                     .collect(),
-            )?;
+            );
         }
-        Ok(())
+        Ok(stacks)
     }
 }
+
+/// Nets that leave the trim on tracks
+pub const TRACKED: [&str; 10] = [
+    "G", "Y", "VCAS", "PB", "GAIN0", "GAIN1", "GAIN2", "GAIN3", "VDD", "VSS",
+];
+
+/// Room between parts in a stack, and between stacks
+const PART_GAP: i64 = 150;
+const STACK_GAP: i64 = 400;
+/// The VSS bus, on the rails of the lowest parts
+pub const BUS_Y0: i64 = 130;
+pub const BUS_Y1: i64 = 530;
+/// Room between the parts and the first track
+const CHANNEL_MARGIN: i64 = 600;
