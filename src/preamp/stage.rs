@@ -241,6 +241,12 @@ impl Stage {
         let vdd_x = vcas_x - 4 * COLUMN_STEP;
         floor.drop(&p.pin("VDD", Layer::Met1)?, vdd_x, None)?;
 
+        // A second VDD column on P's rail keeps P_IN's source drop near the partners'. With
+        // one column P_IN ran 4 mV low at ff and N1 of stage 5 moved by 1.02 uA over the codes.
+        if self.trim.is_some() {
+            floor.drop(&p.pin("VDD", Layer::Met1)?, VDD_SECOND_X, None)?;
+        }
+
         // G: N1's pad across to both NB drain straps on one run of metal 2
         let gate = n1.pin("G", Layer::Met1)?;
         floor.tie(&gate)?;
@@ -292,7 +298,7 @@ impl Stage {
             ("VCAS", vcas_x),
             ("G", g_x),
             ("NBIAS", bias_low_x),
-            ("VDD", vdd_x),
+            ("VDD", floor.column_x0("VDD").unwrap_or(vdd_x)),
             ("VSS", vss_x),
         ];
         let height = |net: &str| {
@@ -348,6 +354,8 @@ impl Stage {
     }
 }
 
+/// Second VDD column over P in stage 5
+const VDD_SECOND_X: i64 = 13_000;
 /// Room between the two columns of the stage
 const COLUMN_GAP: i64 = 300;
 /// Room between N1 and the well of P_IN and P_OUT over it
