@@ -142,9 +142,12 @@ architecture".
      - The search order is offset, gain, then offset again, each with a fixed
        step count. The offset code is then rounded to the nearer code with one
        more run (Section 5.1).
-     - Not covered yet. Will be covered by the search order of the calibration
-       routine in ``mirrorkit calibrate`` (Section 5.1, Release 2), judged by
-       the gain row of the trim bench.
+     - ``mirrorkit calibrate`` (src/calibrate.rs) searches in this order with
+       5, 4 and 5 steps and one rounding run. Tests in tests/calibrate.rs find
+       codes 0 and 31, round to the nearer code either side and give a
+       one-line reason past either end of the range. The order is judged by
+       the binding gain row (trim.gain_db) over 40 samples and the three
+       corners, met in the strip's sign-off (doc/preamp_strip.rst, Section 6).
    * - R3
      - The calibration's guard printed a device threshold voltage. Sign-off
        simulates the flat extracted netlist, whose devices are renumbered, so
@@ -155,8 +158,13 @@ architecture".
        (pipe mode or the shared library) with alterparam and reset. The guard
        compares a labelled net (G of stage 1) at fixed codes at the first and
        the last step (Section 5.1).
-     - Not covered yet. Will be covered by the calibration's single-session
-       guard (Section 5.1, Release 2).
+     - Each bench drives one ngspice session in pipe mode and sets codes with
+       ``alter`` only. The guard reads G of stage 1 (net g1, labelled in the
+       strip) at codes 16 and 8 before the first and after the last step and
+       fails when the two differ by more than 1 uV (test
+       ``guard_that_moves_fails``). The two_fingers fault is caught by the
+       gain row's figure, not by a crash (fault two_fingers in
+       signoff/preamp.toml).
    * - R4
      - The headroom table added two gate-source voltages with grounded sources
        and left out the body effect of N2 and the drain voltage of N1. As
@@ -221,8 +229,9 @@ architecture".
      - One ngspice launch per corner and sample (Section 5.1). The trim bench
        and the spec fault are timed before the CI budget is relied on
        (Section 7.6).
-     - Not covered yet. Will be covered by the CI time that .ci/run prints for
-       each step. See also S4.
+     - One ngspice launch per corner and sample and bench. .ci/run prints the
+       time of each step, and the CI time on two cores is given in
+       doc/preamp_strip.rst, Section 5. See also S4.
    * - R9
      - The area budget left out the bias decoupling and the long pfet sources
        of R6. Decoupling each bias line to a 1 MHz pole takes about 2,900 um2
@@ -276,8 +285,11 @@ Temperatures are taken as 233.15 K, 300.15 K and 358.15 K.
        and 85 C with both codes held. For stage 5 that means 81 times the sum
        of the offset drift and the rounding residual must stay well below
        I_B, which the mirror sizes or an offset tracking scheme must provide.
-     - Not built yet in the block. Listed in signoff/pending under
-       mirrorkit:calibration, with the held-code bench. The stage study
+     - The held bench (``mirrorkit bench held``) finds the codes at 27 C and
+       measures gain, bandwidth and the least N1 current at -40 C and 85 C in
+       the same session. The project's rows held_gain and held_bandwidth hold
+       it over 40 samples and the three corners (doc/preamp_strip.rst,
+       Section 6). Before the block was drawn, the stage study
        (Section 6.2) held the 27 C DAC code of every tt sample: at a3 the least
        N1 current is 32.7 uA at -40 C and 40.8 uA at 85 C, while at the 50 uA
        point a1 stage 5 fell to 7.2 uA at -40 C, as the case said.
@@ -352,9 +364,11 @@ Temperatures are taken as 233.15 K, 300.15 K and 358.15 K.
        stored, and the ac, dc and noise benches reuse them after one checking
        step. That step must confirm that the bench draws the same mismatch
        sample as the calibration did.
-     - Budget given in the table that follows. Code reuse is a Release 2
-       design requirement, listed in signoff/pending under
-       mirrorkit:calibration.
+     - Codes are not reused. Signoff runs benches in parallel and in no fixed
+       order, so each sampled bench calibrates its own sample in its own
+       session (architecture Section 5.1), which also removes the checking
+       step. The launches are counted as above, and the measured time of each
+       bench and of CI on two cores is in doc/preamp_strip.rst, Section 5.
 
 4.2 CI time of the sampled benches
 ----------------------------------
