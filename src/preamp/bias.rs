@@ -16,15 +16,12 @@ const SUBSTRATE_GAP: i64 = 400;
 const WELL_GAP: i64 = 1_500;
 /// Room between the n-wells of VDDA and VDDO, just over nwell.2a
 const SUPPLY_WELL_GAP: i64 = 1_300;
-/// Room between two n-wells on VDDA, which are joined across it
+/// Room between two n-wells on one supply, which are joined across it
 const SHARED_WELL_GAP: i64 = 400;
-/// Room around the NDAC feed's n-well, which sits among n parts
-const FEED_GAP: i64 = 600;
-/// Offset of the VCAS diode from the triode device under it, so that one column reaches
-/// both VS straps
-const DIODE_SHIFT: i64 = 300;
-/// Offset of the PBO diode from the PBA diode under it, so that their pins reach separate columns
-const PBO_SHIFT: i64 = 1_400;
+/// Offset of PO from CO, so that its VDDO column clears the VSSA column of CT under it
+const PBO_SHIFT: i64 = 100;
+/// Height of the first track over the decoupling capacitors, clear of their rails' landings
+const CHANNEL_RISE: i64 = 1_225;
 
 /// Ports of the bias cell, in order
 pub const PORTS: [&str; 9] = [
@@ -135,103 +132,114 @@ impl Bias {
             .pbias_capacitor
             .part("pbo_c", p, ("VDDO", "PBO", "VDDO"), "VDDO")?;
 
-        // Left block: the long n rows stood on end side by side, the NBIAS resistor and the
-        // VCAS pair across their tops, the NDAC feed over the PBO sink
-        let turned = |part: &Cell| size(part, true);
-        let mut x = 0;
-        let mut ndac_at = Vec::new();
-        for quarter in &ndac {
-            ndac_at.push(x);
-            x += turned(quarter)?.0 + SUBSTRATE_GAP;
-        }
-        let ndac_top = turned(&ndac[0])?.1;
-        let reference_at = x;
-        x += turned(&reference)?.0 + SUBSTRATE_GAP;
-        let capacitor_at = x;
-        x += turned(&capacitor)?.0 + SUBSTRATE_GAP;
-        let capacitor_top = turned(&capacitor)?.1;
-        let sink_at = x;
-        let sink_top = turned(&pbo_sink)?.1;
-        let resistor_at = (0, ndac_top + SUBSTRATE_GAP);
+        // Left: NDA and NO under PA, CA over PA, CO and PO beside CA. The tracks run
+        // over the capacitors and through PO, whose straps and rails lie outside them.
+        let (ndac_width, ndac_height) = size(&ndac[0], false)?;
+        let (sink_width, sink_height) = size(&pbo_sink, false)?;
+        let (pba_width, pba_height) = size(&pba, false)?;
+        let (decap_width, decap_height) = size(&pba_c, false)?;
+        let (pbo_height, feed_height) = (size(&pbo, false)?.1, size(&feed, false)?.1);
+        let sink_at = (0, ndac_height + SUBSTRATE_GAP);
+        let pba_at = (0, sink_at.1 + sink_height + WELL_GAP);
+        let pba_c_at = (0, pba_at.1 + pba_height + SHARED_WELL_GAP);
+        let pbo_c_at = (decap_width + SUPPLY_WELL_GAP, pba_c_at.1);
+        let pbo_at = (
+            pbo_c_at.0 + decap_width + SHARED_WELL_GAP + PBO_SHIFT,
+            pba_c_at.1 + decap_height - pbo_height,
+        );
+
+        // Middle: the n rows stacked down from CN under the capacitors, RN beside NO and
+        // CD beside NDA
+        let rows_x = pba_width + WELL_GAP;
+        let below =
+            |y: i64, part: &Cell| -> Result<i64> { Ok(y - SUBSTRATE_GAP - size(part, false)?.1) };
+        let capacitor_at = (rows_x, pba_c_at.1 - WELL_GAP - size(&capacitor, false)?.1);
+        let ndd_y = below(capacitor_at.1, &ndac[3])?;
+        let ndb_y = below(ndd_y, &ndac[1])?;
+        let reference_at = (rows_x, below(ndb_y, &reference)?);
+        let ndc_y = below(reference_at.1, &ndac[2])?;
+        let resistor_at = (sink_width + SUBSTRATE_GAP, below(ndc_y, &resistor)?);
+        let diode_at = (
+            ndac_width + SUBSTRATE_GAP,
+            resistor_at.1 - SUBSTRATE_GAP - size(&diode, true)?.1,
+        );
+
+        // Right: the NDAC feed under PO, CT under the feed beside RN
+        let feed_at = (
+            rows_x + ndac_width + WELL_GAP,
+            pbo_at.1 - SUPPLY_WELL_GAP - feed_height,
+        );
         let triode_at = (
             resistor_at.0 + size(&resistor, false)?.0 + SUBSTRATE_GAP,
-            capacitor_top + SUBSTRATE_GAP,
+            feed_at.1 - WELL_GAP - size(&triode, true)?.1,
         );
-        let diode_at = (
-            triode_at.0 + DIODE_SHIFT,
-            triode_at.1 + size(&triode, false)?.1 + SUBSTRATE_GAP,
-        );
-        let feed_at = (
-            capacitor_at + turned(&capacitor)?.0 + FEED_GAP,
-            sink_top + FEED_GAP,
-        );
-        let left = feed_at.0 + size(&feed, false)?.0;
 
-        // Right block: the two decoupling capacitors on end, the PBA and PBO diodes on their sides above
-        let right = left + SHARED_WELL_GAP;
-        let pbo_c_at = right + turned(&pba_c)?.0 + SUPPLY_WELL_GAP;
-        let pba_at = (right, turned(&pba_c)?.1 + WELL_GAP);
-        let pbo_at = (right + PBO_SHIFT, pba_at.1 + turned(&pba)?.1 + WELL_GAP);
-
+        use Orientation::{MY, R0, R270, R90};
         let mut floor = Floor::new(Cell::new(&self.name, &PORTS))
-            .supplies(&["VDDA", "VDDO", "VSSA", "PBA", "PBO"]);
-        use Orientation::{MXR90, R0, R270, R90};
+            .supplies(&["VDDA", "VDDO", "VSSA", "PBA", "PBO"])
+            .channel(pba_c_at.1 + CHANNEL_RISE);
         floor.place(
             reference,
-            R270,
-            (reference_at, 0),
+            R0,
+            reference_at,
             "NR_",
             &[("IN", "IREF"), ("OUT", "PBA"), ("VSS", "VSSA")],
         )?;
-        floor.place(resistor, R0, resistor_at, "RN_", &[])?;
-        floor.place(capacitor, MXR90, (capacitor_at, 0), "CN_", &[])?;
-        floor.place(pbo_sink, MXR90, (sink_at, 0), "NO_", &[])?;
-        floor.place(triode, R0, triode_at, "CT_", &[])?;
+        floor.place(resistor, MY, resistor_at, "RN_", &[])?;
+        floor.place(capacitor, R0, capacitor_at, "CN_", &[])?;
+        floor.place(pbo_sink, R0, sink_at, "NO_", &[])?;
+        floor.place(triode, R270, triode_at, "CT_", &[])?;
         floor.place(diode, R90, diode_at, "CD_", &[])?;
-        for ((quarter, prefix), x) in ndac
+        let ndac_at = [(0, 0), (rows_x, ndb_y), (rows_x, ndc_y), (rows_x, ndd_y)];
+        for ((quarter, prefix), at) in ndac
             .into_iter()
             .zip(["NDA_", "NDB_", "NDC_", "NDD_"])
             .zip(ndac_at)
         {
-            floor.place(quarter, R270, (x, 0), prefix, &[])?;
+            floor.place(quarter, R0, at, prefix, &[])?;
         }
-        let feed_box = floor.place(feed, R0, feed_at, "NF_", &[])?;
+        floor.place(feed, MY, feed_at, "NF_", &[])?;
         let pba_box = floor.place(
             pba,
-            R90,
+            R0,
             pba_at,
             "PA_",
             &[("IN", "PBA"), ("OUT", "VCAS"), ("VDD", "VDDA")],
         )?;
+        let pbo_box = floor.place(pbo, R0, pbo_at, "PO_", &[])?;
+        let pba_c_box = floor.place(pba_c, R0, pba_c_at, "CA_", &[])?;
+        let pbo_c_box = floor.place(pbo_c, R0, pbo_c_at, "CO_", &[])?;
 
-        // one n-well across the gap between the feed and the PBA diode
-        let wells = floor
-            .extent(Layer::Nwell, feed_box)
-            .zip(floor.extent(Layer::Nwell, pba_box));
-        let Some((feed_well, pba_well)) = wells else {
-            return Err(Error::parameter(
-                "bias",
-                "the feed and PBA need their n-wells",
-            ));
-        };
-        floor.rect(
-            Layer::Nwell,
-            Rect::new(
-                feed_well.x1,
-                feed_well.y0.max(pba_well.y0),
-                pba_well.x0,
-                feed_well.y1.min(pba_well.y1),
-            ),
-        )?;
-
-        floor.place(pbo, R90, pbo_at, "PO_", &[])?;
-        floor.place(pba_c, R90, (right, 0), "CA_", &[])?;
-        floor.place(pbo_c, R90, (pbo_c_at, 0), "CO_", &[])?;
+        // one n-well for each supply across the gaps between its parts
+        for (low, high) in [(pba_box, pba_c_box), (pbo_c_box, pbo_box)] {
+            join_wells(&mut floor, low, high)?;
+        }
 
         floor.finish(&[
-            "IREF", "PBA", "PBO", "NBIAS", "VCAS", "NDAC", "VDDA", "VDDO", "VSSA",
+            "VSSA", "IREF", "NBIAS", "NDAC", "VS", "VCAS", "VDDA", "PBA", "PBO", "VDDO",
         ])
     }
+}
+
+/// Fills the gap between the n-wells of two placed parts on one supply
+fn join_wells(floor: &mut Floor, first: Rect, second: Rect) -> Result<()> {
+    let wells = floor
+        .extent(Layer::Nwell, first)
+        .zip(floor.extent(Layer::Nwell, second));
+    let Some((a, b)) = wells else {
+        return Err(Error::parameter(
+            "bias",
+            "two parts to join need their n-wells",
+        ));
+    };
+    let (x0, x1) = (a.x0.max(b.x0), a.x1.min(b.x1));
+    let (y0, y1) = (a.y0.max(b.y0), a.y1.min(b.y1));
+    let gap = if x0 < x1 {
+        Rect::new(x0, a.y1.min(b.y1), x1, a.y0.max(b.y0))
+    } else {
+        Rect::new(a.x1.min(b.x1), y0, a.x0.max(b.x0), y1)
+    };
+    floor.rect(Layer::Nwell, gap)
 }
 
 /// Width and height of a part's bounding box, turned a quarter when `turned`

@@ -30,6 +30,8 @@ const SUPPLY_VIA_STEP: i64 = 400;
 const MIN_COLUMN: i64 = 800;
 /// Least distance between landings along a standing rail or strap
 const LANDING_STEP: i64 = 5_000;
+/// Room between the tracks over the parts and the nearest landing
+const BAND_CLEARANCE: i64 = 600;
 
 const _: () = assert!(2 * HALF_COLUMN >= MET3_WIDTH);
 const _: () = assert!(2 * HALF_LANDING >= 2 * RAIL_VIA_OFFSET - VIA_SIZE);
@@ -176,6 +178,10 @@ pub struct Floor {
     supplies: Vec<String>,
     pins: Vec<Pin>,
     parts: Vec<(String, Rect)>,
+    /// Bottom of the first track, when the tracks run over the parts
+    channel: Option<i64>,
+    /// Heights that the tracks take over the parts, where no pin may land
+    band: Option<(i64, i64)>,
 }
 
 impl Floor {
@@ -185,7 +191,16 @@ impl Floor {
             supplies: Vec::new(),
             pins: Vec::new(),
             parts: Vec::new(),
+            channel: None,
+            band: None,
         }
+    }
+
+    /// Tracks from height `y` up, over the parts instead of above them. The caller keeps
+    /// that band clear of the parts' metal 2 and pins; columns reach it from either side.
+    pub fn channel(mut self, y: i64) -> Self {
+        self.channel = Some(y);
+        self
     }
 
     /// Nets whose tracks are wide and joined by two vias a column
@@ -262,13 +277,29 @@ impl Floor {
     /// Reaches every pin from a column, draws the tracks in the order of `tracks` with the
     /// columns up to them, labels the tracks of ports and closes the cell
     pub fn finish(mut self, tracks: &[&str]) -> Result<Cell> {
+        if let Some(y0) = self.channel {
+            let height: i64 = tracks
+                .iter()
+                .map(|net| {
+                    if self.supplies.iter().any(|n| n == net) {
+                        SUPPLY_TRACK_HEIGHT + TRACK_GAP
+                    } else {
+                        TRACK_HEIGHT + TRACK_GAP
+                    }
+                })
+                .sum();
+            self.band = Some((
+                y0 - BAND_CLEARANCE,
+                y0 + height - TRACK_GAP + BAND_CLEARANCE,
+            ));
+        }
         let mut columns = self.assign()?;
         self.land(&mut columns)?;
 
-        // channel above every part and landing
+        // channel above every part and landing, unless placed over them
         let top = self.cell.bbox().map_or(0, |b| b.y1);
         let mut spans = Vec::new();
-        let mut y0 = top + GUTTER_MARGIN;
+        let mut y0 = self.channel.unwrap_or(top + GUTTER_MARGIN);
         for net in tracks {
             let height = if self.supplies.iter().any(|n| n == net) {
                 SUPPLY_TRACK_HEIGHT
@@ -306,7 +337,8 @@ impl Floor {
                 }
             }
             for column in columns.iter_mut().filter(|c| c.net == *net) {
-                column.top = centre + cuts[cuts.len() - 1];
+                column.top = column.top.max(centre + cuts[cuts.len() - 1]);
+                column.bottom = column.bottom.min(centre + cuts[0]);
                 column.cuts.extend(cuts.iter().map(|dy| centre + dy));
             }
             if self.cell.ports.iter().any(|p| p == net) {
@@ -379,17 +411,19 @@ impl Floor {
                     x, other.net, other.x
                 )));
             }
-            let bottom = pin.heights(y).into_iter().min().unwrap_or(y);
+            let heights = self.landings(pin, y)?;
+            let bottom = heights.iter().copied().min().unwrap_or(y);
+            let top = heights.iter().copied().max().unwrap_or(y);
             match columns.iter_mut().find(|c| c.net == pin.net && c.x == x) {
                 Some(column) => {
                     column.bottom = column.bottom.min(bottom);
-                    column.top = column.top.max(y);
+                    column.top = column.top.max(top);
                 }
                 None => columns.push(Column {
                     net: pin.net.clone(),
                     x,
                     bottom,
-                    top: y,
+                    top,
                     cuts: Vec::new(),
                 }),
             }
@@ -399,6 +433,7 @@ impl Floor {
         let mut spans: Vec<(&Pin, i64, i64, i64)> = Vec::new();
         for pin in &self.pins {
             if let Reach::Span { x0, x1, y } = pin.reach()? {
+                self.landings(pin, y)?;
                 spans.push((pin, x0, x1, y));
             }
         }
@@ -432,6 +467,19 @@ impl Floor {
         Ok(columns)
     }
 
+    /// Heights at which `pin` lands on its column, none of them in the band of tracks
+    fn landings(&self, pin: &Pin, top: i64) -> Result<Vec<i64>> {
+        let heights = pin.heights(top);
+        let Some((y0, y1)) = self.band else {
+            return Ok(heights);
+        };
+        let outside: Vec<i64> = heights.into_iter().filter(|y| *y < y0 || *y > y1).collect();
+        if outside.is_empty() {
+            return Err(pin.refusal("lands only under the tracks"));
+        }
+        Ok(outside)
+    }
+
     /// Vias from every pin up to its column
     fn land(&mut self, columns: &mut [Column]) -> Result<()> {
         let pins = self.pins.clone();
@@ -446,7 +494,7 @@ impl Floor {
                     (column.x, y)
                 }
             };
-            for y in pin.heights(y) {
+            for y in self.landings(pin, y)? {
                 if pin.layer == Layer::Met1 {
                     let along_x = pin.horizontal();
                     let offsets: &[i64] = if pin.long() {
