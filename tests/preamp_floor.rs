@@ -122,3 +122,64 @@ fn a_turned_part_keeps_its_pins() {
         .iter()
         .any(|s| s.layer == Layer::Via2 && s.rect.centre().x == strap.centre().x));
 }
+
+/// A horizontal metal 2 strap of `net`, 4 um long, centred at height `y`
+fn strap_at(name: &str, net: &str, y: i64) -> Cell {
+    let mut cell = Cell::new(name, &[net]);
+    cell.rect(Layer::Met2, Rect::new(0, y - 200, 4_000, y + 200))
+        .unwrap();
+    cell.label(net, Layer::Met2, Point::new(2_000, y)).unwrap();
+    cell
+}
+
+#[test]
+fn tracks_over_the_parts_reach_pins_above_and_below() {
+    let mut floor = Floor::new(Cell::new("t", &["A"])).channel(5_000);
+    floor
+        .place(
+            strap_at("low", "A", 200),
+            Orientation::R0,
+            (0, 0),
+            "L_",
+            &[],
+        )
+        .unwrap();
+    floor
+        .place(
+            strap_at("high", "A", 200),
+            Orientation::R0,
+            (0, 9_000),
+            "H_",
+            &[],
+        )
+        .unwrap();
+    let cell = floor.finish(&["A"]).unwrap();
+
+    // the track lies between the parts, and one column joins both straps through it
+    let track = cell
+        .shapes
+        .iter()
+        .find(|s| s.layer == Layer::Met2 && s.rect.y0 == 5_000)
+        .map(|s| s.rect)
+        .unwrap();
+    assert!(track.y1 < 9_000);
+    assert!(cell
+        .shapes
+        .iter()
+        .any(|s| s.layer == Layer::Met3 && s.rect.y0 <= 200 && s.rect.y1 >= 9_200));
+}
+
+#[test]
+fn a_pin_under_the_tracks_is_refused() {
+    let mut floor = Floor::new(Cell::new("t", &["A"])).channel(5_000);
+    floor
+        .place(
+            strap_at("p", "A", 200),
+            Orientation::R0,
+            (0, 5_000),
+            "P_",
+            &[],
+        )
+        .unwrap();
+    says(floor.finish(&["A"]), "lands only under the tracks");
+}
