@@ -171,15 +171,26 @@ fn tracks_over_the_parts_reach_pins_above_and_below() {
 
 #[test]
 fn a_pin_under_the_tracks_is_refused() {
+    // a metal 1 pad, whose only landing is its middle
+    let mut pad = Cell::new("p", &["A"]);
+    pad.rect(Layer::Met1, Rect::new(0, 0, 400, 400)).unwrap();
+    pad.label("A", Layer::Met1, Point::new(200, 200)).unwrap();
     let mut floor = Floor::new(Cell::new("t", &["A"])).channel(5_000);
     floor
-        .place(
-            strap_at("p", "A", 200),
-            Orientation::R0,
-            (0, 5_000),
-            "P_",
-            &[],
-        )
+        .place(pad, Orientation::R0, (0, 5_200), "P_", &[])
         .unwrap();
     says(floor.finish(&["A"]), "lands only under the tracks");
+}
+
+#[test]
+fn metal_2_of_a_part_under_the_tracks_is_refused() {
+    // a part that lands below the band but runs a strap through it
+    let mut part = strap_at("p", "A", 200);
+    part.rect(Layer::Met2, Rect::new(0, 5_200, 4_000, 5_600))
+        .unwrap();
+    let mut floor = Floor::new(Cell::new("t", &["A"])).channel(5_000);
+    floor
+        .place(part, Orientation::R0, (0, 0), "P_", &[])
+        .unwrap();
+    says(floor.finish(&["A"]), "lies under the tracks");
 }

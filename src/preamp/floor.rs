@@ -288,10 +288,25 @@ impl Floor {
                     }
                 })
                 .sum();
-            self.band = Some((
+            let band = (
                 y0 - BAND_CLEARANCE,
                 y0 + height - TRACK_GAP + BAND_CLEARANCE,
-            ));
+            );
+            if let Some(shape) = self
+                .cell
+                .shapes
+                .iter()
+                .find(|s| s.layer == Layer::Met2 && s.rect.y1 > band.0 && s.rect.y0 < band.1)
+            {
+                return Err(Error::parameter(
+                    "floor",
+                    format!(
+                        "metal 2 of a part at {:?} lies under the tracks",
+                        shape.rect
+                    ),
+                ));
+            }
+            self.band = Some(band);
         }
         let mut columns = self.assign()?;
         self.land(&mut columns)?;
