@@ -194,3 +194,40 @@ fn metal_2_of_a_part_under_the_tracks_is_refused() {
         .unwrap();
     says(floor.finish(&["A"]), "lies under the tracks");
 }
+
+#[test]
+fn a_fed_port_is_labelled_at_its_column_nearest_the_feed() {
+    let mut floor = Floor::new(Cell::new("t", &["A"])).feed("A", 0);
+    floor
+        .place(
+            straps("p", &[("A", 0), ("A", 10_000)]),
+            Orientation::R0,
+            (0, 0),
+            "P_",
+            &[],
+        )
+        .unwrap();
+    let cell = floor.finish(&["A"]).unwrap();
+    let label = cell.labels.iter().find(|l| l.net == "A").unwrap();
+    assert_eq!(label.at.x, 200);
+}
+
+#[test]
+fn parts_apart_keep_their_own_column() {
+    // two rails on one net over each other; the lower part keeps a column of its own
+    let rail = |name: &str| strap_at(name, "A", 200);
+    let mut floor = Floor::new(Cell::new("t", &["A"])).own_columns(&["low"]);
+    floor
+        .place(rail("low"), Orientation::R0, (0, 0), "L_", &[])
+        .unwrap();
+    floor
+        .place(rail("high"), Orientation::R0, (0, 2_000), "H_", &[])
+        .unwrap();
+    let cell = floor.finish(&["A"]).unwrap();
+    let columns = cell
+        .shapes
+        .iter()
+        .filter(|s| s.layer == Layer::Met3 && s.rect.height() > s.rect.width())
+        .count();
+    assert_eq!(columns, 2);
+}

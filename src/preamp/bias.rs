@@ -177,6 +177,9 @@ impl Bias {
         use Orientation::{MY, R0, R270, R90};
         let mut floor = Floor::new(Cell::new(&self.name, &PORTS))
             .supplies(&["VDDA", "VDDO", "VSSA", "PBA", "PBO"])
+            .own_columns(&["ndac_a", "ndac_b", "ndac_c", "ndac_d"])
+            .feed("VDDA", pba_at.0)
+            .feed("PBA", pba_at.0)
             .channel(pba_c_at.1 + CHANNEL_RISE);
         floor.place(
             reference,

@@ -132,6 +132,8 @@ struct Column {
     top: i64,
     /// Heights of its via2 cuts
     cuts: Vec<i64>,
+    /// Whether it serves the parts that keep columns of their own
+    apart: bool,
 }
 
 /// The shape under a label: the longest of its layer that holds the point, in either
@@ -182,6 +184,10 @@ pub struct Floor {
     channel: Option<i64>,
     /// Heights that the tracks take over the parts, where no pin may land
     band: Option<(i64, i64)>,
+    /// Parts whose pins share columns only among themselves
+    apart: Vec<String>,
+    /// Ports labelled at the column nearest an x, where their current enters
+    feeds: Vec<(String, i64)>,
 }
 
 impl Floor {
@@ -193,6 +199,8 @@ impl Floor {
             parts: Vec::new(),
             channel: None,
             band: None,
+            apart: Vec::new(),
+            feeds: Vec::new(),
         }
     }
 
@@ -200,6 +208,20 @@ impl Floor {
     /// that band clear of the parts' metal 2 and pins; columns reach it from either side.
     pub fn channel(mut self, y: i64) -> Self {
         self.channel = Some(y);
+        self
+    }
+
+    /// Parts whose pins take columns of their own, shared only among them, so that no
+    /// current of another part flows up those columns
+    pub fn own_columns(mut self, parts: &[&str]) -> Self {
+        self.apart = parts.iter().map(|p| p.to_string()).collect();
+        self
+    }
+
+    /// Labels the track of `net` at its column nearest `x` rather than in its middle, so
+    /// that the supply enters beside the part that draws most of its current
+    pub fn feed(mut self, net: &str, x: i64) -> Self {
+        self.feeds.push((net.to_string(), x));
         self
     }
 
@@ -357,7 +379,14 @@ impl Floor {
                 column.cuts.extend(cuts.iter().map(|dy| centre + dy));
             }
             if self.cell.ports.iter().any(|p| p == net) {
-                self.cell.label(net, Layer::Met2, track.centre())?;
+                let at = match self.feeds.iter().find(|(n, _)| n == net) {
+                    Some((_, want)) => {
+                        let x = xs.iter().copied().min_by_key(|x| (x - want).abs());
+                        Point::new(x.unwrap_or(*low), centre)
+                    }
+                    None => track.centre(),
+                };
+                self.cell.label(net, Layer::Met2, at)?;
             }
         }
 
@@ -406,10 +435,10 @@ impl Floor {
     /// group of spans that a single x reaches
     fn assign(&self) -> Result<Vec<Column>> {
         let mut columns: Vec<Column> = Vec::new();
-        let clear = |columns: &[Column], net: &str, x: i64| {
+        let clear = |columns: &[Column], net: &str, apart: bool, x: i64| {
             columns
                 .iter()
-                .all(|c| c.net == net || (c.x - x).abs() >= COLUMN_PITCH)
+                .all(|c| (c.net == net && c.apart == apart) || (c.x - x).abs() >= COLUMN_PITCH)
         };
 
         // fixed columns
@@ -417,10 +446,10 @@ impl Floor {
             let Reach::Fixed { x, y } = pin.reach()? else {
                 continue;
             };
-            if let Some(other) = columns
-                .iter()
-                .find(|c| (c.x - x).abs() < COLUMN_PITCH && (c.net != pin.net || c.x != x))
-            {
+            let apart = self.apart.contains(&pin.part);
+            if let Some(other) = columns.iter().find(|c| {
+                (c.x - x).abs() < COLUMN_PITCH && (c.net != pin.net || c.x != x || c.apart != apart)
+            }) {
                 return Err(pin.refusal(&format!(
                     "needs a column at {} nm, too near one of {} at {} nm",
                     x, other.net, other.x
@@ -440,6 +469,7 @@ impl Floor {
                     bottom,
                     top,
                     cuts: Vec::new(),
+                    apart,
                 }),
             }
         }
@@ -454,16 +484,17 @@ impl Floor {
         }
         spans.sort_by_key(|(pin, _, x1, _)| (pin.net.clone(), *x1));
         for (pin, x0, x1, y) in spans {
+            let apart = self.apart.contains(&pin.part);
             let existing = columns
                 .iter()
-                .position(|c| c.net == pin.net && c.x >= x0 && c.x <= x1);
+                .position(|c| c.net == pin.net && c.apart == apart && c.x >= x0 && c.x <= x1);
             let k = match existing {
                 Some(k) => k,
                 None => {
                     let x = (x0 / 5..=x1 / 5)
                         .rev()
                         .map(|k| k * 5)
-                        .find(|x| *x >= x0 && clear(&columns, &pin.net, *x))
+                        .find(|x| *x >= x0 && clear(&columns, &pin.net, apart, *x))
                         .ok_or_else(|| pin.refusal("finds no free column over it"))?;
                     columns.push(Column {
                         net: pin.net.clone(),
@@ -471,6 +502,7 @@ impl Floor {
                         bottom: y,
                         top: y,
                         cuts: Vec::new(),
+                        apart,
                     });
                     columns.len() - 1
                 }
@@ -502,9 +534,10 @@ impl Floor {
             let (x, y) = match pin.reach()? {
                 Reach::Fixed { x, y } => (x, y),
                 Reach::Span { x0, x1, y } => {
+                    let apart = self.apart.contains(&pin.part);
                     let column = columns
                         .iter()
-                        .find(|c| c.net == pin.net && c.x >= x0 && c.x <= x1)
+                        .find(|c| c.net == pin.net && c.apart == apart && c.x >= x0 && c.x <= x1)
                         .ok_or_else(|| pin.refusal("has no column"))?;
                     (column.x, y)
                 }
