@@ -30,6 +30,8 @@ const SUPPLY_VIA_STEP: i64 = 400;
 const MIN_COLUMN: i64 = 800;
 /// Least distance between landings along a standing rail or strap
 const LANDING_STEP: i64 = 5_000;
+/// Room between the tracks over the parts and the nearest landing
+const BAND_CLEARANCE: i64 = 600;
 
 const _: () = assert!(2 * HALF_COLUMN >= MET3_WIDTH);
 const _: () = assert!(2 * HALF_LANDING >= 2 * RAIL_VIA_OFFSET - VIA_SIZE);
@@ -130,6 +132,8 @@ struct Column {
     top: i64,
     /// Heights of its via2 cuts
     cuts: Vec<i64>,
+    /// Whether it serves the parts that keep columns of their own
+    apart: bool,
 }
 
 /// The shape under a label: the longest of its layer that holds the point, in either
@@ -176,6 +180,14 @@ pub struct Floor {
     supplies: Vec<String>,
     pins: Vec<Pin>,
     parts: Vec<(String, Rect)>,
+    /// Bottom of the first track, when the tracks run over the parts
+    channel: Option<i64>,
+    /// Heights that the tracks take over the parts, where no pin may land
+    band: Option<(i64, i64)>,
+    /// Parts whose pins share columns only among themselves
+    apart: Vec<String>,
+    /// Ports labelled at the column nearest an x, where their current enters
+    feeds: Vec<(String, i64)>,
 }
 
 impl Floor {
@@ -185,7 +197,32 @@ impl Floor {
             supplies: Vec::new(),
             pins: Vec::new(),
             parts: Vec::new(),
+            channel: None,
+            band: None,
+            apart: Vec::new(),
+            feeds: Vec::new(),
         }
+    }
+
+    /// Tracks from height `y` up, over the parts instead of above them. The caller keeps
+    /// that band clear of the parts' metal 2 and pins; columns reach it from either side.
+    pub fn channel(mut self, y: i64) -> Self {
+        self.channel = Some(y);
+        self
+    }
+
+    /// Parts whose pins take columns of their own, shared only among them, so that no
+    /// current of another part flows up those columns
+    pub fn own_columns(mut self, parts: &[&str]) -> Self {
+        self.apart = parts.iter().map(|p| p.to_string()).collect();
+        self
+    }
+
+    /// Labels the track of `net` at its column nearest `x` rather than in its middle, so
+    /// that the supply enters beside the part that draws most of its current
+    pub fn feed(mut self, net: &str, x: i64) -> Self {
+        self.feeds.push((net.to_string(), x));
+        self
     }
 
     /// Nets whose tracks are wide and joined by two vias a column
@@ -262,13 +299,44 @@ impl Floor {
     /// Reaches every pin from a column, draws the tracks in the order of `tracks` with the
     /// columns up to them, labels the tracks of ports and closes the cell
     pub fn finish(mut self, tracks: &[&str]) -> Result<Cell> {
+        if let Some(y0) = self.channel {
+            let height: i64 = tracks
+                .iter()
+                .map(|net| {
+                    if self.supplies.iter().any(|n| n == net) {
+                        SUPPLY_TRACK_HEIGHT + TRACK_GAP
+                    } else {
+                        TRACK_HEIGHT + TRACK_GAP
+                    }
+                })
+                .sum();
+            let band = (
+                y0 - BAND_CLEARANCE,
+                y0 + height - TRACK_GAP + BAND_CLEARANCE,
+            );
+            if let Some(shape) = self
+                .cell
+                .shapes
+                .iter()
+                .find(|s| s.layer == Layer::Met2 && s.rect.y1 > band.0 && s.rect.y0 < band.1)
+            {
+                return Err(Error::parameter(
+                    "floor",
+                    format!(
+                        "metal 2 of a part at {:?} lies under the tracks",
+                        shape.rect
+                    ),
+                ));
+            }
+            self.band = Some(band);
+        }
         let mut columns = self.assign()?;
         self.land(&mut columns)?;
 
-        // channel above every part and landing
+        // channel above every part and landing, unless placed over them
         let top = self.cell.bbox().map_or(0, |b| b.y1);
         let mut spans = Vec::new();
-        let mut y0 = top + GUTTER_MARGIN;
+        let mut y0 = self.channel.unwrap_or(top + GUTTER_MARGIN);
         for net in tracks {
             let height = if self.supplies.iter().any(|n| n == net) {
                 SUPPLY_TRACK_HEIGHT
@@ -306,11 +374,19 @@ impl Floor {
                 }
             }
             for column in columns.iter_mut().filter(|c| c.net == *net) {
-                column.top = centre + cuts[cuts.len() - 1];
+                column.top = column.top.max(centre + cuts[cuts.len() - 1]);
+                column.bottom = column.bottom.min(centre + cuts[0]);
                 column.cuts.extend(cuts.iter().map(|dy| centre + dy));
             }
             if self.cell.ports.iter().any(|p| p == net) {
-                self.cell.label(net, Layer::Met2, track.centre())?;
+                let at = match self.feeds.iter().find(|(n, _)| n == net) {
+                    Some((_, want)) => {
+                        let x = xs.iter().copied().min_by_key(|x| (x - want).abs());
+                        Point::new(x.unwrap_or(*low), centre)
+                    }
+                    None => track.centre(),
+                };
+                self.cell.label(net, Layer::Met2, at)?;
             }
         }
 
@@ -359,10 +435,10 @@ impl Floor {
     /// group of spans that a single x reaches
     fn assign(&self) -> Result<Vec<Column>> {
         let mut columns: Vec<Column> = Vec::new();
-        let clear = |columns: &[Column], net: &str, x: i64| {
+        let clear = |columns: &[Column], net: &str, apart: bool, x: i64| {
             columns
                 .iter()
-                .all(|c| c.net == net || (c.x - x).abs() >= COLUMN_PITCH)
+                .all(|c| (c.net == net && c.apart == apart) || (c.x - x).abs() >= COLUMN_PITCH)
         };
 
         // fixed columns
@@ -370,27 +446,30 @@ impl Floor {
             let Reach::Fixed { x, y } = pin.reach()? else {
                 continue;
             };
-            if let Some(other) = columns
-                .iter()
-                .find(|c| (c.x - x).abs() < COLUMN_PITCH && (c.net != pin.net || c.x != x))
-            {
+            let apart = self.apart.contains(&pin.part);
+            if let Some(other) = columns.iter().find(|c| {
+                (c.x - x).abs() < COLUMN_PITCH && (c.net != pin.net || c.x != x || c.apart != apart)
+            }) {
                 return Err(pin.refusal(&format!(
                     "needs a column at {} nm, too near one of {} at {} nm",
                     x, other.net, other.x
                 )));
             }
-            let bottom = pin.heights(y).into_iter().min().unwrap_or(y);
+            let heights = self.landings(pin, y)?;
+            let bottom = heights.iter().copied().min().unwrap_or(y);
+            let top = heights.iter().copied().max().unwrap_or(y);
             match columns.iter_mut().find(|c| c.net == pin.net && c.x == x) {
                 Some(column) => {
                     column.bottom = column.bottom.min(bottom);
-                    column.top = column.top.max(y);
+                    column.top = column.top.max(top);
                 }
                 None => columns.push(Column {
                     net: pin.net.clone(),
                     x,
                     bottom,
-                    top: y,
+                    top,
                     cuts: Vec::new(),
+                    apart,
                 }),
             }
         }
@@ -399,21 +478,23 @@ impl Floor {
         let mut spans: Vec<(&Pin, i64, i64, i64)> = Vec::new();
         for pin in &self.pins {
             if let Reach::Span { x0, x1, y } = pin.reach()? {
+                self.landings(pin, y)?;
                 spans.push((pin, x0, x1, y));
             }
         }
         spans.sort_by_key(|(pin, _, x1, _)| (pin.net.clone(), *x1));
         for (pin, x0, x1, y) in spans {
+            let apart = self.apart.contains(&pin.part);
             let existing = columns
                 .iter()
-                .position(|c| c.net == pin.net && c.x >= x0 && c.x <= x1);
+                .position(|c| c.net == pin.net && c.apart == apart && c.x >= x0 && c.x <= x1);
             let k = match existing {
                 Some(k) => k,
                 None => {
                     let x = (x0 / 5..=x1 / 5)
                         .rev()
                         .map(|k| k * 5)
-                        .find(|x| *x >= x0 && clear(&columns, &pin.net, *x))
+                        .find(|x| *x >= x0 && clear(&columns, &pin.net, apart, *x))
                         .ok_or_else(|| pin.refusal("finds no free column over it"))?;
                     columns.push(Column {
                         net: pin.net.clone(),
@@ -421,6 +502,7 @@ impl Floor {
                         bottom: y,
                         top: y,
                         cuts: Vec::new(),
+                        apart,
                     });
                     columns.len() - 1
                 }
@@ -432,6 +514,19 @@ impl Floor {
         Ok(columns)
     }
 
+    /// Heights at which `pin` lands on its column, none of them in the band of tracks
+    fn landings(&self, pin: &Pin, top: i64) -> Result<Vec<i64>> {
+        let heights = pin.heights(top);
+        let Some((y0, y1)) = self.band else {
+            return Ok(heights);
+        };
+        let outside: Vec<i64> = heights.into_iter().filter(|y| *y < y0 || *y > y1).collect();
+        if outside.is_empty() {
+            return Err(pin.refusal("lands only under the tracks"));
+        }
+        Ok(outside)
+    }
+
     /// Vias from every pin up to its column
     fn land(&mut self, columns: &mut [Column]) -> Result<()> {
         let pins = self.pins.clone();
@@ -439,14 +534,15 @@ impl Floor {
             let (x, y) = match pin.reach()? {
                 Reach::Fixed { x, y } => (x, y),
                 Reach::Span { x0, x1, y } => {
+                    let apart = self.apart.contains(&pin.part);
                     let column = columns
                         .iter()
-                        .find(|c| c.net == pin.net && c.x >= x0 && c.x <= x1)
+                        .find(|c| c.net == pin.net && c.apart == apart && c.x >= x0 && c.x <= x1)
                         .ok_or_else(|| pin.refusal("has no column"))?;
                     (column.x, y)
                 }
             };
-            for y in pin.heights(y) {
+            for y in self.landings(pin, y)? {
                 if pin.layer == Layer::Met1 {
                     let along_x = pin.horizontal();
                     let offsets: &[i64] = if pin.long() {
