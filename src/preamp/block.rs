@@ -29,7 +29,7 @@ const BOTTOM_PINS: [&str; 10] = [
 // ----------------------------------------------------------------------------
 
 /// Room between neighbouring cells, more than the spacing of two n-wells on different nets
-pub const CELL_GAP: i64 = 1_500;
+pub const CELL_GAP: i64 = 1_300;
 /// Width of the guard ring's tap
 pub const RING_WIDTH: i64 = 600;
 /// Room between the substrate cut and the cells on either side of its edge
@@ -41,7 +41,7 @@ pub const TRACK_PITCH: i64 = 800;
 /// Height of a metal 4 signal track
 pub const TRACK_WIDTH: i64 = 400;
 /// Room left of the guard ring for the IN pin, and right of stage 5 for OUT
-pub const PIN_MARGIN: i64 = 2_000;
+pub const PIN_MARGIN: i64 = 1_000;
 /// Spacing of the risers that join one cell's supply track to its rail
 pub const SUPPLY_RISER_STEP: i64 = 6_000;
 
@@ -331,9 +331,20 @@ const GRID_STEP: i64 = 5;
 /// The strip, drawn: cells placed as instances, the ring, the cut, the rails and the tracks
 pub fn build() -> Result<(Cell, Vec<Placement>)> {
     let slots = slots()?;
+
+    // the ringed cells sit a ring's room and its implant under the top, so the ring stays
+    // inside it
+    let ring_room = CLEARANCE + RING_WIDTH;
+    let drop = |slot: &Slot| {
+        if RINGED.contains(&slot.name) {
+            ring_room + IMPLANT_ENCLOSE_DIFF
+        } else {
+            0
+        }
+    };
     let top = slots
         .iter()
-        .map(|s| s.cell.boundary.map_or(0, |b| b.height()))
+        .map(|s| s.cell.boundary.map_or(0, |b| b.height()) + drop(s))
         .max()
         .unwrap_or(0);
 
@@ -345,7 +356,6 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
     };
 
     // cells left to right, tops on one line, the ringed ones inside the ring's room
-    let ring_room = CLEARANCE + RING_WIDTH;
     let mut x = PIN_MARGIN + ring_room;
     let mut joints = Vec::new();
     let mut ring_box: Option<Rect> = None;
@@ -361,7 +371,7 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
             cut_x0 = Some(x - CUT_MARGIN);
         }
         let dx = x - boundary.x0;
-        let dy = top - boundary.y1;
+        let dy = top - drop(slot) - boundary.y1;
         let at = boundary.translate(dx, dy);
         joints.extend(Block::joints(slot, dx, dy)?.into_iter().map(|j| (index, j)));
         for shape in slot.cell.flat_shapes() {
