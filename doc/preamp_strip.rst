@@ -43,20 +43,22 @@ VDDO, VSSO               metal 4    rails over the output half
 ====================
 
 The table gives each instance's place and box, as printed by
-``mirrorkit strip`` on commit 0cbf792. The strip's area is its prBoundary,
-which signoff reports as ``preamp.area_um2``.
+``mirrorkit strip`` on commit 912d18d. The strip's area is its prBoundary,
+which signoff reports as ``preamp.area_um2``. The DAC and stage 1 sit lower
+than the other cells by the guard ring's room and implant, so that the ring
+stays under the top of stage 5, the tallest cell.
 
 ==========  ===============  ========  ========  ========  ========  ==========
 Instance    Cell             x (um)    y (um)    Width     Height    Area (um2)
 ==========  ===============  ========  ========  ========  ========  ==========
-dac         preamp_dac       1.475     8.950     58.315    53.215    3103.2
-stage1      preamp_stage     61.290    8.005     32.450    54.160    1757.5
-stage2      preamp_stage     96.345    8.005     32.450    54.160    1757.5
-stage3      preamp_stage     130.295   8.005     32.450    54.160    1757.5
-bias        preamp_bias      164.245   2.715     69.685    59.450    4142.8
-stage4      preamp_stage     236.830   8.005     32.450    54.160    1757.5
-stage5      preamp_stage5    270.780   0.000     165.520   62.165    10289.6
-strip       preamp           0         0         438.300   63.395    27786.0
+dac         preamp_dac       1.475     2.915     58.315    53.215    3103.2
+stage1      preamp_stage     61.090    1.970     32.450    54.160    1757.5
+stage2      preamp_stage     95.945    3.200     32.450    54.160    1757.5
+stage3      preamp_stage     129.695   3.200     32.450    54.160    1757.5
+bias        preamp_bias      163.445   4.035     62.390    53.325    3326.9
+stage4      preamp_stage     228.535   3.200     32.450    54.160    1757.5
+stage5      preamp_stage5    262.285   0.000     85.200    57.360    4887.1
+strip       preamp           0         0         348.485   57.360    19989.1
 ==========  ===============  ========  ========  ========  ========  ==========
 
 The next table sets the drawn areas against the budget of the architecture
@@ -68,21 +70,26 @@ area less its cells.
 Part                            Drawn (um2)     Budget (um2)
 ==============================  ==============  ===============
 five stages                     8787.5          10250
-gain trim with its partners     8532.1          1000
+gain trim with its partners     3129.6          1000
 offset DAC                      3103.2          1500
-bias                            4142.8          1500
-ring, rails and routing         3220.4          3500
-total                           27786.0         17750
+bias                            3326.9          1500
+ring, rails and routing         1641.9          3500
+total                           19989.1         17750
 ==============================  ==============  ===============
 
-The strip misses the area row (at most 20000 um2) by 7786 um2, and the row
-stays listed in signoff/pending with this figure. The stages are inside their
-budget since they were redrawn in two columns. The trim inside stage 5 is the
-largest excess: its four groups of segments, cascodes, switches, inverters and
-pfet partners are still drawn by the channel router, with a gutter of columns
-beside every group. The DAC and the bias are twice their budgets, the bias
-mostly in its decoupling capacitors (2 x 336 um2 of pfet gate and 380 um2 of
-nfet gate).
+The strip meets the area row (at most 20000 um2) by 10.9 um2, in the full
+``signoff run signoff/preamp.toml`` on commit 912d18d. Three attempts led
+there. The first strip measured 27786 um2 (commit 0cbf792). Stage 5 and its
+trim drawn as stacks with metal 3 columns over the parts brought it to
+21722 um2, and the bias with its tracks over the decoupling capacitors to
+20547 um2. The last 557 um2 came from the strip itself, with the ringed cells
+set under the top, cells 1.3 um apart (the n-well spacing is 1.27 um) and
+pins 1 um from the edges. A stage 5 of 84.96 x 54.16 um is drawn on branch
+compact-stage5 (commit 6a4694f) and would leave the strip near 19400 um2, but
+there the sampled row trim_balance reads 4.07 uA against 3 uA, so it is not
+merged. The DAC and the bias are still twice their budgets, the bias mostly
+in its decoupling capacitors (2 x 336 um2 of pfet gate and 380 um2 of nfet
+gate).
 
 3 Rails
 =======
@@ -95,17 +102,17 @@ limit, in proportion to its design current (a stage 310 uA, stage 5 with the
 trim at its highest code 408 uA, the bias 152.5 uA, the DAC 6.5 uA), through
 its own risers to the rail. Metal 3 and metal 4 are taken at 0.047 ohm a
 square, and via2 and via3 at 3.41 ohm a cut, the values of the kit's Magic
-technology file. The drop of a riser is the rail's drop at its foot plus its
+technology file, and the table is the one printed on commit 912d18d. The drop of a riser is the rail's drop at its foot plus its
 current through the riser's metal and cuts. The drop inside each cell was
 part of that cell's extraction with parasitics "rc" and is not counted here.
 
 =====  ===========  ==========  ========  ============  ==========  ========
 Rail   Length (um)  Width (um)  R (ohm)   Current (uA)  Drop (mV)   Worst
 =====  ===========  ==========  ========  ============  ==========  ========
-VDDA   235.4        4.00        2.766     1133.4        2.247       stage3
-VSSA   235.4        4.00        2.766     1223.1        2.996       stage3
-VDDO   201.5        4.00        2.367     866.6         1.008       stage5
-VSSO   201.5        4.00        2.367     794.7         1.445       stage4
+VDDA   227.1        4.00        2.669     1133.4        2.241       stage3
+VSSA   227.1        4.00        2.669     1223.1        2.990       stage3
+VDDO   120.0        4.00        1.409     866.6         0.962       stage4
+VSSO   120.0        4.00        1.409     794.7         1.445       stage4
 =====  ===========  ==========  ========  ============  ==========  ========
 
 The calculation is held against Magic. The drawn VDDA rail, written alone into
@@ -134,19 +141,20 @@ connectivity from ``klayout.db`` on the same files (test
 5 Sign-off
 ==========
 
-The strip is extracted with parasitics "c" because of the split substrate. On
-commit 0cbf792 the strip alone took 7 s of DRC (KLayout deck and Magic), 6 s of
-LVS and 5 s of extraction on eight cores (``signoff run`` with ``--only
-drc,lvs,pex,lef`` on a configuration holding only the strip).
+The strip is extracted with parasitics "c" because of the split substrate. In
+the full ``signoff run signoff/preamp.toml`` on commit 912d18d (eight cores,
+shared with a second run pinned to two of them) DRC took 23 s, LVS 9 s and
+extraction 10 s for all six cells together. The whole run took 2136 s of wall
+time and 11647 s of processor time, and ended in SIGNOFF FAIL on the one row
+that the next commit lists as pending, held_bandwidth (Section 6).
 
 The faults below are planted by signoff in a copy of the project, one at a
 time. Each patch in tests/faults says in its first lines that it is a
-deliberate test bug. In the CI run on commit ce0675a (``signoff run
-signoff/preamp.toml`` inside ``.ci/run`` on a clean clone, 42 s for the five)
-each was caught by the check named. In the run before it, on commit 0cbf792,
-drain_strap_open cut the strap itself to a stub under its label, and the
-stage's placer refused to build that (a failed build is no catch), so the
-patch now cuts the drains off the strap instead.
+deliberate test bug. In the run on commit 912d18d all six were caught, in
+645 s. The layout faults were caught in the same way in the CI run on commit
+ce0675a. In two_fingers the offset of stage 1 is past the DAC's range, so the
+calibration prints its one-line reason and the trim bench prints a gain of
+-71.6 to -78.8 dB over the 40 samples, which the gain row judges.
 
 ==================  =========================================  ==========================
 Fault               Patch                                      Caught by
@@ -156,17 +164,110 @@ drain_strap_open    N5's drains cut off their drain strap     lvs
 ring_spacing        ring drawn 0.1 um from the cells          drc
 rails_merged        VDDA and VDDO joined by metal 3            ``mirrorkit check-layout``
 ring_broken         0.5 um gap in the ring's tap               ``mirrorkit check-layout``
+two_fingers         stage 1 with a 1:2 N mirror                spec:gain
 ==================  =========================================  ==========================
 
-6 Mid-code figures
-==================
+5.1 Bench times
+---------------
 
-Two benches run the extracted strip with the offset code at 16 and the gain
-code at 8 and with no calibration. benches/preamp_offset.sp prints the DC
-current into the 50 ohm load and refers it to the input through the signed
-current gain at 1 MHz. benches/preamp_dc.sp prints the supply current and the
-nodes between the stages over 40 samples at tt and 1.8 V. The table gives the
-offset bench on commit 0cbf792.
+The table gives the wall time of one run of each bench in the same run on
+commit 912d18d (the sampled rows run 40 samples at tt, and a bench with a row
+at the corners runs three more), from its command or deck to its log, with eight runs in
+parallel. The quiet column is one run of each command bench alone on an idle
+machine at tt, on the strip of commit 0cbf792. The estimate of the
+architecture (Section 7.6) was 8 s a run.
+
+========  =====  ===========  ==========  ===============  ==================
+Bench     Runs   Median (s)   Max (s)     Sum (minutes)    Quiet, one run (s)
+========  =====  ===========  ==========  ===============  ==================
+trim      40     16.2         27.9        10.7             14.1
+ac        43     16.7         24.9        12.2             21.4
+dc        40     14.2         20.0        9.5              17.3
+noise     40     14.9         21.1        10.0             11.2
+held      40     14.7         19.5        9.7              15.3
+psrr      3      14.7         23.0        0.8              15.4
+step      3      35.2         36.3        1.8              27.5
+offset    3      2.7          3.7         0.1
+stage     43     15.6         20.4        11.1
+bias      43     3.3          5.9         2.5
+dac       43     35.1         40.9        25.1
+trim5     43     141.9        178.8       101.1
+========  =====  ===========  ==========  ===============  ==================
+
+About 10 s of each calibrated run is ngspice reading the extracted strip
+with the kit's models, and the 15 search steps take about 3 s. The whole
+preamplifier sign-off used 194 processor-minutes, so on two cores it needs
+at least 97 minutes and CI does not fit its 60 minutes there. The largest
+item is not the calibration but the stage-5 trim deck (trim5), which sweeps
+the trim codes in 142 s a run. A CI run pinned to two cores
+(``taskset -c 0,1``) on a clean clone of commit 912d18d spent 204 s in
+``cargo test`` and 115 s in the primitives' sign-off before the preamplifier
+sign-off, which had not ended when this was written.
+
+6 Calibrated figures
+====================
+
+Every binding row is measured on the extracted strip at the codes that
+``mirrorkit calibrate`` finds for that corner or sample, in the same ngspice
+session (architecture Section 5.1). The table gives the worst figure of each
+row in the run on commit 912d18d over 40 samples at tt. The rows of signoff
+hold mismatch samples at tt only, so each binding row and each held row has a
+twin of the project's own (NAME_corners) at tt, ss and ff without samples.
+Their worst figures, in a run of those rows alone on commit 912d18d, are in
+the last column.
+
+==========================  ===================  ==================  ============  ========  ==================
+Row                         Limit                Worst of samples    Where         Status    Worst of corners
+==========================  ===================  ==================  ============  ========  ==================
+gain                        46.7 to 48.7 dB      47.485 dB           sample 22     met       47.556 dB (tt)
+bandwidth                   at least 100 MHz     116.76 MHz          sample 8      met       103.57 MHz (ss)
+supply_current              at most 2.0 mA       1.744 mA            sample 18     met       1.719 mA (ss)
+noise                       at most 200 nA       78.28 nA            sample 17     met       83.49 nA (ss)
+offset (3 sigma)            +-2.0 uA             -0.410 uA           samples       met       0.141 uA (tt)
+area                        at most 20000 um2    19989 um2                         met
+held_gain                   46.7 to 48.7 dB      47.399 dB           sample 17     met       46.979 dB (ss)
+held_bandwidth              at least 100 MHz     99.48 MHz           sample 17     missed    103.64 MHz (ss)
+psrr (stretch)              at least 30 dB                                         met       46.21 dB (ss)
+peaking (stretch)           at most 3 dB                                           met       1.379 dB (tt)
+overshoot (stretch)         at most 25 %                                           met       10.71 % (tt)
+==========================  ===================  ==================  ============  ========  ==================
+
+The calibration finds offset codes from 11 to 21 and gain codes from 1 to 3.
+The least N1 current after the search is 47.3 uA at 1.8 V, and 21.0 uA at
+-40 C or 85 C with the codes of 27 C. The transimpedance at 1 MHz is 11.8 to
+12.2 kOhm, the step settles to 1 % in 18 to 27 ns, and the supply current
+is 1.665 to 1.744 mA.
+
+The held bandwidth misses by 0.5 % in one sample at 85 C. It read
+105.05 MHz at least in a run on commit 3a14c0d, before stage 5 and the bias
+were redrawn for the area row. In the redrawn stage 5 the G track runs beside
+VCAS across the trim, with 21.9 fF of coupling between G5 and VCAS against
+5.7 fF before, and the peaking rose from 0.99 dB to 1.38 dB. The row is listed
+in signoff/pending, and the next attempt moves G between the supply tracks of
+stage 5 at the same height.
+
+The figures that signoff takes as printed were held once against a second
+method on the extracted strip of commit 912d18d at tt with the kit's own
+library file, in tests/preamp_benches_ngspice.rs. Those cases need the
+extracted strip of a sign-off run, so ``cargo test`` skips them, and they were
+run by hand with ``--ignored`` on the commit that followed 912d18d. All seven
+passed, with the bench at gain code 2 and offset code 15. The offset code matched a sweep of all
+32 codes at the same gain code, and the gain, bandwidth, peaking and
+transimpedance matched a plain deck with ``meas`` within 0.01 dB, 1 %,
+0.05 dB and 0.1 %. The noise matched ``.noise`` in a plain deck within 1 %
+and its own integrated spectrum within 3 %. The supply current matched a
+plain operating point, and the least N1 current the current through the N1
+cascodes. The psrr, the held gain at -40 C and 85 C and the overshoot matched
+plain decks at the same codes.
+
+6.1 Mid-code figures
+--------------------
+
+benches/preamp_offset.sp runs the extracted strip with the offset code at 16
+and the gain code at 8 and no calibration. It prints the DC current into the
+50 ohm load and refers it to the input through the signed current gain at
+1 MHz. The table gives it on commit 0cbf792. The run on commit 912d18d gave
+-0.268 to -0.336 uA of input offset, within 0.001 uA of it.
 
 ======  ===================  ===================  =================
 Corner  Load current (uA)    Gain at 1 MHz (dB)   Input offset (uA)
@@ -176,45 +277,31 @@ ss      67.44               48.04              -0.268
 ff      95.07               49.03              -0.336
 ======  ===================  ===================  =================
 
-The supply current over the 40 samples at mid codes is 1.670 to 1.808 mA, which
-meets the supply row. At mid codes a sample's offset is not cancelled, and
-reaches stage 5 multiplied by 81, so 9 of the 40 samples leave the node
-between stages 4 and 5 below 0.5 V or above 1.4 V (in sample 12, the node between stages 4 and 5 sits at
-0.154 V, against 1.214 V in sample 1). These figures describe the strip as drawn. The binding rows
-are judged on the calibrated benches, which come with the calibration.
-
 The offset at the corners, without mismatch, is the systematic part. It lies
-well inside the DAC's range of 6.26 uA or more each way, which the stretch row
+well inside the DAC's range of 6.1 uA or more each way, which the stretch row
 offset_in_mid checks.
 
 7 Cells after the redraw
 ========================
 
-The stage, the bias and the DAC were redrawn for the strip with unchanged
-netlists (``cmp`` of their SPICE views against those of the previous commit).
-Their own rows were run again in ``signoff run signoff/preamp.toml`` on commit
-0cbf792. The table gives the worst figure of each, at tt, ss and ff or over 40
-samples at tt.
+Stage 5 with its trim and the bias were redrawn for the area row with
+unchanged netlists (``cmp`` of their SPICE views). Stage 5 went from
+165.5 x 62.2 um to 85.2 x 57.4 um, with a second VDD column on P's rail, and
+preamp_trim from 92.8 x 60.6 um to 52.4 x 54.5 um. The bias went from
+69.7 x 59.5 um to 62.4 x 53.3 um, with its tracks over the decoupling
+capacitors. Their rows were run again in the run on commit 912d18d. Every row
+met before is met. The rows listed in signoff/pending moved as follows.
 
-==============================  ====================  =================
-Row                             Worst                 Where
-==============================  ====================  =================
-stage_gain                      9.22 to 9.44 dB       samples
-stage_bandwidth                 98.4 MHz              ss
-stage_x                         1.162 V               ff
-stage_pin_margin                0.201 V               ss
-stage_peaking (stretch)         0.136 dB              ff
-bias_pba                        63.56 uA              ss
-bias_pbo                        63.19 uA              ss
-bias_nb                         50.11 to 50.23 uA     corners
-bias_vcas_margin                0.098 V               samples
-dac_lsb                         0.421 to 0.449 uA     corners
-dac_range                       6.23 uA               samples
-==============================  ====================  =================
+==============================  ====================  ====================
+Row                             Before (0cbf792)      Commit 912d18d
+==============================  ====================  ====================
+dac_lsb_error                   +10.5 % (ff)          +12.01 % (ff)
+dac_rule3                       -10.6 uA (samples)    -11.34 uA (samples)
+dac_rule3_corners               -6.4 uA (ff)          -6.68 uA (ff)
+trim_balance_corners            4.24 uA (ff)          3.04 uA (ss)
+==============================  ====================  ====================
 
-The stage's bandwidth after extraction rose from 96 to 98.4 MHz at ss with the
-shorter wiring at X and G. The rows that missed before miss as before and stay
-listed in signoff/pending: dac_lsb_error (+10.5 % at ff), dac_rule3 (-10.6 uA
-in the worst sample, -5.24 uA at best over the corners) and
-trim_balance_corners (4.24 uA at ff).
-
+The second VDD column of stage 5 brought the movement of N1 over the trim codes
+at ff from 1.02 uA, on the first stacked layout, to 0.65 uA, and the trim
+balance at the corners from 4.24 uA to 3.04 uA. The DAC's LSB rose with the
+bias redraw, most likely because NF now sits farther from PA.

@@ -8,6 +8,9 @@
 // after `signoff run signoff/preamp.toml`. STRIP_NETLIST may name another
 // extracted netlist of the strip.
 
+#[allow(dead_code)]
+mod bench_run;
+
 use mirrorkit::bench::preamp::{self, n1_devices};
 use mirrorkit::calibrate::{self, Codes, Views};
 use std::collections::BTreeMap;
@@ -29,14 +32,7 @@ fn netlist() -> PathBuf {
 
 /// A run folder with the kit's typical corner at 27 C and 1.8 V
 fn views(name: &str) -> Views {
-    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("second_{name}"));
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT");
-    let header = format!(
-        ".lib \"{pdk}/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n.temp 27\n.param vdd={VDD}\n"
-    );
-    std::fs::write(folder.join("header.spice"), header).unwrap();
+    let folder = bench_run::run_dir_at(&format!("second_{name}"), "tt", VDD, 27);
     Views {
         header: folder.join("header.spice"),
         netlist: netlist(),

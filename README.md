@@ -217,6 +217,8 @@ benches/preamp_dac.sp feeds preamp_dac from preamp_bias, holds X at 1.25 V, sets
 | trim_balance | at most 3 uA | 4.25 uA at ff (listed in signoff/pending), 2.55 uA over samples | ff |
 | trim_n1 | at most 1 uA | 0.94 uA | ff |
 
+The strip's own benches are commands of the crate (`mirrorkit bench NAME`), which signoff runs once for each corner and sample with its header and the extracted strip. Each one starts ngspice in pipe mode with one thread, finds the sample's codes as `mirrorkit calibrate` does (offset in 5 steps on the sign of the load current, gain in 4 steps on the 1 MHz gain against 47.7 dB, offset again, one run to round the offset to the nearer code), and then measures in the same session. The guard reads G of stage 1 at codes 16 and 8 before the first step and after the last and fails when they differ. trim prints gain_db, offset_ua (the load current over the signed gain at 1 MHz) and the codes, ac gain_db, bw_mhz, zt_kohm and peaking_db, dc idd_ma, the node voltages and n1_min_ua, noise in_rms_na, psrr psrr_db, held gain_db and bw_mhz at -40 C and 85 C with the codes of 27 C, and step overshoot_pct and settle_ns. When a code at the end of its range leaves its target unmet, the bench prints the reason on a line of its own and its figures at that code, which the rows judge, while `mirrorkit calibrate` exits non-zero. The figures of the run on commit 912d18d and the bench times are in doc/preamp_strip.rst, Sections 5 and 6.
+
 ## 6 Studies
 
 Three studies are run by hand and never by CI. `make crossings` repeats the ratio benches of the mirrors and the stage and bias benches at five crossings of process, supply, temperature and parasitics (doc/crossings.rst, and "Preamplifier stage and bias cells", Section 5, for the preamplifier cells). `make -C study/cells` sizes the VCAS stack, the MOS capacitors and the NBIAS resistor of the bias on the schematics of the two cells, and runs both benches on them at four corners and over 40 samples, in about 4 minutes on four ngspice workers ("Preamplifier stage and bias cells", Section 2). `make -C study/cells dac`, `trim` and `trim_short` size the DAC's sink unit and the trim's segments and partners on the schematics in the same way (Sections 7 and 8 of that report). `make study` sizes one preamplifier stage in a five-stage chain of schematic devices at tt, ss, ff and ss at -40 C and 1.62 V, each over 40 mismatch samples, and writes its tables into study/results (doc/stage_study.rst). It takes about 27 minutes on six ngspice workers. Its chosen point runs I_B = 65 uA and I_F = 50 uA in every stage, with N1 units of 10/1.5 um on nfet_01v8_lvt, and meets every binding row of the specification in that study, with 160 MHz of bandwidth at ss as the tightest dynamic figure.
