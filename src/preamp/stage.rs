@@ -294,13 +294,26 @@ impl Stage {
         let x_strap = p.pin("X", Layer::Met2)?.rect;
         let y_strap = p.pin("Y", Layer::Met2)?.rect;
         let pad = p.pin("PB", Layer::Met1)?;
-        let lower: [(&str, i64); 5] = [
+        let vdd_track = ("VDD", floor.column_x0("VDD").unwrap_or(vdd_x));
+        let mut lower: [(&str, i64); 5] = [
             ("VCAS", vcas_x),
             ("G", g_x),
             ("NBIAS", bias_low_x),
-            ("VDD", floor.column_x0("VDD").unwrap_or(vdd_x)),
+            vdd_track,
             ("VSS", vss_x),
         ];
+
+        // In stage 5, G runs between the supply tracks. Beside VCAS across the trim it
+        // coupled 21.9 fF into every cascode of the chain and cost bandwidth.
+        if self.trim.is_some() {
+            lower = [
+                ("VCAS", vcas_x),
+                ("NBIAS", bias_low_x),
+                vdd_track,
+                ("G", g_x),
+                ("VSS", vss_x),
+            ];
+        }
         let height = |net: &str| {
             if net == "VDD" || net == "VSS" {
                 SUPPLY_TRACK_HEIGHT
