@@ -229,23 +229,29 @@ pub struct Views {
     pub netlist: PathBuf,
     pub folder: PathBuf,
     pub vdd: f64,
+    /// Temperature of the run, C
+    pub temp: f64,
 }
 
 impl Views {
-    /// From SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD
+    /// From SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP
     pub fn from_env() -> Result<Views> {
         let var = |key: &str| {
             std::env::var(key).map_err(|_| Error::parameter(key, "is not set by signoff"))
         };
-        let vdd_text = var("SIGNOFF_VDD")?;
-        let vdd = vdd_text.parse::<f64>().map_err(|_| {
-            Error::parameter("SIGNOFF_VDD", format!("'{vdd_text}' is not a number"))
-        })?;
+        let number = |key: &str| -> Result<f64> {
+            let text = var(key)?;
+            text.parse::<f64>()
+                .ok()
+                .filter(|v| v.is_finite())
+                .ok_or_else(|| Error::parameter(key, format!("'{text}' is not a number")))
+        };
         Ok(Views {
             header: PathBuf::from(var("SIGNOFF_HEADER")?),
             netlist: PathBuf::from(var("SIGNOFF_NETLIST")?),
             folder: PathBuf::from(var("SIGNOFF_DIR")?),
-            vdd,
+            vdd: number("SIGNOFF_VDD")?,
+            temp: number("SIGNOFF_TEMP")?,
         })
     }
 }

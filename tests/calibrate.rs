@@ -23,6 +23,7 @@ fn views(case: &str, test: &str) -> Views {
         netlist: cases().join(format!("{case}.spice")),
         folder,
         vdd: 1.8,
+        temp: 27.0,
     }
 }
 

@@ -38,6 +38,7 @@ fn views(name: &str) -> Views {
         netlist: netlist(),
         folder,
         vdd: VDD,
+        temp: 27.0,
     }
 }
 
@@ -350,7 +351,7 @@ echo \"fig psrr_db = $&psrr\"
 #[test]
 #[ignore]
 fn held_gain_against_decks_at_the_held_codes() {
-    let (figures, codes) = bench("held");
+    let (figures, codes) = bench("ac");
     for (k, temp) in preamp::HELD_TEMPS.iter().enumerate() {
         let control = format!(
             "option temp={temp}\nac lin 1 1e6 1e6\nlet g = db(i(vout))\necho \"fig gain_db = $&g\"\n"
@@ -358,7 +359,7 @@ fn held_gain_against_decks_at_the_held_codes() {
         let second = plain(&format!("held{k}"), codes, &control);
         close(
             &format!("held gain at {temp} C, dB"),
-            figures["gain_db"][k],
+            figures["held_gain_db"][k],
             second["gain_db"],
             0.01,
         );

@@ -6,7 +6,7 @@ use crate::calibrate::{self, Calibration, Calibrator, Codes, Session, Spice, Vie
 use crate::error::{Error, Result};
 use std::io::Write;
 
-pub const BENCHES: [&str; 7] = ["trim", "ac", "dc", "noise", "psrr", "held", "step"];
+pub const BENCHES: [&str; 6] = ["trim", "ac", "dc", "noise", "psrr", "step"];
 
 // ----------------------------------------------------------------------------
 // Sweeps and windows
@@ -177,9 +177,6 @@ pub fn run(name: &str, views: &Views, progress: &mut dyn Write) -> Result<Vec<St
         .map_err(|e| Error::Io(format!("{}: {e}", views.netlist.display())))?;
     let stages = n1_devices(&netlist)?;
     let mut session = calibrate::start(views, name, &format!("preamp bench {name}"))?;
-    if name == "held" {
-        session.command(&format!("option temp={HELD_FIND_TEMP}"))?;
-    }
     let mut calibrator = Calibrator::new(&mut session, views.vdd, progress);
     let found = calibrator.run()?;
     let mut lines = Vec::new();
@@ -188,11 +185,13 @@ pub fn run(name: &str, views: &Views, progress: &mut dyn Write) -> Result<Vec<St
     }
     match name {
         "trim" => lines.extend(found.figures()),
-        "ac" => lines.extend(ac(&mut calibrator, &found)?),
+        "ac" => {
+            lines.extend(ac(&mut calibrator, &found)?);
+            lines.extend(held(&mut calibrator, &found, views.temp, &stages)?);
+        }
         "dc" => lines.extend(dc(&mut calibrator, &found, &stages)?),
         "noise" => lines.extend(noise(&mut calibrator, &found)?),
         "psrr" => lines.extend(psrr(&mut calibrator, &found)?),
-        "held" => lines.extend(held(&mut calibrator, &found, &stages)?),
         "step" => lines.extend(step(&mut calibrator, &found)?),
         _ => unreachable!(),
     }
@@ -268,6 +267,10 @@ fn dc(
 fn noise(calibrator: &mut Calibrator<Session>, found: &Calibration) -> Result<Vec<String>> {
     calibrator.set(found.codes)?;
     let spice = calibrator.spice();
+
+    // ngspice 45 runs no noise analysis under KLU, which the sign-off selects for
+    // speed, so the noise sweep goes back to Sparse 1.3.
+    spice.command("option sparse")?;
     spice.command(&format!(
         "noise v(load,term) iin dec {NOISE_POINTS_PER_DECADE} {NOISE_START:e} {NOISE_STOP:e}"
     ))?;
@@ -292,27 +295,45 @@ fn psrr(calibrator: &mut Calibrator<Session>, found: &Calibration) -> Result<Vec
     Ok(vec![format!("psrr_db = {:.3}", -20.0 * ripple.log10())])
 }
 
+/// Gain, bandwidth and least N1 current at -40 C and 85 C with the codes found
+/// at 27 C. The ac bench runs it in its own session, which saves a run of the
+/// netlist for each sample; away from 27 C it first finds the codes again there.
 fn held(
     calibrator: &mut Calibrator<Session>,
     found: &Calibration,
+    temp: f64,
     stages: &[Vec<String>],
 ) -> Result<Vec<String>> {
     let mut lines = Vec::new();
+    let codes = if temp == HELD_FIND_TEMP {
+        found.codes
+    } else {
+        calibrator
+            .spice()
+            .command(&format!("option temp={HELD_FIND_TEMP}"))?;
+        let again = calibrator.run()?;
+        if let Some(reason) = &again.unmet {
+            lines.push(format!("held calibration: {reason}"));
+        }
+        again.codes
+    };
     for temp in HELD_TEMPS {
         calibrator.spice().command(&format!("option temp={temp}"))?;
-        let (gain_db, bw, _) = sweep(calibrator, found.codes)?;
-        calibrator.set(found.codes)?;
+        let (gain_db, bw, _) = sweep(calibrator, codes)?;
+        calibrator.set(codes)?;
         let spice = calibrator.spice();
         spice.command("op")?;
         let least = n1_least(spice, stages)?;
         spice.command("destroy all")?;
-        lines.push(format!("gain_db = {gain_db:.4}"));
-        lines.push(format!("bw_mhz = {:.3}", bw / 1e6));
-        lines.push(format!("n1_min_ua = {:.4}", 1e6 * least));
         let label = if temp < 0.0 { "cold" } else { "hot" };
-        lines.push(format!("gain_{label}_db = {gain_db:.4}"));
-        lines.push(format!("bw_{label}_mhz = {:.3}", bw / 1e6));
+        lines.push(format!("held_gain_db = {gain_db:.4}"));
+        lines.push(format!("held_bw_mhz = {:.3}", bw / 1e6));
+        lines.push(format!("held_n1_min_ua = {:.4}", 1e6 * least));
+        lines.push(format!("held_gain_{label}_db = {gain_db:.4}"));
+        lines.push(format!("held_bw_{label}_mhz = {:.3}", bw / 1e6));
     }
+    lines.push(format!("held_offset_code = {}", codes.offset));
+    lines.push(format!("held_gain_code = {}", codes.gain));
     Ok(lines)
 }
 
