@@ -2,6 +2,7 @@
 // bench.rs               Extracted-against-netlist benches and their runner
 // ============================================================================
 
+pub mod eye;
 pub mod preamp;
 pub mod weights;
 
