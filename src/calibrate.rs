@@ -296,9 +296,18 @@ xdut in out iref ofs0 ofs1 ofs2 ofs3 ofs4 gain0 gain1 gain2 gain3 vdda vddo 0 0 
 
 /// Writes the deck into the run folder and starts ngspice on it
 pub fn start(views: &Views, name: &str, title: &str) -> Result<Session> {
+    start_with(views, name, title, "")
+}
+
+/// As start, with more elements in the deck
+pub fn start_with(views: &Views, name: &str, title: &str, extra: &str) -> Result<Session> {
     let path = views.folder.join(format!("{name}.sp"));
-    std::fs::write(&path, deck(views, title))
-        .map_err(|e| Error::Io(format!("{}: {e}", path.display())))?;
+    let text = deck(views, title);
+    let text = match text.rfind(".end") {
+        Some(end) => format!("{}{extra}{}", &text[..end], &text[end..]),
+        None => text,
+    };
+    std::fs::write(&path, text).map_err(|e| Error::Io(format!("{}: {e}", path.display())))?;
     Session::start(&path, &views.folder)
 }
 

@@ -364,3 +364,64 @@ fn height_matches_a_count_over_the_raw_samples() {
     assert_eq!(found.shift, best.1 / PHASE_STEPS);
     assert!((found.phase - (best.1 % PHASE_STEPS) as f64 * T / PHASE_STEPS as f64).abs() < 1e-18);
 }
+
+// ----------------------------------------------------------------------------
+// Waveform tables from wrdata
+// ----------------------------------------------------------------------------
+
+#[test]
+fn table_reads_its_columns() {
+    let text = " 0.0e0 1.0e-6 2.0e-5\n 1.0e-10 -1.5e-6 2.5e-5\n";
+    let columns = mirrorkit::bench::preamp::read_table(text, 3).unwrap();
+    assert_eq!(columns[0], vec![0.0, 1e-10]);
+    assert_eq!(columns[1], vec![1e-6, -1.5e-6]);
+    assert_eq!(columns[2], vec![2e-5, 2.5e-5]);
+}
+
+#[test]
+fn garbled_table_fails() {
+    use mirrorkit::bench::preamp::read_table;
+    let short_row = " 0.0e0 1.0e-6 2.0e-5\n 1.0e-10 -1.5e-6\n";
+    let word = " 0.0e0 1.0e-6 2.0e-5\n 1.0e-10 nan 2.5e-5\n";
+    let text = " 0.0e0 time 2.0e-5\n 1.0e-10 -1.5e-6 2.5e-5\n";
+    for bad in [short_row, word, text, "", " 0.0e0 1.0e-6 2.0e-5\n"] {
+        let error = read_table(bad, 3).unwrap_err().to_string();
+        assert!(error.starts_with("simulation:"), "{error}");
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Noise samples
+// ----------------------------------------------------------------------------
+
+#[test]
+fn gaussian_samples_repeat_for_a_seed() {
+    use mirrorkit::bench::eye::gaussian;
+    assert_eq!(gaussian(1001, 1), gaussian(1001, 1));
+    assert_ne!(gaussian(16, 1), gaussian(16, 2));
+    assert_eq!(gaussian(1001, 1).len(), 1001);
+}
+
+#[test]
+fn gaussian_samples_have_unit_variance() {
+    use mirrorkit::bench::eye::gaussian;
+    let samples = gaussian(200_000, 7);
+    let n = samples.len() as f64;
+    let mean = samples.iter().sum::<f64>() / n;
+    let variance = samples.iter().map(|v| (v - mean).powi(2)).sum::<f64>() / n;
+    let beyond = samples.iter().filter(|v| v.abs() > 3.0).count() as f64 / n;
+    assert!(mean.abs() < 0.01, "mean {mean}");
+    assert!((variance - 1.0).abs() < 0.01, "variance {variance}");
+    assert!((0.0020..0.0034).contains(&beyond), "beyond 3 sigma {beyond}");
+}
+
+#[test]
+fn noise_source_refuses_bad_samples() {
+    use mirrorkit::bench::eye::noise_source;
+    assert!(noise_source(&[0.5], NOISE_STEP, "noise", "in").is_err());
+    assert!(noise_source(&[0.5, f64::NAN], NOISE_STEP, "noise", "in").is_err());
+    assert!(noise_source(&[0.5, 0.1], 0.0, "noise", "in").is_err());
+    let text = noise_source(&[0.5, -0.25], NOISE_STEP, "noise", "in").unwrap();
+    assert!(text.contains("+ 1e-9 -2.5e-1"), "{text}");
+    assert!(text.ends_with("gnoise 0 in noise 0 0\n"), "{text}");
+}

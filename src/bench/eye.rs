@@ -17,7 +17,7 @@ pub const EDGE: f64 = 100e-12;
 pub const SETTLE_BITS: usize = 10;
 pub const PERIOD_BITS: usize = 127;
 
-/// Sample interval NT of the trnoise source, s
+/// Sample interval NT of the injected noise, s
 pub const NOISE_STEP: f64 = 1e-9;
 
 /// Input current of a one, A (a zero drives none)
@@ -95,6 +95,49 @@ fn bit_period(bit_rate: f64) -> Result<f64> {
 // ----------------------------------------------------------------------------
 // Injected noise
 // ----------------------------------------------------------------------------
+
+/// Seed of the injected noise samples
+pub const NOISE_SEED: u64 = 1;
+
+/// Unit Gaussian samples from a seeded SplitMix64 generator by Box-Muller
+pub fn gaussian(count: usize, seed: u64) -> Vec<f64> {
+    let mut state = seed;
+    let mut uniform = || {
+        state = state.wrapping_add(0x9e37_79b9_7f4a_7c15);
+        let mut z = state;
+        z = (z ^ (z >> 30)).wrapping_mul(0xbf58_476d_1ce4_e5b9);
+        z = (z ^ (z >> 27)).wrapping_mul(0x94d0_49bb_1331_11eb);
+        z ^= z >> 31;
+        ((z >> 11) as f64 + 0.5) / (1u64 << 53) as f64
+    };
+    let mut samples = Vec::with_capacity(count + 1);
+    while samples.len() < count {
+        let (u, v) = (uniform(), uniform());
+        let radius = (-2.0 * u.ln()).sqrt();
+        samples.push(radius * (2.0 * PI * v).cos());
+        samples.push(radius * (2.0 * PI * v).sin());
+    }
+    samples.truncate(count);
+    samples
+}
+
+/// Elements of the injected noise: a PWL voltage of unit samples `step` apart
+/// on node `node`, and a transconductor into `into` whose gain sets NA. It
+/// stands in for trnoise, which in ngspice 45 draws anew on every run whatever
+/// the seed, and joins its samples by straight lines as trnoise does.
+pub fn noise_source(samples: &[f64], step: f64, node: &str, into: &str) -> Result<String> {
+    check_step(step)?;
+    if samples.len() < 2 || samples.iter().any(|v| !v.is_finite()) {
+        return Err(Error::parameter("samples", "the noise needs two finite samples or more"));
+    }
+    let mut text = format!("v{node} {node} 0 pwl(\n");
+    for (k, value) in samples.iter().enumerate() {
+        text.push_str(&format!("+ {:e} {value:e}\n", k as f64 * step));
+    }
+    text.push_str("+ )\n");
+    text.push_str(&format!("g{node} 0 {into} {node} 0 0\n"));
+    Ok(text)
+}
 
 /// NA of trnoise for a one-sided density at low frequency, A^2/Hz, and NT
 pub fn noise_amplitude(density: f64, step: f64) -> Result<f64> {

@@ -2,11 +2,13 @@
 // preamp.rs              Calibrated benches of the preamplifier strip
 // ============================================================================
 
+use crate::bench::eye;
 use crate::calibrate::{self, Calibration, Calibrator, Codes, Session, Spice, Views};
 use crate::error::{Error, Result};
 use std::io::Write;
+use std::path::Path;
 
-pub const BENCHES: [&str; 6] = ["trim", "ac", "dc", "noise", "psrr", "step"];
+pub const BENCHES: [&str; 7] = ["trim", "ac", "dc", "noise", "psrr", "step", "eye"];
 
 // ----------------------------------------------------------------------------
 // Sweeps and windows
@@ -33,6 +35,16 @@ pub const STEP_EDGE: f64 = 100e-12;
 pub const STEP_STOP: f64 = 40e-9;
 pub const STEP_PRINT: f64 = 10e-12;
 pub const SETTLE_BAND: f64 = 0.01;
+
+/// Half the largest DAC step over the 40 samples of preamp_dac (0.576 uA in tt
+/// sample 21), the worst offset that the rounded code can leave at IN, A
+pub const WORST_RESIDUAL: f64 = 0.288e-6;
+
+/// Print step of the eye's transient, which also bounds ngspice's time step, s
+pub const EYE_PRINT: f64 = 100e-12;
+
+/// Highest frequency of the eye's noise density, Hz
+pub const EYE_NOISE_STOP: f64 = 1e8;
 
 // ----------------------------------------------------------------------------
 // Figures from vectors
@@ -176,7 +188,20 @@ pub fn run(name: &str, views: &Views, progress: &mut dyn Write) -> Result<Vec<St
     let netlist = std::fs::read_to_string(&views.netlist)
         .map_err(|e| Error::Io(format!("{}: {e}", views.netlist.display())))?;
     let stages = n1_devices(&netlist)?;
-    let mut session = calibrate::start(views, name, &format!("preamp bench {name}"))?;
+    let title = format!("preamp bench {name}");
+    let mut session = if name == "eye" {
+        let period = (eye::SETTLE_BITS + eye::PERIOD_BITS + eye::DELAY_BITS) as f64 / eye::BIT_RATE;
+        let count = (period / eye::NOISE_STEP).ceil() as usize + 2;
+        let samples = eye::gaussian(count, eye::NOISE_SEED);
+        let noise = eye::noise_source(&samples, eye::NOISE_STEP, "noise", "in")?;
+        let mut session = calibrate::start_with(views, name, &title, &noise)?;
+
+        // The offset search then cancels the pattern's average with the code.
+        session.command(&format!("alter iin dc={:e}", eye::SWING / 2.0))?;
+        session
+    } else {
+        calibrate::start(views, name, &title)?
+    };
     let mut calibrator = Calibrator::new(&mut session, views.vdd, progress);
     let found = calibrator.run()?;
     let mut lines = Vec::new();
@@ -193,6 +218,7 @@ pub fn run(name: &str, views: &Views, progress: &mut dyn Write) -> Result<Vec<St
         "noise" => lines.extend(noise(&mut calibrator, &found)?),
         "psrr" => lines.extend(psrr(&mut calibrator, &found)?),
         "step" => lines.extend(step(&mut calibrator, &found)?),
+        "eye" => lines.extend(eye_bench(&mut calibrator, &found, &stages, &views.folder)?),
         _ => unreachable!(),
     }
     lines.extend(codes(&found.codes));
@@ -354,4 +380,156 @@ fn step(calibrator: &mut Calibrator<Session>, found: &Calibration) -> Result<Vec
         format!("overshoot_pct = {overshoot:.3}"),
         format!("settle_ns = {:.4}", settle * 1e9),
     ])
+}
+
+/// Eye of one PRBS7 period at 155.52 Mb/s with the input-referred noise
+/// injected at IN, at the codes found and again with the offset left at its
+/// worst residual
+fn eye_bench(
+    calibrator: &mut Calibrator<Session>,
+    found: &Calibration,
+    stages: &[Vec<String>],
+    folder: &Path,
+) -> Result<Vec<String>> {
+    calibrator.set(found.codes)?;
+
+    // noise density at the codes found
+    let spice = calibrator.spice();
+    spice.command("option sparse")?;
+    spice.command(&format!(
+        "noise v(load,term) iin dec {NOISE_POINTS_PER_DECADE} {NOISE_START:e} {EYE_NOISE_STOP:e}"
+    ))?;
+    spice.command("setplot previous")?;
+    let freqs = spice.vector("real(frequency)")?;
+    let spectrum = spice.vector("inoise_spectrum")?;
+    spice.command("destroy all")?;
+    let density = freqs
+        .iter()
+        .zip(&spectrum)
+        .filter(|(f, _)| **f <= EYE_NOISE_STOP)
+        .map(|(_, s)| s * s)
+        .fold(0.0, f64::max);
+    let amplitude = eye::noise_amplitude(density, eye::NOISE_STEP)?;
+    let injected = eye::injected_rms(amplitude, eye::NOISE_STEP, NOISE_START, EYE_NOISE_STOP)?;
+
+    // stage 5's N1 over the pattern
+    let n1: Vec<String> = stages[4]
+        .iter()
+        .map(|name| format!("@m.xdut.{name}.msky130_fd_pr__nfet_01v8_lvt[id]"))
+        .collect();
+    spice.command(&format!("save {} {}", calibrate::LOAD_CURRENT, n1.join(" ")))?;
+
+    let pattern = eye::prbs7(eye::SETTLE_BITS + eye::PERIOD_BITS);
+    let sign = found.gain_real.signum();
+    let mut lines = vec![
+        format!("noise_na = {:.4}", 1e9 * injected),
+        format!("noise_density_pa = {:.5}", 1e12 * density.sqrt()),
+    ];
+    // with noise, with noise at the worst residual, and without noise
+    let runs = [
+        ("", 0.0, amplitude),
+        ("_worst", -WORST_RESIDUAL, amplitude),
+        ("_quiet", 0.0, 0.0),
+    ];
+    for (suffix, residual, noise) in runs {
+        calibrator
+            .spice()
+            .command(&format!("alter @gnoise[gain] = {noise:e}"))?;
+        let table = folder.join(format!("eye{suffix}.txt"));
+        let (opened, least) = eye_run(calibrator, &pattern, residual, sign, &n1, &table)?;
+        lines.push(format!("open{suffix} = {}", u8::from(opened.open)));
+        lines.push(format!("height{suffix}_ua = {:.4}", 1e6 * opened.height));
+        lines.push(format!("phase{suffix}_ns = {:.4}", 1e9 * opened.phase));
+        lines.push(format!("n1_min{suffix}_ua = {:.4}", 1e6 * least));
+    }
+    Ok(lines)
+}
+
+/// One transient of the pattern with `residual` added at IN, A; returns the
+/// eye at the load and the least N1 current of stage 5 over the evaluated bits
+fn eye_run(
+    calibrator: &mut Calibrator<Session>,
+    pattern: &[bool],
+    residual: f64,
+    sign: f64,
+    n1: &[String],
+    table: &Path,
+) -> Result<(eye::Eye, f64)> {
+    let spice = calibrator.spice();
+    let points = eye::pwl(
+        pattern,
+        residual,
+        eye::SWING + residual,
+        eye::BIT_RATE,
+        eye::EDGE,
+    )?;
+    spice.command(&format!("alter iin dc={:e}", eye::SWING / 2.0 + residual))?;
+    spice.command(&format!("alter @iin[pwl] = [ {points} ]"))?;
+    let stop = (pattern.len() + eye::DELAY_BITS) as f64 / eye::BIT_RATE;
+    spice.command(&format!("tran {EYE_PRINT:e} {stop:e}"))?;
+
+    // The waveforms are too long for echo, so they pass through a file.
+    let mut names = vec![calibrate::LOAD_CURRENT.to_string()];
+    names.extend(n1.iter().cloned());
+    let columns = write_table(spice, table, &names)?;
+    let times = columns[0].clone();
+    let values = columns[1].clone();
+    let mut current = vec![0.0; times.len()];
+    for drain in &columns[2..] {
+        for (sum, value) in current.iter_mut().zip(drain) {
+            *sum += value.abs();
+        }
+    }
+    spice.command("destroy all")?;
+    let opened = eye::eye(
+        &times,
+        &values,
+        pattern,
+        eye::SETTLE_BITS,
+        eye::BIT_RATE,
+        sign,
+    )?;
+    let from = eye::SETTLE_BITS as f64 / eye::BIT_RATE;
+    let least = times
+        .iter()
+        .zip(&current)
+        .filter(|(t, _)| **t >= from)
+        .map(|(_, c)| *c)
+        .fold(f64::MAX, f64::min);
+    Ok((opened, least))
+}
+
+/// Writes vectors of the present plot with wrdata and reads them back as
+/// columns, the scale first
+fn write_table(spice: &mut Session, path: &Path, names: &[String]) -> Result<Vec<Vec<f64>>> {
+    spice.command("set wr_singlescale")?;
+    spice.command(&format!("wrdata {} {}", path.display(), names.join(" ")))?;
+    let text = std::fs::read_to_string(path)
+        .map_err(|e| Error::Io(format!("{}: {e}", path.display())))?;
+    read_table(&text, names.len() + 1)
+}
+
+/// Columns of a wrdata file with one scale column and `width` columns in all
+pub fn read_table(text: &str, width: usize) -> Result<Vec<Vec<f64>>> {
+    let mut columns = vec![Vec::new(); width];
+    for line in text.lines().filter(|l| !l.trim().is_empty()) {
+        let values = line
+            .split_whitespace()
+            .map(|w| w.parse::<f64>().ok().filter(|v| v.is_finite()))
+            .collect::<Option<Vec<f64>>>()
+            .filter(|v| v.len() == width)
+            .ok_or_else(|| {
+                Error::Simulation(format!(
+                    "unparsed line '{}' in a table of {width} columns",
+                    line.trim()
+                ))
+            })?;
+        for (column, value) in columns.iter_mut().zip(values) {
+            column.push(value);
+        }
+    }
+    if columns[0].len() < 2 {
+        return Err(Error::Simulation("a table of fewer than two rows".into()));
+    }
+    Ok(columns)
 }
