@@ -36,8 +36,13 @@ signoff: build
 # ----------------------------------------------------------------------------
 
 # Run by hand only. Neither test nor signoff depends on it, so CI never runs it.
+# The primitives and the strip are two runs, and a miss in the first still
+# lets the second run.
 crossings: build
-	signoff run signoff/crossings.toml
+	@status=0; \
+	signoff run signoff/crossings.toml || status=1; \
+	signoff run signoff/crossings_preamp.toml || status=1; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -6,17 +6,15 @@ Design review findings and their coverage
 =======
 
 This is the project's own table of the findings of "Design review of the
-architecture" (R1 to R9) and of the cases of the second review of the plan
-(issue 7, here S1 to S4). Each entry gives the failing case, its severity, the
-fix that "foyer-mirrorkit architecture" now holds and the test or run that
-covers it. The stage study ("Preamplifier stage study", run by ``make study``)
-covers R1, R4, R5, R6, R7 and R9 for one stage in a five-stage chain of
-schematic devices, and its figures are quoted below with their section. The
-preamplifier itself is not drawn yet, so for every finding the part of the
-plan that will cover it in the block is named too, for example the calibration
-routine (Section 5.1), the trim bench (Section 5) or Release 2 (Section 8).
-The numbers of the second review's cases in Section 4.1 were checked by
-arithmetic, and the stage study then ran S1, S2 and S3 at its chosen point.
+architecture" (R1 to R9), of the cases of the second review of the plan (S1
+to S4), of the review of the Release 2 plan (D1 to D5) and of the review of
+the margins plan (E1 to E6). Each entry gives the failing case, its severity,
+the fix that "foyer-mirrorkit architecture" now holds and the test, row or
+run that covers it. The stage study ("Preamplifier stage study", run by
+``make study``) covered R1, R4, R5, R6, R7 and R9 for one stage in a
+five-stage chain of schematic devices before the block was drawn, and its
+figures are quoted below with their section. The numbers of the second
+review's cases in Section 4.1 were checked by arithmetic.
 
 2 Present state
 ===============
@@ -84,19 +82,16 @@ temperature crossings".
      - 1:1
      - offset_p (1.820 mV)
 
-No sign-off row bears on a finding below. The stage study and the equations
-module do. The equations of the Scaleable Preamplifier are held to ngspice in
-the cargo tests, where the kit's channel noise came out 2.8 times the Eq. 8
-thermal term for a 10/1 um nfet_01v8_lvt at 50 uA. That case is listed in
-signoff/pending as mirrorkit:miss:eq8-thermal-kit, and the noise figures of
-the study come from .noise with the kit's models, not from Eq. 8. The
-preamplifier's stage and bias are now drawn and signed off alone in
-signoff/preamp.toml ("Preamplifier stage and bias cells"). Their rows bear on
-R4 (X, the drains under the cascodes and the margins of P_IN and P_OUT, also
-at slow-cold in the crossing run), on R6 (P_IN and P_OUT of 25/1 um fingers)
-and on R9 (the areas in that report's Section 3). The offset DAC, the gain
-trim, the strip, the calibration and the block's benches are still to be
-built.
+The equations of the Scaleable Preamplifier are held to ngspice in the cargo
+tests, where the kit's channel noise came out 2.8 times the Eq. 8 thermal term
+for a 10/1 um nfet_01v8_lvt at 50 uA. That case is listed in signoff/pending
+as mirrorkit:miss:eq8-thermal-kit, and the noise figures come from .noise
+with the kit's models, not from Eq. 8. The preamplifier's stage, bias, offset
+DAC and gain trim are drawn and signed off alone in signoff/preamp.toml, and
+the strip that places them is signed off there after extraction with its
+calibrated benches ("Preamplifier stage and bias cells" and "Preamplifier
+strip"). The entries below name the rows of that configuration that bear on
+each finding.
 
 3 Findings of the first review
 ==============================

@@ -14,7 +14,7 @@ mirrorkit mirror NAME --device D --w UM --l UM [--fingers N] --ratio A:B [--out 
 mirrorkit cascode NAME --device D --w UM --l UM [--cw UM --cl UM] [--fingers N] --ratio A:B [--out DIR] | \
 mirrorkit pair NAME --device D --w UM --l UM [--fingers N] [--out DIR] | mirrorkit ratio CELL [--netlist FILE] | \
 mirrorkit weights CELL [--netlist FILE] | mirrorkit check-layout GDS | \
-mirrorkit calibrate | mirrorkit bench trim|ac|dc|noise|psrr|step | \
+mirrorkit calibrate | mirrorkit bench trim|ac|dc|noise|psrr|step|eye | \
 mirrorkit equations (--gm S | --kp A/V2, half of SPICE KP) --cgs F --cdb F [--w UM (10)] [--l UM (1)] \
 [--ids A (50e-6)] [--w-n4a UM (30)] [--w-n1 UM (10)] [--ct F (0.5e-12)] [--rl OHM (50)] [--stages N (5)] \
 [--bandwidth HZ (100e6)] [--temp K (300.15)] [--idark A (1e-9)] [--igate A (1e-12)]";
