@@ -6,7 +6,7 @@ CARGO     ?= cargo
 MIRRORKIT := target/release/mirrorkit
 CONFIGS   := signoff/primitives.toml signoff/preamp.toml
 
-.PHONY: all build signoff crossings test check-layout clean
+.PHONY: all build signoff crossings test check-layout views-unchanged clean
 
 all: build
 
@@ -56,6 +56,16 @@ test:
 
 check-layout: build
 	$(MIRRORKIT) check-layout build/gds/preamp.gds
+
+# ----------------------------------------------------------------------------
+# Views against those of another commit
+# ----------------------------------------------------------------------------
+
+# Run by hand, as in make views-unchanged BASE=COMMIT, after a change that must keep
+# every GDS, SPICE and LEF as it was.
+views-unchanged:
+	@test -n "$(BASE)" || { echo "views-unchanged: give the commit as BASE=COMMIT"; exit 2; }
+	CARGO=$(CARGO) scripts/views_unchanged.sh $(BASE)
 
 clean:
 	rm -rf build target
