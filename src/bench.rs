@@ -4,11 +4,10 @@
 
 pub mod eye;
 pub mod preamp;
+pub mod targets;
 pub mod weights;
 
 use crate::error::{Error, Result};
-use crate::primitives::cascode::CascodeMirror;
-use crate::primitives::Mirror;
 use crate::sky130::Polarity;
 use std::path::Path;
 use std::process::Command;
@@ -33,26 +32,6 @@ impl Target {
         match self.polarity {
             Polarity::N => "VSS",
             Polarity::P => "VDD",
-        }
-    }
-}
-
-impl From<&Mirror> for Target {
-    fn from(mirror: &Mirror) -> Self {
-        Target {
-            name: mirror.name.clone(),
-            polarity: mirror.device.polarity(),
-            ratio: mirror.ratio,
-            cascode: false,
-        }
-    }
-}
-
-impl From<&CascodeMirror> for Target {
-    fn from(cascode: &CascodeMirror) -> Self {
-        Target {
-            cascode: true,
-            ..Target::from(&cascode.mirror)
         }
     }
 }

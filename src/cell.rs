@@ -178,8 +178,9 @@ impl Cell {
     }
 
     /// Takes a part drawn apart, moved by (dx, dy): its devices are renamed with `prefix` and
-    /// their nets renamed by `nets` (part net, net here), others kept. Returns the part's
-    /// labels, moved, with the part's own net names, for the routes that reach them.
+    /// their nets renamed by `nets` (part net, net here), others kept. A map that names a net
+    /// other than a port of the part is refused. Returns the part's labels, moved, with the
+    /// part's own net names, for the routes that reach them.
     pub fn place(
         &mut self,
         part: Cell,
@@ -187,12 +188,9 @@ impl Cell {
         dy: i64,
         prefix: &str,
         nets: &[(&str, &str)],
-    ) -> Vec<Label> {
-        let rename = |net: &str| -> String {
-            nets.iter()
-                .find(|(from, _)| *from == net)
-                .map_or(net.to_string(), |(_, to)| to.to_string())
-        };
+    ) -> Result<Vec<Label>> {
+        check_net_map(&part, nets)?;
+        let rename = |net: &str| rename(nets, net);
         let labels = part
             .labels
             .iter()
@@ -218,7 +216,7 @@ impl Cell {
                 ..mos
             });
         }
-        labels
+        Ok(labels)
     }
 
     /// Moves the cell so that its bounding box starts at the origin, then draws
@@ -284,6 +282,28 @@ impl Cell {
     }
 }
 
+/// The name that `net` of a part takes where it is placed: its entry in the net map, or
+/// its own name
+pub fn rename(nets: &[(&str, &str)], net: &str) -> String {
+    nets.iter()
+        .find(|(from, _)| *from == net)
+        .map_or(net.to_string(), |(_, to)| to.to_string())
+}
+
+/// Refuses a net map that renames a net other than a port of the part. Inner nets keep
+/// the names that the part gives them, so an entry for one is a mistake.
+pub fn check_net_map(part: &Cell, nets: &[(&str, &str)]) -> Result<()> {
+    for (from, _) in nets {
+        if !part.ports.iter().any(|p| p == from) {
+            return Err(Error::parameter(
+                "nets",
+                format!("{from} is not a port of {}", part.name),
+            ));
+        }
+    }
+    Ok(())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -296,6 +316,19 @@ mod tests {
             Err(Error::OffGrid { value_nm: 143, .. })
         ));
         assert!(cell.rect(Layer::Met1, Rect::new(0, 0, 140, 200)).is_ok());
+    }
+
+    #[test]
+    fn net_map_renames_only_ports() {
+        let mut part = Cell::new("part", &["A"]);
+        part.rect(Layer::Met1, Rect::new(0, 0, 200, 200)).unwrap();
+        let mut cell = Cell::new("top", &[]);
+        assert!(cell.place(part.clone(), 0, 0, "P_", &[("A", "B")]).is_ok());
+        let refused = cell.place(part, 0, 0, "Q_", &[("INNER", "B")]);
+        assert_eq!(
+            refused.unwrap_err().to_string(),
+            "parameter nets: INNER is not a port of part"
+        );
     }
 
     #[test]

@@ -4,8 +4,9 @@
 
 use gds21::{GdsElement, GdsLibrary};
 use mirrorkit::preamp::bias::Bias;
-use mirrorkit::preamp::stage::{Fingers, Stage};
+use mirrorkit::preamp::stage::Stage;
 use mirrorkit::primitives::cascode::CascodeMirror;
+use mirrorkit::primitives::fingers::Fingers;
 use mirrorkit::primitives::Mirror;
 use mirrorkit::sky130::Device;
 use mirrorkit::write::{gds, spice};

@@ -155,7 +155,8 @@ fn ringed_mirrors_are_benched_as_their_mirrors() {
         ("mirror_n_1to3_ring", mirrorkit::sky130::Polarity::N),
         ("mirror_p_1to3_ring", mirrorkit::sky130::Polarity::P),
     ] {
-        let target = mirrorkit::primitives::ratio_target(ring).expect("a ringed mirror is found");
+        let target =
+            mirrorkit::bench::targets::ratio_target(ring).expect("a ringed mirror is found");
         assert_eq!(target.name, ring);
         assert_eq!(target.ratio, (1, 3));
         assert_eq!(target.polarity, polarity);
@@ -163,7 +164,7 @@ fn ringed_mirrors_are_benched_as_their_mirrors() {
     }
     for name in ["ring_p_tap", "mirror_x_1to3_ring", "pair_n_ring", "_ring"] {
         assert!(
-            mirrorkit::primitives::ratio_target(name).is_none(),
+            mirrorkit::bench::targets::ratio_target(name).is_none(),
             "{name}"
         );
     }

@@ -4,7 +4,6 @@
 
 use super::{figure, relative_error_pct, simulate, Views, UNIT_CURRENT};
 use crate::error::{Error, Result};
-use crate::primitives::array::UnitArray;
 use crate::sky130::Polarity;
 use std::path::Path;
 
@@ -18,16 +17,6 @@ pub struct Target {
     pub polarity: Polarity,
     /// Drain nets in the order of the cell's ports, between G and the supply
     pub nets: Vec<String>,
-}
-
-impl From<&UnitArray> for Target {
-    fn from(array: &UnitArray) -> Self {
-        Target {
-            name: array.name.clone(),
-            polarity: array.device.polarity(),
-            nets: array.nets.clone(),
-        }
-    }
 }
 
 impl Target {

@@ -395,7 +395,7 @@ fn run(args: &[String]) -> std::result::Result<(), String> {
         Some(kind @ ("mirror" | "cascode" | "pair")) => primitive_command(kind, &args[1..]),
         Some("ratio") => {
             let (name, netlist) = bench_args(&args[1..])?;
-            let target = mirrorkit::primitives::ratio_target(name)
+            let target = mirrorkit::bench::targets::ratio_target(name)
                 .ok_or(format!("no mirror named {name}"))?;
             let files = bench_files(netlist)?;
             let ratio =
@@ -442,7 +442,7 @@ fn run(args: &[String]) -> std::result::Result<(), String> {
         }
         Some("weights") => {
             let (name, netlist) = bench_args(&args[1..])?;
-            let target = mirrorkit::primitives::weights_target(name)
+            let target = mirrorkit::bench::targets::weights_target(name)
                 .ok_or(format!("no unit array named {name}"))?;
             let files = bench_files(netlist)?;
             let weights = mirrorkit::bench::weights::run(&target, &files.views())

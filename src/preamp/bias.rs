@@ -6,7 +6,7 @@ use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::geometry::{Orientation, Rect};
 use crate::preamp::floor::Floor;
-use crate::preamp::stage::Fingers;
+use crate::primitives::fingers::Fingers;
 use crate::primitives::mirror::Mirror;
 use crate::sky130::{Device, Layer};
 

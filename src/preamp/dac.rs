@@ -5,9 +5,9 @@
 use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::geometry::{Orientation, Point, Rect};
-use crate::preamp::stage::Fingers;
 use crate::preamp::strip::{Strip, GUTTER_MARGIN, TRACK_HEIGHT};
 use crate::primitives::array::UnitArray;
+use crate::primitives::fingers::Fingers;
 use crate::route::{strap, via1};
 use crate::sky130::rules::*;
 use crate::sky130::{Device, Layer};
@@ -309,7 +309,7 @@ impl Dac {
             .ok_or_else(|| {
                 Error::parameter("sink", "no height lets every source reach its drains")
             })?;
-        cell.place(array, dx, dy, "U_", &[("G", "NDAC"), ("VSS", "VSSA")]);
+        cell.place(array, dx, dy, "U_", &[("G", "NDAC"), ("VSS", "VSSA")])?;
 
         // gate: a tab down to the NDAC pad
         let gate = gate.translate(dx, dy);

@@ -276,7 +276,7 @@ impl Floor {
             });
         }
         self.parts.push((part.name.clone(), bbox));
-        self.cell.place(part, at.0, at.1, prefix, nets);
+        self.cell.place(part, at.0, at.1, prefix, nets)?;
         Ok(bbox)
     }
 

@@ -182,7 +182,7 @@ impl Floor {
                 .filter(|s| s.layer == Layer::Met2)
                 .map(|s| s.rect.translate(dx, dy)),
         );
-        self.cell.place(part, dx, dy, prefix, nets);
+        self.cell.place(part, dx, dy, prefix, nets)?;
         self.pins.extend(pins.iter().cloned());
         Ok(Placed {
             bbox: bbox.translate(dx, dy),

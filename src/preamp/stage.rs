@@ -9,8 +9,8 @@ use crate::preamp::place::{turn, Floor, Pin, HALF_COLUMN};
 use crate::preamp::strip::{SUPPLY_TRACK_HEIGHT, TRACK_GAP, TRACK_HEIGHT};
 use crate::preamp::trim::{Trim, CODE};
 use crate::primitives::cascode::CascodeMirror;
+use crate::primitives::fingers::Fingers;
 use crate::primitives::mirror::Mirror;
-use crate::primitives::transistor::Transistor;
 use crate::sky130::rules::MET2_WIDTH;
 use crate::sky130::Device;
 use crate::sky130::Layer;
@@ -22,46 +22,6 @@ pub const PORTS: [&str; 8] = ["X", "Y", "G", "PB", "NBIAS", "VCAS", "VDD", "VSS"
 pub const PORTS_TRIMMED: [&str; 12] = [
     "X", "Y", "G", "PB", "NBIAS", "VCAS", "GAIN0", "GAIN1", "GAIN2", "GAIN3", "VDD", "VSS",
 ];
-
-/// One finger: width and length in nm, and the count
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub struct Fingers {
-    pub width: i64,
-    pub length: i64,
-    pub count: usize,
-}
-
-impl Fingers {
-    pub const fn new(width: i64, length: i64, count: usize) -> Self {
-        Fingers {
-            width,
-            length,
-            count,
-        }
-    }
-
-    /// The same fingers, `count` of them
-    pub const fn times(self, count: usize) -> Self {
-        Fingers { count, ..self }
-    }
-
-    /// One row of these fingers on nets (drain, gate, source), its body and dummies on
-    /// `supply`; drain and source on the supply make it a MOS capacitor
-    pub fn part(
-        self,
-        name: &str,
-        device: Device,
-        nets: (&str, &str, &str),
-        supply: &str,
-    ) -> Result<Cell> {
-        Transistor::new(name, device)
-            .finger(self.width, self.length)
-            .fingers(self.count)
-            .nets(nets.0, nets.1, nets.2)
-            .supply(supply)
-            .build()
-    }
-}
 
 /// The devices of a stage. N4A, N5 and P_OUT are three times N1, N1C and P_IN.
 #[derive(Debug, Clone)]
@@ -144,6 +104,7 @@ impl Stage {
                 .part("cx", Device::Nfet01v8, ("VSS", "X", "VSS"), "VSS")?,
         )?;
         let mirror = CascodeMirror::new("n1", Device::Nfet01v8Lvt)
+            .inner_nets("D1", "D4")
             .unit(self.n1.width * self.n1.count as i64, self.n1.length)
             .cascode_unit(self.n1c.width * self.n1c.count as i64, self.n1c.length)
             .fingers(self.n1.count)
@@ -189,13 +150,7 @@ impl Stage {
             0,
             0,
             "N1_",
-            &[
-                ("IN", "X"),
-                ("OUT", "Y"),
-                ("CAS", "VCAS"),
-                ("MID_IN", "D1"),
-                ("MID_OUT", "D4"),
-            ],
+            &[("IN", "X"), ("OUT", "Y"), ("CAS", "VCAS")],
         )?;
         let p = floor.place(
             sources,

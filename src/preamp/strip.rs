@@ -149,7 +149,7 @@ impl Strip {
                     part.name.clone(),
                 ));
             }
-            self.cell.place(part, dx, dy, prefix, nets);
+            self.cell.place(part, dx, dy, prefix, nets)?;
             self.placed.push((prefix.to_string(), dx, dy));
             right = right.max(self.next_x + bbox.width());
             floor += bbox.height() + STACK_GAP;

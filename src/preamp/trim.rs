@@ -6,8 +6,8 @@ use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::geometry::Rect;
 use crate::preamp::place::{Floor, HALF_COLUMN};
-use crate::preamp::stage::Fingers;
 use crate::preamp::strip::{SUPPLY_TRACK_HEIGHT, TRACK_GAP, TRACK_HEIGHT};
+use crate::primitives::fingers::Fingers;
 use crate::sky130::{Device, Layer};
 
 /// Code inputs, GAIN3 the MSB

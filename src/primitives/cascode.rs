@@ -15,7 +15,7 @@ use crate::route::{strap, via1};
 use crate::sky130::rules::*;
 use crate::sky130::{Device, Layer, Polarity};
 
-/// Inner nets between each mirror device and its cascode
+/// Inner nets between each mirror device and its cascode, unless named otherwise
 pub const MID_NETS: [&str; 2] = ["MID_IN", "MID_OUT"];
 
 /// A Mirror row with a cascode row above it, both cascode gates on CAS
@@ -24,6 +24,8 @@ pub struct CascodeMirror {
     pub mirror: Mirror,
     pub cascode_width: i64,
     pub cascode_length: i64,
+    /// Inner nets of the input and of the output
+    pub inner: [String; 2],
 }
 
 impl CascodeMirror {
@@ -32,6 +34,7 @@ impl CascodeMirror {
             mirror: Mirror::new(name, device),
             cascode_width: 1000,
             cascode_length: 1000,
+            inner: MID_NETS.map(String::from),
         }
     }
 
@@ -62,6 +65,12 @@ impl CascodeMirror {
         self
     }
 
+    /// Names of the inner nets of the input and of the output, in place of MID_IN and MID_OUT
+    pub fn inner_nets(mut self, input: &str, output: &str) -> Self {
+        self.inner = [input.to_string(), output.to_string()];
+        self
+    }
+
     /// Mirror gates on a port G of their own; CAS then leaves at the right too
     pub fn gate_port(mut self) -> Self {
         self.mirror = self.mirror.gate_port();
@@ -89,7 +98,8 @@ impl CascodeMirror {
             vec!["IN", "OUT", "CAS", supply]
         };
         let mut cell = Cell::new(&mirror.name, &ports);
-        let (row, bar, rail) = mirror.draw_mirror_base(&mut cell, MID_NETS)?;
+        let [mid_in, mid_out] = [self.inner[0].as_str(), self.inner[1].as_str()];
+        let (row, bar, rail) = mirror.draw_mirror_base(&mut cell, [mid_in, mid_out])?;
         let (input, output) = mirror.ratio;
         let fingers = mirror.fingers_per_unit;
         let counts = [input * fingers, output * fingers];
@@ -97,9 +107,9 @@ impl CascodeMirror {
         // inner straps: MID_OUT, MID_IN, MID_OUT
         let strap_y = |k: i64| bar.li.y1 + STRAP_GAP + k * (STRAP_HEIGHT + STRAP_GAP);
         let inner: Vec<(i64, &str)> = vec![
-            (strap_y(0), "MID_OUT"),
-            (strap_y(1), "MID_IN"),
-            (strap_y(2), "MID_OUT"),
+            (strap_y(0), mid_out),
+            (strap_y(1), mid_in),
+            (strap_y(2), mid_out),
         ];
         let inner_top = strap_y(2) + STRAP_HEIGHT;
 
@@ -130,8 +140,8 @@ impl CascodeMirror {
         // mirror drains up to the lower MID_OUT or the MID_IN strap
         for region in &row.regions {
             let target = match region.net.as_str() {
-                "MID_OUT" => strap_rects[0],
-                "MID_IN" => strap_rects[1],
+                net if net == mid_out => strap_rects[0],
+                net if net == mid_in => strap_rects[1],
                 _ => continue,
             };
             cell.rect(
@@ -144,8 +154,8 @@ impl CascodeMirror {
         // cascode sources down to the upper MID_OUT or the MID_IN strap
         for region in &cascode_row.regions {
             let target = match region.net.as_str() {
-                "MID_OUT" => strap_rects[2],
-                "MID_IN" => strap_rects[1],
+                net if net == mid_out => strap_rects[2],
+                net if net == mid_in => strap_rects[1],
                 _ => continue,
             };
             cell.rect(
@@ -156,7 +166,7 @@ impl CascodeMirror {
             // Both views of MID_IN land on one strap. A mirror column there too close for a
             // via of its own is bridged over the strap and shares the mirror column's via.
             let neighbour = row.regions.iter().find(|r| {
-                r.net == "MID_IN"
+                r.net == mid_in
                     && r.net == region.net
                     && (r.centre_x - region.centre_x).abs() < COLUMN_WIDTH + MET1_SPACE
             });
@@ -289,7 +299,7 @@ impl CascodeMirror {
         let mut rows = Vec::new();
         for (k, (net, n)) in groups.iter().enumerate() {
             let drain = ["IN", "OUT"][*net];
-            let source = MID_NETS[*net];
+            let source = self.inner[*net].as_str();
             let gate_nets = vec!["CAS"; *n];
             let region_nets: Vec<&str> = (0..=*n)
                 .map(|r| if r % 2 == 0 { source } else { drain })

@@ -4,6 +4,7 @@
 
 pub mod array;
 pub mod cascode;
+pub mod fingers;
 pub mod mirror;
 pub mod pair;
 pub mod parts;
@@ -43,46 +44,4 @@ pub fn project_cells() -> Result<Vec<Cell>> {
         cells.push(pair.build()?);
     }
     Ok(cells)
-}
-
-/// The ratio bench's view of a mirror, cascode mirror or ringed mirror of the project, by name
-pub fn ratio_target(name: &str) -> Option<crate::bench::Target> {
-    mirror::cells()
-        .iter()
-        .chain(sizes::mirrors().iter())
-        .find(|m| m.name == name)
-        .map(Into::into)
-        .or_else(|| {
-            cascode::cells()
-                .iter()
-                .chain(sizes::cascodes().iter())
-                .find(|c| c.name() == name)
-                .map(Into::into)
-        })
-        .or_else(|| ringed_target(name))
-}
-
-/// A ringed mirror has the ports of the mirror inside it, so its bench is the mirror's under the
-/// ring's name. The ring is looked up among those built, and its ports must be the mirror's in
-/// the same order, because the deck connects them by position.
-fn ringed_target(name: &str) -> Option<crate::bench::Target> {
-    let inner = name.strip_suffix("_ring")?;
-    let mirror = mirror::cells().into_iter().find(|m| m.name == inner)?;
-    let ports = mirror.build().ok()?.ports;
-    let rings = ring::cells().ok()?;
-    let same = rings
-        .iter()
-        .any(|cell| cell.name == name && cell.ports == ports);
-    same.then(|| crate::bench::Target {
-        name: name.to_string(),
-        ..crate::bench::Target::from(&mirror)
-    })
-}
-
-/// The weight bench's view of a unit array of the project, by name
-pub fn weights_target(name: &str) -> Option<crate::bench::weights::Target> {
-    array::cells()
-        .iter()
-        .find(|a| a.name == name)
-        .map(Into::into)
 }
