@@ -131,7 +131,7 @@ The primitives grew four options for these cells. A unit array takes spare place
 | `mirrorkit check-layout GDS` | the rail and guard-ring check of a strip: fails when two of VDDA, VDDO, VSSA and VSSO are joined, when no closed p-tap loop on VSSA holds every device of the instances on IN, or on any shape it cannot read |
 | `mirrorkit equations (--gm S \| --kp A/V2) --cgs F --cdb F [options]` | prints Eq. 1, 2, 5, 7, 8 and 9 of the Scaleable Preamplifier for the given device values; a missing value gives one error line |
 
-A bad parameter gives one line naming the parameter or rule, a non-zero exit and no files. The classes refused are a ratio side of zero, a width or length under the kit's minimum (for the cascode unit too), a value off the 5 nm grid, a width that does not split into the fingers, zero fingers, an unknown device, more fingers than a row holds, a pair whose finger count has no common centroid in one row (an odd count), and diffusion that the cell's taps cannot bring within the latch-up distance (rule LU.2 or LU.3).
+Every command prints its options and their defaults with `--help`. A bad parameter gives one line naming the parameter or rule, a non-zero exit and no files. The classes refused are a ratio side of zero, a width or length under the kit's minimum (for the cascode unit too), a value off the 5 nm grid, a width that does not split into the fingers, zero fingers, an unknown device, more fingers than a row holds, a pair whose finger count has no common centroid in one row (an odd count), and diffusion that the cell's taps cannot bring within the latch-up distance (rule LU.2 or LU.3).
 
 ## 5 Benches
 
