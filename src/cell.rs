@@ -3,7 +3,7 @@
 // ============================================================================
 
 use crate::error::{Error, Result};
-use crate::geometry::{Orientation, Point, Rect, Transform};
+use crate::geometry::{Point, Rect, Transform};
 use crate::sky130::{Device, Layer};
 
 #[derive(Debug, Clone, PartialEq)]
@@ -231,36 +231,6 @@ impl Cell {
         self.shapes.retain(|s| s.layer != Layer::Boundary);
         self.rect(Layer::Boundary, bbox)?;
         Ok(bbox)
-    }
-
-    /// The same cell turned or mirrored about the origin, with no boundary. A cell with
-    /// children is refused, because only its own shapes would follow.
-    pub fn reoriented(&self, orientation: Orientation) -> Result<Cell> {
-        if !self.instances.is_empty() {
-            return Err(Error::parameter(
-                "cell",
-                format!("{} has children and cannot be turned", self.name),
-            ));
-        }
-        let transform = Transform {
-            orientation,
-            offset: Point::new(0, 0),
-        };
-        let mut cell = self.clone();
-        cell.boundary = None;
-        cell.shapes = self
-            .shapes
-            .iter()
-            .filter(|s| s.layer != Layer::Boundary)
-            .map(|s| Shape {
-                layer: s.layer,
-                rect: transform.apply_rect(&s.rect),
-            })
-            .collect();
-        for label in &mut cell.labels {
-            label.at = transform.apply(label.at);
-        }
-        Ok(cell)
     }
 
     pub fn area_nm2(&self) -> i64 {

@@ -3,7 +3,7 @@
 // ============================================================================
 
 use mirrorkit::geometry::{Orientation, Point, Rect};
-use mirrorkit::preamp::floor::{Floor, COLUMN_PITCH};
+use mirrorkit::preamp::floor::{Columns, Floor, COLUMN_PITCH};
 use mirrorkit::sky130::Layer;
 use mirrorkit::{Cell, Error};
 
@@ -20,6 +20,11 @@ fn straps(name: &str, pins: &[(&str, i64)]) -> Cell {
     cell
 }
 
+/// A floor whose pins are reached by columns over the parts
+fn free(cell: Cell) -> Floor {
+    Floor::new(cell, Columns::NARROW).columns_over_parts()
+}
+
 fn says(result: mirrorkit::Result<impl std::fmt::Debug>, text: &str) {
     match result {
         Err(Error::Parameter { reason, .. }) => assert!(reason.contains(text), "{reason}"),
@@ -30,7 +35,7 @@ fn says(result: mirrorkit::Result<impl std::fmt::Debug>, text: &str) {
 #[test]
 fn columns_of_two_nets_too_close_are_refused() {
     let near = COLUMN_PITCH - 5;
-    let mut floor = Floor::new(Cell::new("t", &["A", "B"]));
+    let mut floor = free(Cell::new("t", &["A", "B"]));
     floor
         .place(
             straps("p", &[("A", 0), ("B", near)]),
@@ -42,7 +47,7 @@ fn columns_of_two_nets_too_close_are_refused() {
         .unwrap();
     says(floor.finish(&["A", "B"]), "too near");
 
-    let mut floor = Floor::new(Cell::new("t", &["A", "B"]));
+    let mut floor = free(Cell::new("t", &["A", "B"]));
     floor
         .place(
             straps("p", &[("A", 0), ("B", COLUMN_PITCH)]),
@@ -57,7 +62,7 @@ fn columns_of_two_nets_too_close_are_refused() {
 
 #[test]
 fn overlapping_parts_are_refused() {
-    let mut floor = Floor::new(Cell::new("t", &["A"]));
+    let mut floor = free(Cell::new("t", &["A"]));
     floor
         .place(straps("p", &[("A", 0)]), Orientation::R0, (0, 0), "P_", &[])
         .unwrap();
@@ -75,7 +80,7 @@ fn overlapping_parts_are_refused() {
 
 #[test]
 fn an_inner_net_in_two_columns_needs_a_track() {
-    let mut floor = Floor::new(Cell::new("t", &["A"]));
+    let mut floor = free(Cell::new("t", &["A"]));
     floor
         .place(
             straps("p", &[("A", 0), ("N", 2_000)]),
@@ -104,11 +109,11 @@ fn a_turned_part_keeps_its_pins() {
     part.rect(Layer::Met2, Rect::new(0, 0, 4_000, 400)).unwrap();
     part.label("A", Layer::Met2, Point::new(2_000, 200))
         .unwrap();
-    let mut floor = Floor::new(Cell::new("t", &["A"]));
+    let mut floor = free(Cell::new("t", &["A"]));
     let placed = floor
         .place(part, Orientation::R90, (1_000, 0), "H_", &[])
         .unwrap();
-    assert_eq!(placed, Rect::new(1_000, 0, 1_400, 4_000));
+    assert_eq!(placed.bbox, Rect::new(1_000, 0, 1_400, 4_000));
     let cell = floor.finish(&["A"]).unwrap();
     let strap = cell
         .shapes
@@ -134,7 +139,7 @@ fn strap_at(name: &str, net: &str, y: i64) -> Cell {
 
 #[test]
 fn tracks_over_the_parts_reach_pins_above_and_below() {
-    let mut floor = Floor::new(Cell::new("t", &["A"])).channel(5_000);
+    let mut floor = free(Cell::new("t", &["A"])).channel(5_000);
     floor
         .place(
             strap_at("low", "A", 200),
@@ -175,7 +180,7 @@ fn a_pin_under_the_tracks_is_refused() {
     let mut pad = Cell::new("p", &["A"]);
     pad.rect(Layer::Met1, Rect::new(0, 0, 400, 400)).unwrap();
     pad.label("A", Layer::Met1, Point::new(200, 200)).unwrap();
-    let mut floor = Floor::new(Cell::new("t", &["A"])).channel(5_000);
+    let mut floor = free(Cell::new("t", &["A"])).channel(5_000);
     floor
         .place(pad, Orientation::R0, (0, 5_200), "P_", &[])
         .unwrap();
@@ -188,7 +193,7 @@ fn metal_2_of_a_part_under_the_tracks_is_refused() {
     let mut part = strap_at("p", "A", 200);
     part.rect(Layer::Met2, Rect::new(0, 5_200, 4_000, 5_600))
         .unwrap();
-    let mut floor = Floor::new(Cell::new("t", &["A"])).channel(5_000);
+    let mut floor = free(Cell::new("t", &["A"])).channel(5_000);
     floor
         .place(part, Orientation::R0, (0, 0), "P_", &[])
         .unwrap();
@@ -197,7 +202,7 @@ fn metal_2_of_a_part_under_the_tracks_is_refused() {
 
 #[test]
 fn a_fed_port_is_labelled_at_its_column_nearest_the_feed() {
-    let mut floor = Floor::new(Cell::new("t", &["A"])).feed("A", 0);
+    let mut floor = free(Cell::new("t", &["A"])).feed("A", 0);
     floor
         .place(
             straps("p", &[("A", 0), ("A", 10_000)]),
@@ -216,7 +221,7 @@ fn a_fed_port_is_labelled_at_its_column_nearest_the_feed() {
 fn parts_apart_keep_their_own_column() {
     // two rails on one net over each other; the lower part keeps a column of its own
     let rail = |name: &str| strap_at(name, "A", 200);
-    let mut floor = Floor::new(Cell::new("t", &["A"])).own_columns(&["low"]);
+    let mut floor = free(Cell::new("t", &["A"])).own_columns(&["low"]);
     floor
         .place(rail("low"), Orientation::R0, (0, 0), "L_", &[])
         .unwrap();
@@ -230,4 +235,28 @@ fn parts_apart_keep_their_own_column() {
         .filter(|s| s.layer == Layer::Met3 && s.rect.height() > s.rect.width())
         .count();
     assert_eq!(columns, 2);
+}
+
+#[test]
+fn a_net_map_of_an_inner_net_is_refused() {
+    let mut floor = free(Cell::new("t", &["A"]));
+    says(
+        floor.place(
+            straps("p", &[("A", 0)]),
+            Orientation::R0,
+            (0, 0),
+            "P_",
+            &[("INNER", "A")],
+        ),
+        "INNER is not a port of p",
+    );
+    assert!(floor
+        .place(
+            straps("q", &[("B", 0)]),
+            Orientation::R0,
+            (0, 0),
+            "Q_",
+            &[("B", "A")],
+        )
+        .is_ok());
 }

@@ -3,7 +3,7 @@
 // ============================================================================
 
 use mirrorkit::geometry::{Point, Rect};
-use mirrorkit::preamp::strip::Strip;
+use mirrorkit::preamp::floor::{Columns, Floor};
 use mirrorkit::sky130::Layer;
 use mirrorkit::{Cell, Error};
 
@@ -20,6 +20,11 @@ fn straps(name: &str, pins: &[(&str, i64)]) -> Cell {
     cell
 }
 
+/// A row of parts whose rails drop onto a VSS bus
+fn row(cell: Cell) -> Floor {
+    Floor::new(cell, Columns::LANDING).row("VSS")
+}
+
 fn says(result: mirrorkit::Result<impl std::fmt::Debug>, text: &str) {
     match result {
         Err(Error::Parameter { reason, .. }) => assert!(reason.contains(text), "{reason}"),
@@ -29,12 +34,12 @@ fn says(result: mirrorkit::Result<impl std::fmt::Debug>, text: &str) {
 
 #[test]
 fn landings_of_two_nets_too_close_are_refused() {
-    let mut strip = Strip::new(Cell::new("t", &["A", "B"]), "VSS");
+    let mut strip = row(Cell::new("t", &["A", "B"]));
     says(
         strip.add(straps("p", &[("A", 0), ("B", 520)]), "P_", &[]),
         "lands too near",
     );
-    let mut strip = Strip::new(Cell::new("t", &["A", "B"]), "VSS");
+    let mut strip = row(Cell::new("t", &["A", "B"]));
     assert!(strip
         .add(straps("p", &[("A", 0), ("B", 530)]), "P_", &[])
         .is_ok());
@@ -49,7 +54,7 @@ fn a_column_pin_in_a_stack_is_refused() {
     column
         .label("A", Layer::Met1, Point::new(130, 2_500))
         .unwrap();
-    let mut strip = Strip::new(Cell::new("t", &["A", "B"]), "VSS");
+    let mut strip = row(Cell::new("t", &["A", "B"]));
     says(
         strip.add_stack(vec![
             (column, "C_", &[]),
@@ -61,16 +66,16 @@ fn a_column_pin_in_a_stack_is_refused() {
 
 #[test]
 fn an_inner_net_in_two_gutters_needs_a_track() {
-    let mut strip = Strip::new(Cell::new("t", &["A"]), "VSS");
+    let mut strip = row(Cell::new("t", &["A"]));
     strip
         .add(straps("p", &[("A", 0), ("N", 1_000)]), "P_", &[])
         .unwrap();
     strip
         .add(straps("q", &[("A", 0), ("N", 1_000)]), "Q_", &[])
         .unwrap();
-    says(strip.finish(&["A"]), "leaves two gutters");
+    says(strip.finish(&["A"]), "stands in two columns");
 
-    let mut strip = Strip::new(Cell::new("t", &["A"]), "VSS");
+    let mut strip = row(Cell::new("t", &["A"]));
     strip
         .add(straps("p", &[("A", 0), ("N", 1_000)]), "P_", &[])
         .unwrap();

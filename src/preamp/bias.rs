@@ -5,7 +5,7 @@
 use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::geometry::{Orientation, Rect};
-use crate::preamp::floor::Floor;
+use crate::preamp::floor::{Columns, Floor};
 use crate::primitives::fingers::Fingers;
 use crate::primitives::mirror::Mirror;
 use crate::sky130::{Device, Layer};
@@ -175,8 +175,9 @@ impl Bias {
         );
 
         use Orientation::{MY, R0, R270, R90};
-        let mut floor = Floor::new(Cell::new(&self.name, &PORTS))
+        let mut floor = Floor::new(Cell::new(&self.name, &PORTS), Columns::NARROW)
             .supplies(&["VDDA", "VDDO", "VSSA", "PBA", "PBO"])
+            .columns_over_parts()
             .own_columns(&["ndac_a", "ndac_b", "ndac_c", "ndac_d"])
             .feed("VDDA", pba_at.0)
             .feed("PBA", pba_at.0)
@@ -202,16 +203,18 @@ impl Bias {
             floor.place(quarter, R0, at, prefix, &[])?;
         }
         floor.place(feed, MY, feed_at, "NF_", &[])?;
-        let pba_box = floor.place(
-            pba,
-            R0,
-            pba_at,
-            "PA_",
-            &[("IN", "PBA"), ("OUT", "VCAS"), ("VDD", "VDDA")],
-        )?;
-        let pbo_box = floor.place(pbo, R0, pbo_at, "PO_", &[])?;
-        let pba_c_box = floor.place(pba_c, R0, pba_c_at, "CA_", &[])?;
-        let pbo_c_box = floor.place(pbo_c, R0, pbo_c_at, "CO_", &[])?;
+        let pba_box = floor
+            .place(
+                pba,
+                R0,
+                pba_at,
+                "PA_",
+                &[("IN", "PBA"), ("OUT", "VCAS"), ("VDD", "VDDA")],
+            )?
+            .bbox;
+        let pbo_box = floor.place(pbo, R0, pbo_at, "PO_", &[])?.bbox;
+        let pba_c_box = floor.place(pba_c, R0, pba_c_at, "CA_", &[])?.bbox;
+        let pbo_c_box = floor.place(pbo_c, R0, pbo_c_at, "CO_", &[])?.bbox;
 
         // one n-well for each supply across the gaps between its parts
         for (low, high) in [(pba_box, pba_c_box), (pbo_c_box, pbo_box)] {

@@ -2,11 +2,12 @@
 // block.rs               The whole preamplifier as one strip
 // ============================================================================
 
-use crate::cell::{Cell, Instance, Shape};
+use crate::cell::{Cell, Instance};
 use crate::error::{Error, Result};
 use crate::geometry::{Point, Rect, Transform};
 use crate::preamp::bias::Bias;
 use crate::preamp::dac::Dac;
+use crate::preamp::floor::{pin_shape, HALF_LANDING, SUPPLY_VIA_STEP};
 use crate::preamp::stage::Stage;
 use crate::primitives::ring::{GuardRing, RingKind, CLEARANCE};
 use crate::route::{strap, via1, via2, via3};
@@ -45,16 +46,15 @@ pub const PIN_MARGIN: i64 = 1_000;
 /// Spacing of the risers that join one cell's supply track to its rail
 pub const SUPPLY_RISER_STEP: i64 = 6_000;
 
-/// Half the width of a metal 3 riser, as wide as a via3 landing
-/// Half the width of a metal 3 riser, as wide as the cells' columns, so that a riser that
-/// continues a column leaves no notch
-const HALF_RISER: i64 = VIA2_SIZE / 2 + MET3_ENCLOSE_VIA2;
+/// Half the width of a metal 3 riser, as wide as the cells' via2 landings, so that a riser
+/// that continues a column leaves no notch
+const HALF_RISER: i64 = HALF_LANDING;
 const _: () = assert!(2 * HALF_RISER >= MET3_WIDTH);
 const _: () = assert!(HALF_RISER - VIA3_SIZE / 2 >= MET3_ENCLOSE_VIA3_SIDE);
 /// Least length of a riser, for the area of metal 3
 const RISER_LENGTH: i64 = MET3_AREA / (2 * HALF_RISER) + GRID_STEP;
 /// Distance between the two via2 or via3 cuts of a supply joint
-const VIA_STEP: i64 = 400;
+const VIA_STEP: i64 = SUPPLY_VIA_STEP;
 
 // ----------------------------------------------------------------------------
 // Floorplan
@@ -182,15 +182,6 @@ pub struct Block {
     placements: Vec<Placement>,
 }
 
-/// The shape under a label: the largest of its layer that holds the point
-fn labelled_shape(shapes: &[Shape], layer: Layer, at: Point) -> Option<Rect> {
-    shapes
-        .iter()
-        .filter(|s| s.layer == layer && s.rect.contains_point(at))
-        .map(|s| s.rect)
-        .max_by_key(|r| r.area())
-}
-
 impl Block {
     /// Joints of one placed cell: each port track on a block net, moved to (dx, dy)
     fn joints(slot: &Slot, dx: i64, dy: i64) -> Result<Vec<Joint>> {
@@ -207,7 +198,7 @@ impl Block {
             if label.layer != Layer::Met2 {
                 continue;
             }
-            let track = labelled_shape(&shapes, Layer::Met2, label.at).ok_or_else(|| {
+            let track = pin_shape(&shapes, Layer::Met2, label.at).ok_or_else(|| {
                 Error::parameter(
                     "block",
                     format!(

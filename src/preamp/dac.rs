@@ -4,8 +4,10 @@
 
 use crate::cell::Cell;
 use crate::error::{Error, Result};
-use crate::geometry::{Orientation, Point, Rect};
-use crate::preamp::strip::{Strip, GUTTER_MARGIN, TRACK_HEIGHT};
+use crate::geometry::{Orientation, Rect};
+use crate::preamp::floor::{
+    oriented, pin_shape, Columns, Floor, GUTTER_MARGIN, HALF_VIA1_LANDING, TRACK_HEIGHT,
+};
 use crate::primitives::array::UnitArray;
 use crate::primitives::fingers::Fingers;
 use crate::route::{strap, via1};
@@ -163,9 +165,10 @@ impl Dac {
         if sink.columns == 2 * sink.rows {
             sink = sink.folded();
         }
-        let array = sink.build()?.reoriented(Orientation::MXR90)?;
-        let mut strip =
-            Strip::new(Cell::new(&self.name, &PORTS), "VSSA").supplies(&["VDDA", "VSSA"]);
+        let array = oriented(&sink.build()?, Orientation::MXR90)?;
+        let mut strip = Floor::new(Cell::new(&self.name, &PORTS), Columns::LANDING)
+            .supplies(&["VDDA", "VSSA"])
+            .row("VSSA");
 
         // switches onto X; each source is joined to its units by hand below
         let mut switches = Vec::new();
@@ -178,7 +181,7 @@ impl Dac {
                 .position(|l| l.net == group)
                 .ok_or_else(|| Error::parameter("switch", format!("{group} has no pin")))?;
             let at = part.labels.remove(label).at;
-            let pin = widest(&part, Layer::Met2, at)
+            let pin = pin_shape(&part.shapes, Layer::Met2, at)
                 .ok_or_else(|| Error::parameter("switch", format!("{group} has no strap")))?;
             sources.push((group, format!("S{group}_"), pin));
             switches.push(part);
@@ -222,11 +225,11 @@ impl Dac {
         let sources: Vec<(&str, Rect)> = sources
             .iter()
             .map(|(group, prefix, pin)| {
-                let (dx, dy) = strip.offset_of(prefix).expect("switch placed");
-                (*group, pin.translate(dx, dy))
+                let pin = strip.locate(prefix, pin).expect("switch placed");
+                (*group, pin)
             })
             .collect();
-        self.join_sink(strip.cell_mut(), array, &sources)?;
+        self.join_sink(&mut strip, array, &sources)?;
 
         let mut tracks = vec!["X", "OFS0", "OFS1", "OFS2", "OFS3", "OFS4", "PBA"];
         tracks.extend(["T1", "T3", "VDDA", "VSSA"]);
@@ -244,14 +247,14 @@ impl Dac {
     /// Places the turned sink array left of the strip, at a height where the metal 2 from
     /// each switch's source to its drain strap crosses no drain line of another group, and
     /// joins its gate, supply and drains
-    fn join_sink(&self, cell: &mut Cell, array: Cell, sources: &[(&str, Rect)]) -> Result<()> {
+    fn join_sink(&self, floor: &mut Floor, array: Cell, sources: &[(&str, Rect)]) -> Result<()> {
         let pin = |net: &str, layer: Layer| -> Result<Rect> {
             let label = array
                 .labels
                 .iter()
                 .find(|l| l.net == net && l.layer == layer)
                 .ok_or_else(|| Error::parameter("sink", format!("{net} has no pin")))?;
-            widest(&array, layer, label.at)
+            pin_shape(&array.shapes, layer, label.at)
                 .ok_or_else(|| Error::parameter("sink", format!("{net} has no shape")))
         };
         let gate = pin("G", Layer::Met1)?;
@@ -271,8 +274,13 @@ impl Dac {
         let bottom = pad.y0.min(bbox.y0);
 
         // drop from beyond the supply bar's last rail down to the bus
-        let drop_x = supply.x1 + MET1_SPACE + COLUMN_HALF;
-        let drop = Rect::new(drop_x - COLUMN_HALF, 0, drop_x + COLUMN_HALF, supply.y1);
+        let drop_x = supply.x1 + MET1_SPACE + HALF_VIA1_LANDING;
+        let drop = Rect::new(
+            drop_x - HALF_VIA1_LANDING,
+            0,
+            drop_x + HALF_VIA1_LANDING,
+            supply.y1,
+        );
 
         // height: the lowest at which every source reaches its drains in the clear
         let dx = -GUTTER_MARGIN - bbox.x1;
@@ -309,18 +317,25 @@ impl Dac {
             .ok_or_else(|| {
                 Error::parameter("sink", "no height lets every source reach its drains")
             })?;
-        cell.place(array, dx, dy, "U_", &[("G", "NDAC"), ("VSS", "VSSA")])?;
+        floor.place(
+            array,
+            Orientation::R0,
+            (bbox.x0 + dx, bbox.y0 + dy),
+            "U_",
+            &[("G", "NDAC"), ("VSS", "VSSA")],
+        )?;
+        let cell = floor.cell_mut();
 
         // gate: a tab down to the NDAC pad
         let gate = gate.translate(dx, dy);
         let pad = pad.translate(dx, dy);
-        let tab_x = gate.x0 + COLUMN_HALF;
+        let tab_x = gate.x0 + HALF_VIA1_LANDING;
         cell.rect(
             Layer::Met1,
             Rect::new(
                 gate.x0,
                 pad.centre().y - 160,
-                gate.x0 + 2 * COLUMN_HALF,
+                gate.x0 + 2 * HALF_VIA1_LANDING,
                 gate.y1,
             ),
         )?;
@@ -382,16 +397,4 @@ impl Dac {
         }
         Ok(())
     }
-}
-
-/// Half the width of a metal 1 column under a via
-const COLUMN_HALF: i64 = VIA_SIZE / 2 + MET1_ENCLOSE_VIA;
-
-/// The widest shape of `layer` under a point
-fn widest(cell: &Cell, layer: Layer, at: Point) -> Option<Rect> {
-    cell.shapes
-        .iter()
-        .filter(|s| s.layer == layer && s.rect.contains_point(at))
-        .map(|s| s.rect)
-        .max_by_key(|r| (r.width(), r.area()))
 }

@@ -6,10 +6,8 @@ pub mod bias;
 pub mod block;
 pub mod dac;
 pub mod floor;
-pub mod place;
 pub mod rails;
 pub mod stage;
-pub mod strip;
 pub mod trim;
 
 use crate::cell::Cell;

@@ -6,6 +6,7 @@ use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::geometry::Rect;
 use crate::preamp::block::Placement;
+use crate::preamp::floor::pin_shape;
 use crate::sky130::Layer;
 
 // ----------------------------------------------------------------------------
@@ -108,10 +109,7 @@ pub fn rail(block: &Cell, net: &str) -> Result<(Rect, i64)> {
         .iter()
         .find(|l| l.net == net && l.layer == Layer::Met4)
         .ok_or_else(|| Error::parameter("rails", format!("{net} has no metal 4 label")))?;
-    let rail = shapes_of(block, Layer::Met4)
-        .filter(|r| r.contains_point(label.at))
-        .max_by_key(|r| r.area())
-        .copied()
+    let rail = pin_shape(&block.shapes, Layer::Met4, label.at)
         .ok_or_else(|| Error::parameter("rails", format!("{net} has no rail")))?;
     Ok((rail, label.at.x))
 }

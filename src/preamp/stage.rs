@@ -4,9 +4,11 @@
 
 use crate::cell::Cell;
 use crate::error::{Error, Result};
-use crate::geometry::Rect;
-use crate::preamp::place::{turn, Floor, Pin, HALF_COLUMN};
-use crate::preamp::strip::{SUPPLY_TRACK_HEIGHT, TRACK_GAP, TRACK_HEIGHT};
+use crate::geometry::{Orientation, Rect};
+use crate::preamp::floor::{
+    oriented, Columns, Floor, CHANNEL_MARGIN, HALF_LANDING, SUPPLY_TRACK_HEIGHT, TRACK_GAP,
+    TRACK_HEIGHT,
+};
 use crate::preamp::trim::{Trim, CODE};
 use crate::primitives::cascode::CascodeMirror;
 use crate::primitives::fingers::Fingers;
@@ -86,7 +88,10 @@ impl Stage {
             Some(_) => &PORTS_TRIMMED,
             None => &PORTS,
         };
-        let mut floor = Floor::new(Cell::new(&self.name, ports), &["VDD", "VSS"]);
+        let mut floor =
+            Floor::new(Cell::new(&self.name, ports), Columns::LANDING).supplies(&["VDD", "VSS"]);
+        use Orientation::{R0, R90};
+        let upright = |part: Cell| oriented(&part, R90);
 
         // parts, in the order of the netlist
         let nb = |name: &str, count: usize| {
@@ -94,12 +99,12 @@ impl Stage {
                 .times(count)
                 .part(name, Device::Nfet01v8, ("G", "NBIAS", "VSS"), "VSS")
         };
-        let nb_low = turn(nb("nb_low", self.nb.count / 2)?)?;
-        let nb_high = turn(nb("nb_high", self.nb.count - self.nb.count / 2)?)?;
+        let nb_low = upright(nb("nb_low", self.nb.count / 2)?)?;
+        let nb_high = upright(nb("nb_high", self.nb.count - self.nb.count / 2)?)?;
         let n2 = self
             .n2
             .part("n2", Device::Nfet01v8Lvt, ("VDD", "X", "G"), "VSS")?;
-        let cx = turn(
+        let cx = upright(
             self.cx
                 .part("cx", Device::Nfet01v8, ("VSS", "X", "VSS"), "VSS")?,
         )?;
@@ -141,21 +146,21 @@ impl Stage {
             .max(right_x + n2_width)
             .max(right_x + cx_width);
 
-        let low = floor.place(nb_low, right_x, nb_y, "NBL_", &[])?;
-        let high = floor.place(nb_high, nb_high_x, nb_y, "NBH_", &[])?;
-        let n2 = floor.place(n2, right_x, n2_y, "N2_", &[])?;
-        let cx = floor.place(cx, right_x, cx_y, "CX_", &[])?;
+        let low = floor.place(nb_low, R0, (right_x, nb_y), "NBL_", &[])?;
+        let high = floor.place(nb_high, R0, (nb_high_x, nb_y), "NBH_", &[])?;
+        let n2 = floor.place(n2, R0, (right_x, n2_y), "N2_", &[])?;
+        let cx = floor.place(cx, R0, (right_x, cx_y), "CX_", &[])?;
         let n1 = floor.place(
             mirror,
-            0,
-            0,
+            R0,
+            (0, 0),
             "N1_",
             &[("IN", "X"), ("OUT", "Y"), ("CAS", "VCAS")],
         )?;
         let p = floor.place(
             sources,
-            0,
-            sources_y,
+            R0,
+            (0, sources_y),
             "P_",
             &[("IN", "X"), ("OUT", "Y"), ("G", "PB")],
         )?;
@@ -177,11 +182,7 @@ impl Stage {
             floor.metal1("VSS", Rect::new(rail.x0, bus.y0, rail.x1, rail.y1))?;
         }
         floor.label("VSS", Layer::Met1, bus.centre())?;
-        let bus = Pin {
-            net: "VSS".to_string(),
-            layer: Layer::Met1,
-            rect: bus,
-        };
+        let bus = floor.drawn_pin("VSS", Layer::Met1, bus);
 
         // columns over the left column
         let x_left = COLUMN_START;
@@ -208,17 +209,13 @@ impl Stage {
         let strap = high.pin("G", Layer::Met2)?.rect;
         let g_y = gate.rect.centre().y;
         let g_run = Rect::new(
-            gate.rect.centre().x - HALF_COLUMN,
+            gate.rect.centre().x - HALF_LANDING,
             g_y - RUN_HALF,
             strap.x1,
             g_y + RUN_HALF,
         );
         floor.metal2("G", g_run)?;
-        let g_run = Pin {
-            net: "G".to_string(),
-            layer: Layer::Met2,
-            rect: g_run,
-        };
+        let g_run = floor.drawn_pin("G", Layer::Met2, g_run);
 
         // columns over the right column
         let g_x = right_x + COLUMN_STEP - 200;
@@ -291,7 +288,7 @@ impl Stage {
             floor.track("PB", pb_y0, TRACK_HEIGHT, pad.rect.x0 - 100, right)?;
             let mut y1 = pb_y0 - TRACK_GAP;
             for (net, x0) in lower {
-                floor.track(net, y1 - height(net), height(net), x0 - HALF_COLUMN, right)?;
+                floor.track(net, y1 - height(net), height(net), x0 - HALF_LANDING, right)?;
                 y1 -= height(net) + TRACK_GAP;
             }
             x_strap.y1 + TRACK_GAP
@@ -302,7 +299,7 @@ impl Stage {
                 let x0 = floor
                     .column_x0(net)
                     .ok_or_else(|| Error::parameter("stage", format!("no column reaches {net}")))?;
-                floor.track(net, y0, height(net), x0 - HALF_COLUMN, right)?;
+                floor.track(net, y0, height(net), x0 - HALF_LANDING, right)?;
                 y0 += height(net) + TRACK_GAP;
             }
             y0
@@ -314,11 +311,11 @@ impl Stage {
                 let x0 = floor
                     .column_x0(net)
                     .ok_or_else(|| Error::parameter("trim", format!("no column reaches {net}")))?;
-                floor.track(net, y0, TRACK_HEIGHT, x0 - HALF_COLUMN, right)?;
+                floor.track(net, y0, TRACK_HEIGHT, x0 - HALF_LANDING, right)?;
                 y0 += TRACK_HEIGHT + TRACK_GAP;
             }
         }
-        floor.finish()
+        floor.finish(&[])
     }
 }
 
@@ -330,8 +327,6 @@ const COLUMN_GAP: i64 = 300;
 const WELL_GAP: i64 = 100;
 /// Extra room between the stage and the trim's stacks
 const STACK_GAP: i64 = 100;
-/// Room between the parts and a channel over them
-const CHANNEL_MARGIN: i64 = 600;
 /// Room between parts stacked in the right column
 const PART_GAP: i64 = 300;
 /// Top of the VSS bus, N1's rail

@@ -5,8 +5,9 @@
 use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::geometry::Rect;
-use crate::preamp::place::{Floor, HALF_COLUMN};
-use crate::preamp::strip::{SUPPLY_TRACK_HEIGHT, TRACK_GAP, TRACK_HEIGHT};
+use crate::preamp::floor::{
+    Columns, Floor, CHANNEL_MARGIN, HALF_LANDING, SUPPLY_TRACK_HEIGHT, TRACK_GAP, TRACK_HEIGHT,
+};
 use crate::primitives::fingers::Fingers;
 use crate::sky130::{Device, Layer};
 
@@ -96,7 +97,8 @@ impl Trim {
     /// same stacks beside the stage
     pub fn build(&self, n4a_finger: i64) -> Result<Cell> {
         self.check(n4a_finger)?;
-        let mut floor = Floor::new(Cell::new("preamp_trim", &PORTS), &["VDD", "VSS"]);
+        let mut floor = Floor::new(Cell::new("preamp_trim", &PORTS), Columns::LANDING)
+            .supplies(&["VDD", "VSS"]);
         let outline = self.lay(&mut floor, 0, 0)?;
 
         // VSS bus along the rails of the lowest parts
@@ -117,10 +119,10 @@ impl Trim {
             let x0 = floor
                 .column_x0(net)
                 .ok_or_else(|| Error::parameter("trim", format!("no column reaches {net}")))?;
-            floor.track(net, y0, height, x0 - HALF_COLUMN, outline.x1)?;
+            floor.track(net, y0, height, x0 - HALF_LANDING, outline.x1)?;
             y0 += height + TRACK_GAP;
         }
-        floor.finish()
+        floor.finish(&[])
     }
 
     /// The base and the four groups in stacks side by side from (x, y), each pin on a
@@ -210,5 +212,3 @@ const STACK_GAP: i64 = 400;
 /// The VSS bus, on the rails of the lowest parts
 pub const BUS_Y0: i64 = 130;
 pub const BUS_Y1: i64 = 530;
-/// Room between the parts and the first track
-const CHANNEL_MARGIN: i64 = 600;
