@@ -256,7 +256,9 @@ impl Views {
     }
 }
 
-/// The bench around the preamplifier of architecture Section 5, codes at zero
+/// The bench around the strip with every code at zero. VDDA and VDDO are fed from {vdd}
+/// and IREF from an ideal 10 uA source, IN is driven by a current source beside 0.5 pF, and
+/// OUT is loaded by 50 Ohm to {vdd}/2 through a 0 V source that reads the load current.
 pub fn deck(views: &Views, title: &str) -> String {
     let mut text = String::new();
     let _ = writeln!(text, "* {title}");
@@ -375,7 +377,10 @@ pub fn guard_agrees(first: f64, last: f64) -> Result<()> {
     Ok(())
 }
 
-/// Runs the searches of architecture Section 5.1 in one session
+/// Searches the offset code on the sign of the load current, then the gain code on the
+/// 1 MHz gain, then the offset code again, and rounds it to the nearer code. Every search
+/// has a fixed step count and runs in one session, the codes set with alter, so that the
+/// mismatch sample stays the same throughout.
 pub struct Calibrator<'a, S: Spice> {
     spice: &'a mut S,
     vdd: f64,

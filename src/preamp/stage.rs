@@ -210,9 +210,9 @@ impl Stage {
         let g_y = gate.rect.centre().y;
         let g_run = Rect::new(
             gate.rect.centre().x - HALF_LANDING,
-            g_y - RUN_HALF,
+            g_y - HALF_LANDING,
             strap.x1,
-            g_y + RUN_HALF,
+            g_y + HALF_LANDING,
         );
         floor.metal2("G", g_run)?;
         let g_run = floor.drawn_pin("G", Layer::Met2, g_run);
@@ -336,5 +336,3 @@ const COLUMN_START: i64 = 1_500;
 const COLUMN_STEP: i64 = 700;
 /// Distance from a pad to its column
 const VIA_CLEAR: i64 = 500;
-/// Half the height of a metal 2 run between parts
-const RUN_HALF: i64 = 185;

@@ -3,10 +3,10 @@
 // ============================================================================
 
 use super::{
-    Column, Floor, Pin, BAND_CLEARANCE, HALF_LANDING, LANDING_STEP, PAD_LENGTH, RAIL_VIA_OFFSET,
-    TRACK_GAP,
+    track_height, Column, Floor, Pin, BAND_CLEARANCE, HALF_LANDING, LANDING_STEP, PAD_LENGTH,
+    RAIL_VIA_OFFSET, TRACK_GAP,
 };
-use crate::error::Result;
+use crate::error::{Error, Result};
 use crate::geometry::Rect;
 use crate::route::via2;
 use crate::sky130::rules::*;
@@ -90,7 +90,7 @@ impl Floor {
         if let Some(y0) = self.channel {
             let height: i64 = tracks
                 .iter()
-                .map(|net| super::track_height(&self.supplies, net) + TRACK_GAP)
+                .map(|net| track_height(&self.supplies, net) + TRACK_GAP)
                 .sum();
             let band = (
                 y0 - BAND_CLEARANCE,
@@ -102,7 +102,7 @@ impl Floor {
                 .iter()
                 .find(|s| s.layer == Layer::Met2 && s.rect.y1 > band.0 && s.rect.y0 < band.1)
             {
-                return Err(crate::error::Error::parameter(
+                return Err(Error::parameter(
                     "floor",
                     format!(
                         "metal 2 of a part at {:?} lies under the tracks",

@@ -17,16 +17,15 @@ use crate::sky130::Layer;
 // Dimensions, nm
 // ----------------------------------------------------------------------------
 
-/// Tracks of the channel
+// channel
+/// Heights of a track and of a supply track, which carries every current of the cell
 pub const TRACK_HEIGHT: i64 = 400;
 pub const SUPPLY_TRACK_HEIGHT: i64 = 1_200;
 pub const TRACK_GAP: i64 = 400;
 /// Room between the parts and the first track above them
 pub const CHANNEL_MARGIN: i64 = 600;
-/// Room between a part and the first or last column of its gutter
-pub const GUTTER_MARGIN: i64 = 600;
-/// Step between the columns of a gutter or of a stack
-pub const SLOT_PITCH: i64 = 700;
+
+// landings
 /// Half the side of a via2 landing, on metal 2 and on metal 3
 pub const HALF_LANDING: i64 = VIA2_SIZE / 2 + MET3_ENCLOSE_VIA2;
 /// Half the width of metal 1 under a via1
@@ -39,12 +38,20 @@ const VIA_OFFSET: i64 = 400;
 const RAIL_VIA_OFFSET: i64 = 200;
 /// Half the height of a metal 2 run out of a strap to its column
 const RUN_HALF: i64 = 200;
+
+// parts placed freely
 /// A pin longer than this is a rail or strap, a shorter one a pad
 const PAD_LENGTH: i64 = 1_000;
 /// Least distance between landings along a standing rail or strap
 const LANDING_STEP: i64 = 5_000;
 /// Room between the tracks over the parts and the nearest landing
 const BAND_CLEARANCE: i64 = 600;
+
+// row and stacks
+/// Room between a part and the first or last column of its gutter
+pub const GUTTER_MARGIN: i64 = 600;
+/// Step between the columns of a gutter or of a stack
+pub const SLOT_PITCH: i64 = 700;
 /// Room between parts stacked in a row, more than the spacing of two n-wells (nwell.2a)
 pub const STACK_GAP: i64 = 1_500;
 /// Room between stacked parts that have no n-well, whose boxes end at their implants
@@ -61,9 +68,10 @@ const MAX_SLOTS: usize = 32;
 
 const _: () = assert!(SLOT_PITCH >= 2 * HALF_LANDING + MET3_SPACE);
 const _: () = assert!(2 * HALF_LANDING >= 2 * RAIL_VIA_OFFSET - VIA_SIZE);
+const _: () = assert!(HALF_LANDING <= RUN_HALF);
 
-/// Width, spacing and least length of the metal 3 columns. Today's cells use two kinds,
-/// and each keeps its own so that its views stay as they were.
+/// Width, spacing and least length of the metal 3 columns. The bias has narrow columns
+/// and the other cells columns as wide as a via2 landing.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Columns {
     /// Half the width of a column

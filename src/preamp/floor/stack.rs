@@ -12,8 +12,6 @@ use crate::geometry::{Orientation, Rect};
 use crate::sky130::rules::*;
 use crate::sky130::Layer;
 
-const _: () = assert!(HALF_LANDING <= RUN_HALF);
-
 /// Where a via1 on a metal 1 pad or short rail stands for a column at `x`: as near the
 /// column as the landing allows, but clear of the column's via2
 fn pad_via(r: &Rect, x: i64) -> Option<i64> {
