@@ -46,15 +46,11 @@ pub const PIN_MARGIN: i64 = 1_000;
 /// Spacing of the risers that join one cell's supply track to its rail
 pub const SUPPLY_RISER_STEP: i64 = 6_000;
 
-/// Half the width of a metal 3 riser, as wide as the cells' via2 landings, so that a riser
-/// that continues a column leaves no notch
-const HALF_RISER: i64 = HALF_LANDING;
-const _: () = assert!(2 * HALF_RISER >= MET3_WIDTH);
-const _: () = assert!(HALF_RISER - VIA3_SIZE / 2 >= MET3_ENCLOSE_VIA3_SIDE);
+// A riser is as wide as a via2 landing, so that one that continues a column leaves no notch.
+const _: () = assert!(2 * HALF_LANDING >= MET3_WIDTH);
+const _: () = assert!(HALF_LANDING - VIA3_SIZE / 2 >= MET3_ENCLOSE_VIA3_SIDE);
 /// Least length of a riser, for the area of metal 3
-const RISER_LENGTH: i64 = MET3_AREA / (2 * HALF_RISER) + GRID_STEP;
-/// Distance between the two via2 or via3 cuts of a supply joint
-const VIA_STEP: i64 = SUPPLY_VIA_STEP;
+const RISER_LENGTH: i64 = MET3_AREA / (2 * HALF_LANDING) + GRID_STEP;
 
 // ----------------------------------------------------------------------------
 // Floorplan
@@ -256,7 +252,7 @@ impl Block {
             Some(joint) => (&joint.own, &joint.cuts),
             None => (&[], &[]),
         };
-        let reach = MET3_SPACE + HALF_RISER;
+        let reach = MET3_SPACE + HALF_LANDING;
         let blocked: Vec<(i64, i64)> = self
             .obstacles
             .iter()
@@ -296,17 +292,17 @@ impl Block {
 
     /// Two via3 cuts, one above the other, from a riser at `x` onto a rail centred at `y`
     fn rail_joint(&mut self, x: i64, y: i64) -> Result<()> {
-        via3(&mut self.cell, x, y - VIA_STEP / 2)?;
-        via3(&mut self.cell, x, y + VIA_STEP / 2)?;
+        via3(&mut self.cell, x, y - SUPPLY_VIA_STEP / 2)?;
+        via3(&mut self.cell, x, y + SUPPLY_VIA_STEP / 2)?;
         Ok(())
     }
 
     /// A riser at `x` through every via position in `ys`
     fn riser(&mut self, net: &str, x: i64, ys: &[i64]) -> Result<()> {
-        let low = ys.iter().min().copied().unwrap_or(0) - HALF_RISER;
-        let high = ys.iter().max().copied().unwrap_or(0) + HALF_RISER;
+        let low = ys.iter().min().copied().unwrap_or(0) - HALF_LANDING;
+        let high = ys.iter().max().copied().unwrap_or(0) + HALF_LANDING;
         let high = high.max(low + RISER_LENGTH.div_euclid(GRID_STEP) * GRID_STEP + GRID_STEP);
-        let rect = Rect::new(x - HALF_RISER, low, x + HALF_RISER, high);
+        let rect = Rect::new(x - HALF_LANDING, low, x + HALF_LANDING, high);
         strap(&mut self.cell, Layer::Met3, rect)?;
         self.risers.push(Riser {
             net: net.to_string(),
@@ -411,7 +407,7 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
     // rails over the cells' channels, tracks below them
     let rail_y = |k: i64| top - RAIL_WIDTH / 2 - k * (RAIL_WIDTH + WIDE_METAL_SPACE);
     let first_track = top - 2 * (RAIL_WIDTH + WIDE_METAL_SPACE) - TRACK_PITCH / 2;
-    let left = PIN_MARGIN - 2 * HALF_RISER;
+    let left = PIN_MARGIN - 2 * HALF_LANDING;
     let right = cells_x1 + PIN_MARGIN;
     let cut_x0 = cut_x0.ok_or_else(|| Error::parameter("block", "no output half"))?;
     let rail = |net: &str| -> (i64, i64, i64) {
@@ -505,7 +501,7 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
         let track_y = joint.track.centre().y;
         let (target, to_edge) = match level_y(&joint.net) {
             Some(y) => (y, false),
-            None if BOTTOM_PINS.contains(&joint.net.as_str()) => (bottom + HALF_RISER, true),
+            None if BOTTOM_PINS.contains(&joint.net.as_str()) => (bottom + HALF_LANDING, true),
             None => {
                 return Err(Error::parameter(
                     "block",
@@ -513,7 +509,7 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
                 ))
             }
         };
-        let span = (joint.track.x0 + HALF_RISER, joint.track.x1 - HALF_RISER);
+        let span = (joint.track.x0 + HALF_LANDING, joint.track.x1 - HALF_LANDING);
         let (y0, y1) = (track_y.min(target), track_y.max(target));
         let x = block
             .free_x(
@@ -521,8 +517,8 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
                 Some(joint),
                 span,
                 joint.track.centre().x,
-                y0 - VIA_STEP / 2,
-                y1 + VIA_STEP / 2,
+                y0 - SUPPLY_VIA_STEP / 2,
+                y1 + SUPPLY_VIA_STEP / 2,
             )
             .ok_or_else(|| {
                 Error::parameter(
@@ -530,24 +526,24 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
                     format!("no room for a riser of {} on its track", joint.net),
                 )
             })?;
-        if joint.track.height() >= 2 * VIA_STEP {
-            via2(&mut block.cell, x, track_y - VIA_STEP / 2)?;
-            via2(&mut block.cell, x, track_y + VIA_STEP / 2)?;
+        if joint.track.height() >= 2 * SUPPLY_VIA_STEP {
+            via2(&mut block.cell, x, track_y - SUPPLY_VIA_STEP / 2)?;
+            via2(&mut block.cell, x, track_y + SUPPLY_VIA_STEP / 2)?;
         } else {
             via2(&mut block.cell, x, track_y)?;
         }
-        let step = if joint.track.height() >= 2 * VIA_STEP {
-            VIA_STEP / 2
+        let step = if joint.track.height() >= 2 * SUPPLY_VIA_STEP {
+            SUPPLY_VIA_STEP / 2
         } else {
             0
         };
         block.riser(&joint.net, x, &[track_y - step, track_y + step, target])?;
         if to_edge {
             let pin = Rect::new(
-                x - HALF_RISER,
+                x - HALF_LANDING,
                 bottom,
-                x + HALF_RISER,
-                bottom + 2 * HALF_RISER,
+                x + HALF_LANDING,
+                bottom + 2 * HALF_LANDING,
             );
             block.cell.label(&joint.net, Layer::Met3, pin.centre())?;
         } else {
@@ -567,8 +563,8 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
                 None,
                 (x0, x1),
                 (x0 + x1) / 2,
-                y - VIA_STEP,
-                rail_centre + VIA_STEP,
+                y - SUPPLY_VIA_STEP,
+                rail_centre + SUPPLY_VIA_STEP,
             )
             .ok_or_else(|| {
                 Error::parameter("block", format!("no room to feed {net} to its rail"))
@@ -576,7 +572,11 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
         block.riser(
             net,
             x,
-            &[y, rail_centre - VIA_STEP / 2, rail_centre + VIA_STEP / 2],
+            &[
+                y,
+                rail_centre - SUPPLY_VIA_STEP / 2,
+                rail_centre + SUPPLY_VIA_STEP / 2,
+            ],
         )?;
         via3(&mut block.cell, x, y)?;
         block.rail_joint(x, rail_centre)?;
@@ -585,7 +585,7 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
 
     for (net, x0, x1) in &spans {
         let y = level_y(net).unwrap_or(0);
-        let (mut x0, mut x1) = (*x0 - HALF_RISER, *x1 + HALF_RISER);
+        let (mut x0, mut x1) = (*x0 - HALF_LANDING, *x1 + HALF_LANDING);
         if net == "IN" {
             x0 = left;
         }
@@ -617,7 +617,7 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
         let (_, _, rail_centre) = rail(&joint.net);
         let track_y = joint.track.centre().y;
         let count = (joint.track.width() / SUPPLY_RISER_STEP).max(1);
-        let span = (joint.track.x0 + HALF_RISER, joint.track.x1 - HALF_RISER);
+        let span = (joint.track.x0 + HALF_LANDING, joint.track.x1 - HALF_LANDING);
         let (y0, y1) = (track_y.min(rail_centre), track_y.max(rail_centre));
         let mut drawn = 0;
         for k in 0..count {
@@ -627,26 +627,26 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
                 Some(joint),
                 span,
                 want,
-                y0 - VIA_STEP,
-                y1 + VIA_STEP,
+                y0 - SUPPLY_VIA_STEP,
+                y1 + SUPPLY_VIA_STEP,
             ) else {
                 continue;
             };
             if block.risers.iter().any(|r| {
-                r.net == joint.net && r.rect.x0 < x + HALF_RISER && r.rect.x1 > x - HALF_RISER
+                r.net == joint.net && r.rect.x0 < x + HALF_LANDING && r.rect.x1 > x - HALF_LANDING
             }) {
                 continue;
             }
-            via2(&mut block.cell, x, track_y - VIA_STEP / 2)?;
-            via2(&mut block.cell, x, track_y + VIA_STEP / 2)?;
+            via2(&mut block.cell, x, track_y - SUPPLY_VIA_STEP / 2)?;
+            via2(&mut block.cell, x, track_y + SUPPLY_VIA_STEP / 2)?;
             block.riser(
                 &joint.net,
                 x,
                 &[
-                    track_y - VIA_STEP / 2,
-                    track_y + VIA_STEP / 2,
-                    rail_centre - VIA_STEP / 2,
-                    rail_centre + VIA_STEP / 2,
+                    track_y - SUPPLY_VIA_STEP / 2,
+                    track_y + SUPPLY_VIA_STEP / 2,
+                    rail_centre - SUPPLY_VIA_STEP / 2,
+                    rail_centre + SUPPLY_VIA_STEP / 2,
                 ],
             )?;
             block.rail_joint(x, rail_centre)?;
@@ -667,11 +667,18 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
     for k in 0..4 {
         let want = ring.outer.x0 + (2 * k + 1) * ring.outer.width() / 8;
         let span = (
-            ring.met1[1].x0 + 2 * HALF_RISER,
-            ring.met1[1].x1 - 2 * HALF_RISER,
+            ring.met1[1].x0 + 2 * HALF_LANDING,
+            ring.met1[1].x1 - 2 * HALF_LANDING,
         );
         let (y0, y1) = (tie_y.min(vssa_y), tie_y.max(vssa_y));
-        let Some(x) = block.free_x("VSSA", None, span, want, y0 - VIA_STEP, y1 + VIA_STEP) else {
+        let Some(x) = block.free_x(
+            "VSSA",
+            None,
+            span,
+            want,
+            y0 - SUPPLY_VIA_STEP,
+            y1 + SUPPLY_VIA_STEP,
+        ) else {
             continue;
         };
         via1(&mut block.cell, x, tie_y)?;
@@ -679,7 +686,11 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
         block.riser(
             "VSSA",
             x,
-            &[tie_y, vssa_y - VIA_STEP / 2, vssa_y + VIA_STEP / 2],
+            &[
+                tie_y,
+                vssa_y - SUPPLY_VIA_STEP / 2,
+                vssa_y + SUPPLY_VIA_STEP / 2,
+            ],
         )?;
         block.rail_joint(x, vssa_y)?;
         tied += 1;

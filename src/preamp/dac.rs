@@ -166,7 +166,7 @@ impl Dac {
             sink = sink.folded();
         }
         let array = oriented(&sink.build()?, Orientation::MXR90)?;
-        let mut strip = Floor::new(Cell::new(&self.name, &PORTS), Columns::LANDING)
+        let mut floor = Floor::new(Cell::new(&self.name, &PORTS), Columns::LANDING)
             .supplies(&["VDDA", "VSSA"])
             .row("VSSA");
 
@@ -186,7 +186,7 @@ impl Dac {
             sources.push((group, format!("S{group}_"), pin));
             switches.push(part);
         }
-        strip.add_stack(
+        floor.add_stack(
             switches
                 .into_iter()
                 .zip(&sources)
@@ -205,7 +205,7 @@ impl Dac {
             (self.pfet("nor_pb", p, ("N1", "OFS4", "M1"))?, "NORPB_"),
             (self.pfet("inv_pt1", p, ("T1", "N1", "VDDA"))?, "INV1P_"),
         ];
-        strip.add_stack(or_gate.into_iter().map(|(c, p)| (c, p, &[][..])).collect())?;
+        floor.add_stack(or_gate.into_iter().map(|(c, p)| (c, p, &[][..])).collect())?;
 
         // and gate with the half-range source on PBA above it
         let and_gate = vec![
@@ -220,20 +220,20 @@ impl Dac {
                 "P_",
             ),
         ];
-        strip.add_stack(and_gate.into_iter().map(|(c, p)| (c, p, &[][..])).collect())?;
+        floor.add_stack(and_gate.into_iter().map(|(c, p)| (c, p, &[][..])).collect())?;
 
         let sources: Vec<(&str, Rect)> = sources
             .iter()
             .map(|(group, prefix, pin)| {
-                let pin = strip.locate(prefix, pin).expect("switch placed");
+                let pin = floor.locate(prefix, pin).expect("switch placed");
                 (*group, pin)
             })
             .collect();
-        self.join_sink(&mut strip, array, &sources)?;
+        self.join_sink(&mut floor, array, &sources)?;
 
         let mut tracks = vec!["X", "OFS0", "OFS1", "OFS2", "OFS3", "OFS4", "PBA"];
         tracks.extend(["T1", "T3", "VDDA", "VSSA"]);
-        let mut cell = strip.finish(&tracks)?;
+        let mut cell = floor.finish(&tracks)?;
 
         // the units lead the netlist, as they are the first part
         let (mut units, rest): (Vec<_>, Vec<_>) = std::mem::take(&mut cell.devices)
@@ -244,7 +244,7 @@ impl Dac {
         Ok(cell)
     }
 
-    /// Places the turned sink array left of the strip, at a height where the metal 2 from
+    /// Places the turned sink array left of the row, at a height where the metal 2 from
     /// each switch's source to its drain strap crosses no drain line of another group, and
     /// joins its gate, supply and drains
     fn join_sink(&self, floor: &mut Floor, array: Cell, sources: &[(&str, Rect)]) -> Result<()> {
@@ -343,7 +343,7 @@ impl Dac {
         strap(cell, Layer::Met2, pad)?;
         cell.label("NDAC", Layer::Met2, pad.centre())?;
 
-        // supply: down to the level of the strip's bus and along it
+        // supply: down to the level of the row's bus and along it
         let drop = drop.translate(dx, dy);
         let supply = supply.translate(dx, dy);
         let bus = Rect::new(drop.x0, -GUTTER_MARGIN - TRACK_HEIGHT, 400, -GUTTER_MARGIN);
