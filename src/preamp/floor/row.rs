@@ -1,5 +1,5 @@
 // ============================================================================
-// floor/row.rs           Parts in a row, a gutter of columns beside each
+// floor/row.rs           Parts in a row, each with a gutter
 // ============================================================================
 
 use super::{

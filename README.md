@@ -13,6 +13,8 @@ Two commands are used.
 | `make signoff` | builds the crate, writes every cell's views into build/ and runs `signoff run` on signoff/primitives.toml and signoff/preamp.toml (the main job) |
 | `make test` | runs the crate's tests, `mirrorkit check-layout` on the built strip, then `make signoff` (this is what .ci/run calls) |
 
+A change that must keep every view as it was is checked with `make views-unchanged BASE=COMMIT`, which builds that commit and this tree and lists each GDS, SPICE and LEF file that differs.
+
 The project needs the sign-off command `signoff`, which is installed on the project's machines, together with ngspice, Magic, Netgen, KLayout and the SKY130 PDK at `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which .ci/run prints at its end.
 
 The limits and corners are locked. They are copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` and included by the configurations.
@@ -112,7 +114,7 @@ preamp_dac sources 16 LSB into X from one 10/1 um pfet finger on PBA and sinks 0
 
 preamp_stage5 is preamp_stage with the gain trim beside N4A: a base finger under its own cascode on VCAS, and groups of 1, 2, 4 and 8 segments (GAIN0 to GAIN3), each under a cascode whose gate a pass switch puts on VCAS when its bit is high and a pull-down puts on VSS when it is low. The base and each group have a pfet partner on PB that feeds Y with their DC current, the group's partner through a pfet switch driven by the same bit. The trim is also written alone as preamp_trim, with the same parts, so that it is signed off in DRC, LVS, extraction and LEF by itself. It is measured inside preamp_stage5.
 
-The primitives grew four options for these cells. A unit array takes spare places, drawn as dummies with their gates tied down, so that a count that fills no rectangle still sits in one. A mirror or cascode mirror built with `gate_port()` has its gates on a port G instead of its input drain. A Transistor is one row of fingers on one gate with a dummy at each end, and it is a diode where its drain is its gate, or a MOS capacitor (without dummies) where drain and source are the supply. Its refusals are a gate on the supply, a source on the gate, drain and source on one net other than the supply, zero fingers, more fingers than a row holds, and the width, length and grid refusals of the mirrors.
+The primitives grew four options for these cells. A unit array takes spare places, drawn as dummies with their gates tied down, so that a count that fills no rectangle still sits in one. A mirror or cascode mirror built with `gate_port()` has its gates on a port G instead of its input drain. A Transistor is one row of fingers on one gate with a dummy at each end, and it is a diode where its drain is its gate, or a MOS capacitor (without dummies) where drain and source are the supply. Its refusals are a gate on the supply, a source on the gate, drain and source on one net other than the supply, zero fingers, more fingers than a row holds, and the width, length and grid refusals of the mirrors. A cascode mirror also takes the names of its inner nets with `inner_nets()`, which the stage sets to D1 and D4, because a net map renames only the ports of a part and refuses any other net.
 
 ## 4 Command line
 
