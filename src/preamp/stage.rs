@@ -84,13 +84,13 @@ impl Stage {
     /// The stage in two columns: P_IN and P_OUT over N1 and N4A, and NB, N2 and CX turned
     /// upright beside them under the tracks
     fn build_compact(&self) -> Result<Cell> {
+        use Orientation::{R0, R90};
         let ports: &[&str] = match self.trim {
             Some(_) => &PORTS_TRIMMED,
             None => &PORTS,
         };
         let mut floor =
             Floor::new(Cell::new(&self.name, ports), Columns::LANDING).supplies(&["VDD", "VSS"]);
-        use Orientation::{R0, R90};
         let upright = |part: Cell| oriented(&part, R90);
 
         // parts, in the order of the netlist
