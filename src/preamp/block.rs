@@ -2,12 +2,12 @@
 // block.rs               The whole preamplifier as one strip
 // ============================================================================
 
-use crate::cell::{Cell, Instance};
+use crate::cell::Cell;
 use crate::error::{Error, Result};
-use crate::geometry::{Point, Rect, Transform};
+use crate::geometry::{Point, Rect};
 use crate::preamp::bias::Bias;
 use crate::preamp::dac::Dac;
-use crate::preamp::floor::{pin_shape, HALF_LANDING, SUPPLY_VIA_STEP};
+use crate::preamp::floor::{Columns, Floor, Placed, HALF_LANDING, SUPPLY_VIA_STEP};
 use crate::preamp::stage::Stage;
 use crate::primitives::ring::{GuardRing, RingKind, CLEARANCE};
 use crate::route::{strap, via1, via2, via3};
@@ -180,29 +180,18 @@ pub struct Block {
 
 impl Block {
     /// Joints of one placed cell: each port track on a block net, moved to (dx, dy)
-    fn joints(slot: &Slot, dx: i64, dy: i64) -> Result<Vec<Joint>> {
+    fn joints(slot: &Slot, placed: &Placed, dx: i64, dy: i64) -> Result<Vec<Joint>> {
         let shapes = slot.cell.flat_shapes();
         let mut joints = Vec::new();
-        for label in &slot.cell.labels {
-            let Some(position) = slot.cell.ports.iter().position(|p| *p == label.net) else {
-                continue;
-            };
-            let net = &slot.nets[position];
+        for pin in &placed.pins {
+            let net = &pin.net;
             if net.starts_with('G') && !net.starts_with("GAIN") {
                 continue;
             }
-            if label.layer != Layer::Met2 {
+            if pin.layer != Layer::Met2 {
                 continue;
             }
-            let track = pin_shape(&shapes, Layer::Met2, label.at).ok_or_else(|| {
-                Error::parameter(
-                    "block",
-                    format!(
-                        "{} of {} has no metal 2 under its label",
-                        label.net, slot.name
-                    ),
-                )
-            })?;
+            let track = pin.rect.translate(-dx, -dy);
 
             // metal 3 columns that land on this track through a via2
             let cuts: Vec<Rect> = shapes
@@ -229,7 +218,7 @@ impl Block {
                 track: track.translate(dx, dy),
                 own: own.iter().map(|r| r.translate(dx, dy)).collect(),
                 cuts: cuts.iter().map(|r| r.translate(dx, dy)).collect(),
-                supply: label.net.starts_with("VDD") || label.net.starts_with("VSS"),
+                supply: net.starts_with("VDD") || net.starts_with("VSS"),
             });
         }
         Ok(joints)
@@ -335,12 +324,8 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
         .max()
         .unwrap_or(0);
 
-    let mut block = Block {
-        cell: Cell::new("preamp", &PORTS),
-        obstacles: Vec::new(),
-        risers: Vec::new(),
-        placements: Vec::new(),
-    };
+    let mut floor = Floor::new(Cell::new("preamp", &PORTS), Columns::LANDING);
+    let mut placements = Vec::new();
 
     // cells left to right, tops on one line, the ringed ones inside the ring's room
     let mut x = PIN_MARGIN + ring_room;
@@ -359,20 +344,14 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
         }
         let dx = x - boundary.x0;
         let dy = top - drop(slot) - boundary.y1;
-        let at = boundary.translate(dx, dy);
-        joints.extend(Block::joints(slot, dx, dy)?.into_iter().map(|j| (index, j)));
-        for shape in slot.cell.flat_shapes() {
-            if shape.layer == Layer::Met3 {
-                block.obstacles.push(shape.rect.translate(dx, dy));
-            }
-        }
-        block.cell.instances.push(Instance {
-            name: slot.name.to_string(),
-            cell: Box::new(slot.cell.clone()),
-            transform: Transform::translate(dx, dy),
-            nets: slot.nets.clone(),
-        });
-        block.placements.push(Placement {
+        let placed = floor.place_instance(slot.name, &slot.cell, (dx, dy), &slot.nets)?;
+        let at = placed.bbox;
+        joints.extend(
+            Block::joints(slot, &placed, dx, dy)?
+                .into_iter()
+                .map(|j| (index, j)),
+        );
+        placements.push(Placement {
             instance: slot.name.to_string(),
             cell: slot.cell.name.clone(),
             at,
@@ -393,6 +372,12 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
     }
     let cells_x1 = x - CELL_GAP;
     let _ = last_input_x1;
+    let mut block = Block {
+        obstacles: floor.blocked(Layer::Met3),
+        cell: floor.into_cell(),
+        risers: Vec::new(),
+        placements,
+    };
 
     // guard ring on VSSA around the DAC and stage 1
     let ring_box = ring_box.ok_or_else(|| Error::parameter("block", "nothing in the ring"))?;

@@ -6,7 +6,7 @@ mod free;
 mod row;
 mod stack;
 
-use crate::cell::{check_net_map, rename, Cell, Shape};
+use crate::cell::{check_net_map, rename, Cell, Instance, Shape};
 use crate::error::{Error, Result};
 use crate::geometry::{Orientation, Point, Rect, Transform};
 use crate::route::{strap, via1, via2};
@@ -235,8 +235,8 @@ pub struct Floor {
     supplies: Vec<String>,
     parts: Vec<Part>,
     pins: Vec<Pin>,
-    /// Metal 2 of the parts
-    blocked: Vec<Rect>,
+    /// Metal 2 and metal 3 of the parts
+    blocked: Vec<Shape>,
     /// Metal 2 drawn by the floor, with its net
     routes: Vec<(String, Rect)>,
     columns: Vec<Column>,
@@ -362,12 +362,7 @@ impl Floor {
                 part: part.name.clone(),
             });
         }
-        self.blocked.extend(
-            part.shapes
-                .iter()
-                .filter(|s| s.layer == Layer::Met2)
-                .map(|s| s.rect.translate(at.0, at.1)),
-        );
+        self.block(&part.shapes, at);
         self.parts.push(Part {
             name: part.name.clone(),
             prefix: prefix.to_string(),
@@ -380,6 +375,90 @@ impl Floor {
         self.cell.place(part, at.0, at.1, prefix, nets)?;
         self.pins.extend(pins.iter().cloned());
         Ok(Placed { bbox, pins })
+    }
+
+    /// Places `cell` whole as the instance `name`, moved by `offset`, with `nets` on its
+    /// ports in order. Its pins are its labelled ports.
+    pub fn place_instance(
+        &mut self,
+        name: &str,
+        cell: &Cell,
+        offset: (i64, i64),
+        nets: &[String],
+    ) -> Result<Placed> {
+        let outline = cell
+            .boundary
+            .or_else(|| cell.bbox())
+            .ok_or_else(|| Error::parameter("floor", format!("{name} has no shapes")))?;
+        let bbox = outline.translate(offset.0, offset.1);
+        if let Some(other) = self.parts.iter().find(|p| p.bbox.overlaps(&bbox)) {
+            return Err(Error::parameter(
+                "floor",
+                format!("{name} overlaps {}", other.name),
+            ));
+        }
+        let shapes = cell.flat_shapes();
+        let mut pins = Vec::new();
+        for label in &cell.labels {
+            let position = cell.ports.iter().position(|p| *p == label.net);
+            let (Some(net), Some(rect)) = (
+                position.and_then(|k| nets.get(k)),
+                pin_shape(&shapes, label.layer, label.at),
+            ) else {
+                return Err(Error::parameter(
+                    "floor",
+                    format!("{} of {name} is no port on a drawn shape", label.net),
+                ));
+            };
+            pins.push(Pin {
+                net: net.clone(),
+                layer: label.layer,
+                rect: rect.translate(offset.0, offset.1),
+                part: name.to_string(),
+            });
+        }
+        self.block(&shapes, offset);
+        self.parts.push(Part {
+            name: name.to_string(),
+            prefix: name.to_string(),
+            bbox,
+            transform: Transform::translate(offset.0, offset.1),
+        });
+        self.cell.instances.push(Instance {
+            name: name.to_string(),
+            cell: Box::new(cell.clone()),
+            transform: Transform::translate(offset.0, offset.1),
+            nets: nets.to_vec(),
+        });
+        self.pins.extend(pins.iter().cloned());
+        Ok(Placed { bbox, pins })
+    }
+
+    /// Records the metal 2 and metal 3 of a part moved by `offset`
+    fn block(&mut self, shapes: &[Shape], offset: (i64, i64)) {
+        self.blocked.extend(
+            shapes
+                .iter()
+                .filter(|s| matches!(s.layer, Layer::Met2 | Layer::Met3))
+                .map(|s| Shape {
+                    layer: s.layer,
+                    rect: s.rect.translate(offset.0, offset.1),
+                }),
+        );
+    }
+
+    /// The parts' shapes on `layer`
+    pub fn blocked(&self, layer: Layer) -> Vec<Rect> {
+        self.blocked
+            .iter()
+            .filter(|s| s.layer == layer)
+            .map(|s| s.rect)
+            .collect()
+    }
+
+    /// The cell as placed, for a caller that routes it on other layers and closes it
+    pub fn into_cell(self) -> Cell {
+        self.cell
     }
 
     /// Where a rectangle of the part placed with `prefix`, in the part's own coordinates,
@@ -621,8 +700,9 @@ impl Floor {
 
     /// Every routed metal 2 shape clear of the parts' metal 2 and the routes of other nets
     fn check_metal2(&self) -> Result<()> {
+        let blocked = self.blocked(Layer::Met2);
         for (net, rect) in &self.routes {
-            for part in &self.blocked {
+            for part in &blocked {
                 if gap(rect, part) < MET2_SPACE && self.owner(part) != Some(net.as_str()) {
                     return Err(Error::rule(
                         "m2.2",
