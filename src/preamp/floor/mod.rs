@@ -226,9 +226,9 @@ fn track_height(supplies: &[String], net: &str) -> i64 {
 // ----------------------------------------------------------------------------
 
 /// Parts placed at chosen places and orientations, freely, in a row with gutters or in
-/// stacks. Their pins are joined to metal 3 columns, which climb to metal 2 tracks that
-/// carry the port labels. Routed metal 2 is checked against the parts' metal 2 of other
-/// nets, and the columns against each other.
+/// stacks, or whole cells placed as instances. The pins of the parts are joined to metal 3
+/// columns, which climb to metal 2 tracks that carry the port labels. Routed metal 2 is
+/// checked against the parts' metal 2 of other nets, and the columns against each other.
 pub struct Floor {
     cell: Cell,
     dimensions: Columns,

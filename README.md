@@ -93,7 +93,7 @@ Every diffusion is kept within 15 um of a tap of its own kind (LU.2 for nfets, L
 
 ## 3 Preamplifier cells
 
-The preamplifier's cells are drawn from the primitives above and signed off alone in signoff/preamp.toml, and then placed as instances in the strip `preamp`, which is signed off in the same file. Every port of a cell is labelled on a metal 2 track in a channel at the top of the cell. Every cell places its parts on one floor (src/preamp/floor), which joins each pin to a metal 3 column and each column to its track. The bias places its parts freely with the columns over them, and the stage places its parts freely and joins each pin to a column that it chooses. Stage 5's trim stands in stacks with the columns over each stack, and the DAC's decoder stands in a row, each pin leaving on a metal 3 column in a gutter at the right of its part. The report "Preamplifier strip" (doc/preamp_strip.rst) gives the floorplan, the area, the rail table and the layout faults. The report "Preamplifier stage and bias cells" (doc/preamp_cells.rst) gives the devices, the sizing of the bias and the figures after extraction.
+The preamplifier's cells are drawn from the primitives above and signed off alone in signoff/preamp.toml, and then placed as instances in the strip `preamp`, which is signed off in the same file. Every port of a cell is labelled on a metal 2 track in a channel at the top of the cell. Every cell places its parts on one floor (src/preamp/floor), which joins each pin to a metal 3 column and each column to its track. The bias places its parts freely with the columns over them, and the stage places its parts freely and joins each pin to a column that it chooses. Stage 5's trim stands in stacks with the columns over each stack, and the DAC's decoder stands in a row, each pin leaving on a metal 3 column in a gutter at the right of its part. The strip places its cells on a floor too, as instances, and routes them on its own risers and metal 4 tracks. The report "Preamplifier strip" (doc/preamp_strip.rst) gives the floorplan, the area, the rail table and the layout faults. The report "Preamplifier stage and bias cells" (doc/preamp_cells.rst) gives the devices, the sizing of the bias and the figures after extraction.
 
 The table lists the ports.
 
