@@ -13,6 +13,8 @@ Two commands are used.
 | `make signoff` | builds the crate, writes every cell's views into build/ and runs `signoff run` on signoff/primitives.toml and signoff/preamp.toml (the main job) |
 | `make test` | runs the crate's tests, `mirrorkit check-layout` on the built strip, then `make signoff` (this is what .ci/run calls) |
 
+A change that must keep every view as it was is checked with `make views-unchanged BASE=COMMIT`, which builds that commit and this tree and lists each GDS, SPICE and LEF file that differs.
+
 The project needs the sign-off command `signoff`, which is installed on the project's machines, together with ngspice, Magic, Netgen, KLayout and the SKY130 PDK at `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which .ci/run prints at its end.
 
 The limits and corners are locked. They are copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` and included by the configurations.
@@ -91,7 +93,7 @@ Every diffusion is kept within 15 um of a tap of its own kind (LU.2 for nfets, L
 
 ## 3 Preamplifier cells
 
-The preamplifier's cells are drawn from the primitives above and signed off alone in signoff/preamp.toml, and then placed as instances in the strip `preamp`, which is signed off in the same file. Every port of a cell is labelled on a metal 2 track in a channel at the top of the cell. The stage, the bias and the DAC's array place their parts freely, with metal 3 columns over the parts. The DAC's decoder and stage 5's trim place theirs side by side, each pin leaving on a metal 3 column in a gutter at the right of its part. The report "Preamplifier strip" (doc/preamp_strip.rst) gives the floorplan, the area, the rail table and the layout faults. The report "Preamplifier stage and bias cells" (doc/preamp_cells.rst) gives the devices, the sizing of the bias and the figures after extraction.
+The preamplifier's cells are drawn from the primitives above and signed off alone in signoff/preamp.toml, and then placed as instances in the strip `preamp`, which is signed off in the same file. Every port of a cell is labelled on a metal 2 track in a channel at the top of the cell. Every cell places its parts on one floor (src/preamp/floor), which joins each pin to a metal 3 column and each column to its track. The bias places its parts freely with the columns over them, and the stage places its parts freely and joins each pin to a column that it chooses. Stage 5's trim stands in stacks with the columns over each stack, and the DAC's decoder stands in a row, each pin leaving on a metal 3 column in a gutter at the right of its part. The strip places its cells on a floor too, as instances, and routes them on its own risers and metal 4 tracks. The report "Preamplifier strip" (doc/preamp_strip.rst) gives the floorplan, the area, the rail table and the layout faults. The report "Preamplifier stage and bias cells" (doc/preamp_cells.rst) gives the devices, the sizing of the bias and the figures after extraction.
 
 The table lists the ports.
 
@@ -112,7 +114,7 @@ preamp_dac sources 16 LSB into X from one 10/1 um pfet finger on PBA and sinks 0
 
 preamp_stage5 is preamp_stage with the gain trim beside N4A: a base finger under its own cascode on VCAS, and groups of 1, 2, 4 and 8 segments (GAIN0 to GAIN3), each under a cascode whose gate a pass switch puts on VCAS when its bit is high and a pull-down puts on VSS when it is low. The base and each group have a pfet partner on PB that feeds Y with their DC current, the group's partner through a pfet switch driven by the same bit. The trim is also written alone as preamp_trim, with the same parts, so that it is signed off in DRC, LVS, extraction and LEF by itself. It is measured inside preamp_stage5.
 
-The primitives grew four options for these cells. A unit array takes spare places, drawn as dummies with their gates tied down, so that a count that fills no rectangle still sits in one. A mirror or cascode mirror built with `gate_port()` has its gates on a port G instead of its input drain. A Transistor is one row of fingers on one gate with a dummy at each end, and it is a diode where its drain is its gate, or a MOS capacitor (without dummies) where drain and source are the supply. Its refusals are a gate on the supply, a source on the gate, drain and source on one net other than the supply, zero fingers, more fingers than a row holds, and the width, length and grid refusals of the mirrors.
+The primitives grew four options for these cells. A unit array takes spare places, drawn as dummies with their gates tied down, so that a count that fills no rectangle still sits in one. A mirror or cascode mirror built with `gate_port()` has its gates on a port G instead of its input drain. A Transistor is one row of fingers on one gate with a dummy at each end, and it is a diode where its drain is its gate, or a MOS capacitor (without dummies) where drain and source are the supply. Its refusals are a gate on the supply, a source on the gate, drain and source on one net other than the supply, zero fingers, more fingers than a row holds, and the width, length and grid refusals of the mirrors. A cascode mirror also takes the names of its inner nets with `inner_nets()`, which the stage sets to D1 and D4, because a net map renames only the ports of a part and refuses any other net.
 
 ## 4 Command line
 
@@ -131,7 +133,7 @@ The primitives grew four options for these cells. A unit array takes spare place
 | `mirrorkit check-layout GDS` | the rail and guard-ring check of a strip: fails when two of VDDA, VDDO, VSSA and VSSO are joined, when no closed p-tap loop on VSSA holds every device of the instances on IN, or on any shape it cannot read |
 | `mirrorkit equations (--gm S \| --kp A/V2) --cgs F --cdb F [options]` | prints Eq. 1, 2, 5, 7, 8 and 9 of the Scaleable Preamplifier for the given device values; a missing value gives one error line |
 
-A bad parameter gives one line naming the parameter or rule, a non-zero exit and no files. The classes refused are a ratio side of zero, a width or length under the kit's minimum (for the cascode unit too), a value off the 5 nm grid, a width that does not split into the fingers, zero fingers, an unknown device, more fingers than a row holds, a pair whose finger count has no common centroid in one row (an odd count), and diffusion that the cell's taps cannot bring within the latch-up distance (rule LU.2 or LU.3).
+Every command prints its options and their defaults with `--help`. A bad parameter gives one line naming the parameter or rule, a non-zero exit and no files. The classes refused are a ratio side of zero, a width or length under the kit's minimum (for the cascode unit too), a value off the 5 nm grid, a width that does not split into the fingers, zero fingers, an unknown device, more fingers than a row holds, a pair whose finger count has no common centroid in one row (an odd count), and diffusion that the cell's taps cannot bring within the latch-up distance (rule LU.2 or LU.3).
 
 ## 5 Benches
 
