@@ -1,5 +1,5 @@
 ==============================================================================
-Mirror ratios at the supply and temperature crossings
+Ratios and the preamplifier at the supply and temperature crossings
 ==============================================================================
 
 1 Design
@@ -180,12 +180,47 @@ with its cascode gate on ground, and has no headroom left for a larger
 gate-source voltage. The nfet cascode mirrors keep CAS at most 1.29 V, below
 the supply at every crossing, so their clamp is never reached.
 
-6 Open items
+6 Preamplifier strip
+====================
+
+The strip's calibrated benches trim, ac and noise run at the four crossings
+beyond the sign-off corners, each over 40 mismatch samples, against the
+binding limits of the specification (case S3 of "Design review findings and
+their coverage", Section 4.1). The strip is extracted with parasitics "c", as
+in its sign-off, and every run finds its own offset and gain codes before it
+measures. The configuration is signoff/crossings_preamp.toml, the second run
+of ``make crossings``. It has its own corners and limits, so it signs nothing
+off.
+
+The figures below come from one run of ``signoff run
+signoff/crossings_preamp.toml`` on the views of commit 6bf291d, made on
+2026-12-23 from 22:40 UTC on five cores in 28 minutes (108 processor-minutes).
+Its last line was::
+
+   SIGNOFF PASS crossings_preamp: 6 passed; not applicable: rebuilt, goals, faults
+
+The table gives the worst figure of each row over the 40 samples of each
+crossing. The offset is 3 sigma about the mean.
+
+==========  ===================  ==========  =========  ========  =========
+Row         Limit                ss_cold     ff_hot     ss_lowrc  ff_highrc
+==========  ===================  ==========  =========  ========  =========
+gain        46.7 to 48.7 dB      48.016      47.437     47.507    47.451
+offset      +-2.0 uA             -0.379      0.425      0.412     -0.378
+bandwidth   at least 100 MHz     130.89      103.53     101.52    141.83
+noise       at most 200 nA       71.43       85.70      84.45     74.36
+==========  ===================  ==========  =========  ========  =========
+
+Every row is met at every crossing. The bandwidth is the thin one, as at the
+sign-off corner ss. It is least at 85 C and 1.62 V, with 101.52 MHz at ss with
+low res and cap and 103.53 MHz at ff, so the slow corner's margin comes from
+temperature and supply as much as from process. Slow and cold, the tightest
+case for headroom, leaves 130.89 MHz, and its gain is the highest, 0.68 dB
+under the upper limit.
+
+7 Open items
 ============
 
 No cell missed a row at any crossing, so the study adds no row to the pending
-list and no case to the sign-off configuration of the primitives.
-The crossing run asked for by case S3 of "Design review findings and their
-coverage" (Section 4.1), with the calibrated trim, ac and noise benches of the
-preamplifier and mismatch samples at every crossing, is a different run. It
-stays pending under mirrorkit:crossings.
+list and no case to the sign-off configurations. The preamplifier's crossing
+run of case S3 is the one of Section 6.

@@ -32,8 +32,8 @@ mismatch samples. In that run the largest error of the 1:3 cells was -0.019 %
 (cascode_n_1to3 at ss), and that of the size list +0.6595 %
 (size_mirror_p_1to2_w1 at ff). The offset rows give the sigma of the pairs'
 input-referred offset over 40 mismatch samples at tt, as stretch rows. The
-crossing study of the primitives is reported in "Mirror ratios at the supply and
-temperature crossings".
+crossing study of the primitives and of the strip is reported in "Ratios and
+the preamplifier at the supply and temperature crossings".
 
 .. list-table::
    :header-rows: 1
@@ -280,11 +280,12 @@ Temperatures are taken as 233.15 K, 300.15 K and 358.15 K.
        and 85 C with both codes held. For stage 5 that means 81 times the sum
        of the offset drift and the rounding residual must stay well below
        I_B, which the mirror sizes or an offset tracking scheme must provide.
-     - The held bench (``mirrorkit bench held``) finds the codes at 27 C and
-       measures gain, bandwidth and the least N1 current at -40 C and 85 C in
-       the same session. The project's rows held_gain and held_bandwidth hold
-       it over 40 samples and the three corners (doc/preamp_strip.rst,
-       Section 6). Before the block was drawn, the stage study
+     - The ac bench (``mirrorkit bench ac``) holds the codes found at 27 C
+       and measures gain, bandwidth and the least N1 current at -40 C and
+       85 C in its own session, after finding the codes again at 27 C where
+       the corner runs at another temperature. The project's rows held_gain
+       and held_bandwidth hold it over 40 samples and the three corners
+       ("Preamplifier strip", Section 6). Before the block was drawn, the stage study
        (Section 6.2) held the 27 C DAC code of every tt sample: at a3 the least
        N1 current is 32.7 uA at -40 C and 40.8 uA at 85 C, while at the 50 uA
        point a1 stage 5 fell to 7.2 uA at -40 C, as the case said.
@@ -314,9 +315,11 @@ Temperatures are taken as 233.15 K, 300.15 K and 358.15 K.
        offset.
      - The stage study (Section 6.1) raised I_B to 65 uA in every stage, so
        81 (0.21 + 0.5) = 57.5 uA stays below 0.9 I_B = 58.5 uA with an LSB of
-       0.42 uA that still reaches 4 sigma. No LSB meets both at 50 uA. The DAC
-       and the eye bench at the worst residual offset are not built yet and
-       are listed under mirrorkit:offset-dac and preamp:spec.
+       0.42 uA that still reaches 4 sigma. No LSB meets both at 50 uA. The
+       eye bench runs at the codes found and again with half the largest DAC
+       step (0.288 uA) taken from IN, and prints the least N1 current of
+       stage 5 over the pattern in both (stretch rows eye and eye_worst,
+       "Preamplifier strip", Section 8).
    * - S3
      - The operating range allows ss silicon at -40 C and 1.62 V, the
        tightest case of Section 4.2, but the locked ss corner is at 85 C.
@@ -335,10 +338,11 @@ Temperatures are taken as 233.15 K, 300.15 K and 358.15 K.
      - At every crossing the calibrated trim, ac and noise benches must run
        with mismatch samples against the binding limits. The stage study must
        include slow-cold (ss, -40 C, 1.62 V) before layout.
-     - Not built yet in the block. Listed in signoff/pending under
-       mirrorkit:crossings. The stage study ran slow-cold with 40 samples
-       (Section 6.3). At a3 every sample was searched, with at least 59.0 uA in
-       N1, 204 MHz and 0.103 V of headroom.
+     - ``make crossings`` runs the strip's calibrated trim, ac and noise
+       benches at the four crossings over 40 samples each against the binding
+       limits, and every row was met ("Ratios and the preamplifier at the
+       supply and temperature crossings", Section 6). The stage study ran
+       slow-cold with 40 samples before layout (Section 6.3).
    * - S4
      - Section 7.6 puts the four sampled benches (trim, ac, dc, noise) at about
        17 CPU-minutes. The case counts 4 x 3 corners x 40 samples = 480
@@ -481,7 +485,9 @@ signoff/pending.
      - Risk to the eye row.
      - The eye bench runs its own .noise at the same corner and codes in the
        same session and prints the rms that it used.
-     - Not built yet. Step 5, under the stretch row eye (preamp:spec).
+     - The eye bench runs its own noise sweep at its codes in its own session
+       and prints the rms that it injected (noise_na), "Preamplifier strip",
+       Section 8.
    * - D5
      - The bias branches need about 100 uA at their devices' densities, not
        60 uA, the trim draws 10 to 98 uA more, and one eye transient took

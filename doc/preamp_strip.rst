@@ -141,20 +141,38 @@ connectivity from ``klayout.db`` on the same files (test
 5 Sign-off
 ==========
 
-The strip is extracted with parasitics "c" because of the split substrate. In
-the full ``signoff run signoff/preamp.toml`` on commit 912d18d (eight cores,
-shared with a second run pinned to two of them) DRC took 23 s, LVS 9 s and
-extraction 10 s for all six cells together. The whole run took 2136 s of wall
-time and 11647 s of processor time, and ended in SIGNOFF FAIL on the one row
-that the next commit lists as pending, held_bandwidth (Section 6).
+The strip is extracted with parasitics "c" because of the split substrate.
+The preamplifier's configuration runs ngspice with KLU (``options = "klu"``
+under ``[spice]``), which solves the extracted netlists about four times
+faster than Sparse 1.3. On the stage-5 trim deck of one sample it gave the
+same figures to six digits in 24 s against 91 s. ngspice 45 runs no noise
+analysis under KLU, so the noise sweeps of the noise and eye benches go back
+to Sparse 1.3 in their sessions. The held figures are printed by the ac bench
+in its own session, which saves a read of the strip for each sample.
+
+The run of record for the figures of Sections 5 and 6 is a CI run on a clean
+clone of commit 494c37b, ``CI=true bash .ci/run`` pinned to two cores
+(``taskset -c 0,1``) while other runs shared the remaining six. It ended
+green in 2984 s, with SIGNOFF PASS for the primitives and SIGNOFF OPEN for
+the preamplifier, every failure on the pending list.
+
+========================================  ==========
+Step                                      Time (s)
+========================================  ==========
+install                                   2
+cargo test                                131
+check-layout and the primitives' sign-off 90
+preamplifier sign-off                     2761
+of which the faults                       496
+whole CI run                              2984
+========================================  ==========
 
 The faults below are planted by signoff in a copy of the project, one at a
 time. Each patch in tests/faults says in its first lines that it is a
-deliberate test bug. In the run on commit 912d18d all six were caught, in
-645 s. The layout faults were caught in the same way in the CI run on commit
-ce0675a. In two_fingers the offset of stage 1 is past the DAC's range, so the
-calibration prints its one-line reason and the trim bench prints a gain of
--71.6 to -78.8 dB over the 40 samples, which the gain row judges.
+deliberate test bug. All six were caught in that run. In two_fingers the
+offset of stage 1 is past the DAC's range, so the calibration prints its
+one-line reason and the trim bench prints a gain of -71.9 to -76.7 dB over
+the 40 samples, which the gain row judges.
 
 ==================  =========================================  ==========================
 Fault               Patch                                      Caught by
@@ -170,39 +188,35 @@ two_fingers         stage 1 with a 1:2 N mirror                spec:gain
 5.1 Bench times
 ---------------
 
-The table gives the wall time of one run of each bench in the same run on
-commit 912d18d (the sampled rows run 40 samples at tt, and a bench with a row
-at the corners runs three more), from its command or deck to its log, with eight runs in
-parallel. The quiet column is one run of each command bench alone on an idle
-machine at tt, on the strip of commit 0cbf792. The estimate of the
-architecture (Section 7.6) was 8 s a run.
+The table gives the wall time of one run of each bench in the same run, from
+its command or deck to its log, with two runs in parallel (the sampled rows
+run 40 samples at tt, and a bench with a row at the corners runs three more).
+The eye came later and is timed in Section 8. The column before KLU is the
+median of the run on commit 912d18d with eight runs in parallel.
 
 ========  =====  ===========  ==========  ===============  ==================
-Bench     Runs   Median (s)   Max (s)     Sum (minutes)    Quiet, one run (s)
+Bench     Runs   Median (s)   Max (s)     Sum (minutes)    Before KLU (s)
 ========  =====  ===========  ==========  ===============  ==================
-trim      40     16.2         27.9        10.7             14.1
-ac        43     16.7         24.9        12.2             21.4
-dc        40     14.2         20.0        9.5              17.3
-noise     40     14.9         21.1        10.0             11.2
-held      40     14.7         19.5        9.7              15.3
-psrr      3      14.7         23.0        0.8              15.4
-step      3      35.2         36.3        1.8              27.5
-offset    3      2.7          3.7         0.1
-stage     43     15.6         20.4        11.1
-bias      43     3.3          5.9         2.5
-dac       43     35.1         40.9        25.1
-trim5     43     141.9        178.8       101.1
+trim      43     12.4         30.1        9.2              16.2
+ac        43     11.6         21.5        9.5              16.7
+dc        43     10.3         15.2        7.4              14.2
+noise     43     9.8          16.5        7.5              14.9
+held                                                       14.7
+psrr      3      8.5          11.0        0.4              14.7
+step      3      21.6         26.9        1.1              35.2
+offset    3      1.7          2.2         0.1              2.7
+stage     43     4.4          6.4         3.3              15.6
+bias      43     1.9          2.8         1.4              3.3
+dac       43     19.9         25.7        13.7             35.1
+trim5     43     28.8         37.0        20.9             141.9
 ========  =====  ===========  ==========  ===============  ==================
 
-About 10 s of each calibrated run is ngspice reading the extracted strip
-with the kit's models, and the 15 search steps take about 3 s. The whole
-preamplifier sign-off used 194 processor-minutes, so on two cores it needs
-at least 97 minutes and CI does not fit its 60 minutes there. The largest
-item is not the calibration but the stage-5 trim deck (trim5), which sweeps
-the trim codes in 142 s a run. A CI run pinned to two cores
-(``taskset -c 0,1``) on a clean clone of commit 912d18d spent 204 s in
-``cargo test`` and 115 s in the primitives' sign-off before the preamplifier
-sign-off, which had not ended when this was written.
+The runs add up to 75 minutes, against 194 processor-minutes for the whole
+sign-off before KLU. About 6 s of each calibrated run is ngspice reading the
+extracted strip with the kit's mismatch models, whose subcircuits expand for
+every device, and the 15 search steps take about 3 s. The stage-5 trim deck
+and the DAC deck are still the largest items, because each code's operating
+point on the netlist with parasitics "rc" needs gmin stepping.
 
 6 Calibrated figures
 ====================
