@@ -24,6 +24,11 @@ vx   x 0 1.25
 
 .control
 
+* A 100 GOhm shunt on every node lets the codes above 15 converge without gmin
+* stepping, which halves the deck's time. In a run at tt it moved the LSB by
+* 0.01 % and the DNL by 0.0003 LSB.
+option rshunt=1e11
+
 * ----------------------------------------------------------------------------
 * Current at every code
 * ----------------------------------------------------------------------------
