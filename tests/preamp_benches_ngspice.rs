@@ -17,7 +17,22 @@ use std::collections::BTreeMap;
 use std::path::PathBuf;
 use std::process::Command;
 
-const VDD: f64 = 1.8;
+/// The corner of the second methods: the kit's tt at 27 C and 1.8 V, or a run
+/// folder's own header from STRIP_HEADER with STRIP_VDD and STRIP_TEMP
+fn corner() -> (Option<PathBuf>, f64, f64) {
+    match std::env::var("STRIP_HEADER") {
+        Ok(path) => {
+            let number = |key: &str| -> f64 {
+                std::env::var(key)
+                    .unwrap_or_else(|_| panic!("{key} goes with STRIP_HEADER"))
+                    .parse()
+                    .unwrap_or_else(|_| panic!("{key} is not a number"))
+            };
+            (Some(PathBuf::from(path)), number("STRIP_VDD"), number("STRIP_TEMP"))
+        }
+        Err(_) => (None, 1.8, 27.0),
+    }
+}
 
 fn netlist() -> PathBuf {
     let path = std::env::var("STRIP_NETLIST")
@@ -30,15 +45,19 @@ fn netlist() -> PathBuf {
     path
 }
 
-/// A run folder with the kit's typical corner at 27 C and 1.8 V
+/// A run folder at the corner of the second methods
 fn views(name: &str) -> Views {
-    let folder = bench_run::run_dir_at(&format!("second_{name}"), "tt", VDD, 27);
+    let (header, vdd, temp) = corner();
+    let folder = bench_run::run_dir_at(&format!("second_{name}"), "tt", vdd, temp as i32);
+    if let Some(header) = header {
+        std::fs::copy(&header, folder.join("header.spice")).unwrap();
+    }
     Views {
         header: folder.join("header.spice"),
         netlist: netlist(),
         folder,
-        vdd: VDD,
-        temp: 27.0,
+        vdd,
+        temp,
     }
 }
 
@@ -74,7 +93,7 @@ fn sources(codes: Codes) -> String {
         let level = |prefix: &str, code: u32| {
             let bit: u32 = words[0].trim_start_matches(prefix).parse().unwrap();
             if code >> bit & 1 == 1 {
-                VDD
+                corner().1
             } else {
                 0.0
             }
@@ -157,7 +176,7 @@ fn offset_code_against_all_32_codes() {
     let mut control = String::new();
     for code in 0..32u32 {
         for bit in 0..5 {
-            let level = if code >> bit & 1 == 1 { VDD } else { 0.0 };
+            let level = if code >> bit & 1 == 1 { corner().1 } else { 0.0 };
             control += &format!("alter vofs{bit} dc={level}\n");
         }
         control += &format!(
