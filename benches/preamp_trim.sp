@@ -32,11 +32,6 @@ vgain3 gain3 0 dc 0
 
 .control
 
-* A 100 GOhm shunt on every node lets each operating point of the "rc" netlist
-* converge without gmin stepping, in 0.7 of the time. In a run at tt it moved
-* the span, the balance and N1's movement by less than 0.03 %.
-option rshunt=1e11
-
 * ----------------------------------------------------------------------------
 * Input bias that zeroes the load current at code 0
 * ----------------------------------------------------------------------------

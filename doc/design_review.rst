@@ -502,3 +502,64 @@ signoff/pending.
        cells", Section 6). The bias rows hold every branch to its target.
        .ci/run prints the time of every step. The trim and the eye wait for
        steps 2 and 5.
+
+6 Findings of the margins review
+================================
+
+The table below gives the findings of the review of the margins plan in
+"Design review of the architecture" that the block covers so far. E1, E2 and
+E4 belong to the second margins step and stay with the rows and pending
+entries that name them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 11 26 24
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - E3
+     - A target of 100 processor-minutes for the preamplifier's sign-off
+       leaves no room for Release 3 within 60 minutes on two cores.
+     - Release 3 misses the 60 minute limit.
+     - The preamplifier's sign-off, the eye and Release 3's comparisons stay
+       at most 90 processor-minutes, and the Verilog-A model runs inside each
+       corner bench's session.
+     - The sign-off runs ngspice with KLU, and the held figures come from the
+       ac bench's session. The CI run on two cores of commit 494c37b, before
+       the eye, took 2984 s in all and 2761 s for the preamplifier, whose
+       bench runs add up to 75 minutes ("Preamplifier strip", Section 5).
+       The run with the eye is in Section 8 of that report.
+   * - E5
+     - ngspice's trnoise joins its samples by straight lines, so its density
+       falls as sinc^4(f NT). With NT = 5 ns only 0.63 of the rms lies below
+       100 MHz, and the eye saw at most 80 % of the rms it printed.
+     - Costs margin on the eye row.
+     - NT is 1 ns (0.3 dB down at 100 MHz), NA is the square root of the
+       largest input-referred density below 100 MHz over 2 NT, and the eye
+       prints the rms that it injected over 1 kHz to 100 MHz.
+     - The eye bench injects samples 1 ns apart with NA so set, joined by
+       straight lines as trnoise does, from a fixed seed, because trnoise
+       itself gives other samples on every run. Its noise_na is the rms of
+       2 NA^2 NT sinc^4(f NT) over the band (cargo tests
+       injected_rms_follows_the_sinc4_density and
+       trnoise_density_is_0_287_db_down_at_100_mhz), and the rms of the
+       source in an ngspice transient matches the density asked for within
+       2 % (injected_rms_follows_the_density_asked_for_ngspice).
+   * - E6
+     - Signoff's sampled rows run at tt. The calibrated ac bench at ss over 40
+       samples gave 100.53 to 104.73 MHz, a mean of 102.54 MHz and a sigma of
+       1.22 MHz, 2.1 sigma above 100 MHz.
+     - Costs margin on the bandwidth row.
+     - The bandwidth row gets a twin over 40 samples at ss, and the mean
+       there sits 4 sigma above 100 MHz. The coupling of G5 to VCAS is the
+       first place to regain it.
+     - Row bandwidth_ss runs the ac bench over 40 samples at ss, and rows
+       held_gain_ss and held_bandwidth_ss read the same runs. G of stage 5
+       runs between its supply tracks (21.9 fF to vcas became 16.5 fF), which
+       puts the mean at ss 2.99 sigma above 100 MHz. CX of 0.28 pF instead of
+       0.30 pF gave 6.35 sigma, but it is not drawn while the trim balance
+       over mismatch is marginal ("Preamplifier strip", Section 6.2). The
+       held twins at ss miss and are listed in signoff/pending.

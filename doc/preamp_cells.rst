@@ -80,9 +80,9 @@ devices.
      - Y, PB, VDD, VDD
    * - CX
      - sky130_fd_pr__nfet_01v8
-     - 10
+     - 5
      - 0.935
-     - 4
+     - 8
      - VSS, X, VSS, VSS
 
 N2 is the study's two 20/0.15 um fingers drawn as four of 10 um, so that its
@@ -289,6 +289,12 @@ drain current from the same run. The table gives the values.
      - 797
      - 101
      - 2483
+
+Eight fingers of 5/0.87 um would give 0.280, 0.278, 0.283 and 0.282 pF in an
+ngspice run at 1 MHz with X at 1.25 V, against 0.301, 0.298, 0.304 and
+0.302 pF for the drawn 5/0.935 um fingers in the same run. That smaller CX was
+tried for the bandwidth at ss and is not drawn ("Preamplifier strip",
+Section 6.2).
 
 The PBIAS lines sit 1.06 to 1.24 V below their supplies, where the pfet
 capacitor is in inversion (5.7 to 6.3 fF/um2), so 336 um2 of gate a line
