@@ -225,8 +225,8 @@ architecture".
        and the spec fault are timed before the CI budget is relied on
        (Section 7.6).
      - One ngspice launch per corner and sample and bench. .ci/run prints the
-       time of each step, and the CI time on two cores is given in
-       doc/preamp_strip.rst, Section 5. See also S4.
+       time of each step. CI on a clean clone pinned to two cores took 2723 s
+       on commit 2a77acf ("Preamplifier strip", Section 5). See also S4.
    * - R9
      - The area budget left out the bias decoupling and the long pfet sources
        of R6. Decoupling each bias line to a 1 MHz pole takes about 2,900 um2
@@ -365,9 +365,9 @@ Temperatures are taken as 233.15 K, 300.15 K and 358.15 K.
        sample as the calibration did.
      - Codes are not reused. Signoff runs benches in parallel and in no fixed
        order, so each sampled bench calibrates its own sample in its own
-       session (architecture Section 5.1), which also removes the checking
-       step. The launches are counted as above, and the measured time of each
-       bench and of CI on two cores is in doc/preamp_strip.rst, Section 5.
+       session, which also removes the checking step. The launches are
+       counted as above, and the measured time of each bench and of CI on two
+       cores is in "Preamplifier strip", Section 5.
 
 4.2 CI time of the sampled benches
 ----------------------------------
@@ -500,8 +500,9 @@ signoff/pending.
        1.6/2 um fingers at 5 uA) and the VCAS branch of 16.25 uA, 156.25 uA
        by design, 56 uA over the budget table ("Preamplifier stage and bias
        cells", Section 6). The bias rows hold every branch to its target.
-       .ci/run prints the time of every step. The trim and the eye wait for
-       steps 2 and 5.
+       .ci/run prints the time of every step. One eye run took 154 s in the
+       CI run on two cores of commit 2a77acf ("Preamplifier strip",
+       Section 5.1).
 
 6 Findings of the margins review
 ================================
@@ -527,11 +528,12 @@ entries that name them.
      - The preamplifier's sign-off, the eye and Release 3's comparisons stay
        at most 90 processor-minutes, and the Verilog-A model runs inside each
        corner bench's session.
-     - The sign-off runs ngspice with KLU, and the held figures come from the
-       ac bench's session. The CI run on two cores of commit 494c37b, before
-       the eye, took 2984 s in all and 2761 s for the preamplifier, whose
-       bench runs add up to 75 minutes ("Preamplifier strip", Section 5).
-       The run with the eye is in Section 8 of that report.
+     - The sign-off runs ngspice with KLU, the held figures come from the ac
+       bench's session, and the DAC deck shunts every node by 100 GOhm. The
+       CI run on two cores of commit 2a77acf, with the eye and the rows at
+       ss, took 2723 s in all and 2541 s for the preamplifier, whose bench
+       runs add up to 70 minutes ("Preamplifier strip", Section 5). Release
+       3's model comparison is not built yet, so its share is not measured.
    * - E5
      - ngspice's trnoise joins its samples by straight lines, so its density
        falls as sinc^4(f NT). With NT = 5 ns only 0.63 of the rms lies below

@@ -150,28 +150,32 @@ analysis under KLU, so the noise sweeps of the noise and eye benches go back
 to Sparse 1.3 in their sessions. The held figures are printed by the ac bench
 in its own session, which saves a read of the strip for each sample.
 
-The run of record for the figures of Sections 5 and 6 is a CI run on a clean
-clone of commit 494c37b, ``CI=true bash .ci/run`` pinned to two cores
-(``taskset -c 0,1``) while other runs shared the remaining six. It ended
-green in 2984 s, with SIGNOFF PASS for the primitives and SIGNOFF OPEN for
-the preamplifier, every failure on the pending list.
+The run of record for the figures of Sections 5, 6 and 8 is a CI run on a
+clean clone of commit 2a77acf, ``CI=true bash .ci/run`` pinned to two cores
+(``taskset -c 2,3``) while the other six were nearly idle. It ended green,
+with SIGNOFF PASS for the primitives and SIGNOFF OPEN for the preamplifier,
+every failure on the pending list. The table gives its steps beside two
+earlier runs on two cores: commit 494c37b, before the eye and the rows at ss,
+with six cores of other runs beside it, and commit 1e5792b, with CX of
+0.28 pF (Section 6.2), which failed on the row trim_balance.
 
-========================================  ==========
-Step                                      Time (s)
-========================================  ==========
-install                                   2
-cargo test                                131
-check-layout and the primitives' sign-off 90
-preamplifier sign-off                     2761
-of which the faults                       496
-whole CI run                              2984
-========================================  ==========
+========================================  ==========  ==========  ==========
+Step                                      2a77acf     494c37b     1e5792b
+                                          (s)         (s)         (s)
+========================================  ==========  ==========  ==========
+install                                   1           2           2
+cargo test                                115         131         123
+the primitives                            66          90          74
+preamplifier sign-off                     2541        2761        failed
+of which the faults                       416         496         395
+whole CI run                              2723        2984        2777
+========================================  ==========  ==========  ==========
 
 The faults below are planted by signoff in a copy of the project, one at a
 time. Each patch in tests/faults says in its first lines that it is a
-deliberate test bug. All six were caught in that run. In two_fingers the
-offset of stage 1 is past the DAC's range, so the calibration prints its
-one-line reason and the trim bench prints a gain of -71.9 to -76.7 dB over
+deliberate test bug. All six were caught in the run of record. In
+two_fingers the offset of stage 1 is past the DAC's range, so the calibration
+prints its one-line reason and the trim bench prints a gain of -71.9 to -76.7 dB over
 the 40 samples, which the gain row judges.
 
 ==================  =========================================  ==========================
@@ -188,91 +192,117 @@ two_fingers         stage 1 with a 1:2 N mirror                spec:gain
 5.1 Bench times
 ---------------
 
-The table gives the wall time of one run of each bench in the same run, from
-its command or deck to its log, with two runs in parallel (the sampled rows
-run 40 samples at tt, and a bench with a row at the corners runs three more).
-The eye came later and is timed in Section 8. The column before KLU is the
-median of the run on commit 912d18d with eight runs in parallel.
+The table gives the wall time of one run of each bench in the run of
+record, from its command or deck to its log, with two runs in parallel (the
+sampled rows run 40 samples at tt, the ac bench 40 more at ss, and a bench
+with a row at the corners runs three more). The last column is the median of
+the run on commit 912d18d, before KLU, with eight runs in parallel.
 
 ========  =====  ===========  ==========  ===============  ==================
 Bench     Runs   Median (s)   Max (s)     Sum (minutes)    Before KLU (s)
 ========  =====  ===========  ==========  ===============  ==================
-trim      43     12.4         30.1        9.2              16.2
-ac        43     11.6         21.5        9.5              16.7
-dc        43     10.3         15.2        7.4              14.2
-noise     43     9.8          16.5        7.5              14.9
+trim      43     8.0          22.0        6.4              16.2
+ac        83     11.1         19.8        15.7             16.7
+dc        43     8.4          13.8        6.4              14.2
+noise     43     7.7          12.4        5.9              14.9
 held                                                       14.7
-psrr      3      8.5          11.0        0.4              14.7
-step      3      21.6         26.9        1.1              35.2
-offset    3      1.7          2.2         0.1              2.7
-stage     43     4.4          6.4         3.3              15.6
-bias      43     1.9          2.8         1.4              3.3
-dac       43     19.9         25.7        13.7             35.1
-trim5     43     28.8         37.0        20.9             141.9
+psrr      3      7.8          10.2        0.4              14.7
+step      3      23.5         24.8        1.2              35.2
+eye       3      153.9        155.7       7.7
+offset    3      1.7          2.0         0.1              2.7
+stage     43     3.6          4.6         2.7              15.6
+bias      43     1.7          2.0         1.2              3.3
+dac       43     10.6         15.9        7.8              35.1
+trim5     43     19.8         27.5        14.6             141.9
 ========  =====  ===========  ==========  ===============  ==================
 
-The runs add up to 75 minutes, against 194 processor-minutes for the whole
-sign-off before KLU. About 6 s of each calibrated run is ngspice reading the
-extracted strip with the kit's mismatch models, whose subcircuits expand for
-every device, and the 15 search steps take about 3 s. The stage-5 trim deck
-and the DAC deck are still the largest items, because each code's operating
-point on the netlist with parasitics "rc" needs gmin stepping.
+The runs add up to 70 minutes, against 194 processor-minutes for the whole
+sign-off before KLU, and the faults re-run the gain row's 40 samples once
+more. The architecture's budget of 90 processor-minutes for the
+preamplifier's sign-off with the eye therefore holds for the benches, with
+the faults and the layout checks beside them. About 6 s of each calibrated
+run is ngspice reading the extracted strip with the kit's mismatch models,
+whose subcircuits expand for every device, and the 15 search steps take about
+3 s. The stage-5 trim deck is the largest item, because each code's operating
+point on the netlist with parasitics "rc" needs gmin stepping. The DAC deck
+has the same trouble at the codes above 15, and a 100 GOhm shunt on every
+node halves its time there. A shunt in the trim deck moved the balance at ss
+from 3.033 uA to 2.970 uA, within ngspice's default reltol of the load
+currents it is the difference of, so the trim deck runs without it and that
+row keeps its listed figure.
 
 6 Calibrated figures
 ====================
 
 Every binding row is measured on the extracted strip at the codes that
 ``mirrorkit calibrate`` finds for that corner or sample, in the same ngspice
-session (architecture Section 5.1). The table gives the worst figure of each
-row in the run on commit 912d18d over 40 samples at tt. The rows of signoff
-hold mismatch samples at tt only, so each binding row and each held row has a
-twin of the project's own (NAME_corners) at tt, ss and ff without samples.
-Their worst figures, in a run of those rows alone on commit 912d18d, are in
-the last column.
+session. The rows of signoff hold mismatch samples at tt only, so each binding
+row and each held row has a twin of the project's own (NAME_corners) at tt, ss
+and ff without samples. The table gives the worst figure of each row in the
+run of record of Section 5 (commit 494c37b).
 
 ==========================  ===================  ==================  ============  ========  ==================
 Row                         Limit                Worst of samples    Where         Status    Worst of corners
 ==========================  ===================  ==================  ============  ========  ==================
 gain                        46.7 to 48.7 dB      47.485 dB           sample 22     met       47.556 dB (tt)
-bandwidth                   at least 100 MHz     116.76 MHz          sample 8      met       103.57 MHz (ss)
+bandwidth                   at least 100 MHz     118.59 MHz          sample 8      met       105.16 MHz (ss)
 supply_current              at most 2.0 mA       1.744 mA            sample 18     met       1.719 mA (ss)
-noise                       at most 200 nA       78.28 nA            sample 17     met       83.49 nA (ss)
+noise                       at most 200 nA       78.26 nA            sample 17     met       83.14 nA (ss)
 offset (3 sigma)            +-2.0 uA             -0.410 uA           samples       met       0.141 uA (tt)
 area                        at most 20000 um2    19989 um2                         met
-held_gain                   46.7 to 48.7 dB      47.399 dB           sample 17     met       46.979 dB (ss)
-held_bandwidth              at least 100 MHz     99.48 MHz           sample 17     missed    103.64 MHz (ss)
+held_gain                   46.7 to 48.7 dB      47.400 dB           sample 17     met       46.980 dB (ss)
+held_bandwidth              at least 100 MHz     101.01 MHz          sample 17     met       105.23 MHz (ss)
 psrr (stretch)              at least 30 dB                                         met       46.21 dB (ss)
-peaking (stretch)           at most 3 dB                                           met       1.379 dB (tt)
-overshoot (stretch)         at most 25 %                                           met       10.71 % (tt)
+peaking (stretch)           at most 3 dB                                           met       1.059 dB (tt)
+overshoot (stretch)         at most 25 %                                           met       10.48 % (tt)
 ==========================  ===================  ==================  ============  ========  ==================
 
-The calibration finds offset codes from 11 to 21 and gain codes from 1 to 3.
-The least N1 current after the search is 47.3 uA at 1.8 V, and 21.0 uA at
--40 C or 85 C with the codes of 27 C. The transimpedance at 1 MHz is 11.8 to
-12.2 kOhm, the step settles to 1 % in 18 to 27 ns, and the supply current
-is 1.665 to 1.744 mA.
+The held bandwidth, 99.48 MHz at 85 C in sample 17 on commit 912d18d, is met
+since G of stage 5 runs between its supply tracks (commit 6bf291d). In the
+stage 5 of commit 912d18d the G track ran beside VCAS across the trim, and the
+extraction put 21.9 fF between g5 and vcas, which fed stage 5 back into every
+cascode of the chain. Between VDD and VSS it couples 16.5 fF to vcas, and at
+tt the peaking fell from 1.38 dB to 1.06 dB and the bandwidth rose from
+124.2 MHz to 126.1 MHz. Where the remaining 16.5 fF lies has not been
+traced. The table gives the wiring capacitance of X and G of every stage in
+the strip's extraction of the run of record, with its largest couplings. X
+of stage 1 is IN, X of stage k + 1 is Y of stage k (y1 to y4), and Y of
+stage 5 is OUT.
 
-The held bandwidth misses by 0.5 % in one sample at 85 C. It read
-105.05 MHz at least in a run on commit 3a14c0d, before stage 5 and the bias
-were redrawn for the area row. In the redrawn stage 5 the G track runs beside
-VCAS across the trim, with 21.9 fF of coupling between G5 and VCAS against
-5.7 fF before, and the peaking rose from 0.99 dB to 1.38 dB. The row is listed
-in signoff/pending, and the next attempt moves G between the supply tracks of
-stage 5 at the same height.
+=====  ===========  ===================================================
+Net    Total (fF)   Largest couplings (fF)
+=====  ===========  ===================================================
+IN     88.9         VSSA 30.5, VDDA 14.8, y1 9.0, pba 7.8, ndac 7.5
+y1     125.3        VDDA 37.2, pba 26.4, VSSA 14.9, D4 of stage 1 10.3
+y2     124.5        VDDA 37.4, pba 26.4, VSSA 17.1, D4 of stage 2 10.3
+y3     140.1        VDDA 25.4, pba 20.3, nbias 13.5, VDDO 12.8, vcas 11.9
+y4     134.1        VDDO 39.4, pbo 29.7, VSSO 16.1, OUT 12.2
+OUT    171.0        VDDO 51.3, pbo 29.0, VSSO 12.8, y4 12.2, vcas 11.6
+g1     43.6         VSSA 20.4, VDDA 11.1, D4 of stage 1 4.7, nbias 3.0
+g2     43.6         VSSA 20.1, VDDA 11.3, D4 of stage 2 4.7, nbias 3.1
+g3     43.6         VSSA 20.1, VDDA 11.3, D4 of stage 3 4.7, nbias 3.1
+g4     44.0         VSSO 20.1, VDDO 11.5, D4 of stage 4 4.7, nbias 3.1
+g5     130.6        VSSO 63.7, VDDO 21.5, vcas 16.5, D4 of stage 5 4.7
+=====  ===========  ===================================================
 
-The figures that signoff takes as printed were held once against a second
-method on the extracted strip of commit 912d18d at tt with the kit's own
-library file, in tests/preamp_benches_ngspice.rs. Those cases need the
-extracted strip of a sign-off run, so ``cargo test`` skips them, and they were
-run by hand with ``--ignored`` on the commit that followed 912d18d. All seven
-passed, with the bench at gain code 2 and offset code 15. The offset code matched a sweep of all
-32 codes at the same gain code, and the gain, bandwidth, peaking and
-transimpedance matched a plain deck with ``meas`` within 0.01 dB, 1 %,
-0.05 dB and 0.1 %. The noise matched ``.noise`` in a plain deck within 1 %
-and its own integrated spectrum within 3 %. The supply current matched a
-plain operating point, and the least N1 current the current through the N1
-cascodes. The psrr, the held gain at -40 C and 85 C and the overshoot matched
-plain decks at the same codes.
+The couplings to vcas that remain are g5 (16.5 fF), y3 (11.9 fF), which
+crosses the bias between stages 3 and 4, and OUT (11.6 fF), which stage 5
+carries across its trim to the right edge. The capacitance of each net to its
+own supplies loads the node but feeds nothing back.
+
+The figures that signoff takes as printed are held against a second method
+on the extracted strip of the run of record at tt with the kit's own library
+file and Sparse 1.3, in tests/preamp_benches_ngspice.rs. Those cases need the
+extracted strip of a sign-off run, so ``cargo test`` passes them over, and
+they were run with ``--ignored`` and STRIP_NETLIST set to that strip. All
+seven passed. The offset code matched a sweep of all 32 codes at the same gain
+code, and the gain, bandwidth, peaking and transimpedance matched a plain deck
+with ``meas`` within 0.01 dB, 1 %, 0.05 dB and 0.1 %. The noise matched
+``.noise`` in a plain deck within 1 % and its own integrated spectrum within
+3 %. The supply current matched a plain operating point, and the least N1
+current the current through the N1 cascodes. The psrr, the held gain at
+-40 C and 85 C (now printed by the ac bench) and the overshoot matched plain
+decks at the same codes.
 
 6.1 Mid-code figures
 --------------------
@@ -294,6 +324,66 @@ ff      95.07               49.03              -0.336
 The offset at the corners, without mismatch, is the systematic part. It lies
 well inside the DAC's range of 6.1 uA or more each way, which the stretch row
 offset_in_mid checks.
+
+
+6.2 Bandwidth at ss over samples
+--------------------------------
+
+Signoff's sampled rows run at tt, and the bandwidth is thinnest at ss. The
+row bandwidth_ss therefore runs the ac bench over 40 samples at ss, and the
+rows held_gain_ss and held_bandwidth_ss read the held figures of the same
+runs. The plan asks for the mean bandwidth at ss to sit 4 sigma above
+100 MHz (design review E6). The table gives the steps tried, each from
+``signoff sim signoff/preamp.toml ac --corner ss --samples 40`` on the tree
+named, with the seeds of the sign-off, except the first line, which is the
+review's own run with other seeds and with codes found by a sweep of every code.
+
+==================================  ========  ========  ========  ==========  ============
+Tree                                Least     Mean      Sigma     Mean less   Peaking at
+                                    (MHz)     (MHz)     (MHz)     100 MHz     tt (dB)
+                                                                  in sigma
+==================================  ========  ========  ========  ==========  ============
+commit 192eaaa (review E6)          100.53    102.54    1.22      2.1         1.38
+G5 between the supply tracks        101.52    104.08    1.37      2.99        1.06
+(commit 6bf291d)
+and CX of 7 fingers, 0.26 pF        107.34    110.42    1.45      7.2         1.87
+and CX of 5/0.87 um, 0.28 pF        104.81    107.73    1.22      6.35        1.45
+(commit 1e5792b)
+==================================  ========  ========  ========  ==========  ============
+
+CX of 0.28 pF met the plan's 4 sigma with the peaking at 1.45 dB at tt and
+0.79 dB at ff and an overshoot of 11.8 %. It is not drawn. The smaller CX
+changes the extracted netlist of every stage, and with it the order of the
+devices and so the mismatch draws of each sample. With those draws the
+sampled row trim_balance missed in 4 of 40 samples (3.70 uA against 3 uA, CI
+run on commit 1e5792b), where the drawn strip's draws give at most 2.93 uA.
+Over both sets of draws the balance has a mean near 1.76 uA and a sigma near
+0.77 uA, so the trim balance, not the bandwidth, decides the next step, and
+CX stays at 0.30 pF until the trim's partners track their segments. The
+strip is left at the second line of the table, 3.0 sigma, and its figures at
+ss are in the run of record below.
+
+The table gives the ac bench's figures over the 40 samples at ss in the run
+of record. doc/ss_histogram.svg, written by doc/ss_histogram.py from the
+command logs of those runs, draws their distributions.
+
+==================  ===========  ===========  ===========  ===========
+Figure              Least        Mean         Greatest     Sigma
+==================  ===========  ===========  ===========  ===========
+bandwidth (MHz)     101.52       104.08       106.43       1.37
+gain (dB)           47.507       47.652       47.829       0.088
+peaking (dB)        0.402        0.670        0.882        0.100
+==================  ===========  ===========  ===========  ===========
+
+The held twins at ss miss. With the codes found at 27 C held at -40 C, the
+gain of sample 1 falls to 46.643 dB, and held at 85 C the bandwidth of
+sample 26 is 98.964 MHz (2 and 1 of 80 values). Both are listed in
+signoff/pending. The ac bench was held once against a plain deck with
+``meas`` at ss sample 1 and its codes (the case ac_figures_against_meas run
+with STRIP_HEADER, STRIP_VDD and STRIP_TEMP set to that sample's run folder,
+on the strip with CX of 0.28 pF). The gain matched to every printed digit,
+the bandwidth within 0.002 MHz of 108.124 MHz, the peaking within 0.004 dB
+and the transimpedance to every digit.
 
 7 Cells after the redraw
 ========================
@@ -319,3 +409,74 @@ The second VDD column of stage 5 brought the movement of N1 over the trim codes
 at ff from 1.02 uA, on the first stacked layout, to 0.65 uA, and the trim
 balance at the corners from 4.24 uA to 3.04 uA. The DAC's LSB rose with the
 bias redraw, most likely because NF now sits farther from PA.
+
+8 Eye
+=====
+
+The eye bench (``mirrorkit bench eye``) finds the sample's codes with the
+pattern's average, 0.5 uA, at IN, so that the offset code cancels it. It then
+runs its own noise sweep at those codes and takes the largest input-referred
+density below 100 MHz. The pattern is one PRBS7 period of 127 bits at
+155.52 Mb/s after 10 settling bits, from 0 to 1 uA with 100 ps edges. The
+noise is white at that density, as NA = sqrt(density / 2 NT) with NT = 1 ns.
+It is drawn as Gaussian samples 1 ns apart from a fixed seed, joined by
+straight lines as trnoise joins its own, and scaled by a transconductor whose
+gain the bench sets to NA. trnoise itself gives other samples on every run in
+ngspice 45, whatever the seed, and two runs of the same sample differed by
+30 uA in height. The bench runs three transients in one session, with the
+noise, with the noise and half the largest DAC step (0.288 uA) taken from IN,
+which starves stage 5, and without noise. Each prints open, the height at the
+load at the best phase over two bits of delay, the phase, and the least N1
+current of stage 5 over the evaluated bits. noise_na is the rms that the
+source injects from 1 kHz to 100 MHz, from its density 2 NA^2 NT
+sinc^4(f NT).
+
+The table gives the figures of the run of record of Section 5 (commit
+2a77acf). Heights are load currents, against an ideal swing of 243 uA.
+
+==============================  ==========  ==========  ==========
+Figure                          tt          ss          ff
+==============================  ==========  ==========  ==========
+largest density (pA/rtHz)       79.0        74.7        83.3
+noise_na (nA)                   781.2       738.9       824.1
+height with noise (uA)          -455.8      -455.5      -549.9
+height at the worst residual    -374.5      -394.2      -479.6
+height without noise (uA)       214.6       189.3       237.6
+N1 of stage 5, least, no noise  5.84        8.03        30.47
+open (row eye)                  0           0           0
+==============================  ==========  ==========  ==========
+
+The eye is closed at every corner with the injected noise, and N1 of stage 5
+cuts off. The noise is the reason. The input-referred density rises toward
+100 MHz, where the 0.5 pF at IN makes it largest, so white noise at that
+density carries 781 nA over the band at tt, against the 77 nA that the noise
+row integrates at tt. Without noise the eye is open by 215 uA of 243 uA at
+tt. With the noise row's 77 nA at the input and that opening, referred to the
+input as 0.88 uA, the eye would keep a Q of 0.88 / 2 / 0.077, about 5.7. The
+rows eye and eye_worst are stretch rows and are listed in signoff/pending as
+misses, and eye_quiet, a row of the project's own, is met.
+
+Without noise N1 of stage 5 falls to 5.8 uA at tt on the zeros. The
+transient's operating point, with the first bits' 1 uA at IN, puts 85.7 uA in
+N1 of stage 5, and a zero takes 1 uA times the gain of stages 1 to 4 (about
+80) from it, which leaves about 5.7 uA. This is the third DAC rule of
+design review E1 seen on the strip, and it belongs to the second margins
+step.
+
+The height is held against a count made from one printed eye. The tables
+that the tt run left in its folder (eye.txt and eye_quiet.txt, time, load
+current and N1's drain currents) were read by doc/eye_count.py, which
+interpolates the load current at every bit and phase on the same grid and
+takes the least one less the greatest zero, apart from the bench's code. It gave -455.7821 uA and
+214.5740 uA at phases 4.9833 ns and 4.3081 ns, the bench's figures to every
+printed digit. The injected rms is held to ngspice: the bench's own noise
+source over a 20 us transient gives an rms within 1 % of the full-band
+integral of its density (cargo test
+injected_rms_follows_the_density_asked_for_ngspice).
+
+Two eyes of the tt run are drawn by doc/eye_svg.py from those tables, with
+the bench's phase dashed: doc/eye_tt.svg with the injected noise and
+doc/eye_tt_quiet.svg without it.
+
+One eye run took 154 s in the run of record, of which each of the three
+transients of 894 ns takes under a minute (Section 5.1).
