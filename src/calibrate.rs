@@ -305,10 +305,11 @@ pub fn start(views: &Views, name: &str, title: &str) -> Result<Session> {
 pub fn start_with(views: &Views, name: &str, title: &str, extra: &str) -> Result<Session> {
     let path = views.folder.join(format!("{name}.sp"));
     let text = deck(views, title);
-    let text = match text.rfind(".end") {
-        Some(end) => format!("{}{extra}{}", &text[..end], &text[end..]),
-        None => text,
-    };
+    let end = text
+        .rfind("\n.end")
+        .ok_or_else(|| simulation("the bench deck has no .end line".into()))?
+        + 1;
+    let text = format!("{}{extra}{}", &text[..end], &text[end..]);
     std::fs::write(&path, text).map_err(|e| Error::Io(format!("{}: {e}", path.display())))?;
     Session::start(&path, &views.folder)
 }

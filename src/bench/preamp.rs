@@ -293,16 +293,21 @@ fn dc(
 fn noise(calibrator: &mut Calibrator<Session>, found: &Calibration) -> Result<Vec<String>> {
     calibrator.set(found.codes)?;
     let spice = calibrator.spice();
-
-    // ngspice 45 runs no noise analysis under KLU, which the sign-off selects for
-    // speed, so the noise sweep goes back to Sparse 1.3.
-    spice.command("option sparse")?;
-    spice.command(&format!(
-        "noise v(load,term) iin dec {NOISE_POINTS_PER_DECADE} {NOISE_START:e} {NOISE_STOP:e}"
-    ))?;
+    noise_sweep(spice, NOISE_STOP)?;
     let total = spice.value("inoise_total")?;
     spice.command("destroy all")?;
     Ok(vec![format!("in_rms_na = {:.4}", 1e9 * total)])
+}
+
+/// Input-referred noise from NOISE_START to `stop` at the present codes. ngspice 45
+/// runs no noise analysis under KLU, which the sign-off selects for speed, so the
+/// sweep goes back to Sparse 1.3.
+fn noise_sweep(spice: &mut Session, stop: f64) -> Result<()> {
+    spice.command("option sparse")?;
+    spice.command(&format!(
+        "noise v(load,term) iin dec {NOISE_POINTS_PER_DECADE} {NOISE_START:e} {stop:e}"
+    ))?;
+    Ok(())
 }
 
 fn psrr(calibrator: &mut Calibrator<Session>, found: &Calibration) -> Result<Vec<String>> {
@@ -395,10 +400,7 @@ fn eye_bench(
 
     // noise density at the codes found
     let spice = calibrator.spice();
-    spice.command("option sparse")?;
-    spice.command(&format!(
-        "noise v(load,term) iin dec {NOISE_POINTS_PER_DECADE} {NOISE_START:e} {EYE_NOISE_STOP:e}"
-    ))?;
+    noise_sweep(spice, EYE_NOISE_STOP)?;
     spice.command("setplot previous")?;
     let freqs = spice.vector("real(frequency)")?;
     let spectrum = spice.vector("inoise_spectrum")?;
