@@ -12,7 +12,7 @@ TRIM   := $(CELLS) $(CASES)/preamp_stage5_schematic.spice
 BENCH  := ../../benches
 DAC    := $(CASES)/preamp_bias_schematic.spice $(CASES)/preamp_dac_schematic.spice
 
-.PHONY: all sizing corners samples tables dac dac_sizing dac_corners dac_samples dac_tables trim trim_sizes trim_corners trim_samples trim_bandwidth trim_tables trim_short clean
+.PHONY: all sizing corners samples tables dac dac_sizing dac_corners dac_samples dac_tables trim trim_sizes trim_corners trim_samples trim_bandwidth trim_tables trim_short trim_drift clean
 
 all: sizing corners samples tables
 
@@ -110,6 +110,14 @@ trim_short:
 	CORNERS="tt ss ff" ./trim_sizes.sh p8.6 1.5 1.5 16.6 8.6 8 3.3 2.0
 	CORNERS="tt ss ff sscold" ./trim_sizes.sh drawn 1.5 1.5 16.6 8.3 8 3.3 2.0
 	@for run in w1.8 w2.0 w2.2 p8.2 p8.4 p8.6 drawn; do ./tabulate.sh trim_$$run; done
+
+# ----------------------------------------------------------------------------
+# Gain trim: drift of the segment's and the partners' shares over the corners
+# ----------------------------------------------------------------------------
+
+trim_drift:
+	CORNERS="tt ss ff" ./run.sh trim_drift trim_drift.sp
+	@./tabulate.sh trim_drift
 
 clean:
 	rm -rf work

@@ -21,7 +21,7 @@ for corner in tt ss ff sscold; do
     figures "$log" | awk -v c="$corner" '{ printf "%-8s %-14s %10.4f\n", c, $1, $2 }'
 done
 
-samples=$(ls -d "$here"/work/mc_$name/tt.* 2>/dev/null | wc -l)
+samples=$( (ls -d "$here"/work/mc_$name/tt.* 2>/dev/null || true) | wc -l)
 if (( samples > 0 )); then
     echo "# $name, $samples mismatch samples at tt"
     printf "%-14s %4s %10s %10s %10s %10s\n" figure n min max mean sigma
