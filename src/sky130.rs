@@ -124,6 +124,8 @@ pub mod rules {
     pub const NWELL_ENCLOSE_NTAP: i64 = 180;
     /// nwell.1: nwell width
     pub const NWELL_WIDTH: i64 = 840;
+    /// nwell.2a: nwell spacing, wells nearer than this are merged
+    pub const NWELL_SPACE: i64 = 1_270;
 
     /// poly.1a: poly width
     pub const POLY_WIDTH: i64 = 150;

@@ -9,6 +9,7 @@ use crate::preamp::floor::{
     Columns, Floor, CHANNEL_MARGIN, HALF_LANDING, SUPPLY_TRACK_HEIGHT, TRACK_GAP, TRACK_HEIGHT,
 };
 use crate::primitives::fingers::Fingers;
+use crate::sky130::rules::{NWELL_SPACE, NWELL_WIDTH};
 use crate::sky130::{Device, Layer};
 
 /// Code inputs, GAIN3 the MSB
@@ -137,8 +138,31 @@ impl Trim {
     pub fn lay(&self, floor: &mut Floor, x: i64, y: i64) -> Result<Rect> {
         let mut x = x;
         let mut outline: Option<Rect> = None;
+        let mut left_well: Option<Rect> = None;
         for parts in self.stacks()? {
+            let top = parts
+                .last()
+                .map(|(part, _)| (part_well(part), part.bbox()))
+                .ok_or_else(|| Error::parameter("trim", "a stack with no parts"))?;
             let stack = floor.stack(parts, x, y, PART_GAP, &TRACKED, "")?;
+
+            // The partners' wells, all on VDD, are joined where neighbouring stacks
+            // bring them nearer than the well spacing.
+            let well = match top {
+                (Some(well), Some(bbox)) => {
+                    Some(well.translate(stack.x0 - bbox.x0, stack.y1 - bbox.y1))
+                }
+                _ => None,
+            };
+            if let (Some(left), Some(right)) = (left_well, well) {
+                let (y0, y1) = (left.y0.max(right.y0), left.y1.min(right.y1));
+                let gap = right.x0 - left.x1;
+                if gap > 0 && gap < NWELL_SPACE && y1 - y0 >= NWELL_WIDTH {
+                    floor.rect(Layer::Nwell, Rect::new(left.x1, y0, right.x0, y1))?;
+                }
+            }
+            left_well = well;
+
             x = stack.x1 + STACK_GAP;
             outline = Some(outline.map_or(stack, |o| o.union(&stack)));
         }
@@ -206,6 +230,16 @@ impl Trim {
         }
         Ok(stacks)
     }
+}
+
+/// Bounding box of a part's n-well
+fn part_well(part: &Cell) -> Option<Rect> {
+    Rect::bounding(
+        part.shapes
+            .iter()
+            .filter(|s| s.layer == Layer::Nwell)
+            .map(|s| &s.rect),
+    )
 }
 
 /// Nets that leave the trim on tracks
