@@ -2,7 +2,9 @@
 // calibrate.rs           Offset and gain searches on ideal stand-ins
 // ============================================================================
 
-use mirrorkit::bench::preamp::{bandwidth, n1_devices, overshoot_settle, peaking_db};
+use mirrorkit::bench::preamp::{
+    bandwidth, n1_devices, overshoot_settle, peaking_db, worst_input, WORST_RESIDUAL,
+};
 use mirrorkit::calibrate::{
     self, failure, guard_agrees, nearer, parse_echo, parse_print, Calibration, Calibrator, Codes,
     Session, Spice, Views,
@@ -353,4 +355,33 @@ fn n1_devices_are_found_for_every_stage_or_fail() {
     let without = text.replace("X40 ", "* X40 ").replace("X41 ", "* X41 ");
     let error = n1_devices(&without).unwrap_err().to_string();
     assert!(error.contains("no N1 device of stage 4"), "{error}");
+}
+
+fn found_with(load: f64, gain_real: f64) -> Calibration {
+    Calibration {
+        codes: Codes { offset: 15, gain: 7 },
+        load,
+        gain_db: 47.6,
+        gain_real,
+        guard: (0.665, 0.665),
+        unmet: None,
+        steps: 0,
+    }
+}
+
+#[test]
+fn worst_input_cancels_the_residual_then_draws_half_a_step() {
+    // 2.43 uA at the load through -243 is -0.01 uA at IN, which +0.01 uA cancels
+    let drawn = worst_input(&found_with(2.43e-6, -243.0));
+    assert!((drawn - (0.01e-6 - WORST_RESIDUAL)).abs() < 1e-12, "{drawn}");
+
+    // the other sense of residual, and of gain
+    let drawn = worst_input(&found_with(-2.43e-6, -243.0));
+    assert!((drawn - (-0.01e-6 - WORST_RESIDUAL)).abs() < 1e-12, "{drawn}");
+    let drawn = worst_input(&found_with(2.43e-6, 243.0));
+    assert!((drawn - (-0.01e-6 - WORST_RESIDUAL)).abs() < 1e-12, "{drawn}");
+
+    // with no residual the bench draws exactly half the largest step from IN
+    assert_eq!(worst_input(&found_with(0.0, -243.0)), -WORST_RESIDUAL);
+    assert!(WORST_RESIDUAL > 0.0);
 }

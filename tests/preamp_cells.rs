@@ -89,7 +89,7 @@ fn stage_spice_has_the_devices_sizes_and_port_order() {
         ),
         (["pfet_01v8", "W=25", "L=1", "X", "PB", "VDD", "VDD"], 4),
         (["pfet_01v8", "W=25", "L=1", "Y", "PB", "VDD", "VDD"], 12),
-        (["nfet_01v8", "W=5", "L=0.935", "VSS", "X", "VSS", "VSS"], 8),
+        (["nfet_01v8", "W=5", "L=0.87", "VSS", "X", "VSS", "VSS"], 8),
     ] {
         assert_eq!(count(&found, row), expected, "{row:?}");
     }

@@ -285,9 +285,29 @@ fn dc(
     }
     let least = n1_least(spice, stages)?;
     lines.push(format!("n1_min_ua = {:.4}", 1e6 * least));
+    let fifth = n1_least(spice, &stages[4..5])?;
+    lines.push(format!("n1_stage5_ua = {:.4}", 1e6 * fifth));
     lines.push(format!("out_ua = {:.4}", 1e6 * spice.value("i(vout)")?));
     spice.command("destroy all")?;
+
+    // Stage 5 at the worst residual. The residual that the search left is taken out at IN
+    // first, because the rounded code can leave at most half the largest step in all.
+    let at = worst_input(found);
+    spice.command(&format!("alter iin dc={at:e}"))?;
+    spice.command("op")?;
+    let worst = n1_least(spice, &stages[4..5])?;
+    lines.push(format!("worst_in_ua = {:.4}", 1e6 * at));
+    lines.push(format!("n1_worst_ua = {:.4}", 1e6 * worst));
+    spice.command("destroy all")?;
+    spice.command("alter iin dc=0")?;
     Ok(lines)
+}
+
+/// DC current at IN that leaves the worst residual in the sense that starves stage 5:
+/// the found residual cancelled through the 1 MHz gain, less half the largest DAC step.
+/// Stage 5's N1 follows IN with a gain of +81, so the sense is a current drawn from IN.
+pub fn worst_input(found: &Calibration) -> f64 {
+    -found.input_offset() - WORST_RESIDUAL
 }
 
 fn noise(calibrator: &mut Calibrator<Session>, found: &Calibration) -> Result<Vec<String>> {

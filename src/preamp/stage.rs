@@ -42,7 +42,9 @@ pub struct Stage {
 impl Stage {
     /// The chosen point of the stage study, with N2 as four fingers of 10 um and NB as ten
     /// of 1.6/2 um, the same W/L as the study's, so that N2's row matches the others in
-    /// height and NB is a whole number of the IREF diode's fingers
+    /// height and NB is a whole number of the IREF diode's fingers. CX is about 0.28 pF,
+    /// because at 0.30 pF the mean bandwidth at ss sat only 3 sigma of the samples above
+    /// 100 MHz.
     pub fn chosen() -> Self {
         Stage {
             name: "preamp_stage".to_string(),
@@ -51,7 +53,7 @@ impl Stage {
             n2: Fingers::new(10_000, 150, 4),
             nb: Fingers::new(1_600, 2_000, 10),
             p_in: Fingers::new(25_000, 1_000, 4),
-            cx: Fingers::new(5_000, 935, 8),
+            cx: Fingers::new(5_000, 870, 8),
             trim: None,
         }
     }
