@@ -58,10 +58,16 @@ impl Stage {
         }
     }
 
-    /// Stage 5: the same stage with the gain trim
+    /// Stage 5: the same stage with the gain trim, and 73 uA instead of 65 uA in N1 and
+    /// P_IN. Half the largest DAC step left at IN moves stage 5's N1 by about 21 uA, and
+    /// at 65 uA that left 43.7 to 45.4 uA against the 47 uA that the eye needs. N1 and
+    /// P_IN keep the plain stage's densities, N1 in shorter fingers and P_IN in taller ones.
     pub fn trimmed() -> Self {
         Stage {
             name: "preamp_stage5".to_string(),
+            n1: Fingers::new(7_500, 1_500, 3),
+            n1c: Fingers::new(7_500, 150, 3),
+            p_in: Fingers::new(28_200, 1_000, 4),
             trim: Some(Trim::chosen()),
             ..Stage::chosen()
         }
@@ -133,10 +139,41 @@ impl Stage {
         };
         let (mirror_width, mirror_height) = size(&mirror);
         let (sources_width, _) = size(&sources);
-        let sources_y = mirror_height + WELL_GAP;
+
+        // In stage 5, P sits high enough that the tracks under its PB pad clear the trim's
+        // stacks, else every track goes over the whole cell.
+        let mut sources_y = mirror_height + WELL_GAP;
+        if let Some(trim) = &self.trim {
+            let mut scratch = Floor::new(Cell::new("scratch", &[]), Columns::LANDING)
+                .supplies(&["VDD", "VSS"]);
+            let trim_top = trim.lay(&mut scratch, 0, 0)?.y1;
+            let pad = sources
+                .labels
+                .iter()
+                .find(|l| l.net == "G")
+                .map(|l| l.at.y)
+                .ok_or_else(|| Error::parameter("stage", "P_IN has no G label"))?;
+            let origin = sources.bbox().map(|b| b.y0).unwrap_or(0);
+            let depth: i64 = LOWER_TRACKS
+                .iter()
+                .map(|net| TRACK_GAP + track_height(net))
+                .sum();
+            let pad_y = trim_top + CHANNEL_MARGIN + depth + TRACK_HEIGHT / 2;
+            sources_y = sources_y.max(pad_y - (pad - origin));
+        }
+
+        // VCAS rises two columns right of the mirror's CAS pad, so the right column starts
+        // clear of it where the mirror is the wider part
+        let cas_x = mirror
+            .labels
+            .iter()
+            .find(|l| l.net == "CAS")
+            .map(|l| l.at.x)
+            .ok_or_else(|| Error::parameter("stage", "the mirror has no CAS label"))?;
+        let vcas_reach = cas_x + 2 * COLUMN_STEP + VIA_CLEAR;
 
         // right column: the NB halves side by side, N2 over them and CX on top
-        let right_x = sources_width.max(mirror_width) + COLUMN_GAP;
+        let right_x = sources_width.max(mirror_width).max(vcas_reach) + COLUMN_GAP;
         let (nb_width, nb_height) = size(&nb_low);
         let (n2_width, n2_height) = size(&n2);
         let (cx_width, _) = size(&cx);
@@ -268,13 +305,7 @@ impl Stage {
                 ("VSS", vss_x),
             ];
         }
-        let height = |net: &str| {
-            if net == "VDD" || net == "VSS" {
-                SUPPLY_TRACK_HEIGHT
-            } else {
-                TRACK_HEIGHT
-            }
-        };
+        let height = track_height;
         let pb_y0 = pad.rect.centre().y - TRACK_HEIGHT / 2;
         let channel_bottom = lower
             .iter()
@@ -318,6 +349,17 @@ impl Stage {
             }
         }
         floor.finish(&[])
+    }
+}
+
+/// Tracks under P's PB pad in stage 5, top down
+const LOWER_TRACKS: [&str; 5] = ["VCAS", "NBIAS", "VDD", "G", "VSS"];
+
+fn track_height(net: &str) -> i64 {
+    if net == "VDD" || net == "VSS" {
+        SUPPLY_TRACK_HEIGHT
+    } else {
+        TRACK_HEIGHT
     }
 }
 
