@@ -13,7 +13,7 @@ use crate::preamp::trim::{Trim, CODE};
 use crate::primitives::cascode::CascodeMirror;
 use crate::primitives::fingers::Fingers;
 use crate::primitives::mirror::Mirror;
-use crate::sky130::rules::MET2_WIDTH;
+use crate::sky130::rules::{MET2_SPACE, MET2_WIDTH};
 use crate::sky130::Device;
 use crate::sky130::Layer;
 
@@ -277,7 +277,12 @@ impl Stage {
         let channel_bottom = lower
             .iter()
             .fold(pb_y0, |y, (net, _)| y - TRACK_GAP - height(net));
-        let mut y0 = if trim_top + CHANNEL_MARGIN <= channel_bottom {
+        let code_room = match self.trim {
+            Some(_) => TRACK_HEIGHT + TRACK_GAP,
+            None => 0,
+        };
+        let code_y0 = channel_bottom - code_room;
+        let top = if trim_top + CHANNEL_MARGIN <= code_y0 {
             // X and Y: P's straps carried on to the right edge
             let from = x_strap.x1 - MET2_WIDTH;
             floor.track("X", x_strap.y0, x_strap.height(), from, right)?;
@@ -291,7 +296,27 @@ impl Stage {
                 floor.track(net, y1 - height(net), height(net), x0 - HALF_LANDING, right)?;
                 y1 -= height(net) + TRACK_GAP;
             }
-            x_strap.y1 + TRACK_GAP
+
+            // Code tracks share one level under the channel, each from its own column to
+            // the next. The strip drops them to its bottom edge, so they need not run on.
+            if self.trim.is_some() {
+                let mut columns = CODE
+                    .iter()
+                    .map(|net| {
+                        floor.column_x0(net).map(|x| (*net, x)).ok_or_else(|| {
+                            Error::parameter("trim", format!("no column reaches {net}"))
+                        })
+                    })
+                    .collect::<Result<Vec<_>>>()?;
+                columns.sort_by_key(|(_, x)| *x);
+                for (k, (net, x)) in columns.iter().enumerate() {
+                    let x1 = columns
+                        .get(k + 1)
+                        .map_or(right, |(_, next)| next - HALF_LANDING - MET2_SPACE);
+                    floor.track(net, code_y0, TRACK_HEIGHT, x - HALF_LANDING, x1)?;
+                }
+            }
+            None
         } else {
             floor.drop(&pad, pad.rect.centre().x - VIA_CLEAR, None)?;
             let mut y0 = trim_top.max(x_strap.y1) + CHANNEL_MARGIN;
@@ -302,11 +327,11 @@ impl Stage {
                 floor.track(net, y0, height(net), x0 - HALF_LANDING, right)?;
                 y0 += height(net) + TRACK_GAP;
             }
-            y0
+            Some(y0)
         };
 
-        // code tracks on top
-        if self.trim.is_some() {
+        // code tracks on top, where the trim leaves no room for them under the channel
+        if let (Some(_), Some(mut y0)) = (&self.trim, top) {
             for net in CODE {
                 let x0 = floor
                     .column_x0(net)
