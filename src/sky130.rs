@@ -120,8 +120,12 @@ pub mod rules {
     pub const DIFFTAP_SPACE: i64 = 270;
     /// difftap.8: nwell enclosure of p diffusion
     pub const NWELL_ENCLOSE_PDIFF: i64 = 180;
+    /// difftap.9: n diffusion spacing to nwell
+    pub const DIFF_NWELL_SPACE: i64 = 340;
     /// difftap.10: nwell enclosure of n tap
     pub const NWELL_ENCLOSE_NTAP: i64 = 180;
+    /// difftap.11: p tap spacing to nwell
+    pub const TAP_NWELL_SPACE: i64 = 130;
     /// nwell.1: nwell width
     pub const NWELL_WIDTH: i64 = 840;
     /// nwell.2a: nwell spacing, wells nearer than this are merged
@@ -246,9 +250,13 @@ pub mod rules {
     pub const MET4_SPACE: i64 = 300;
     /// m4.5ab and m3.3cd: spacing to metal wider than 3 um
     pub const WIDE_METAL_SPACE: i64 = 400;
+    /// m1.3ab and m2.3ab: spacing to metal 1 or metal 2 wider than 3 um
+    pub const WIDE_MET12_SPACE: i64 = 280;
 
     /// lvtn.4b: lvtn enclosure of a gate
     pub const LVTN_ENCLOSE_GATE: i64 = 180;
+    /// lvtn.2: lvtn spacing
+    pub const LVTN_SPACE: i64 = 380;
 
     /// nsd.5a and psd.5a: implant enclosure of diffusion or tap
     pub const IMPLANT_ENCLOSE_DIFF: i64 = 125;

@@ -2,7 +2,7 @@
 // block.rs               The whole preamplifier as one strip
 // ============================================================================
 
-use crate::cell::Cell;
+use crate::cell::{Cell, Shape};
 use crate::error::{Error, Result};
 use crate::geometry::{Point, Rect};
 use crate::preamp::bias::Bias;
@@ -29,8 +29,6 @@ const BOTTOM_PINS: [&str; 10] = [
 // Dimensions, nm
 // ----------------------------------------------------------------------------
 
-/// Room between neighbouring cells, more than the spacing of two n-wells on different nets
-pub const CELL_GAP: i64 = 1_300;
 /// Width of the guard ring's tap
 pub const RING_WIDTH: i64 = 600;
 /// Room between the substrate cut and the cells on either side of its edge
@@ -304,6 +302,76 @@ impl Block {
 /// Grid of riser positions
 const GRID_STEP: i64 = 5;
 
+// ----------------------------------------------------------------------------
+// Room between cells
+// ----------------------------------------------------------------------------
+
+/// Spacings across the gap between two cells, taken whatever the nets and the types of
+/// the shapes that face each other
+const FACING: [(Layer, Layer, i64); 25] = [
+    (Layer::Nwell, Layer::Nwell, NWELL_SPACE),
+    (Layer::Diff, Layer::Nwell, DIFF_NWELL_SPACE),
+    (Layer::Tap, Layer::Nwell, TAP_NWELL_SPACE),
+    (Layer::Diff, Layer::Diff, DIFFTAP_SPACE),
+    (Layer::Diff, Layer::Tap, DIFFTAP_SPACE),
+    (Layer::Tap, Layer::Tap, DIFFTAP_SPACE),
+    (Layer::Nsdm, Layer::Nsdm, IMPLANT_SPACE),
+    (Layer::Psdm, Layer::Psdm, IMPLANT_SPACE),
+    (Layer::Nsdm, Layer::Diff, IMPLANT_ENCLOSE_DIFF),
+    (Layer::Nsdm, Layer::Tap, IMPLANT_ENCLOSE_DIFF),
+    (Layer::Psdm, Layer::Diff, IMPLANT_ENCLOSE_DIFF),
+    (Layer::Psdm, Layer::Tap, IMPLANT_ENCLOSE_DIFF),
+    (Layer::Lvtn, Layer::Lvtn, LVTN_SPACE),
+    (Layer::Npc, Layer::Npc, NPC_SPACE),
+    (Layer::Poly, Layer::Poly, POLY_SPACE),
+    (Layer::Poly, Layer::Diff, POLY_DIFF_SPACE),
+    (Layer::Poly, Layer::Tap, POLY_TAP_SPACE),
+    (Layer::Licon, Layer::Licon, LICON_SPACE),
+    (Layer::Li, Layer::Li, LI_SPACE),
+    (Layer::Mcon, Layer::Mcon, MCON_SPACE),
+    (Layer::Met1, Layer::Met1, WIDE_MET12_SPACE),
+    (Layer::Via, Layer::Via, VIA_SPACE),
+    (Layer::Met2, Layer::Met2, WIDE_MET12_SPACE),
+    (Layer::Via2, Layer::Via2, VIA2_SPACE),
+    (Layer::Met3, Layer::Met3, WIDE_METAL_SPACE),
+];
+
+/// Least room between a cell whose right edge is `left_x1` and one whose left edge is
+/// `right_x0`. Each layer's shape nearest the edge counts at any height, so the room
+/// holds wherever the two cells sit.
+fn room(left: &[Shape], left_x1: i64, right: &[Shape], right_x0: i64) -> i64 {
+    let inset = |shapes: &[Shape], layer: Layer, edge: i64, sign: i64| {
+        shapes
+            .iter()
+            .filter(|s| s.layer == layer)
+            .map(|s| sign * (edge - if sign > 0 { s.rect.x1 } else { s.rect.x0 }))
+            .min()
+    };
+    let need = FACING
+        .iter()
+        .flat_map(|(a, b, space)| [(*a, *b, *space), (*b, *a, *space)])
+        .filter_map(|(a, b, space)| {
+            Some(space - inset(left, a, left_x1, 1)? - inset(right, b, right_x0, -1)?)
+        })
+        .max()
+        .unwrap_or(0)
+        .max(0);
+    (need + GRID_STEP - 1) / GRID_STEP * GRID_STEP
+}
+
+/// The shapes of a ring drawn alone, and the right edge of its implant
+fn ring_side() -> Result<(Vec<Shape>, i64)> {
+    let mut cell = Cell::new("ring_side", &[]);
+    GuardRing::new("ring_side", RingKind::PTap)
+        .width(RING_WIDTH)
+        .draw(&mut cell, Rect::new(0, 0, 10_000, 10_000))?;
+    let edge = cell
+        .bbox()
+        .ok_or_else(|| Error::parameter("block", "the ring has no shapes"))?
+        .x1;
+    Ok((cell.shapes, edge))
+}
+
 /// The strip, drawn: cells placed as instances, the ring, the cut, the rails and the tracks
 pub fn build() -> Result<(Cell, Vec<Placement>)> {
     let slots = slots()?;
@@ -333,13 +401,15 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
     let mut ring_box: Option<Rect> = None;
     let mut cut_x0 = None;
     let mut last_input_x1 = 0;
+    let mut cells_x1 = 0;
+    let ring = ring_side()?;
     for (index, slot) in slots.iter().enumerate() {
         let boundary = slot
             .cell
             .boundary
             .ok_or_else(|| Error::parameter("block", format!("{} has no boundary", slot.name)))?;
         if slot.half == Half::Output && cut_x0.is_none() {
-            x += 2 * CUT_MARGIN;
+            x = x.max(last_input_x1 + 2 * CUT_MARGIN);
             cut_x0 = Some(x - CUT_MARGIN);
         }
         let dx = x - boundary.x0;
@@ -362,16 +432,20 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
         if slot.half == Half::Input {
             last_input_x1 = at.x1;
         }
-        x = at.x1 + CELL_GAP;
-        let next_ringed = slots
-            .get(index + 1)
-            .is_some_and(|s| RINGED.contains(&s.name));
-        if RINGED.contains(&slot.name) && !next_ringed {
-            x += ring_room;
-        }
+        cells_x1 = at.x1;
+
+        // the next cell as near as the facing shapes allow, past the ring where it ends
+        let Some(next) = slots.get(index + 1) else {
+            continue;
+        };
+        let next_x0 = next.cell.boundary.map_or(0, |b| b.x0);
+        let next_shapes = next.cell.flat_shapes();
+        x = if RINGED.contains(&slot.name) && !RINGED.contains(&next.name) {
+            at.x1 + ring_room + IMPLANT_ENCLOSE_DIFF + room(&ring.0, ring.1, &next_shapes, next_x0)
+        } else {
+            at.x1 + room(&slot.cell.flat_shapes(), boundary.x1, &next_shapes, next_x0)
+        };
     }
-    let cells_x1 = x - CELL_GAP;
-    let _ = last_input_x1;
     let mut block = Block {
         obstacles: floor.blocked(Layer::Met3),
         cell: floor.into_cell(),
