@@ -340,6 +340,19 @@ const FACING: [(Layer, Layer, i64); 25] = [
 /// `right_x0`. Each layer's shape nearest the edge counts at any height, so the room
 /// holds wherever the two cells sit.
 fn room(left: &[Shape], left_x1: i64, right: &[Shape], right_x0: i64) -> i64 {
+    let need = need(&FACING, left, left_x1, right, right_x0).max(0);
+    (need + GRID_STEP - 1) / GRID_STEP * GRID_STEP
+}
+
+/// The distance that `rules` ask between the two edges, negative where the shapes may
+/// reach past them
+fn need(
+    rules: &[(Layer, Layer, i64)],
+    left: &[Shape],
+    left_x1: i64,
+    right: &[Shape],
+    right_x0: i64,
+) -> i64 {
     let inset = |shapes: &[Shape], layer: Layer, edge: i64, sign: i64| {
         shapes
             .iter()
@@ -347,16 +360,25 @@ fn room(left: &[Shape], left_x1: i64, right: &[Shape], right_x0: i64) -> i64 {
             .map(|s| sign * (edge - if sign > 0 { s.rect.x1 } else { s.rect.x0 }))
             .min()
     };
-    let need = FACING
+    rules
         .iter()
         .flat_map(|(a, b, space)| [(*a, *b, *space), (*b, *a, *space)])
         .filter_map(|(a, b, space)| {
             Some(space - inset(left, a, left_x1, 1)? - inset(right, b, right_x0, -1)?)
         })
         .max()
-        .unwrap_or(0)
-        .max(0);
-    (need + GRID_STEP - 1) / GRID_STEP * GRID_STEP
+        .unwrap_or(i64::MIN / 4)
+}
+
+/// Shapes mirrored through the diagonal, so that heights are read as widths
+fn transposed(shapes: &[Shape]) -> Vec<Shape> {
+    shapes
+        .iter()
+        .map(|s| Shape {
+            layer: s.layer,
+            rect: Rect::new(s.rect.y0, s.rect.x0, s.rect.y1, s.rect.x1),
+        })
+        .collect()
 }
 
 /// The shapes of a ring drawn alone, and the right edge of its implant
@@ -370,6 +392,73 @@ fn ring_side() -> Result<(Vec<Shape>, i64)> {
         .ok_or_else(|| Error::parameter("block", "the ring has no shapes"))?
         .x1;
     Ok((cell.shapes, edge))
+}
+
+/// The inner edge of the ring's bottom side, and the top of the implant that joins the
+/// ring's implant to the ringed cells. The side comes up to the diff and tap spacing under
+/// the lowest ringed cell, whose bottom rail is a p tap on VSSA like the ring. The two
+/// implants are joined because a gap between them under the implant spacing is a notch.
+fn ring_bottom(slots: &[Slot], placements: &[Placement]) -> Result<(i64, i64)> {
+    let (shapes, _) = ring_side()?;
+    let side_edge = IMPLANT_ENCLOSE_DIFF;
+    let side: Vec<Shape> = shapes
+        .into_iter()
+        .filter(|s| s.rect.y1 <= side_edge)
+        .collect();
+    let side = transposed(&side);
+    let joined: Vec<(Layer, Layer, i64)> = FACING
+        .iter()
+        .copied()
+        .filter(|(a, b, _)| !(*a == Layer::Psdm && *b == Layer::Psdm))
+        .collect();
+
+    // ringed cells with their bottoms in the strip
+    let ringed: Vec<(&Slot, i64, Vec<Shape>)> = slots
+        .iter()
+        .zip(placements)
+        .filter(|(slot, _)| RINGED.contains(&slot.name))
+        .map(|(slot, placement)| {
+            let boundary = slot.cell.boundary.map_or(0, |b| b.y0);
+            let moved: Vec<Shape> = slot
+                .cell
+                .flat_shapes()
+                .into_iter()
+                .map(|s| Shape {
+                    layer: s.layer,
+                    rect: s.rect.translate(0, placement.at.y0 - boundary),
+                })
+                .collect();
+            (slot, placement.at.y0, transposed(&moved))
+        })
+        .collect();
+    let implant_top = ringed
+        .iter()
+        .map(|(_, y0, shapes)| y0 - need(&joined, &side, side_edge, shapes, *y0).max(0))
+        .min()
+        .ok_or_else(|| Error::parameter("block", "nothing in the ring"))?;
+    let implant_top = implant_top.div_euclid(GRID_STEP) * GRID_STEP;
+    let bridge_top = ringed.iter().map(|(_, y0, _)| *y0).min().unwrap_or(implant_top);
+
+    // every ringed cell's implant meets the joining implant or clears it
+    for (slot, _, shapes) in &ringed {
+        let nearest = shapes
+            .iter()
+            .filter(|s| s.layer == Layer::Psdm)
+            .map(|s| s.rect.x0 - bridge_top)
+            .min();
+        if let Some(distance) = nearest {
+            if distance > 0 && distance < IMPLANT_SPACE {
+                return Err(Error::rule(
+                    "psdm.1",
+                    format!(
+                        "the implant of {} lies {distance} nm over the ring's",
+                        slot.name
+                    ),
+                ));
+            }
+        }
+    }
+    Ok((implant_top - IMPLANT_ENCLOSE_DIFF, bridge_top))
 }
 
 /// The strip, drawn: cells placed as instances, the ring, the cut, the rails and the tracks
@@ -455,12 +544,24 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
 
     // guard ring on VSSA around the DAC and stage 1
     let ring_box = ring_box.ok_or_else(|| Error::parameter("block", "nothing in the ring"))?;
+    let (under, bridge_top) = ring_bottom(&slots, &block.placements)?;
+    let inner = Rect::new(
+        ring_box.x0 - CLEARANCE,
+        under,
+        ring_box.x1 + CLEARANCE,
+        ring_box.y1 + CLEARANCE,
+    );
     let ring = GuardRing::new("input_ring", RingKind::PTap)
         .width(RING_WIDTH)
-        .draw(&mut block.cell, ring_box.expand(CLEARANCE))?;
-    let bottom = ring
-        .outer
-        .y0
+        .draw(&mut block.cell, inner)?;
+    let implant = inner.expand(-IMPLANT_ENCLOSE_DIFF);
+    if bridge_top > implant.y0 {
+        block.cell.rect(
+            Layer::Psdm,
+            Rect::new(implant.x0, implant.y0, implant.x1, bridge_top),
+        )?;
+    }
+    let bottom = (ring.outer.y0 - IMPLANT_ENCLOSE_DIFF)
         .min(block.placements.iter().map(|p| p.at.y0).min().unwrap_or(0));
 
     // rails over the cells' channels, tracks below them
