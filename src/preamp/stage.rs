@@ -158,7 +158,8 @@ impl Stage {
                 .iter()
                 .map(|net| TRACK_GAP + track_height(net))
                 .sum();
-            let pad_y = trim_top + CHANNEL_MARGIN + depth + TRACK_HEIGHT / 2;
+            let code_room = TRACK_HEIGHT + TRACK_GAP;
+            let pad_y = trim_top + CHANNEL_MARGIN + code_room + depth + TRACK_HEIGHT / 2;
             sources_y = sources_y.max(pad_y - (pad - origin));
         }
 
