@@ -17,8 +17,10 @@ use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
 pub const OFFSET_BITS: u32 = 5;
 pub const GAIN_BITS: u32 = 4;
 
-/// Gain that the gain search aims at, and the row's window around it, dB
-pub const GAIN_TARGET_DB: f64 = 47.7;
+/// Gain that the gain search aims at, and the row's window around it, dB. The search
+/// takes the largest code under the target, so the target sits half a trim step (about
+/// 0.1 dB) above the specification's 47.7 dB to centre the trimmed gain on it.
+pub const GAIN_TARGET_DB: f64 = 47.8;
 pub const GAIN_WINDOW_DB: (f64, f64) = (46.7, 48.7);
 
 /// Frequency of the gain search, Hz

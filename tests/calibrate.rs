@@ -113,7 +113,7 @@ fn rounding_picks_the_nearer_code_either_side() {
 
 #[test]
 fn gain_code_is_the_largest_under_the_target() {
-    // 44.7 dB + 0.4 dB a code passes 47.7 dB between codes 7 and 8
+    // 44.7 dB + 0.4 dB a code passes 47.8 dB between codes 7 and 8
     let found = calibrate("code0", "gain_code_is_the_largest_under_the_target_code0").unwrap();
     assert_eq!(found.codes.gain, 7);
     assert!((found.gain_db - 47.5).abs() < 1e-3, "{}", found.gain_db);

@@ -324,13 +324,22 @@ fn trimmed_stage_has_the_code_ports_segments_and_partners() {
         );
         assert_eq!(partners, 1 << bit, "partner {bit}");
     }
-    // N4A is still six fingers beside the trim
+    // N4A is three times N1's fingers beside the trim
+    let stage = Stage::trimmed();
     assert_eq!(
         count(
             &found,
-            ["nfet_01v8_lvt", "W=10", "L=1.5", "D4", "G", "VSS", "VSS"]
+            [
+                "nfet_01v8_lvt",
+                &format!("W={}", w(stage.n1.width)),
+                &format!("L={}", w(stage.n1.length)),
+                "D4",
+                "G",
+                "VSS",
+                "VSS"
+            ]
         ),
-        6
+        3 * stage.n1.count
     );
 }
 
@@ -346,11 +355,12 @@ fn trim_refuses_other_code_widths_and_wide_segments() {
     let mut five_bits = Stage::trimmed();
     five_bits.trim.as_mut().unwrap().bits = 5;
     assert_eq!(parameter(five_bits), "bits");
+    let finger = Stage::trimmed().n1.width;
     let mut wide = Stage::trimmed();
-    wide.trim.as_mut().unwrap().segment.width = 10_005;
+    wide.trim.as_mut().unwrap().segment.width = finger + 5;
     assert_eq!(parameter(wide), "segment");
     let mut as_wide = Stage::trimmed();
-    as_wide.trim.as_mut().unwrap().segment.width = 10_000;
+    as_wide.trim.as_mut().unwrap().segment.width = finger;
     assert!(
         as_wide.build().is_ok(),
         "a segment as wide as N4A's finger is drawn"
