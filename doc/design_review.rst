@@ -508,9 +508,8 @@ signoff/pending.
 ================================
 
 The table below gives the findings of the review of the margins plan in
-"Design review of the architecture" that the block covers so far. E1, E2 and
-E4 belong to the second margins step and stay with the rows and pending
-entries that name them.
+"Design review of the architecture" and what covers each. The figures are
+those of the sign-off run named in "Preamplifier strip", Section 5.
 
 .. list-table::
    :header-rows: 1
@@ -521,6 +520,34 @@ entries that name them.
      - Severity
      - Fix in the plan
      - Covered by
+   * - E1
+     - The restated third rule judged the least N1 current of stage 5 where
+       40 offsets happened to land. At the worst residual the strip allows
+       64.79 - 81 x 0.475 / 2 = 45.6 uA, and a tt sample low in PBO gives
+       46.0 uA, both under 47.0 uA.
+     - Misses a row, and the eye claim fails.
+     - The dc bench also runs at the worst residual and the row is held
+       there. Where it misses, stage 5 takes about 74 uA in N1 and P_IN.
+     - The dc bench cancels the search's residual at IN and draws half the
+       largest DAC step (0.260 uA) from IN, and rows n1_worst and
+       n1_worst_corners hold stage 5's N1 there at 47.0 uA or more. At 65 uA
+       the row read 43.7 to 45.4 uA at the corners, so stage 5 carries 73 uA
+       in N1 and P_IN at the plain stage's densities, with N4A, P_OUT and
+       the trim's base and segments at their drawn ratios to N1
+       ("Preamplifier stage and bias cells", Section 8.1). The row on the
+       cell's formula (dac_rule3) stays printed as unmet in signoff/pending.
+   * - E2
+     - The sign and magnitude DAC did not pay for its feed, and the strip
+       would exceed its area row.
+     - Misses the area row.
+     - The binary DAC is kept, and its LSB is mended by the NDAC diode's unit
+       count with 10 um feed fingers, inside the area reserve.
+     - The binary DAC is kept. A diode of 35 fingers under one 10 um feed
+       finger put the LSB at -1.0, -4.1 and +2.7 % at tt, ss and ff, but its
+       fifth row made the bias 3.0 um taller than the strip, about 1050 um2,
+       which the reserve cannot give. The feed is drawn 9.15/1 um into the
+       32 fingers instead, for -0.42, -3.62 and +3.52 % with no area
+       (row dac_lsb_error, "Preamplifier stage and bias cells", Section 7.4).
    * - E3
      - A target of 100 processor-minutes for the preamplifier's sign-off
        leaves no room for Release 3 within 60 minutes on two cores.
@@ -534,6 +561,14 @@ entries that name them.
        ss, took 2723 s in all and 2541 s for the preamplifier, whose bench
        runs add up to 70 minutes ("Preamplifier strip", Section 5). Release
        3's model comparison is not built yet, so its share is not measured.
+   * - E4
+     - In the sign and magnitude DAC the source half sinks from a pfet diode
+       at 0.4 to 0.56 V while the sink half sinks from X at 1.2 to 1.4 V,
+       which lowers the source half's LSB by 5.5 to 6.7 %.
+     - Would miss the LSB row at ss.
+     - No longer applies, because the binary DAC is kept (E2).
+     - No longer applies. The drawn DAC is the binary one, whose sink units
+       all sink from X.
    * - E5
      - ngspice's trnoise joins its samples by straight lines, so its density
        falls as sinc^4(f NT). With NT = 5 ns only 0.63 of the rms lies below

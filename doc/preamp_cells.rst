@@ -1170,14 +1170,17 @@ Bringing the LSB back to 0.40625 uA would regain 81 x (0.486 - 0.406) / 2 =
 
 preamp_stage5 is preamp_stage with the gain trim of "foyer-mirrorkit
 architecture", Section 4.6, drawn by the same generator. Its ports are, in
-order, X Y G PB NBIAS VCAS GAIN0 GAIN1 GAIN2 GAIN3 VDD VSS. N4A keeps its six
-10/1.5 um fingers. A base finger beside it makes 1.052 of three N1 units, and
-groups of 1, 2, 4 and 8 segments each add about 3 % of three units. The base
-and every segment sit under a cascode of their own, whose gate a pass switch
-puts on VCAS when the group's bit is high and a pull-down puts on VSS when it
-is low. The base has a pfet partner on PB that is always on, and each group
-has partners of its own count behind a pfet switch on the inverted bit, so
-that the trim's DC current is supplied in the stage. The table gives the
+order, X Y G PB NBIAS VCAS GAIN0 GAIN1 GAIN2 GAIN3 VDD VSS. Stage 5 carries
+73 uA instead of 65 uA in N1 and P_IN (Section 8.4), so N1 and N1C are three
+7.5 um fingers, N4A and N5 nine, P_IN four 28.2/1 um fingers and P_OUT
+twelve, at the plain stage's current densities. A base finger beside N4A
+makes 1.049 of three N1 units, and groups of 1, 2, 4 and 8 segments each add
+about 3.0 % of three units. The base and every segment sit under a cascode
+of their own, whose gate a pass switch puts on VCAS when the group's bit is
+high and a pull-down puts on VSS when it is low. The base has a pfet partner
+on PB that is always on, and each group has partners of its own count behind
+a pfet switch on the inverted bit, so that the trim's DC current is supplied
+in the stage. The table gives the
 devices.
 
 .. list-table::
@@ -1228,13 +1231,13 @@ devices.
      - Y, PB, VDD
    * - Group partner
      - sky130_fd_pr__pfet_01v8
-     - 8.3
-     - 1
+     - 14
+     - 1.4
      - 1, 2, 4, 8
      - PDk, PB, VDD
    * - Partner switch
      - sky130_fd_pr__pfet_01v8
-     - 8
+     - 2.5
      - 0.15
      - 1
      - Y, GBk, PDk
@@ -1256,8 +1259,8 @@ the tree of commit 6b69d13) gave the figures below on the schematic. Widths
 1.8, 2.0 and 2.2 um gave spans of 2.83, 3.11 and 3.38 dB at tt, and 2.0 um
 was taken. The partners were then set from the balance, which moves by about
 9 uA for each micrometre of partner width and changes sign between ss and ff.
-8.3 um sits where ss and ff are about equal. The table gives the drawn sizes
-on the schematic.
+8.3 um sits where ss and ff are about equal. The table gives these first
+sizes on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -1302,6 +1305,80 @@ input, and on the same schematic it gave the same movement within 1 nA at
 tt, ss and ff (0.0571, 0.4963 and 0.8614 uA with partners of 8.4 um, runs of
 ``trim_short`` and of the first bench, the latter not kept). The sweeps took 16 minutes a run on
 the extracted cells, so the bench was changed.
+
+After extraction the 8.3/1 um partners left the DC current at OUT 3.03 uA
+apart over the codes at ss and 2.93 uA at ff, against 1.10 uA at tt. The
+drift of each device's share was then measured alone with ``make -C
+study/cells trim_drift`` (deck study/cells/trim_drift.sp, tree of commit
+6b97a5b). A share is the device's current over its drawn W/L share of its
+reference, N1's two 10/1.5 um fingers at 65 uA for a segment and P_IN's four
+25/1 um fingers at 65 uA for a partner, with the segment's drain at 0.4 V and
+the partner's at VDD/2. The table gives the shares at tt and their drift to
+ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Device
+     - W/L (um)
+     - Share at tt
+     - Drift to ss (%)
+     - Drift to ff (%)
+   * - Segment, drawn
+     - 2/1.5
+     - 0.858
+     - +1.24
+     - -3.37
+   * - Segment
+     - 3/2.25
+     - 0.994
+     - +1.01
+     - -1.82
+   * - Segment
+     - 3.5/2.63
+     - 1.049
+     - +0.51
+     - -0.37
+   * - Partner, first
+     - 8.3/1
+     - 1.048
+     - -1.25
+     - +1.69
+   * - Partner
+     - 11.2/1.2
+     - 0.947
+     - +0.80
+     - -0.54
+   * - Partner
+     - 12.6/1.3
+     - 0.911
+     - +1.56
+     - -1.45
+   * - Partner, drawn
+     - 14/1.4
+     - 0.882
+     - +2.21
+     - -2.20
+   * - Partner
+     - 15.4/1.5
+     - 0.857
+     - +2.77
+     - -2.86
+
+The narrow segment gains on N1 at ss and loses at ff, and the first partner
+did the opposite on P_IN, so their errors added. A longer segment tracks N1
+better, but 3.5/2.63 um triples the gate on G. In an ac run of the strip at
+ss with a capacitor added on G of stage 5 (run not kept), 250 fF cost
+0.6 MHz of bandwidth and 0.7 dB of peaking. A longer partner instead drifts
+with the segment. The partner of 14/1.4 um carries the same current at tt and
+follows the segment within 1.2 % at both corners, and about 82 uA of segment
+current at code 15 turns 1 % into 0.8 uA at OUT. Its series switch is 2.5 um
+wide instead of 8 um, so that the taller partner keeps the stage's height,
+and the wells of neighbouring partners are joined where they come nearer than
+1.27 um. On the extracted cells with stage 5 at 65 uA (``signoff sim`` of
+trim5 on commit 6b97a5b) the balance became 0.21, 0.89 and 0.65 uA at tt, ss
+and ff, and 0.61 to 2.56 uA over 40 samples at tt.
 
 8.3 After extraction
 --------------------

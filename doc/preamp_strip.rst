@@ -43,22 +43,23 @@ VDDO, VSSO               metal 4    rails over the output half
 ====================
 
 The table gives each instance's place and box, as printed by
-``mirrorkit strip`` on commit 912d18d. The strip's area is its prBoundary,
-which signoff reports as ``preamp.area_um2``. The DAC and stage 1 sit lower
-than the other cells by the guard ring's room and implant, so that the ring
-stays under the top of stage 5, the tallest cell.
+``mirrorkit strip`` on commit ff33af3. The strip's area is its prBoundary,
+which signoff reports as ``preamp.area_um2``. The DAC and stage 1 sit inside
+the guard ring, whose top side carries tap and li only over stage 1, so
+that the ring keeps under the top of the other cells. Each gap between cells
+is worked out from the spacing rules of the layers on the two facing edges.
 
 ==========  ===============  ========  ========  ========  ========  ==========
 Instance    Cell             x (um)    y (um)    Width     Height    Area (um2)
 ==========  ===============  ========  ========  ========  ========  ==========
-dac         preamp_dac       1.475     2.915     58.315    53.215    3103.2
-stage1      preamp_stage     61.090    1.970     32.450    54.160    1757.5
-stage2      preamp_stage     95.945    3.200     32.450    54.160    1757.5
-stage3      preamp_stage     129.695   3.200     32.450    54.160    1757.5
-bias        preamp_bias      163.445   4.035     62.390    53.325    3326.9
-stage4      preamp_stage     228.535   3.200     32.450    54.160    1757.5
-stage5      preamp_stage5    262.285   0.000     85.200    57.360    4887.1
-strip       preamp           0         0         348.485   57.360    19989.1
+dac         preamp_dac       1.230     0.965     58.315    53.215    3103.2
+stage1      preamp_stage     59.770    0.995     32.450    54.160    1757.5
+stage2      preamp_stage     93.775    1.250     32.450    54.160    1757.5
+stage3      preamp_stage     126.550   1.250     32.450    54.160    1757.5
+bias        preamp_bias      159.380   2.085     62.390    53.325    3326.9
+stage4      preamp_stage     223.170   1.250     32.450    54.160    1757.5
+stage5      preamp_stage5    255.945   1.730     89.420    53.680    4800.1
+strip       preamp           0         0         345.365   55.410    19136.7
 ==========  ===============  ========  ========  ========  ========  ==========
 
 The next table sets the drawn areas against the budget of the architecture
@@ -70,26 +71,43 @@ area less its cells.
 Part                            Drawn (um2)     Budget (um2)
 ==============================  ==============  ===============
 five stages                     8787.5          10250
-gain trim with its partners     3129.6          1000
+gain trim with its partners     3042.6          1000
 offset DAC                      3103.2          1500
 bias                            3326.9          1500
-ring, rails and routing         1641.9          3500
-total                           19989.1         17750
+ring, rails and routing         876.5           3500
+total                           19136.7         17750
 ==============================  ==============  ===============
 
-The strip meets the area row (at most 20000 um2) by 10.9 um2, in the full
-``signoff run signoff/preamp.toml`` on commit 912d18d. Three attempts led
-there. The first strip measured 27786 um2 (commit 0cbf792). Stage 5 and its
-trim drawn as stacks with metal 3 columns over the parts brought it to
-21722 um2, and the bias with its tracks over the decoupling capacitors to
-20547 um2. The last 557 um2 came from the strip itself, with the ringed cells
-set under the top, cells 1.3 um apart (the n-well spacing is 1.27 um) and
-pins 1 um from the edges. A stage 5 of 84.96 x 54.16 um is drawn on branch
-compact-stage5 (commit 6a4694f) and would leave the strip near 19400 um2, but
-there the sampled row trim_balance reads 4.07 uA against 3 uA, so it is not
-merged. The DAC and the bias are still twice their budgets, the bias mostly
-in its decoupling capacitors (2 x 336 um2 of pfet gate and 380 um2 of nfet
-gate).
+The strip keeps 863 um2 in hand against the area row of 20000 um2, and
+263 um2 against the 19400 um2 that the plan asks for. The table gives the
+steps from the strip of commit 912d18d, 348.485 x 57.360 um and 19989.1 um2,
+each from ``mirrorkit strip`` on its commit.
+
+============================================================  ========  ============
+Step                                                          Commit    Area (um2)
+============================================================  ========  ============
+stage 5's code tracks on one level under the channel, stage   d6badc8   19731
+5 54.16 um high
+gaps between cells from the spacing rules, the substrate cut  f14b0c3   19386
+inside the gap after the bias
+ring's bottom side 0.27 um under stage 1's tap                0f7fcca   19263
+stage 5 at 73 uA, 89.42 x 53.68 um, and its P placed over     0bb9cbe   19500
+the trim's tracks
+ring's top side with tap and li only over stage 1             c1f91bf   19206
+IN, OUT and the rails ending at the ring and at stage 5       960f8ae   19137
+instead of 1 um from the edges
+============================================================  ========  ============
+
+Before that, three attempts brought the first strip of 27786 um2 (commit
+0cbf792) to the area row: stage 5 and its trim drawn as stacks with metal 3
+columns over the parts (21722 um2), the bias with its tracks over the
+decoupling capacitors (20547 um2), and the ringed cells under the top with
+closer cells and pins (19989 um2). The DAC and the bias are still twice their
+budgets, the bias mostly in its decoupling capacitors (2 x 336 um2 of pfet
+gate and 380 um2 of nfet gate). A diode of 35 fingers for the DAC's LSB would
+have made the bias 3.0 um taller than the strip, about 1050 um2 more, so the
+LSB is set by the NDAC feed's width instead ("Preamplifier stage and bias
+cells", Section 7.4).
 
 3 Rails
 =======
@@ -99,20 +117,20 @@ calculated drop of less than 5 mV at full current. ``mirrorkit strip``
 computes the table from the drawn rails and risers. Each rail is fed at its
 labelled end. Every instance draws its share of 2.0 mA, the supply row's
 limit, in proportion to its design current (a stage 310 uA, stage 5 with the
-trim at its highest code 408 uA, the bias 152.5 uA, the DAC 6.5 uA), through
+trim at its highest code 440 uA, the bias 152.5 uA, the DAC 6.5 uA), through
 its own risers to the rail. Metal 3 and metal 4 are taken at 0.047 ohm a
 square, and via2 and via3 at 3.41 ohm a cut, the values of the kit's Magic
-technology file, and the table is the one printed on commit 912d18d. The drop of a riser is the rail's drop at its foot plus its
+technology file, and the table is the one printed on commit ff33af3. The drop of a riser is the rail's drop at its foot plus its
 current through the riser's metal and cuts. The drop inside each cell was
 part of that cell's extraction with parasitics "rc" and is not counted here.
 
 =====  ===========  ==========  ========  ============  ==========  ========
 Rail   Length (um)  Width (um)  R (ohm)   Current (uA)  Drop (mV)   Worst
 =====  ===========  ==========  ========  ============  ==========  ========
-VDDA   227.1        4.00        2.669     1133.4        2.241       stage3
-VSSA   227.1        4.00        2.669     1223.1        2.990       stage3
-VDDO   120.0        4.00        1.409     866.6         0.962       stage4
-VSSO   120.0        4.00        1.409     794.7         1.445       stage4
+VDDA   221.8        4.00        2.606     1113.6        2.173       stage3
+VSSA   221.8        4.00        2.606     1201.8        2.913       stage3
+VDDO   122.2        4.00        1.436     886.4         0.953       stage4
+VSSO   122.2        4.00        1.436     815.7         1.430       stage4
 =====  ===========  ==========  ========  ============  ==========  ========
 
 The calculation is held against Magic. The drawn VDDA rail, written alone into

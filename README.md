@@ -108,7 +108,7 @@ The table lists the ports.
 
 The strip holds, from left to right, the DAC and stage 1 inside a p-tap guard ring on VSSA, stages 2 and 3 and the bias on VDDA and VSSA, and stages 4 and 5 on VDDO and VSSO under the substrate cut (81/53), which keeps their substrate apart from VSSA. It is routed on metal 3 risers and metal 4 tracks over the cells, with 4 um metal 4 rails for the four supplies along the top. IN and OUT are on metal 4 at the left and right edges, IREF and the codes on metal 3 at the bottom edge. The strip is extracted with parasitics "c", because Magic's resistance extraction does not keep the split substrate.
 
-preamp_stage holds N1 and N4A (1:3, nfet_01v8_lvt, 10/1.5 um fingers) under N1C and N5 (10/0.15 um) as one cascode mirror whose gates are the port G, the buffer N2 (four 10/0.15 um fingers), its sink NB (ten 1.6/2 um fingers of nfet_01v8), P_IN and P_OUT (1:3, 25/1 um pfet_01v8 fingers) on PB, and CX, a 0.30 pF nfet_01v8 MOS capacitor of eight 5/0.935 um fingers on X. preamp_bias takes IREF into a diode of two NB fingers, so that NB is 5:1 of it, sinks 65 uA from each of a PBA and a PBO diode (four P_IN fingers each) with 13 fingers each, feeds a VCAS diode (half an N1C finger over an nfet_01v8 of 2/1.8 um) from one P_IN finger on PBA, filters NBIAS through a triode nfet of 0.42/6.5 um and 2.8 pF, and decouples PBA to VDDA and PBO to VDDO with 2 pF each.
+preamp_stage holds N1 and N4A (1:3, nfet_01v8_lvt, 10/1.5 um fingers) under N1C and N5 (10/0.15 um) as one cascode mirror whose gates are the port G, the buffer N2 (four 10/0.15 um fingers), its sink NB (ten 1.6/2 um fingers of nfet_01v8), P_IN and P_OUT (1:3, 25/1 um pfet_01v8 fingers) on PB, and CX, a 0.28 pF nfet_01v8 MOS capacitor of eight 5/0.87 um fingers on X. preamp_stage5 is the same stage with the gain trim, and with 73 uA instead of 65 uA in N1 and P_IN (N1 and N1C as three 7.5 um fingers, P_IN as four 28.2/1 um fingers), so that half the largest DAC step left at IN does not starve its N1. preamp_bias takes IREF into a diode of two NB fingers, so that NB is 5:1 of it, sinks 65 uA from each of a PBA and a PBO diode (four P_IN fingers each) with 13 fingers each, feeds a VCAS diode (half an N1C finger over an nfet_01v8 of 2/1.8 um) from one P_IN finger on PBA, filters NBIAS through a triode nfet of 0.42/6.5 um and 2.8 pF, and decouples PBA to VDDA and PBO to VDDO with 2 pF each.
 
 preamp_dac sources 16 LSB into X from one 10/1 um pfet finger on PBA and sinks 0 to 31 LSB through six series switches from 31 nfet_01v8 units on NDAC, which preamp_bias makes from a diode of sixteen units fed by another 10/1 um finger on PBA, so that the LSB is IREF x 13/320 = 0.406 uA. The units sit in a 4 x 8 array with one spare unit and a ring of dummies. Each group is paired through the array's centre, so that every group but the single unit of the LSB has its centroid there. The two MSBs drive three unary groups of 8 units through a decoder of CMOS gates (T1 = OFS3 or OFS4, OFS4 itself, T3 = OFS3 and OFS4), and the three LSBs drive groups of 1, 2 and 4 units, so that the centre carry swaps 15 units. Code 16 adds nothing.
 
@@ -219,11 +219,11 @@ benches/preamp_dac.sp feeds preamp_dac from preamp_bias, holds X at 1.25 V, sets
 | trim_balance | at most 3 uA | 4.25 uA at ff (listed in signoff/pending), 2.55 uA over samples | ff |
 | trim_n1 | at most 1 uA | 0.94 uA | ff |
 
-The strip's own benches are commands of the crate (`mirrorkit bench NAME`), which signoff runs once for each corner and sample with its header and the extracted strip. Each one starts ngspice in pipe mode with one thread, finds the sample's codes as `mirrorkit calibrate` does (offset in 5 steps on the sign of the load current, gain in 4 steps on the 1 MHz gain against 47.7 dB, offset again, one run to round the offset to the nearer code), and then measures in the same session. The guard reads G of stage 1 at codes 16 and 8 before the first step and after the last and fails when they differ. trim prints gain_db, offset_ua (the load current over the signed gain at 1 MHz) and the codes, ac gain_db, bw_mhz, zt_kohm and peaking_db, and then held_gain_db, held_bw_mhz and held_n1_min_ua at -40 C and 85 C with the codes of 27 C (found again at 27 C when the corner runs elsewhere), dc idd_ma, the node voltages and n1_min_ua, noise in_rms_na, psrr psrr_db, and step overshoot_pct and settle_ns. The held figures share the ac bench's session, which saves one read of the strip for each sample. eye finds its codes with the pattern's average (0.5 uA) at IN, so that the offset code cancels it, runs its own noise sweep at those codes, and drives one PRBS7 period at 155.52 Mb/s from 0 to 1 uA with 100 ps edges after 10 settling bits. Its noise is white at the largest input-referred density below 100 MHz, drawn as Gaussian samples 1 ns apart from a fixed seed and joined by straight lines as trnoise would, because trnoise in ngspice 45 gives other samples on every run whatever the seed. It prints open, height_ua (at the load, at the best phase), noise_na (the rms injected from 1 kHz to 100 MHz), n1_min_ua of stage 5 over the pattern, and the same with the offset left at its worst residual (_worst, half the largest DAC step, 0.288 uA, taken from IN, which starves stage 5) and without noise (_quiet). The preamplifier's configuration runs ngspice with KLU, which solves the extracted netlists about four times faster than Sparse 1.3 with the same figures to six digits. ngspice 45 runs no noise analysis under KLU, so the noise bench returns to Sparse 1.3 for its sweep. When a code at the end of its range leaves its target unmet, the bench prints the reason on a line of its own and its figures at that code, which the rows judge, while `mirrorkit calibrate` exits non-zero. The figures, the bench times and the eye are in "Preamplifier strip" (doc/preamp_strip.rst), Sections 5, 6 and 8.
+The strip's own benches are commands of the crate (`mirrorkit bench NAME`), which signoff runs once for each corner and sample with its header and the extracted strip. Each one starts ngspice in pipe mode with one thread, finds the sample's codes as `mirrorkit calibrate` does (offset in 5 steps on the sign of the load current, gain in 4 steps on the 1 MHz gain against 47.8 dB, which centres the largest code under it on the specification's 47.7 dB, offset again, one run to round the offset to the nearer code), and then measures in the same session. The guard reads G of stage 1 at codes 16 and 8 before the first step and after the last and fails when they differ. trim prints gain_db, offset_ua (the load current over the signed gain at 1 MHz) and the codes, ac gain_db, bw_mhz, zt_kohm and peaking_db, and then held_gain_db, held_bw_mhz and held_n1_min_ua at -40 C and 85 C with the codes of 27 C (found again at 27 C when the corner runs elsewhere), dc idd_ma, the node voltages, n1_min_ua and n1_stage5_ua at the codes found, and n1_worst_ua, stage 5's N1 with the found residual cancelled at IN and half the largest DAC step (0.288 uA) drawn from IN (worst_in_ua), noise in_rms_na, psrr psrr_db, and step overshoot_pct and settle_ns. The held figures share the ac bench's session, which saves one read of the strip for each sample. eye finds its codes with the pattern's average (0.5 uA) at IN, so that the offset code cancels it, runs its own noise sweep at those codes, and drives one PRBS7 period at 155.52 Mb/s from 0 to 1 uA with 100 ps edges after 10 settling bits. Its noise is white at the largest input-referred density below 100 MHz, drawn as Gaussian samples 1 ns apart from a fixed seed and joined by straight lines as trnoise would, because trnoise in ngspice 45 gives other samples on every run whatever the seed. It prints open, height_ua (at the load, at the best phase), noise_na (the rms injected from 1 kHz to 100 MHz), n1_min_ua of stage 5 over the pattern, and the same with the offset left at its worst residual (_worst, half the largest DAC step, 0.288 uA, taken from IN, which starves stage 5) and without noise (_quiet). The preamplifier's configuration runs ngspice with KLU, which solves the extracted netlists about four times faster than Sparse 1.3 with the same figures to six digits. ngspice 45 runs no noise analysis under KLU, so the noise bench returns to Sparse 1.3 for its sweep. When a code at the end of its range leaves its target unmet, the bench prints the reason on a line of its own and its figures at that code, which the rows judge, while `mirrorkit calibrate` exits non-zero. The figures, the bench times and the eye are in "Preamplifier strip" (doc/preamp_strip.rst), Sections 5, 6 and 8.
 
 ## 6 Studies
 
-Three studies are run by hand and never by CI. `make crossings` repeats the ratio benches of the mirrors and the stage and bias benches at five crossings of process, supply, temperature and parasitics (doc/crossings.rst, and "Preamplifier stage and bias cells", Section 5, for the preamplifier cells). `make -C study/cells` sizes the VCAS stack, the MOS capacitors and the NBIAS resistor of the bias on the schematics of the two cells, and runs both benches on them at four corners and over 40 samples, in about 4 minutes on four ngspice workers ("Preamplifier stage and bias cells", Section 2). `make -C study/cells dac`, `trim` and `trim_short` size the DAC's sink unit and the trim's segments and partners on the schematics in the same way (Sections 7 and 8 of that report). `make study` sizes one preamplifier stage in a five-stage chain of schematic devices at tt, ss, ff and ss at -40 C and 1.62 V, each over 40 mismatch samples, and writes its tables into study/results (doc/stage_study.rst). It takes about 27 minutes on six ngspice workers. Its chosen point runs I_B = 65 uA and I_F = 50 uA in every stage, with N1 units of 10/1.5 um on nfet_01v8_lvt, and meets every binding row of the specification in that study, with 160 MHz of bandwidth at ss as the tightest dynamic figure.
+Three studies are run by hand and never by CI. `make crossings` repeats the ratio benches of the mirrors and the stage and bias benches at five crossings of process, supply, temperature and parasitics (doc/crossings.rst, and "Preamplifier stage and bias cells", Section 5, for the preamplifier cells). `make -C study/cells` sizes the VCAS stack, the MOS capacitors and the NBIAS resistor of the bias on the schematics of the two cells, and runs both benches on them at four corners and over 40 samples, in about 4 minutes on four ngspice workers ("Preamplifier stage and bias cells", Section 2). `make -C study/cells dac`, `trim` and `trim_short` size the DAC's sink unit and the trim's segments and partners on the schematics in the same way, and `trim_drift` measures how the segment's and the partners' shares drift from tt to ss and ff (Sections 7 and 8 of that report). `make study` sizes one preamplifier stage in a five-stage chain of schematic devices at tt, ss, ff and ss at -40 C and 1.62 V, each over 40 mismatch samples, and writes its tables into study/results (doc/stage_study.rst). It takes about 27 minutes on six ngspice workers. Its chosen point runs I_B = 65 uA and I_F = 50 uA in every stage, with N1 units of 10/1.5 um on nfet_01v8_lvt, and meets every binding row of the specification in that study, with 160 MHz of bandwidth at ss as the tightest dynamic figure.
 
 ## 7 Layout
 
