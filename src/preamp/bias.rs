@@ -51,7 +51,10 @@ pub struct Bias {
     pub nbias_capacitor: Fingers,
     /// PBA and PBO decoupling to their own supply, pfet_01v8
     pub pbias_capacitor: Fingers,
-    /// Feed of the NDAC diode from PBA, pfet_01v8, as wide as the DAC's source
+    /// Feed of the NDAC diode from PBA, pfet_01v8. At the DAC source's 10 um it carried
+    /// 4.7 to 12 % more than its share of PBA's 25 um fingers, so it is drawn 9.15 um wide
+    /// to put the LSB on IREF x 13/320. A diode of 35 fingers did the same at the cost of
+    /// a fifth row, 3 um more height, which the strip's area row cannot give.
     pub ndac_feed: Fingers,
     /// NDAC diode, fingers of the DAC's sink unit, drawn in four rows
     pub ndac_diode: Fingers,
@@ -70,7 +73,7 @@ impl Bias {
             nbias_resistor: Fingers::new(420, 6_500, 1),
             nbias_capacitor: Fingers::new(10_000, 9_500, 4),
             pbias_capacitor: Fingers::new(14_000, 6_000, 4),
-            ndac_feed: Fingers::new(10_000, 1_000, 1),
+            ndac_feed: Fingers::new(9_150, 1_000, 1),
             ndac_diode: Fingers::new(840, 4_000, 32),
         }
     }
