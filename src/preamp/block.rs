@@ -394,11 +394,49 @@ fn ring_side() -> Result<(Vec<Shape>, i64)> {
     Ok((cell.shapes, edge))
 }
 
-/// The inner edge of the ring's bottom side, and the top of the implant that joins the
-/// ring's implant to the ringed cells. The side comes up to the diff and tap spacing under
-/// the lowest ringed cell, whose bottom rail is a p tap on VSSA like the ring. The two
-/// implants are joined because a gap between them under the implant spacing is a notch.
-fn ring_bottom(slots: &[Slot], placements: &[Placement]) -> Result<(i64, i64)> {
+/// The top side of a ring drawn alone, bare or with its metal 1, turned so that its inner
+/// edge reads as a left edge at 0
+fn ring_top(bare: bool) -> Result<Vec<Shape>> {
+    let inner = Rect::new(0, 0, 10_000, 10_000);
+    let (x0, x1) = (2_000, 8_000);
+    let mut guard = GuardRing::new("ring_top", RingKind::PTap).width(RING_WIDTH);
+    if bare {
+        guard = guard.bare_top(x0, x1);
+    }
+    let mut cell = Cell::new("ring_top", &[]);
+    guard.draw(&mut cell, inner)?;
+    let side = cell
+        .shapes
+        .into_iter()
+        .filter(|s| {
+            s.rect.y0 >= inner.y1 - IMPLANT_ENCLOSE_DIFF && s.rect.x0 < x1 && s.rect.x1 > x0
+        })
+        .map(|s| Shape {
+            layer: s.layer,
+            rect: s.rect.translate(0, -inner.y1),
+        })
+        .collect::<Vec<_>>();
+    Ok(transposed(&side))
+}
+
+/// Least distance from a ringed cell's top to the inner edge of the ring's top side, which
+/// is negative where the side may reach down over the cell's edge
+fn top_room(cell: &Cell, side: &[Shape]) -> Result<i64> {
+    let top = cell
+        .boundary
+        .ok_or_else(|| Error::parameter("block", format!("{} has no boundary", cell.name)))?
+        .y1;
+    let shapes = transposed(&cell.flat_shapes());
+    let distance = need(&FACING, &shapes, top, side, 0);
+    Ok(-(-distance).div_euclid(GRID_STEP) * GRID_STEP)
+}
+
+/// The inner edge of the ring's bottom side, and for each ringed cell left to right its
+/// left edge and bottom, the top of the implant that joins the ring's implant to it. The
+/// side comes up to the diff and tap spacing under the ringed cells, whose bottom rails
+/// are p taps on VSSA like the ring. The implants are joined because a gap between them
+/// under the implant spacing is a notch.
+fn ring_bottom(slots: &[Slot], placements: &[Placement]) -> Result<(i64, Vec<(i64, i64)>)> {
     let (shapes, _) = ring_side()?;
     let side_edge = IMPLANT_ENCLOSE_DIFF;
     let side: Vec<Shape> = shapes
@@ -431,16 +469,20 @@ fn ring_bottom(slots: &[Slot], placements: &[Placement]) -> Result<(i64, i64)> {
             (slot, placement.at.y0, transposed(&moved))
         })
         .collect();
+    let bridges: Vec<(i64, i64)> = placements
+        .iter()
+        .filter(|p| RINGED.contains(&p.instance.as_str()))
+        .map(|p| (p.at.x0, p.at.y0))
+        .collect();
     let implant_top = ringed
         .iter()
         .map(|(_, y0, shapes)| y0 - need(&joined, &side, side_edge, shapes, *y0).max(0))
         .min()
         .ok_or_else(|| Error::parameter("block", "nothing in the ring"))?;
     let implant_top = implant_top.div_euclid(GRID_STEP) * GRID_STEP;
-    let bridge_top = ringed.iter().map(|(_, y0, _)| *y0).min().unwrap_or(implant_top);
 
     // every ringed cell's implant meets the joining implant or clears it
-    for (slot, _, shapes) in &ringed {
+    for (slot, bridge_top, shapes) in &ringed {
         let nearest = shapes
             .iter()
             .filter(|s| s.layer == Layer::Psdm)
@@ -458,26 +500,33 @@ fn ring_bottom(slots: &[Slot], placements: &[Placement]) -> Result<(i64, i64)> {
             }
         }
     }
-    Ok((implant_top - IMPLANT_ENCLOSE_DIFF, bridge_top))
+    Ok((implant_top - IMPLANT_ENCLOSE_DIFF, bridges))
 }
 
 /// The strip, drawn: cells placed as instances, the ring, the cut, the rails and the tracks
 pub fn build() -> Result<(Cell, Vec<Placement>)> {
     let slots = slots()?;
 
-    // the ringed cells sit a ring's room and its implant under the top, so the ring stays
-    // inside it
+    // the ringed cells sit under the ring's top side and its implant, which is left bare
+    // of metal 1 over a cell whose own metal 1 would otherwise hold the side higher
     let ring_room = CLEARANCE + RING_WIDTH;
-    let drop = |slot: &Slot| {
-        if RINGED.contains(&slot.name) {
-            ring_room + IMPLANT_ENCLOSE_DIFF
-        } else {
-            0
+    let (over, bare) = (ring_top(false)?, ring_top(true)?);
+    let mut drops = Vec::new();
+    let mut bared = Vec::new();
+    for slot in &slots {
+        if !RINGED.contains(&slot.name) {
+            drops.push(0);
+            bared.push(false);
+            continue;
         }
-    };
+        let (with_metal, without) = (top_room(&slot.cell, &over)?, top_room(&slot.cell, &bare)?);
+        drops.push(RING_WIDTH + IMPLANT_ENCLOSE_DIFF + with_metal.min(without));
+        bared.push(without < with_metal);
+    }
     let top = slots
         .iter()
-        .map(|s| s.cell.boundary.map_or(0, |b| b.height()) + drop(s))
+        .zip(&drops)
+        .map(|(s, drop)| s.cell.boundary.map_or(0, |b| b.height()) + drop)
         .max()
         .unwrap_or(0);
 
@@ -488,6 +537,7 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
     let mut x = PIN_MARGIN + ring_room;
     let mut joints = Vec::new();
     let mut ring_box: Option<Rect> = None;
+    let mut bare_box: Option<Rect> = None;
     let mut cut_x0 = None;
     let mut last_input_x1 = 0;
     let mut cells_x1 = 0;
@@ -502,7 +552,7 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
             cut_x0 = Some(x - CUT_MARGIN);
         }
         let dx = x - boundary.x0;
-        let dy = top - drop(slot) - boundary.y1;
+        let dy = top - drops[index] - boundary.y1;
         let placed = floor.place_instance(slot.name, &slot.cell, (dx, dy), &slot.nets)?;
         let at = placed.bbox;
         joints.extend(
@@ -517,6 +567,9 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
         });
         if RINGED.contains(&slot.name) {
             ring_box = Some(ring_box.map_or(at, |r| r.union(&at)));
+        }
+        if bared[index] {
+            bare_box = Some(bare_box.map_or(at, |r| r.union(&at)));
         }
         if slot.half == Half::Input {
             last_input_x1 = at.x1;
@@ -544,22 +597,29 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
 
     // guard ring on VSSA around the DAC and stage 1
     let ring_box = ring_box.ok_or_else(|| Error::parameter("block", "nothing in the ring"))?;
-    let (under, bridge_top) = ring_bottom(&slots, &block.placements)?;
+    let (under, bridges) = ring_bottom(&slots, &block.placements)?;
     let inner = Rect::new(
         ring_box.x0 - CLEARANCE,
         under,
         ring_box.x1 + CLEARANCE,
-        ring_box.y1 + CLEARANCE,
+        top - RING_WIDTH - IMPLANT_ENCLOSE_DIFF,
     );
-    let ring = GuardRing::new("input_ring", RingKind::PTap)
-        .width(RING_WIDTH)
-        .draw(&mut block.cell, inner)?;
+    let mut guard = GuardRing::new("input_ring", RingKind::PTap).width(RING_WIDTH);
+    if let Some(span) = bare_box {
+        guard = guard.bare_top(span.x0 - WIDE_MET12_SPACE, span.x1 + WIDE_MET12_SPACE);
+    }
+    let ring = guard.draw(&mut block.cell, inner)?;
+
+    // joining implant, stepped up to each cell's own bottom from its left edge
     let implant = inner.expand(-IMPLANT_ENCLOSE_DIFF);
-    if bridge_top > implant.y0 {
-        block.cell.rect(
-            Layer::Psdm,
-            Rect::new(implant.x0, implant.y0, implant.x1, bridge_top),
-        )?;
+    for (index, (x0, bridge_top)) in bridges.iter().enumerate() {
+        let x0 = if index == 0 { implant.x0 } else { *x0 };
+        let x1 = bridges.get(index + 1).map_or(implant.x1, |(next, _)| *next);
+        if *bridge_top > implant.y0 {
+            block
+                .cell
+                .rect(Layer::Psdm, Rect::new(x0, implant.y0, x1, *bridge_top))?;
+        }
     }
     let bottom = (ring.outer.y0 - IMPLANT_ENCLOSE_DIFF)
         .min(block.placements.iter().map(|p| p.at.y0).min().unwrap_or(0));
@@ -820,16 +880,19 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
         }
     }
 
-    // ring to VSSA: metal 1 of its top side up to the rail
+    // ring to VSSA: the longest run of metal 1 on its top side up to the rail
     let (_, _, vssa_y) = rail("VSSA");
-    let tie_y = ring.met1[1].centre().y;
+    let run = ring
+        .top_met1
+        .iter()
+        .max_by_key(|r| r.width())
+        .copied()
+        .ok_or_else(|| Error::parameter("block", "the ring has no metal 1 on its top side"))?;
+    let tie_y = run.centre().y;
     let mut tied = 0;
     for k in 0..4 {
-        let want = ring.outer.x0 + (2 * k + 1) * ring.outer.width() / 8;
-        let span = (
-            ring.met1[1].x0 + 2 * HALF_LANDING,
-            ring.met1[1].x1 - 2 * HALF_LANDING,
-        );
+        let want = run.x0 + (2 * k + 1) * run.width() / 8;
+        let span = (run.x0 + 2 * HALF_LANDING, run.x1 - 2 * HALF_LANDING);
         let (y0, y1) = (tie_y.min(vssa_y), tie_y.max(vssa_y));
         let Some(x) = block.free_x(
             "VSSA",

@@ -38,12 +38,14 @@ impl RingKind {
     }
 }
 
-/// The drawn ring: its outer edge and its four metal 1 sides
+/// The drawn ring: its outer edge, its four li sides and the metal 1 of its top side.
+/// Every li side carries metal 1 except over a bare span of the top side.
 #[derive(Debug, Clone)]
 pub struct RingShapes {
     pub outer: Rect,
     pub inner: Rect,
     pub met1: [Rect; 4],
+    pub top_met1: Vec<Rect>,
 }
 
 #[derive(Debug, Clone)]
@@ -52,6 +54,8 @@ pub struct GuardRing {
     pub kind: RingKind,
     pub width: i64,
     pub inner: Option<Rect>,
+    /// Span of the top side left without mcon and metal 1
+    pub bare: Option<(i64, i64)>,
 }
 
 /// Four strips of `width` around `inner`: bottom and top full length, left and right between them
@@ -75,8 +79,8 @@ fn cut_grid(cell: &mut Cell, layer: Layer, size: i64, xs: &[i64], ys: &[i64]) ->
     Ok(())
 }
 
-/// Cuts along a band of `width` around `inner`: rows along the bottom and top, kept
-/// `end` from the band's ends, and columns up the sides between them
+/// Cuts along a band of `width` around `inner`: rows along the bottom and along each
+/// run of the top, kept `end` from their ends, and columns up the sides between them
 fn ring_cuts(
     cell: &mut Cell,
     layer: Layer,
@@ -85,17 +89,16 @@ fn ring_cuts(
     inner: Rect,
     width: i64,
     end: i64,
+    top: &[Rect],
 ) -> Result<()> {
     let outer = inner.expand(width);
     let inset = (width - size) / 2 / 5 * 5;
     let xs = cut_positions(outer.x0 + end, outer.x1 - end, size, space);
-    cut_grid(
-        cell,
-        layer,
-        size,
-        &xs,
-        &[outer.y0 + inset, inner.y1 + inset],
-    )?;
+    cut_grid(cell, layer, size, &xs, &[outer.y0 + inset])?;
+    for run in top {
+        let xs = cut_positions(run.x0 + end, run.x1 - end, size, space);
+        cut_grid(cell, layer, size, &xs, &[inner.y1 + inset])?;
+    }
     let ys = cut_positions(
         outer.y0 + inset + size + space,
         inner.y1 + inset - space,
@@ -118,6 +121,7 @@ impl GuardRing {
             kind,
             width: MIN_WIDTH,
             inner: None,
+            bare: None,
         }
     }
 
@@ -129,6 +133,13 @@ impl GuardRing {
     /// The box that the ring's inner edge follows
     pub fn inner(mut self, inner: Rect) -> Self {
         self.inner = Some(inner);
+        self
+    }
+
+    /// Leaves mcon and metal 1 off the top side from `x0` to `x1`, where the content's own
+    /// metal 1 reaches up under the ring. The tap and li stay whole, so the ring stays closed.
+    pub fn bare_top(mut self, x0: i64, x1: i64) -> Self {
+        self.bare = Some((x0, x1));
         self
     }
 
@@ -171,6 +182,7 @@ impl GuardRing {
         }
 
         // contacts
+        let top_tap = sides(inner, width)[1];
         ring_cuts(
             cell,
             Layer::Licon,
@@ -179,6 +191,7 @@ impl GuardRing {
             inner,
             width,
             TAP_ENCLOSE_LICON_END,
+            &[top_tap],
         )?;
 
         // li and metal 1, one strip inside each side of tap, on the grid
@@ -186,9 +199,15 @@ impl GuardRing {
         let edge = (width - strip) / 10 * 5;
         let met1_inner = inner.expand(edge);
         let li_ring = sides(met1_inner, strip);
-        for side in li_ring {
-            cell.rect(Layer::Li, side)?;
-            cell.rect(Layer::Met1, side)?;
+        let top_met1 = self.top_runs(li_ring[1], met1_inner)?;
+        for (index, side) in li_ring.iter().enumerate() {
+            cell.rect(Layer::Li, *side)?;
+            if index != 1 {
+                cell.rect(Layer::Met1, *side)?;
+            }
+        }
+        for run in &top_met1 {
+            cell.rect(Layer::Met1, *run)?;
         }
         ring_cuts(
             cell,
@@ -198,6 +217,7 @@ impl GuardRing {
             met1_inner,
             strip,
             MET1_ENCLOSE_MCON_END,
+            &top_met1,
         )?;
 
         // well
@@ -208,7 +228,31 @@ impl GuardRing {
             outer,
             inner,
             met1: li_ring,
+            top_met1,
         })
+    }
+
+    /// The runs of metal 1 along the top side, either side of the bare span. The span must
+    /// stay between the metal 1 of the left and right sides, so that each run keeps its
+    /// corner and joins a side.
+    fn top_runs(&self, top: Rect, met1_inner: Rect) -> Result<Vec<Rect>> {
+        let Some((x0, x1)) = self.bare else {
+            return Ok(vec![top]);
+        };
+        if x0 >= x1 || x0 < met1_inner.x0 || x1 > met1_inner.x1 {
+            return Err(Error::parameter(
+                "ring",
+                format!(
+                    "the bare span {x0} to {x1} nm must lie between the sides' metal 1, {} to {} nm",
+                    met1_inner.x0, met1_inner.x1
+                ),
+            ));
+        }
+        let runs = [
+            Rect::new(top.x0, top.y0, x0, top.y1),
+            Rect::new(x1, top.y0, top.x1, top.y1),
+        ];
+        Ok(runs.to_vec())
     }
 
     /// A ring alone around an empty box, with its port on the metal 1
