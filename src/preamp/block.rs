@@ -39,8 +39,6 @@ pub const RAIL_WIDTH: i64 = 4_000;
 pub const TRACK_PITCH: i64 = 800;
 /// Height of a metal 4 signal track
 pub const TRACK_WIDTH: i64 = 400;
-/// Room left of the guard ring for the IN pin, and right of stage 5 for OUT
-pub const PIN_MARGIN: i64 = 1_000;
 /// Spacing of the risers that join one cell's supply track to its rail
 pub const SUPPLY_RISER_STEP: i64 = 6_000;
 
@@ -534,7 +532,7 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
     let mut placements = Vec::new();
 
     // cells left to right, tops on one line, the ringed ones inside the ring's room
-    let mut x = PIN_MARGIN + ring_room;
+    let mut x = ring_room + IMPLANT_ENCLOSE_DIFF;
     let mut joints = Vec::new();
     let mut ring_box: Option<Rect> = None;
     let mut bare_box: Option<Rect> = None;
@@ -624,11 +622,12 @@ pub fn build() -> Result<(Cell, Vec<Placement>)> {
     let bottom = (ring.outer.y0 - IMPLANT_ENCLOSE_DIFF)
         .min(block.placements.iter().map(|p| p.at.y0).min().unwrap_or(0));
 
-    // rails over the cells' channels, tracks below them
+    // rails over the cells' channels, tracks below them, all ending where the ring's
+    // implant and stage 5 end, so that IN and OUT lie on the strip's edges
     let rail_y = |k: i64| top - RAIL_WIDTH / 2 - k * (RAIL_WIDTH + WIDE_METAL_SPACE);
     let first_track = top - 2 * (RAIL_WIDTH + WIDE_METAL_SPACE) - TRACK_PITCH / 2;
-    let left = PIN_MARGIN - 2 * HALF_LANDING;
-    let right = cells_x1 + PIN_MARGIN;
+    let left = ring.outer.x0 - IMPLANT_ENCLOSE_DIFF;
+    let right = cells_x1;
     let cut_x0 = cut_x0.ok_or_else(|| Error::parameter("block", "no output half"))?;
     let rail = |net: &str| -> (i64, i64, i64) {
         let (x0, x1) = if net.ends_with('A') {
