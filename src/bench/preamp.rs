@@ -36,9 +36,9 @@ pub const STEP_STOP: f64 = 40e-9;
 pub const STEP_PRINT: f64 = 10e-12;
 pub const SETTLE_BAND: f64 = 0.01;
 
-/// Half the largest DAC step over the 40 samples of preamp_dac (0.576 uA in tt
+/// Half the largest DAC step over the 40 samples of preamp_dac (0.520 uA in tt
 /// sample 21), the worst offset that the rounded code can leave at IN, A
-pub const WORST_RESIDUAL: f64 = 0.288e-6;
+pub const WORST_RESIDUAL: f64 = 0.260e-6;
 
 /// Print step of the eye's transient, which also bounds ngspice's time step, s
 pub const EYE_PRINT: f64 = 100e-12;
