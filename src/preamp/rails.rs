@@ -40,8 +40,8 @@ pub const CURRENTS: [(&str, &str, f64); 16] = [
     ("bias", "VSSA", 162.5),
     ("stage4", "VDDO", 310.0),
     ("stage4", "VSSO", 310.0),
-    ("stage5", "VDDO", 408.0),
-    ("stage5", "VSSO", 408.0),
+    ("stage5", "VDDO", 440.0),
+    ("stage5", "VSSO", 440.0),
     ("ring", "VSSA", 0.0),
 ];
 
