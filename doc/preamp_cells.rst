@@ -573,11 +573,12 @@ units on NDAC take 0 to 31 LSB back through six nfet switches, so that code
 16 adds nothing. The two MSBs drive three unary groups of 8 units through a
 NOR2, a NAND2 and two inverters, and the three LSBs drive groups of 4, 2 and
 1 unit. No step swaps more than 15 units. NDAC is a diode of 16 units in
-preamp_bias fed by another 10/1 um pfet finger on PBA, so the LSB is IREF x
-13/320 (0.40625 uA) by design. The first sizing took 5/1 um fingers for the
-source and the feed with a diode of 8 units (Section 7.3), and their narrow
-width put the LSB 15 to 26 % high, so both fingers were widened to 10 um. The ports are, in order, X OFS0 OFS1 OFS2 OFS3 OFS4
-PBA NDAC VDDA VSSA. The ports of preamp_bias become IREF PBA PBO NBIAS VCAS
+preamp_bias fed by a 9.15/1 um pfet finger on PBA, which puts the LSB on IREF
+x 13/320 (0.40625 uA) after extraction (Section 7.4). The first sizing took
+5/1 um fingers for the source and the feed with a diode of 8 units (Section
+7.3), and their narrow width put the LSB 15 to 26 % high, so both fingers
+were widened to 10 um, and the feed was later narrowed to 9.15 um. The ports
+are, in order, X OFS0 OFS1 OFS2 OFS3 OFS4 PBA NDAC VDDA VSSA. The ports of preamp_bias become IREF PBA PBO NBIAS VCAS
 NDAC VDDA VDDO VSSA.
 
 The table gives the devices of the schematic tests/cases/preamp_dac_schematic.spice
@@ -631,7 +632,7 @@ and the new branch of the bias. The dummy ring is not listed.
      -
    * - NDAC feed (bias)
      - sky130_fd_pr__pfet_01v8
-     - 10
+     - 9.15
      - 1
      - 1
      - NDAC, PBA, VDDA, VDDA
@@ -1032,11 +1033,75 @@ The 10 um source and feed bring the LSB from 20 % (schematic, 5 um) to 8.5 %
 above its target at tt. The rest of the excess is the 4.1 % that a 10/1 um
 pfet on PBA carries over a 25/1 um finger (one ngspice run of both widths on
 one PBA diode, not kept) and the units' higher drain voltage than the
-diode's (Section 7.2). The row dac_lsb_error (+-5 %) misses at tt and ff and
-is listed in signoff/pending. A feed of one whole 25/1 um finger into a
-diode of 40 units would remove the width error at about 1000 um2 more. The
-DAC is monotonic in every sample, and its steps, DNL, INL, zero and range
-rows hold.
+diode's (Section 7.2). With the 10 um feed the row dac_lsb_error (+-5 %)
+missed at tt and ff. A feed of one whole 25/1 um finger into a diode of 40
+units would remove the width error at about 1000 um2 more, and a diode of 35
+fingers under the 10 um feed put the LSB at -1.01, -4.09 and +2.74 % at tt,
+ss and ff, but its fifth row made the bias 56.4 um tall, 3.0 um over the
+strip's other cells (``signoff sim`` of dac on commit a5ff8c7). The feed is
+drawn 9.15/1 um instead, into the same 32 fingers, which scales the LSB by
+0.915 at no area. The table below gives the DAC after that change
+(``signoff sim signoff/preamp.toml dac`` at the corners and over 40 samples at
+tt on commit 75833a5, the bias and DAC of the sign-off run of Section 5 of
+"Preamplifier strip"). The DAC is monotonic in every sample, and its steps,
+DNL, INL, zero and range rows hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 13 13 13 37
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - 40 samples at tt (least to greatest)
+   * - lsb_ua
+     - 0.4045
+     - 0.3915
+     - 0.4206
+     - 0.3777 to 0.4347
+   * - lsb_error_pct
+     - -0.42
+     - -3.62
+     - +3.52
+     -
+   * - range_ua
+     - 6.068
+     - 5.873
+     - 6.308
+     - 5.665 to 6.520
+   * - dnl_max_lsb
+     - 0.027
+     - 0.028
+     - 0.028
+     - 0.037 to 0.278
+   * - inl_max_lsb
+     - 0.068
+     - 0.060
+     - 0.079
+     - 0.052 to 0.250
+   * - zero_code_ua
+     - 0.237
+     - 0.271
+     - 0.157
+     - -0.178 to 0.667
+   * - step_max_lsb
+     - 1.012
+     - 1.011
+     - 1.013
+     - 1.025 to 1.250
+   * - rule3_margin_ua
+     - -4.58
+     - -4.03
+     - -5.26
+     - -9.08 to -4.52
+
+The largest step over the samples is 0.520 uA (tt sample 21), and half of it,
+0.260 uA, is the worst residual that the dc and eye benches take from IN.
+Over the samples, which the row dac_lsb_error does not judge, the LSB error
+spreads from -7.03 to +7.00 % with a sigma of 3.33 %. The single feed
+finger is the likely source, but the parts of that spread were not
+separated.
 
 The transfer at tt, as the current into X, is given below.
 

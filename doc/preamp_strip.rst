@@ -205,6 +205,7 @@ ring_spacing        ring drawn 0.1 um from the cells          drc
 rails_merged        VDDA and VDDO joined by metal 3            ``mirrorkit check-layout``
 ring_broken         0.5 um gap in the ring's tap               ``mirrorkit check-layout``
 two_fingers         stage 1 with a 1:2 N mirror                spec:gain
+two_fingers_stage5  stage 5 with a 1:2 N mirror                spec:gain_code
 ==================  =========================================  ==========================
 
 5.1 Bench times

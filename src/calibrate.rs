@@ -17,10 +17,11 @@ use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
 pub const OFFSET_BITS: u32 = 5;
 pub const GAIN_BITS: u32 = 4;
 
-/// Gain that the gain search aims at, and the row's window around it, dB. The search
-/// takes the largest code under the target, so the target sits half a trim step (about
-/// 0.1 dB) above the specification's 47.7 dB to centre the trimmed gain on it.
-pub const GAIN_TARGET_DB: f64 = 47.8;
+/// Gain that the gain search aims at, and the row's window around it, dB. With the codes
+/// of 27 C held, the gain at ss fell by up to 0.96 dB at -40 C and rose by up to 0.26 dB
+/// at 85 C over 40 samples, so the target sits where that spread, less the last trim step
+/// of about 0.23 dB, is centred in the window.
+pub const GAIN_TARGET_DB: f64 = 48.1;
 pub const GAIN_WINDOW_DB: (f64, f64) = (46.7, 48.7);
 
 /// Frequency of the gain search, Hz

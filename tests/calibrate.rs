@@ -113,10 +113,10 @@ fn rounding_picks_the_nearer_code_either_side() {
 
 #[test]
 fn gain_code_is_the_largest_under_the_target() {
-    // 44.7 dB + 0.4 dB a code passes 47.8 dB between codes 7 and 8
+    // 44.7 dB + 0.4 dB a code passes 48.1 dB between codes 8 and 9
     let found = calibrate("code0", "gain_code_is_the_largest_under_the_target_code0").unwrap();
-    assert_eq!(found.codes.gain, 7);
-    assert!((found.gain_db - 47.5).abs() < 1e-3, "{}", found.gain_db);
+    assert_eq!(found.codes.gain, 8);
+    assert!((found.gain_db - 47.9).abs() < 1e-3, "{}", found.gain_db);
     assert!(found.gain_real < 0.0);
 }
 
@@ -142,8 +142,8 @@ fn input_offset_is_the_load_over_the_signed_gain() {
         "input_offset_is_the_load_over_the_signed_gain_round_low",
     )
     .unwrap();
-    // load -40 uA at code 10, gain -10^(47.5/20)
-    let expected = -40e-6 / -(10f64.powf(47.5 / 20.0));
+    // load -40 uA at code 10, gain -10^(47.9/20)
+    let expected = -40e-6 / -(10f64.powf(47.9 / 20.0));
     assert!(
         (found.input_offset() - expected).abs() < 1e-10,
         "{}",
