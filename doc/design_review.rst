@@ -317,7 +317,7 @@ Temperatures are taken as 233.15 K, 300.15 K and 358.15 K.
        81 (0.21 + 0.5) = 57.5 uA stays below 0.9 I_B = 58.5 uA with an LSB of
        0.42 uA that still reaches 4 sigma. No LSB meets both at 50 uA. The
        eye bench runs at the codes found and again with half the largest DAC
-       step (0.288 uA) taken from IN, and prints the least N1 current of
+       step (0.260 uA) taken from IN, and prints the least N1 current of
        stage 5 over the pattern in both (stretch rows eye and eye_worst,
        "Preamplifier strip", Section 8).
    * - S3
@@ -531,7 +531,7 @@ those of the sign-off run named in "Preamplifier strip", Section 5.
      - The dc bench cancels the search's residual at IN and draws half the
        largest DAC step (0.260 uA) from IN, and rows n1_worst and
        n1_worst_corners hold stage 5's N1 there at 47.0 uA or more. At 65 uA
-       the row read 43.7 to 45.4 uA at the corners, so stage 5 carries 73 uA
+       the row read 43.2 to 45.4 uA at the corners, so stage 5 carries 73 uA
        in N1 and P_IN at the plain stage's densities, with N4A, P_OUT and
        the trim's base and segments at their drawn ratios to N1
        ("Preamplifier stage and bias cells", Section 8.1). The row on the
@@ -595,8 +595,10 @@ those of the sign-off run named in "Preamplifier strip", Section 5.
        first place to regain it.
      - Row bandwidth_ss runs the ac bench over 40 samples at ss, and rows
        held_gain_ss and held_bandwidth_ss read the same runs. G of stage 5
-       runs between its supply tracks (21.9 fF to vcas became 16.5 fF), which
-       puts the mean at ss 2.99 sigma above 100 MHz. CX of 0.28 pF instead of
-       0.30 pF gave 6.35 sigma, but it is not drawn while the trim balance
-       over mismatch is marginal ("Preamplifier strip", Section 6.2). The
-       held twins at ss miss and are listed in signoff/pending.
+       runs between its supply tracks (21.9 fF to vcas became 16.5 fF), CX
+       is 0.28 pF now that the trim's partners track their segments, and
+       stage 5 carries 73 uA. In the run of record the bandwidth at ss has a
+       least of 109.51 MHz, a mean of 111.93 MHz and a sigma of 1.31 MHz,
+       9.1 sigma above 100 MHz. Both held twins at ss are met, the held gain
+       with the search aimed at 48.1 dB ("Preamplifier strip", Sections 6
+       and 6.2).

@@ -1449,7 +1449,8 @@ and ff, and 0.61 to 2.56 uA over 40 samples at tt.
 --------------------
 
 The table gives the trim rows on the extracted cells, at the corners and over
-40 samples at tt.
+40 samples at tt, in the sign-off run of commit 6da9bac ("Preamplifier
+strip", Section 5), with stage 5 at 73 uA.
 
 .. list-table::
    :header-rows: 1
@@ -1461,42 +1462,43 @@ The table gives the trim rows on the extracted cells, at the corners and over
      - ff
      - 40 samples at tt (least to greatest)
    * - gain at code 0 (dB)
-     - 9.846
-     - 9.748
-     - 9.890
+     - 9.805
+     - 9.711
+     - 9.850
      -
    * - span_db
-     - 3.221
-     - 3.211
-     - 3.178
-     - 3.189 to 3.253
+     - 2.908
+     - 2.908
+     - 2.855
+     - 2.874 to 2.944
    * - step_min_db
-     - 0.179
-     - 0.179
-     - 0.176
-     - 0.174 to 0.184
+     - 0.168
+     - 0.168
+     - 0.166
+     - 0.155 to 0.169
    * - step_max_db
-     - 0.254
-     - 0.254
-     - 0.249
-     - 0.250 to 0.264
+     - 0.229
+     - 0.230
+     - 0.225
+     - 0.225 to 0.238
    * - balance_ua
-     - 0.70
-     - 1.98
-     - 4.25
-     - 0.40 to 2.55
+     - 0.53
+     - 1.03
+     - 1.52
+     - 0.26 to 2.50
    * - n1_move_ua
-     - 0.18
-     - 0.46
-     - 0.94
-     - 0.10 to 0.67
+     - 0.12
+     - 0.24
+     - 0.35
+     - 0.06 to 0.61
 
 The span covers the study's need of 2.70 dB (1.052 to 1.405 of three units
-and one step more) by at least 0.48 dB at every corner and sample. The gain
-at tt is given below for each code, from 9.846 dB at code 0 to 13.067 dB at
-code 15, about 1.05 to 1.52 of three units against the plain stage's
-9.425 dB on the schematic (run ``trim_plain``, ``make -C study/cells trim``
-on the tree of commit c8f7799).
+and one step more) by at least 0.15 dB at every corner and sample. It is
+0.3 dB narrower than at 65 uA, because the segments keep their 2/1.5 um
+against N1's larger fingers. The balance over the 40 samples has a mean of
+1.28 uA and a sigma of 0.48 uA, against 1.76 uA and 0.77 uA with the first
+partners, and N1 of stage 5 moves by at most 0.61 uA. The gain at tt is
+given below for each code, from 9.805 dB at code 0 to 12.714 dB at code 15.
 
 .. list-table::
    :header-rows: 1
@@ -1511,54 +1513,73 @@ on the tree of commit c8f7799).
      - Code
      - Gain (dB)
    * - 0
-     - 9.846
+     - 9.805
      - 4
-     - 10.830
+     - 10.684
      - 8
-     - 11.719
+     - 11.474
      - 12
-     - 12.517
+     - 12.202
    * - 1
-     - 10.099
+     - 10.034
      - 5
-     - 11.057
+     - 10.891
      - 9
-     - 11.924
+     - 11.664
      - 13
-     - 12.703
+     - 12.376
    * - 2
-     - 10.350
+     - 10.257
      - 6
-     - 11.280
+     - 11.093
      - 10
-     - 12.127
+     - 11.848
      - 14
-     - 12.888
+     - 12.546
    * - 3
-     - 10.589
+     - 10.475
      - 7
-     - 11.495
+     - 11.291
      - 11
-     - 12.322
+     - 12.030
      - 15
-     - 13.067
+     - 12.714
 
-N1 of stage 5 moves by at most 0.94 uA (ff), inside the 1 uA of
-"foyer-mirrorkit architecture", Section 4.6, but the DC current at OUT moves
-by 4.25 uA at ff against the 3 uA of the trim_balance row, which the stage's
-gain of 3 turns into that 1 uA. The row is listed in signoff/pending. The
-narrow segments and the partners do not track each other over process, and
-the schematic also misses at slow-cold (1.55 uA at N1). A partner that
-tracks its segment is still to be found, and it must be chosen with the
-chain's bandwidth in view (step 4 of "foyer-mirrorkit architecture",
-Section 8).
+8.4 Stage 5 at 73 uA
+--------------------
 
-preamp_stage5 measures 165.5 x 62.2 um, 10290 um2, of which preamp_stage
-takes 2783 um2, so the trim costs about 7500 um2 against about 1000 um2 in
+The offset code can leave half the largest DAC step at IN, and stage 5's N1
+moves by about 73 times that. At 65 uA stage 5's N1 fell to 43.2 to 45.4 uA
+at the corners with 0.288 uA drawn from IN, under the 47.0 uA that the eye
+needs ("Preamplifier strip", Section 6.3). Stage 5 therefore carries 73 uA in
+N1 and P_IN, with N4A, P_OUT and the trim at their drawn ratios to them. N1
+is three 7.5/1.5 um fingers and P_IN four 28.2/1 um fingers, at the plain
+stage's current densities. A finger of 28.5 um was refused by the generator,
+because its diffusion would lie 15.1 um from the nearest tap (rule LU.3). The
+segments and partners keep their sizes, because the segment's current
+depends on N1's density and not on its width. The table gives what the
+change moved, from the sign-off run of commit c12712d against that of
+commit 73a5d34's tree (stage 5 at 65 uA), both without samples at tt unless
+named.
+
+==============================  ================  ================
+Figure                          65 uA             73 uA
+==============================  ================  ================
+n1_worst_ua, least of corners   43.2              51.7
+supply, worst of 40 samples     1.762 mA          1.789 mA
+bandwidth at ss, least of 40    104.64 MHz        109.50 MHz
+trim span at ff                 3.14 dB           2.86 dB
+gain at code 0 at tt            9.857 dB          9.805 dB
+stage 5 area                    85.20 x 57.36 um  89.42 x 53.68 um
+==============================  ================  ================
+
+The first preamp_stage5 measured 165.5 x 62.2 um, 10290 um2, against
+2783 um2 for preamp_stage then. Stage 5 now measures 89.42 x 53.68 um,
+4800 um2, of which the trim takes about 3040 um2 against about 1000 um2 in
 "foyer-mirrorkit architecture", Section 7.5. The trim drawn alone as
 preamp_trim, with the same parts and ports G Y VCAS PB GAIN0 GAIN1 GAIN2
-GAIN3 VDD VSS, measures 92.8 x 60.6 um, 5620 um2 (``mirrorkit cells``). It
-passes DRC, LVS, extraction and LEF alone, and its rows are measured in
-stage 5. Each bit's group, cascodes,
-switches, inverter and partners stand in one stack, so that their inner nets
-stay in its gutter, and the stacks are as tall as their eight parts.
+GAIN3 VDD VSS, measures 52.35 x 54.715 um (``mirrorkit cells``). It passes
+DRC, LVS, extraction and LEF alone, and its rows are measured in stage 5.
+Each bit's group, cascodes, switches, inverter and partners stand in one
+stack, so that their inner nets stay in its gutter, and the stacks are as
+tall as their eight parts.

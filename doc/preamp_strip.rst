@@ -169,32 +169,37 @@ to Sparse 1.3 in their sessions. The held figures are printed by the ac bench
 in its own session, which saves a read of the strip for each sample.
 
 The run of record for the figures of Sections 5, 6 and 8 is a CI run on a
-clean clone of commit 2a77acf, ``CI=true bash .ci/run`` pinned to two cores
-(``taskset -c 2,3``) while the other six were nearly idle. It ended green,
-with SIGNOFF PASS for the primitives and SIGNOFF OPEN for the preamplifier,
-every failure on the pending list. The table gives its steps beside two
-earlier runs on two cores: commit 494c37b, before the eye and the rows at ss,
-with six cores of other runs beside it, and commit 1e5792b, with CX of
-0.28 pF (Section 6.2), which failed on the row trim_balance.
+clean clone of commit 6da9bac, ``CI=true bash .ci/run`` on all eight cores of
+the machine. It ended green, with SIGNOFF PASS for the primitives and
+SIGNOFF OPEN for the preamplifier, every failure on the pending list. The
+table gives its steps beside earlier runs pinned to two cores (``taskset -c
+2,3``): commit 2a77acf, the last run of record, and commit 494c37b, before
+the eye and the rows at ss.
 
 ========================================  ==========  ==========  ==========
-Step                                      2a77acf     494c37b     1e5792b
+Step                                      6da9bac     2a77acf     494c37b
+                                          8 cores     2 cores     2 cores
                                           (s)         (s)         (s)
 ========================================  ==========  ==========  ==========
-install                                   1           2           2
-cargo test                                115         131         123
-the primitives                            66          90          74
-preamplifier sign-off                     2541        2761        failed
-of which the faults                       416         496         395
-whole CI run                              2723        2984        2777
+install                                   2           1           2
+cargo test                                68          115         131
+the primitives                            21          66          90
+preamplifier sign-off                     1497        2541        2761
+of which the spec rows                    934
+of which the faults                       561         416         496
+whole CI run                              1589        2723        2984
 ========================================  ==========  ==========  ==========
 
 The faults below are planted by signoff in a copy of the project, one at a
 time. Each patch in tests/faults says in its first lines that it is a
-deliberate test bug. All six were caught in the run of record. In
+deliberate test bug. All seven were caught in the run of record. In
 two_fingers the offset of stage 1 is past the DAC's range, so the calibration
-prints its one-line reason and the trim bench prints a gain of -71.9 to -76.7 dB over
-the 40 samples, which the gain row judges.
+prints its one-line reason and the trim bench prints a gain of -82.4 to
+-71.2 dB over the 40 samples, which the gain row judges. In
+two_fingers_stage5 the trim makes stage 5's gain up at the top code, and
+the search finds code 15 in all 40 samples, against at most 12 in the row
+gain_code (3 to 6 over the samples and 3 to 9 at the corners without the
+fault).
 
 ==================  =========================================  ==========================
 Fault               Patch                                      Caught by
@@ -212,43 +217,40 @@ two_fingers_stage5  stage 5 with a 1:2 N mirror                spec:gain_code
 ---------------
 
 The table gives the wall time of one run of each bench in the run of
-record, from its command or deck to its log, with two runs in parallel (the
-sampled rows run 40 samples at tt, the ac bench 40 more at ss, and a bench
-with a row at the corners runs three more). The last column is the median of
-the run on commit 912d18d, before KLU, with eight runs in parallel.
+record, from its command or deck to its log, with eight runs in parallel on
+eight cores (the sampled rows run 40 samples at tt, the ac bench 40 more at
+ss, and a bench with a row at the corners runs three more). The last column
+is the median of the CI run on commit 2a77acf, with two runs in parallel.
 
 ========  =====  ===========  ==========  ===============  ==================
-Bench     Runs   Median (s)   Max (s)     Sum (minutes)    Before KLU (s)
+Bench     Runs   Median (s)   Max (s)     Sum (minutes)    2a77acf median (s)
 ========  =====  ===========  ==========  ===============  ==================
-trim      43     8.0          22.0        6.4              16.2
-ac        83     11.1         19.8        15.7             16.7
-dc        43     8.4          13.8        6.4              14.2
-noise     43     7.7          12.4        5.9              14.9
-held                                                       14.7
-psrr      3      7.8          10.2        0.4              14.7
-step      3      23.5         24.8        1.2              35.2
-eye       3      153.9        155.7       7.7
-offset    3      1.7          2.0         0.1              2.7
-stage     43     3.6          4.6         2.7              15.6
-bias      43     1.7          2.0         1.2              3.3
-dac       43     10.6         15.9        7.8              35.1
-trim5     43     19.8         27.5        14.6             141.9
+trim      43     14.8         23.2        10.5             8.0
+ac        83     18.1         26.8        25.9             11.1
+dc        46     12.3         19.4        9.8              8.4
+noise     43     13.7         20.6        9.8              7.7
+psrr      3      21.5         24.7        1.0              7.8
+step      3      32.1         42.1        1.8              23.5
+eye       3      298.8        303.2       14.3             153.9
+offset    3      2.6          3.1         0.1              1.7
+stage     43     6.1          7.2         4.3              3.6
+bias      43     2.3          3.4         1.8              1.7
+dac       43     16.6         26.4        12.5             10.6
+trim5     43     38.0         47.9        27.8             19.8
 ========  =====  ===========  ==========  ===============  ==================
 
-The runs add up to 70 minutes, against 194 processor-minutes for the whole
-sign-off before KLU, and the faults re-run the gain row's 40 samples once
-more. The architecture's budget of 90 processor-minutes for the
-preamplifier's sign-off with the eye therefore holds for the benches, with
-the faults and the layout checks beside them. About 6 s of each calibrated
-run is ngspice reading the extracted strip with the kit's mismatch models,
-whose subcircuits expand for every device, and the 15 search steps take about
-3 s. The stage-5 trim deck is the largest item, because each code's operating
-point on the netlist with parasitics "rc" needs gmin stepping. The DAC deck
-has the same trouble at the codes above 15, and a 100 GOhm shunt on every
-node halves its time there. A shunt in the trim deck moved the balance at ss
-from 3.033 uA to 2.970 uA, within ngspice's default reltol of the load
-currents it is the difference of, so the trim deck runs without it and that
-row keeps its listed figure.
+The runs add up to 120 minutes with eight in parallel, against 70 minutes
+with two in parallel on commit 2a77acf. Part of the rise is the machine's
+sharing of cores between parallel runs, which the two columns do not
+separate, and part is the strip itself: stage 5 has twelve more N1 and N4A
+fingers, and the dc bench runs three more times for the row
+n1_worst_corners. About 6 s of each calibrated run is ngspice reading the
+extracted strip with the kit's mismatch models, and the 15 search steps take
+about 3 s. The stage-5 trim deck is the largest item, because each code's
+operating point on the netlist with parasitics "rc" needs gmin stepping. A
+100 GOhm shunt on every node saved 11 % of one trim run at ss and moved its
+balance by 0.06 uA (run not kept), so the trim deck runs without it. The DAC
+deck keeps its shunt, which halves its time at the codes above 15.
 
 6 Calibrated figures
 ====================
@@ -258,23 +260,36 @@ Every binding row is measured on the extracted strip at the codes that
 session. The rows of signoff hold mismatch samples at tt only, so each binding
 row and each held row has a twin of the project's own (NAME_corners) at tt, ss
 and ff without samples. The table gives the worst figure of each row in the
-run of record of Section 5 (commit 494c37b).
+run of record of Section 5 (commit 6da9bac).
 
 ==========================  ===================  ==================  ============  ========  ==================
 Row                         Limit                Worst of samples    Where         Status    Worst of corners
 ==========================  ===================  ==================  ============  ========  ==================
-gain                        46.7 to 48.7 dB      47.485 dB           sample 22     met       47.556 dB (tt)
-bandwidth                   at least 100 MHz     118.59 MHz          sample 8      met       105.16 MHz (ss)
-supply_current              at most 2.0 mA       1.744 mA            sample 18     met       1.719 mA (ss)
-noise                       at most 200 nA       78.26 nA            sample 17     met       83.14 nA (ss)
-offset (3 sigma)            +-2.0 uA             -0.410 uA           samples       met       0.141 uA (tt)
-area                        at most 20000 um2    19989 um2                         met
-held_gain                   46.7 to 48.7 dB      47.400 dB           sample 17     met       46.980 dB (ss)
-held_bandwidth              at least 100 MHz     101.01 MHz          sample 17     met       105.23 MHz (ss)
-psrr (stretch)              at least 30 dB                                         met       46.21 dB (ss)
-peaking (stretch)           at most 3 dB                                           met       1.059 dB (tt)
-overshoot (stretch)         at most 25 %                                           met       10.48 % (tt)
+gain                        46.7 to 48.7 dB      47.912 dB           sample 25     met       47.931 dB (ff)
+bandwidth                   at least 100 MHz     129.82 MHz          sample 29     met       110.64 MHz (ss)
+supply_current              at most 2.0 mA       1.817 mA            sample 10     met       1.769 mA (ss)
+noise                       at most 200 nA       77.88 nA            sample 37     met       82.16 nA (ss)
+offset (3 sigma)            +-2.0 uA             -0.354 uA           samples       met       -0.200 uA (ff)
+area                        at most 20000 um2    19137 um2                         met
+held_gain                   46.7 to 48.7 dB      47.831 dB           sample 25     met       47.587 dB (ss)
+held_bandwidth              at least 100 MHz     112.69 MHz          sample 11     met       110.78 MHz (ss)
+bandwidth_ss                at least 100 MHz     109.51 MHz          ss sample 15  met
+held_gain_ss                46.7 to 48.7 dB      47.009 dB           ss sample 36  met
+held_bandwidth_ss           at least 100 MHz     107.26 MHz          ss sample 11  met
+n1_worst                    at least 47.0 uA     50.83 uA            sample 22     met       53.80 uA (ff)
+gain_code                   at most 12           6                   sample 9      met       9 (ss)
+psrr (stretch)              at least 30 dB                                         met       46.73 dB (ff)
+peaking (stretch)           at most 3 dB                                           met       2.021 dB (tt)
+overshoot (stretch)         at most 25 %                                           met       14.37 % (tt)
 ==========================  ===================  ==================  ============  ========  ==================
+
+The gain search aims at 48.1 dB rather than the specification's 47.7 dB.
+With the codes of 27 C held, the gain of the ss samples fell by up to
+0.96 dB at -40 C and rose by up to 0.26 dB at 85 C (run on commit 3d93e63,
+where held_gain_ss missed at 46.669 dB with a target of 47.8 dB). Taking the
+largest code under 48.1 dB, about 0.23 dB a step, centres that spread in the
+window of 46.7 to 48.7 dB. The trimmed gain at tt then lies between 47.91
+and 48.16 dB.
 
 The held bandwidth, 99.48 MHz at 85 C in sample 17 on commit 912d18d, is met
 since G of stage 5 runs between its supply tracks (commit 6bf291d). In the
@@ -284,8 +299,8 @@ cascode of the chain. Between VDD and VSS it couples 16.5 fF to vcas, and at
 tt the peaking fell from 1.38 dB to 1.06 dB and the bandwidth rose from
 124.2 MHz to 126.1 MHz. Where the remaining 16.5 fF lies has not been
 traced. The table gives the wiring capacitance of X and G of every stage in
-the strip's extraction of the run of record, with its largest couplings. X
-of stage 1 is IN, X of stage k + 1 is Y of stage k (y1 to y4), and Y of
+the strip's extraction of the CI run on commit 2a77acf, with its largest
+couplings. It was not taken again on the present strip. X of stage 1 is IN, X of stage k + 1 is Y of stage k (y1 to y4), and Y of
 stage 5 is OUT.
 
 =====  ===========  ===================================================
@@ -310,7 +325,7 @@ carries across its trim to the right edge. The capacitance of each net to its
 own supplies loads the node but feeds nothing back.
 
 The figures that signoff takes as printed are held against a second method
-on the extracted strip of the run of record at tt with the kit's own library
+on the extracted strip of the CI run on commit 494c37b at tt with the kit's own library
 file and Sparse 1.3, in tests/preamp_benches_ngspice.rs. Those cases need the
 extracted strip of a sign-off run, so ``cargo test`` passes them over, and
 they were run with ``--ignored`` and STRIP_NETLIST set to that strip. All
@@ -353,9 +368,10 @@ row bandwidth_ss therefore runs the ac bench over 40 samples at ss, and the
 rows held_gain_ss and held_bandwidth_ss read the held figures of the same
 runs. The plan asks for the mean bandwidth at ss to sit 4 sigma above
 100 MHz (design review E6). The table gives the steps tried, each from
-``signoff sim signoff/preamp.toml ac --corner ss --samples 40`` on the tree
-named, with the seeds of the sign-off, except the first line, which is the
-review's own run with other seeds and with codes found by a sweep of every code.
+``signoff sim signoff/preamp.toml ac --corner ss --samples 40`` or a whole
+sign-off on the tree named, with the seeds of the sign-off, except the first
+line, which is the review's own run with other seeds and with codes found by
+a sweep of every code.
 
 ==================================  ========  ========  ========  ==========  ============
 Tree                                Least     Mean      Sigma     Mean less   Peaking at
@@ -368,19 +384,23 @@ G5 between the supply tracks        101.52    104.08    1.37      2.99        1.
 and CX of 7 fingers, 0.26 pF        107.34    110.42    1.45      7.2         1.87
 and CX of 5/0.87 um, 0.28 pF        104.81    107.73    1.22      6.35        1.45
 (commit 1e5792b)
+trim partners of 14/1.4 um and      104.64    107.59    1.51      5.03        1.48
+CX of 0.28 pF (commit 73a5d34)
+and stage 5 at 73 uA                109.48    111.65    1.13      10.3        1.91
+(commit 0bb9cbe)
+run of record (commit 6da9bac)      109.51    111.93    1.31      9.1         2.02
 ==================================  ========  ========  ========  ==========  ============
 
-CX of 0.28 pF met the plan's 4 sigma with the peaking at 1.45 dB at tt and
-0.79 dB at ff and an overshoot of 11.8 %. It is not drawn. The smaller CX
-changes the extracted netlist of every stage, and with it the order of the
-devices and so the mismatch draws of each sample. With those draws the
-sampled row trim_balance missed in 4 of 40 samples (3.70 uA against 3 uA, CI
-run on commit 1e5792b), where the drawn strip's draws give at most 2.93 uA.
-Over both sets of draws the balance has a mean near 1.76 uA and a sigma near
-0.77 uA, so the trim balance, not the bandwidth, decides the next step, and
-CX stays at 0.30 pF until the trim's partners track their segments. The
-strip is left at the second line of the table, 3.0 sigma, and its figures at
-ss are in the run of record below.
+CX of 0.28 pF first met the plan's 4 sigma on commit 1e5792b, but it changes
+the extracted netlist of every stage, and with it the order of the devices
+and so the mismatch draws of each sample. With those draws the sampled row
+trim_balance missed in 4 of 40 samples (3.70 uA against 3 uA). The trim's
+partners were then redrawn to track their segments ("Preamplifier stage and
+bias cells", Section 8.2), after which CX of 0.28 pF kept trim_balance at
+2.55 uA or less over 40 samples. Stage 5 at 73 uA (Section 6.3) raised the
+bandwidth at ss by about 4 MHz. Its larger N1 lowers the impedance at X of
+stage 5, which is the likely cause, but it was not traced. The peaking at tt rose to 2.02 dB, under the stretch row's
+3 dB, and the overshoot to 14.4 %.
 
 The table gives the ac bench's figures over the 40 samples at ss in the run
 of record. doc/ss_histogram.svg, written by doc/ss_histogram.py from the
@@ -389,20 +409,56 @@ command logs of those runs, draws their distributions.
 ==================  ===========  ===========  ===========  ===========
 Figure              Least        Mean         Greatest     Sigma
 ==================  ===========  ===========  ===========  ===========
-bandwidth (MHz)     101.52       104.08       106.43       1.37
-gain (dB)           47.507       47.652       47.829       0.088
-peaking (dB)        0.402        0.670        0.882        0.100
+bandwidth (MHz)     109.51       111.93       113.94       1.31
+gain (dB)           47.928       48.078       48.258       0.080
+peaking (dB)        1.282        1.490        1.708        0.098
 ==================  ===========  ===========  ===========  ===========
 
-The held twins at ss miss. With the codes found at 27 C held at -40 C, the
-gain of sample 1 falls to 46.643 dB, and held at 85 C the bandwidth of
-sample 26 is 98.964 MHz (2 and 1 of 80 values). Both are listed in
-signoff/pending. The ac bench was held once against a plain deck with
+Both held twins at ss are met. With the codes found at 27 C held at -40 C the
+least gain is 47.009 dB (sample 36), and held at 85 C the least bandwidth is
+107.26 MHz (sample 11). The ac bench was held once against a plain deck with
 ``meas`` at ss sample 1 and its codes (the case ac_figures_against_meas run
 with STRIP_HEADER, STRIP_VDD and STRIP_TEMP set to that sample's run folder,
-on the strip with CX of 0.28 pF). The gain matched to every printed digit,
-the bandwidth within 0.002 MHz of 108.124 MHz, the peaking within 0.004 dB
-and the transimpedance to every digit.
+on the strip of commit 1e5792b). The gain matched to every printed digit, the
+bandwidth within 0.002 MHz of 108.124 MHz, the peaking within 0.004 dB and
+the transimpedance to every digit.
+
+6.3 Stage 5 at the worst residual
+---------------------------------
+
+The offset search leaves a residual of up to half the largest DAC step at
+IN, and stage 5's N1 moves by the gain of stages 1 to 4 times that residual.
+The dc bench therefore cancels the residual that the search left, through
+the signed 1 MHz gain, and draws half the largest DAC step over the samples
+of preamp_dac, 0.260 uA, from IN, the sense that starves stage 5 (design
+review E1). It prints the IN current it applies (worst_in_ua) and stage 5's
+N1 there (n1_worst_ua), beside stage 5's N1 at the codes found
+(n1_stage5_ua). The rows n1_worst and n1_worst_corners hold n1_worst_ua at
+47.0 uA or more, 0.1 I_B plus 81 x 0.5 uA, so that the eye's 1 uA with its
+average cancelled never cuts N1 off.
+
+With stage 5 at 65 uA the row read 43.2 to 45.4 uA at the corners
+(``signoff sim`` of dc on commit 73a5d34, with a worst residual of
+0.288 uA), so stage 5 carries 73 uA in N1 and P_IN ("Preamplifier stage and
+bias cells", Section 8.1). The table gives the dc bench's figures in the run
+of record.
+
+==========  ==============  ==============  ==============  ================
+Corner      n1_stage5_ua    worst_in_ua     n1_worst_ua     idd_ma at 1.8 V
+==========  ==============  ==============  ==============  ================
+tt          62.47           -0.1185         53.91           1.755
+ss          63.41           -0.1256         55.14           1.769
+ff          58.25           -0.0599         53.80           1.737
+samples     \-              \-              50.83 to 56.84  1.715 to 1.817
+==========  ==============  ==============  ==============  ================
+
+The figure is held to a hand calculation at tt. The stage gain row gives
+9.311 dB, a current gain of 2.923, as the mean of a plain stage over the
+samples, and four stages make 73.0. From 62.47 uA at the codes found,
+-0.1185 uA at IN gives 62.47 - 73.0 x 0.1185 = 53.82 uA, against 53.91 uA
+printed. Without noise the eye bench finds N1 of stage 5 at 17.8 uA or more
+at every corner on the pattern's zeros (Section 8), where it found 5.8 uA
+at tt with stage 5 at 65 uA.
 
 7 Cells after the redraw
 ========================
@@ -443,7 +499,7 @@ straight lines as trnoise joins its own, and scaled by a transconductor whose
 gain the bench sets to NA. trnoise itself gives other samples on every run in
 ngspice 45, whatever the seed, and two runs of the same sample differed by
 30 uA in height. The bench runs three transients in one session, with the
-noise, with the noise and half the largest DAC step (0.288 uA) taken from IN,
+noise, with the noise and half the largest DAC step (0.260 uA) taken from IN,
 which starves stage 5, and without noise. Each prints open, the height at the
 load at the best phase over two bits of delay, the phase, and the least N1
 current of stage 5 over the evaluated bits. noise_na is the rms that the
@@ -451,44 +507,41 @@ source injects from 1 kHz to 100 MHz, from its density 2 NA^2 NT
 sinc^4(f NT).
 
 The table gives the figures of the run of record of Section 5 (commit
-2a77acf). Heights are load currents, against an ideal swing of 243 uA.
+6da9bac). Heights are load currents, against an ideal swing of about 250 uA.
 
 ==============================  ==========  ==========  ==========
 Figure                          tt          ss          ff
 ==============================  ==========  ==========  ==========
-largest density (pA/rtHz)       79.0        74.7        83.3
-noise_na (nA)                   781.2       738.9       824.1
-height with noise (uA)          -455.8      -455.5      -549.9
-height at the worst residual    -374.5      -394.2      -479.6
-height without noise (uA)       214.6       189.3       237.6
-N1 of stage 5, least, no noise  5.84        8.03        30.47
+largest density (pA/rtHz)       79.0        74.8        83.4
+noise_na (nA)                   781.8       739.5       825.1
+height with noise (uA)          -576.0      -469.4      -558.9
+height at the worst residual    -505.3      -513.7      -455.3
+height without noise (uA)       218.3       190.8       245.8
+N1 of stage 5, least, no noise  19.04       19.17       17.84
 open (row eye)                  0           0           0
 ==============================  ==========  ==========  ==========
 
 The eye is closed at every corner with the injected noise, and N1 of stage 5
 cuts off. The noise is the reason. The input-referred density rises toward
 100 MHz, where the 0.5 pF at IN makes it largest, so white noise at that
-density carries 781 nA over the band at tt, against the 77 nA that the noise
-row integrates at tt. Without noise the eye is open by 215 uA of 243 uA at
-tt. With the noise row's 77 nA at the input and that opening, referred to the
-input as 0.88 uA, the eye would keep a Q of 0.88 / 2 / 0.077, about 5.7. The
+density carries 782 nA over the band at tt, against the 77 nA that the noise
+row integrates at tt. Without noise the eye is open by 218 uA at tt. The
 rows eye and eye_worst are stretch rows and are listed in signoff/pending as
 misses, and eye_quiet, a row of the project's own, is met.
 
-Without noise N1 of stage 5 falls to 5.8 uA at tt on the zeros. The
-transient's operating point, with the first bits' 1 uA at IN, puts 85.7 uA in
-N1 of stage 5, and a zero takes 1 uA times the gain of stages 1 to 4 (about
-80) from it, which leaves about 5.7 uA. This is the third DAC rule of
-design review E1 seen on the strip, and it belongs to the second margins
-step.
+Without noise N1 of stage 5 falls to 17.8 uA at the least, at ff, on the
+zeros. On the CI run on commit 2a77acf, with stage 5 at 65 uA, it fell to
+5.8 uA at tt. A zero takes 1 uA times the gain of stages 1 to 4 (about 73)
+from N1 of stage 5, and stage 5 at 73 uA keeps it clear of cut-off
+(design review E1).
 
 The height is held against a count made from one printed eye. The tables
 that the tt run left in its folder (eye.txt and eye_quiet.txt, time, load
 current and N1's drain currents) were read by doc/eye_count.py, which
 interpolates the load current at every bit and phase on the same grid and
-takes the least one less the greatest zero, apart from the bench's code. It gave -455.7821 uA and
-214.5740 uA at phases 4.9833 ns and 4.3081 ns, the bench's figures to every
-printed digit. The injected rms is held to ngspice: the bench's own noise
+takes the least one less the greatest zero, apart from the bench's code. It
+gave -576.0265 uA and 218.2848 uA at phases 4.4689 ns and 3.9223 ns, the
+bench's figures to every printed digit. The injected rms is held to ngspice: the bench's own noise
 source over a 20 us transient gives an rms within 1 % of the full-band
 integral of its density (cargo test
 injected_rms_follows_the_density_asked_for_ngspice).
@@ -497,5 +550,5 @@ Two eyes of the tt run are drawn by doc/eye_svg.py from those tables, with
 the bench's phase dashed: doc/eye_tt.svg with the injected noise and
 doc/eye_tt_quiet.svg without it.
 
-One eye run took 154 s in the run of record, of which each of the three
-transients of 894 ns takes under a minute (Section 5.1).
+One eye run took 299 s in the run of record, with eight runs in parallel
+(Section 5.1).

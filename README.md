@@ -201,23 +201,23 @@ The preamplifier benches are plain decks that signoff simulates on the extracted
 | bias_vcas | 0.24 to 0.40 V | 0.320 to 0.334 V | |
 | bias_vcas_margin | at least 0.05 V | 0.101 V | samples |
 
-benches/preamp_dac.sp feeds preamp_dac from preamp_bias, holds X at 1.25 V, sets each of the 32 codes with `alter` and prints the current into X at every code, the mean step (lsb_ua), its error against IREF x 13/320, the least and largest steps, DNL, INL, the current at code 16, 15 LSB of range, and the margin of the third DAC rule of the architecture. benches/preamp_trim.sp runs stage 4 into preamp_stage5 on PBO with a 50 Ohm load to VDD/2, zeroes the load current at code 0, and prints the gain of stage 5 at every code, the span and the steps, the movement of the load current over the codes (balance_ua) and that of N1 of stage 5 (n1_move_ua). Every row that is judged over 40 samples has a twin named ROW_corners at tt, ss and ff. The table gives the worst figures of `signoff run signoff/preamp.toml` on the tree of commit fca40b9.
+benches/preamp_dac.sp feeds preamp_dac from preamp_bias, holds X at 1.25 V, sets each of the 32 codes with `alter` and prints the current into X at every code, the mean step (lsb_ua), its error against IREF x 13/320, the least and largest steps, DNL, INL, the current at code 16, 15 LSB of range, and the margin of the third DAC rule of the architecture. benches/preamp_trim.sp runs stage 4 into preamp_stage5 on PBO with a 50 Ohm load to VDD/2, zeroes the load current at code 0, and prints the gain of stage 5 at every code, the span and the steps, the movement of the load current over the codes (balance_ua) and that of N1 of stage 5 (n1_move_ua). Every row that is judged over 40 samples has a twin named ROW_corners at tt, ss and ff. The table gives the worst figures of the sign-off run in the CI run on commit 6da9bac.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| dac_lsb | 0.33 to 0.64 uA | 0.417 to 0.475 uA | samples |
-| dac_lsb_error | +-5 % | +12.7 % (listed in signoff/pending) | ff |
-| dac_range | at least 4.81 uA | 6.26 uA | samples |
-| dac_monotonic | least step at least 0.01 LSB | 0.740 LSB | samples |
-| dac_dnl, dac_inl | at most 0.5 and 1.0 LSB | 0.260 and 0.258 LSB | samples |
-| dac_zero | +-1.2 uA | -0.797 uA | samples |
-| dac_step_max (stretch) | at most 1.5 LSB | 1.190 LSB | samples |
-| dac_rule3 | margin at least 0 | -9.35 uA (listed in signoff/pending) | samples |
-| trim_span | at least 2.70 dB | 3.178 dB | ff |
-| trim_step_min, trim_step_max | at least 0.05 dB, at most 0.30 dB | 0.174 dB, 0.264 dB | samples |
-| trim_base | 9.6 to 10.1 dB | 9.748 dB | ss |
-| trim_balance | at most 3 uA | 4.25 uA at ff (listed in signoff/pending), 2.55 uA over samples | ff |
-| trim_n1 | at most 1 uA | 0.94 uA | ff |
+| dac_lsb | 0.33 to 0.64 uA | 0.378 to 0.435 uA | samples |
+| dac_lsb_error | +-5 % | -3.62 % and +3.52 % | ss, ff |
+| dac_range | at least 4.81 uA | 5.67 uA | samples |
+| dac_monotonic | least step at least 0.01 LSB | 0.722 LSB | samples |
+| dac_dnl, dac_inl | at most 0.5 and 1.0 LSB | 0.278 and 0.250 LSB | samples |
+| dac_zero | +-1.2 uA | 0.667 uA | samples |
+| dac_step_max (stretch) | at most 1.5 LSB | 1.250 LSB | samples |
+| dac_rule3 | margin at least 0 | -9.08 uA (listed in signoff/pending; held on the strip by n1_worst) | samples |
+| trim_span | at least 2.70 dB | 2.855 dB | ff |
+| trim_step_min, trim_step_max | at least 0.05 dB, at most 0.30 dB | 0.155 dB, 0.238 dB | samples |
+| trim_base | 9.6 to 10.1 dB | 9.711 dB | ss |
+| trim_balance | at most 3 uA | 2.50 uA over samples, 1.52 uA at the corners | samples, ff |
+| trim_n1 | at most 1 uA | 0.61 uA | samples |
 
 The strip's own benches are commands of the crate (`mirrorkit bench NAME`), which signoff runs once for each corner and sample with its header and the extracted strip. Each one starts ngspice in pipe mode with one thread, finds the sample's codes as `mirrorkit calibrate` does (offset in 5 steps on the sign of the load current, gain in 4 steps on the 1 MHz gain against 48.1 dB, which centres the gain's drift over temperature with the codes held in the specification's window, offset again, one run to round the offset to the nearer code), and then measures in the same session. The guard reads G of stage 1 at codes 16 and 8 before the first step and after the last and fails when they differ. trim prints gain_db, offset_ua (the load current over the signed gain at 1 MHz) and the codes, ac gain_db, bw_mhz, zt_kohm and peaking_db, and then held_gain_db, held_bw_mhz and held_n1_min_ua at -40 C and 85 C with the codes of 27 C (found again at 27 C when the corner runs elsewhere), dc idd_ma, the node voltages, n1_min_ua and n1_stage5_ua at the codes found, and n1_worst_ua, stage 5's N1 with the found residual cancelled at IN and half the largest DAC step (0.260 uA) drawn from IN (worst_in_ua), noise in_rms_na, psrr psrr_db, and step overshoot_pct and settle_ns. The held figures share the ac bench's session, which saves one read of the strip for each sample. eye finds its codes with the pattern's average (0.5 uA) at IN, so that the offset code cancels it, runs its own noise sweep at those codes, and drives one PRBS7 period at 155.52 Mb/s from 0 to 1 uA with 100 ps edges after 10 settling bits. Its noise is white at the largest input-referred density below 100 MHz, drawn as Gaussian samples 1 ns apart from a fixed seed and joined by straight lines as trnoise would, because trnoise in ngspice 45 gives other samples on every run whatever the seed. It prints open, height_ua (at the load, at the best phase), noise_na (the rms injected from 1 kHz to 100 MHz), n1_min_ua of stage 5 over the pattern, and the same with the offset left at its worst residual (_worst, half the largest DAC step, 0.260 uA, taken from IN, which starves stage 5) and without noise (_quiet). The preamplifier's configuration runs ngspice with KLU, which solves the extracted netlists about four times faster than Sparse 1.3 with the same figures to six digits. ngspice 45 runs no noise analysis under KLU, so the noise bench returns to Sparse 1.3 for its sweep. When a code at the end of its range leaves its target unmet, the bench prints the reason on a line of its own and its figures at that code, which the rows judge, while `mirrorkit calibrate` exits non-zero. The figures, the bench times and the eye are in "Preamplifier strip" (doc/preamp_strip.rst), Sections 5, 6 and 8.
 
