@@ -193,30 +193,33 @@ of ``make crossings``. It has its own corners and limits, so it signs nothing
 off.
 
 The figures below come from one run of ``signoff run
-signoff/crossings_preamp.toml`` on the views of commit 6bf291d, made on
-2026-12-23 from 22:40 UTC on five cores in 28 minutes (108 processor-minutes).
+signoff/crossings_preamp.toml`` on the views of commit 6da9bac (the same
+views as commit 3d47906), made on 2026-12-24 from 05:35 UTC on six cores in
+28 minutes (147 processor-minutes), beside a CI run pinned to the other two.
 Its last line was::
 
    SIGNOFF PASS crossings_preamp: 6 passed; not applicable: rebuilt, goals, faults
 
 The table gives the worst figure of each row over the 40 samples of each
-crossing. The offset is 3 sigma about the mean.
+crossing, the one nearest its limit. The offset is 3 sigma about the mean.
 
 ==========  ===================  ==========  =========  ========  =========
 Row         Limit                ss_cold     ff_hot     ss_lowrc  ff_highrc
 ==========  ===================  ==========  =========  ========  =========
-gain        46.7 to 48.7 dB      48.016      47.437     47.507    47.451
-offset      +-2.0 uA             -0.379      0.425      0.412     -0.378
-bandwidth   at least 100 MHz     130.89      103.53     101.52    141.83
-noise       at most 200 nA       71.43       85.70      84.45     74.36
+gain        46.7 to 48.7 dB      48.279      48.104     48.258    48.090
+offset      +-2.0 uA             0.322       -0.351     0.356     0.366
+bandwidth   at least 100 MHz     142.94      112.84     109.51    156.18
+noise       at most 200 nA       71.51       84.17      82.93     74.50
 ==========  ===================  ==========  =========  ========  =========
 
 Every row is met at every crossing. The bandwidth is the thin one, as at the
-sign-off corner ss. It is least at 85 C and 1.62 V, with 101.52 MHz at ss with
-low res and cap and 103.53 MHz at ff, so the slow corner's margin comes from
-temperature and supply as much as from process. Slow and cold, the tightest
-case for headroom, leaves 130.89 MHz, and its gain is the highest, 0.68 dB
-under the upper limit.
+sign-off corner ss. It is least at 85 C and 1.62 V, with 109.51 MHz at ss
+with low res and cap and 112.84 MHz at ff, so the slow corner's margin comes
+from temperature and supply as much as from process. The gain is highest
+slow and cold, 0.42 dB under the upper limit, because the search aims at
+48.1 dB. The run on the views of commit 6bf291d, before the trim's partners,
+CX of 0.28 pF and stage 5 at 73 uA, gave 101.52 MHz at ss_lowrc and
+103.53 MHz at ff_hot.
 
 7 Open items
 ============

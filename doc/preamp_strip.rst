@@ -325,11 +325,13 @@ carries across its trim to the right edge. The capacitance of each net to its
 own supplies loads the node but feeds nothing back.
 
 The figures that signoff takes as printed are held against a second method
-on the extracted strip of the CI run on commit 494c37b at tt with the kit's own library
-file and Sparse 1.3, in tests/preamp_benches_ngspice.rs. Those cases need the
+on the extracted strip of the CI run on commit 6da9bac at tt with the kit's
+own library file and Sparse 1.3, in tests/preamp_benches_ngspice.rs. Those cases need the
 extracted strip of a sign-off run, so ``cargo test`` passes them over, and
 they were run with ``--ignored`` and STRIP_NETLIST set to that strip. All
-seven passed. The offset code matched a sweep of all 32 codes at the same gain
+seven passed, within the tolerances below, which each case asserts. The dc
+case does not cover n1_worst_ua, which Section 6.3 holds to a hand
+calculation. The offset code matched a sweep of all 32 codes at the same gain
 code, and the gain, bandwidth, peaking and transimpedance matched a plain deck
 with ``meas`` within 0.01 dB, 1 %, 0.05 dB and 0.1 %. The noise matched
 ``.noise`` in a plain deck within 1 % and its own integrated spectrum within
