@@ -557,10 +557,14 @@ those of the sign-off run named in "Preamplifier strip", Section 5.
        corner bench's session.
      - The sign-off runs ngspice with KLU, the held figures come from the ac
        bench's session, and the DAC deck shunts every node by 100 GOhm. The
-       CI run on two cores of commit 2a77acf, with the eye and the rows at
-       ss, took 2723 s in all and 2541 s for the preamplifier, whose bench
-       runs add up to 70 minutes ("Preamplifier strip", Section 5). Release
-       3's model comparison is not built yet, so its share is not measured.
+       CI run on two cores of commit 2a77acf took 2723 s in all. After the
+       second margins step the bench runs add up to 120 minutes with eight in
+       parallel, and a CI run on two cores of commit 3d47906, with other runs
+       on the other six cores, took 4339 s, over the 60 minutes
+       ("Preamplifier strip", Sections 5 and 5.1). The finding is open again:
+       the stage-5 trim deck (28 minutes) and the ac runs (26 minutes) are the
+       places to cut. Release 3's model comparison is not built yet, so its
+       share is not measured.
    * - E4
      - In the sign and magnitude DAC the source half sinks from a pfet diode
        at 0.4 to 0.56 V while the sink half sinks from X at 1.2 to 1.4 V,

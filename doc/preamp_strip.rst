@@ -172,23 +172,29 @@ The run of record for the figures of Sections 5, 6 and 8 is a CI run on a
 clean clone of commit 6da9bac, ``CI=true bash .ci/run`` on all eight cores of
 the machine. It ended green, with SIGNOFF PASS for the primitives and
 SIGNOFF OPEN for the preamplifier, every failure on the pending list. The
-table gives its steps beside earlier runs pinned to two cores (``taskset -c
-2,3``): commit 2a77acf, the last run of record, and commit 494c37b, before
-the eye and the rows at ss.
+table gives its steps beside runs pinned to two cores (``taskset -c 2,3``):
+commit 3d47906 (the same code and views, with later docs), which had the
+crossing run and then another CI run on the other six cores beside it, and
+commits 2a77acf and 494c37b before this margins step.
 
-========================================  ==========  ==========  ==========
-Step                                      6da9bac     2a77acf     494c37b
-                                          8 cores     2 cores     2 cores
-                                          (s)         (s)         (s)
-========================================  ==========  ==========  ==========
-install                                   2           1           2
-cargo test                                68          115         131
-the primitives                            21          66          90
-preamplifier sign-off                     1497        2541        2761
-of which the spec rows                    934
-of which the faults                       561         416         496
-whole CI run                              1589        2723        2984
-========================================  ==========  ==========  ==========
+================================  ==========  ==========  ==========  ==========
+Step                              6da9bac     3d47906     2a77acf     494c37b
+                                  8 cores     2 cores     2 cores     2 cores
+                                  (s)         (s)         (s)         (s)
+================================  ==========  ==========  ==========  ==========
+install                           2           1           1           2
+cargo test                        68          172         115         131
+the primitives                    21          86          66          90
+preamplifier sign-off             1497        4078        2541        2761
+of which the spec rows            934         3515
+of which the faults               561         562         416         496
+whole CI run                      1589        4339        2723        2984
+================================  ==========  ==========  ==========  ==========
+
+On two cores the CI run now takes 72 minutes, over the 60 minutes that the
+plan holds for two cores (design review E3). The runs beside it slowed it by
+an amount that was not measured apart, but the benches' own time grew too
+(Section 5.1).
 
 The faults below are planted by signoff in a copy of the project, one at a
 time. Each patch in tests/faults says in its first lines that it is a
