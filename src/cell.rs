@@ -149,6 +149,21 @@ impl Cell {
         )
     }
 
+    /// Bounding box of this cell's own shapes on one layer, such as a part's well
+    pub fn layer_bbox(&self, layer: Layer) -> Option<Rect> {
+        Rect::bounding(
+            self.shapes
+                .iter()
+                .filter(|s| s.layer == layer)
+                .map(|s| &s.rect),
+        )
+    }
+
+    /// Where the first label of a net stands
+    pub fn label_at(&self, net: &str) -> Option<Point> {
+        self.labels.iter().find(|l| l.net == net).map(|l| l.at)
+    }
+
     /// Moves every shape, label and child of this cell by (dx, dy)
     pub fn translate(&mut self, dx: i64, dy: i64) {
         for shape in &mut self.shapes {

@@ -305,7 +305,8 @@ fn dc(
 
 /// DC current at IN that leaves the worst residual in the sense that starves stage 5:
 /// the found residual cancelled through the 1 MHz gain, less half the largest DAC step.
-/// Stage 5's N1 follows IN with a gain of +81, so the sense is a current drawn from IN.
+/// Stage 5's N1 follows IN through four inverting stages, so the sense is a current drawn
+/// from IN.
 pub fn worst_input(found: &Calibration) -> f64 {
     -found.input_offset() - WORST_RESIDUAL
 }

@@ -60,7 +60,7 @@ impl Stage {
 
     /// Stage 5: the same stage with the gain trim, and 73 uA instead of 65 uA in N1 and
     /// P_IN. Half the largest DAC step left at IN moves stage 5's N1 by about 21 uA, and
-    /// at 65 uA that left 43.7 to 45.4 uA against the 47 uA that the eye needs. N1 and
+    /// at 65 uA that left 43.2 to 45.4 uA against the 47 uA that the eye needs. N1 and
     /// P_IN keep the plain stage's densities, N1 in shorter fingers and P_IN in taller ones.
     pub fn trimmed() -> Self {
         Stage {
@@ -148,29 +148,24 @@ impl Stage {
                 .supplies(&["VDD", "VSS"]);
             let trim_top = trim.lay(&mut scratch, 0, 0)?.y1;
             let pad = sources
-                .labels
-                .iter()
-                .find(|l| l.net == "G")
-                .map(|l| l.at.y)
-                .ok_or_else(|| Error::parameter("stage", "P_IN has no G label"))?;
+                .label_at("G")
+                .ok_or_else(|| Error::parameter("stage", "P_IN has no G label"))?
+                .y;
             let origin = sources.bbox().map(|b| b.y0).unwrap_or(0);
             let depth: i64 = LOWER_TRACKS
                 .iter()
                 .map(|net| TRACK_GAP + track_height(net))
                 .sum();
-            let code_room = TRACK_HEIGHT + TRACK_GAP;
-            let pad_y = trim_top + CHANNEL_MARGIN + code_room + depth + TRACK_HEIGHT / 2;
+            let pad_y = trim_top + CHANNEL_MARGIN + CODE_ROOM + depth + TRACK_HEIGHT / 2;
             sources_y = sources_y.max(pad_y - (pad - origin));
         }
 
         // VCAS rises two columns right of the mirror's CAS pad, so the right column starts
         // clear of it where the mirror is the wider part
         let cas_x = mirror
-            .labels
-            .iter()
-            .find(|l| l.net == "CAS")
-            .map(|l| l.at.x)
-            .ok_or_else(|| Error::parameter("stage", "the mirror has no CAS label"))?;
+            .label_at("CAS")
+            .ok_or_else(|| Error::parameter("stage", "the mirror has no CAS label"))?
+            .x;
         let vcas_reach = cas_x + 2 * COLUMN_STEP + VIA_CLEAR;
 
         // right column: the NB halves side by side, N2 over them and CX on top
@@ -312,7 +307,7 @@ impl Stage {
             .iter()
             .fold(pb_y0, |y, (net, _)| y - TRACK_GAP - height(net));
         let code_room = match self.trim {
-            Some(_) => TRACK_HEIGHT + TRACK_GAP,
+            Some(_) => CODE_ROOM,
             None => 0,
         };
         let code_y0 = channel_bottom - code_room;
@@ -378,7 +373,10 @@ impl Stage {
     }
 }
 
-/// Tracks under P's PB pad in stage 5, top down
+/// Height of the code tracks' level under the channel in stage 5
+const CODE_ROOM: i64 = TRACK_HEIGHT + TRACK_GAP;
+
+/// Tracks under P's PB pad in stage 5; only their heights count where P is placed
 const LOWER_TRACKS: [&str; 5] = ["VCAS", "NBIAS", "VDD", "G", "VSS"];
 
 fn track_height(net: &str) -> i64 {

@@ -48,7 +48,7 @@ impl Trim {
     /// 3.4 % less at ff, against N1's 10 um fingers. A partner of 8.3/1 um drifted the
     /// other way from P_IN's 25/1 um fingers, by -1.2 % and +1.7 %, and the DC current at
     /// OUT moved by 3.03 uA over the codes at ss. A partner of 14/1.4 um drifts by +2.2 %
-    /// and -2.2 %, which follows the segment within 1 % at both corners for the same
+    /// and -2.2 %, which follows the segment within 1.2 % at both corners for the same
     /// current at tt. Its series switch is 2.5 um wide, so that the taller partner keeps
     /// the stage's height.
     pub fn chosen() -> Self {
@@ -142,7 +142,7 @@ impl Trim {
         for parts in self.stacks()? {
             let top = parts
                 .last()
-                .map(|(part, _)| (part_well(part), part.bbox()))
+                .map(|(part, _)| (part.layer_bbox(Layer::Nwell), part.bbox()))
                 .ok_or_else(|| Error::parameter("trim", "a stack with no parts"))?;
             let stack = floor.stack(parts, x, y, PART_GAP, &TRACKED, "")?;
 
@@ -230,16 +230,6 @@ impl Trim {
         }
         Ok(stacks)
     }
-}
-
-/// Bounding box of a part's n-well
-fn part_well(part: &Cell) -> Option<Rect> {
-    Rect::bounding(
-        part.shapes
-            .iter()
-            .filter(|s| s.layer == Layer::Nwell)
-            .map(|s| &s.rect),
-    )
 }
 
 /// Nets that leave the trim on tracks

@@ -14,7 +14,8 @@ vdd vdd 0 {vdd}
 
 * N1 and the segments
 in1 vdd g 65u
-xn1 g g 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1.5 m=2
+xn1a g g 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1.5
+xn1b g g 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1.5
 vs1 s1 0 0.4
 xs1 s1 g 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1.5
 vs2 s2 0 0.4
@@ -24,7 +25,10 @@ xs3 s3 g 0 0 sky130_fd_pr__nfet_01v8_lvt w=3.5 l=2.63
 
 * P_IN and the partners
 ipb pb 0 65u
-xpin pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 m=4
+xpina pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1
+xpinb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1
+xpinc pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1
+xpind pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1
 vp1 p1 0 {vdd/2}
 xp1 p1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=8.3 l=1
 vp2 p2 0 {vdd/2}

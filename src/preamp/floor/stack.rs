@@ -124,12 +124,7 @@ impl Floor {
         let mut outline: Option<Rect> = None;
         let mut below_well: Option<Rect> = None;
         for (level, (part, prefix)) in parts.into_iter().enumerate() {
-            let well = Rect::bounding(
-                part.shapes
-                    .iter()
-                    .filter(|s| s.layer == Layer::Nwell)
-                    .map(|s| &s.rect),
-            );
+            let well = part.layer_bbox(Layer::Nwell);
             let origin = part
                 .bbox()
                 .ok_or_else(|| Error::parameter("floor", format!("{} has no shapes", part.name)))?;
