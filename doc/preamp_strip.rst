@@ -39,6 +39,10 @@ VDDA, VSSA               metal 4    rails over the input half
 VDDO, VSSO               metal 4    rails over the output half
 =======================  =========  ======================================
 
+OUT is returned through its 50 Ohm load to a DC termination at VDDO/2, as in
+every bench of the project, because a load returned to ground leaves stage 5's
+output branch (N4A under N5) without headroom and the strip fails there.
+
 2 Floorplan and area
 ====================
 

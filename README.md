@@ -106,7 +106,7 @@ The table lists the ports.
 | preamp_trim | G Y VCAS PB GAIN0 GAIN1 GAIN2 GAIN3 VDD VSS |
 | preamp | IN OUT IREF OFS0 OFS1 OFS2 OFS3 OFS4 GAIN0 GAIN1 GAIN2 GAIN3 VDDA VDDO VSSA VSSO |
 
-The strip holds, from left to right, the DAC and stage 1 inside a p-tap guard ring on VSSA, stages 2 and 3 and the bias on VDDA and VSSA, and stages 4 and 5 on VDDO and VSSO under the substrate cut (81/53), which keeps their substrate apart from VSSA. It is routed on metal 3 risers and metal 4 tracks over the cells, with 4 um metal 4 rails for the four supplies along the top. IN and OUT are on metal 4 at the left and right edges, IREF and the codes on metal 3 at the bottom edge. The strip is extracted with parasitics "c", because Magic's resistance extraction does not keep the split substrate.
+The strip holds, from left to right, the DAC and stage 1 inside a p-tap guard ring on VSSA, stages 2 and 3 and the bias on VDDA and VSSA, and stages 4 and 5 on VDDO and VSSO under the substrate cut (81/53), which keeps their substrate apart from VSSA. It is routed on metal 3 risers and metal 4 tracks over the cells, with 4 um metal 4 rails for the four supplies along the top. IN and OUT are on metal 4 at the left and right edges, IREF and the codes on metal 3 at the bottom edge. OUT is returned through its 50 Ohm load to a DC termination at VDDO/2, as in every bench of the project, because a load returned to ground leaves stage 5's output branch (N4A under N5) without headroom and the strip fails there. The strip is extracted with parasitics "c", because Magic's resistance extraction does not keep the split substrate.
 
 preamp_stage holds N1 and N4A (1:3, nfet_01v8_lvt, 10/1.5 um fingers) under N1C and N5 (10/0.15 um) as one cascode mirror whose gates are the port G, the buffer N2 (four 10/0.15 um fingers), its sink NB (ten 1.6/2 um fingers of nfet_01v8), P_IN and P_OUT (1:3, 25/1 um pfet_01v8 fingers) on PB, and CX, a 0.28 pF nfet_01v8 MOS capacitor of eight 5/0.87 um fingers on X. preamp_stage5 is the same stage with the gain trim, and with 73 uA instead of 65 uA in N1 and P_IN (N1 and N1C as three 7.5 um fingers, P_IN as four 28.2/1 um fingers), so that half the largest DAC step left at IN does not starve its N1. preamp_bias takes IREF into a diode of two NB fingers, so that NB is 5:1 of it, sinks 65 uA from each of a PBA and a PBO diode (four P_IN fingers each) with 13 fingers each, feeds a VCAS diode (half an N1C finger over an nfet_01v8 of 2/1.8 um) from one P_IN finger on PBA, filters NBIAS through a triode nfet of 0.42/6.5 um and 2.8 pF, and decouples PBA to VDDA and PBO to VDDO with 2 pF each.
 
